@@ -1,0 +1,24 @@
+* the whole circuit in its column, clocked at 2 MS/s
+* clk2x rises at 0 and every 250 ns and rst_n is released at the falling edge at 1125 ns,
+* so holds start at 1250 ns and every 500 ns, and samples are valid from the one at 1750 ns
+* wd and wc are the differential and common-mode input in ua, set by the deck
+
+.include ../cells/isocash.spice
+.include interfaces.spice
+
+* the supply and the front end ramp up in 200 ns, so the operating point is the unpowered one
+vdd vdd 0 pwl(0 0 200n {vdd})
+xdut inp inn outp outn clk2x rst_n iref vdd 0 isocash
+xref iref vdd 0 reference
+
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+rclk clk_src clk2x 100
+vrst rst_src 0 pwl(0 0 1125n 0 1126n {vdd})
+rrst rst_src rst_n 100
+
+bwp wp 0 v = (v(wc) + v(wd)/2)*v(vdd)/{vdd}
+bwn wn 0 v = (v(wc) - v(wd)/2)*v(vdd)/{vdd}
+xfep inp wp vdd 0 frontend
+xfen inn wn vdd 0 frontend
+xcp outp 0 converter
+xcn outn 0 converter

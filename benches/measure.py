@@ -1,0 +1,463 @@
+import math
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+READ_WINDOW = 100e-9
+SETTLE_TOLERANCE = 1e-9
+FULL_SCALE_RMS = 200e-6 / math.sqrt(2)
+HELD_COLUMNS = ("time", "iop", "ion", "iip", "iin", "phaz", "phh")
+LOOP_COLUMNS = ("time", "vinp", "vinn", "iip", "iin", "phaz")
+TERM_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# data files
+
+def read_table(path):
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines or not lines[0].split():
+        raise MeasureError(f"{path} is empty")
+    names = lines[0].split()
+    if names[0] != "time":
+        raise MeasureError(f"{path}: the first column is {names[0]!r}, not time")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names in {' '.join(names)}")
+
+    rows = [(number, line.split()) for number, line in enumerate(lines[1:], start=2) if line.strip()]
+    for number, tokens in rows:
+        if len(tokens) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(tokens)} fields for {len(names)} columns")
+    try:
+        data = np.array([tokens for _, tokens in rows], dtype=float).reshape(len(rows), len(names))
+    except ValueError:
+        for number, tokens in rows:
+            for token in tokens:
+                try:
+                    float(token)
+                except ValueError:
+                    raise MeasureError(f"{path} line {number}: {token!r} is not a number") from None
+        raise
+    bad = ~np.isfinite(data)
+    if bad.any():
+        row, column = np.argwhere(bad)[0]
+        raise MeasureError(f"{path} line {rows[row][0]}: {names[column]} is not finite")
+    if len(rows) < 2:
+        raise MeasureError(f"{path} has {len(rows)} data rows")
+
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def columns(table, names):
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasureError(f"missing column {' '.join(missing)} (present: {' '.join(table)})")
+    return tuple(table[name] for name in names)
+
+
+def read_terms(path):
+    terms = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            tokens = line.split()
+            if not tokens:
+                continue
+            if len(tokens) != 2 or not TERM_NAME.match(tokens[0]):
+                raise MeasureError(f"{path} line {number}: expected 'term value', got {line.strip()!r}")
+            name, text = tokens
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"{path} line {number}: {text!r} is not a number") from None
+            if not math.isfinite(value) or value < 0:
+                raise MeasureError(f"{path} line {number}: {name} has value {text}")
+            if name in terms:
+                raise MeasureError(f"{path} line {number}: {name} appears twice")
+            terms[name] = value
+    if not terms:
+        raise MeasureError(f"{path} has no noise terms")
+    return terms
+
+
+# waveform primitives
+
+def level(phase, vdd=None):
+    if vdd is not None:
+        return vdd / 2
+    high = float(np.max(phase))
+    if high <= 0:
+        raise MeasureError("phase never goes high")
+    return high / 2
+
+
+def crossings(time, signal, threshold, edge="falling"):
+    above = signal > threshold
+    if edge == "falling":
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    elif edge == "rising":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        raise ValueError(f"unknown edge {edge!r}")
+    start, end = signal[index], signal[index + 1]
+    return time[index] + (threshold - start) * (time[index + 1] - time[index]) / (end - start)
+
+
+def trapezoid(values, time):
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)))
+
+
+def window_mean(time, signal, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} s is outside the record "
+                           f"({time[0]:.4e} to {time[-1]:.4e} s)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside],
+                             [np.interp(stop, time, signal)]))
+    return trapezoid(values, points) / (stop - start)
+
+
+# held samples
+
+@dataclass(frozen=True)
+class Samples:
+    instants: np.ndarray
+    held_p: np.ndarray
+    held_n: np.ndarray
+    ideal_p: np.ndarray
+    ideal_n: np.ndarray
+
+    def __len__(self):
+        return len(self.instants)
+
+    @property
+    def held_diff(self):
+        return self.held_p - self.held_n
+
+    @property
+    def ideal_diff(self):
+        return self.ideal_p - self.ideal_n
+
+
+def samples(table, vdd=None, window=READ_WINDOW):
+    time, iop, ion, iip, iin, phaz, phh = columns(table, HELD_COLUMNS)
+    instants = crossings(time, phaz, level(phaz, vdd))
+    hold_ends = crossings(time, phh, level(phh, vdd))
+    if instants.size == 0:
+        raise MeasureError("phaz never falls, no sampling instant")
+
+    position = np.searchsorted(hold_ends, instants, side="right")
+    complete = position < hold_ends.size
+    ends = np.full(instants.size, np.nan)
+    ends[complete] = hold_ends[position[complete]]
+    complete[complete] = ends[complete] - window >= time[0]
+    if not complete[:-1].all():
+        first = int(np.flatnonzero(~complete)[0])
+        raise MeasureError(f"sample {first} at {instants[first]:.4e} s has no read window")
+    if not complete[-1]:
+        instants, ends = instants[:-1], ends[:-1]
+
+    early = np.flatnonzero(ends - window < instants)
+    if early.size:
+        k = int(early[0])
+        raise MeasureError(f"read window of sample {k} starts before its sampling instant "
+                           f"(hold from {instants[k]:.4e} to {ends[k]:.4e} s)")
+    late = np.flatnonzero(ends[:-1] > instants[1:])
+    if late.size:
+        raise MeasureError(f"phh does not fall between samples {late[0]} and {late[0] + 1}")
+
+    return Samples(
+        instants=instants,
+        held_p=np.array([window_mean(time, iop, end - window, end) for end in ends]),
+        held_n=np.array([window_mean(time, ion, end - window, end) for end in ends]),
+        ideal_p=np.interp(instants, time, iip),
+        ideal_n=np.interp(instants, time, iin),
+    )
+
+
+def settled(held, tolerance=SETTLE_TOLERANCE):
+    mask = np.zeros(len(held), dtype=bool)
+    mask[1:] = ((np.abs(np.diff(held.ideal_p)) <= tolerance)
+                & (np.abs(np.diff(held.ideal_n)) <= tolerance))
+    return mask
+
+
+def settled_only(held, minimum):
+    mask = settled(held)
+    if mask.sum() < minimum:
+        raise MeasureError(f"{mask.sum()} settled samples of {len(held)}, {minimum} needed")
+    return mask
+
+
+def held_error(held):
+    return held.held_diff - held.ideal_diff
+
+
+# bench figures
+
+def function_error(held, minimum=5):
+    mask = settled_only(held, minimum)
+    half = held.ideal_diff[mask] / 2
+    return float(max(np.max(np.abs(held.held_p[mask] - half)),
+                     np.max(np.abs(held.held_n[mask] + half))))
+
+
+def pedestal(held, minimum=17):
+    error = held_error(held)[settled_only(held, minimum)]
+    return float(np.max(error) - np.min(error)), float(np.mean(error))
+
+
+@dataclass(frozen=True)
+class Step:
+    start: float
+    middle: float
+    end: float
+    before: float
+    after: float
+
+
+def find_step(time, signal, tolerance=SETTLE_TOLERANCE):
+    jumps = np.diff(signal)
+    if jumps.size == 0:
+        raise MeasureError("too few points to find a step")
+    center = int(np.argmax(np.abs(jumps)))
+    size = jumps[center]
+    if abs(size) <= tolerance:
+        raise MeasureError("no step in iip - iin")
+
+    # a step with a finite rise spans several points, some of them very
+    # close, so take in every neighbour that still moves the same way by more
+    # than the solver noise of a flat source
+    sign = np.sign(size)
+    small = 1e-9 * abs(size)
+    left = center
+    while left > 0 and sign * jumps[left - 1] > small:
+        left -= 1
+    right = center
+    while right < jumps.size - 1 and sign * jumps[right + 1] > small:
+        right += 1
+
+    before, after = signal[left], signal[right + 1]
+    edge = slice(left, right + 2)
+    middle = float(np.interp(sign * (before + after) / 2, sign * signal[edge], time[edge]))
+    return Step(float(time[left]), middle, float(time[right + 1]), float(before), float(after))
+
+
+def step_error(held, start):
+    after = np.flatnonzero(held.instants > start)
+    if after.size == 0 or after[0] + 2 >= len(held):
+        raise MeasureError(f"fewer than 3 complete samples after the step at {start:.4e} s")
+    first = int(after[0])
+    diff = held.held_diff
+    return float(abs(diff[first] - diff[first + 2])), float(diff[first + 2])
+
+
+def harmonic_bin(harmonic, cycles, length):
+    place = (cycles * harmonic) % length
+    return min(place, length - place)
+
+
+def thd(record, cycles=7, harmonics=range(2, 10)):
+    record = np.asarray(record, dtype=float)
+    spectrum = np.fft.rfft(record)
+    power = np.abs(spectrum) ** 2
+    power[0] = 0.0
+    if int(np.argmax(power)) != cycles:
+        raise MeasureError(f"the largest bin is {int(np.argmax(power))}, not the fundamental {cycles}")
+
+    places = [harmonic_bin(h, cycles, record.size) for h in harmonics]
+    if 0 in places or cycles in places:
+        raise ValueError("a harmonic lands on DC or on the fundamental")
+    ratio = sum(power[place] for place in places) / power[cycles]
+
+    # an exact sine has no distortion power at all, so clamp to keep the figure finite
+    thd_dbc = 10 * math.log10(max(ratio, 1e-30))
+    return thd_dbc, 2 * abs(spectrum[cycles]) / record.size
+
+
+# loop step response
+
+def step_response(tau, zeta, wn):
+    tau = np.maximum(np.asarray(tau, dtype=float), 0.0)
+    sigma = zeta * wn
+    if zeta <= 1:
+        damped = wn * math.sqrt(1 - zeta * zeta)
+        return 1 - np.exp(-sigma * tau) * (np.cos(damped * tau)
+                                           + sigma * tau * np.sinc(damped * tau / math.pi))
+
+    # overdamped, written with the slow pole factored out to avoid overflow and cancellation
+    root = wn * math.sqrt(zeta * zeta - 1)
+    slow = wn / (zeta + math.sqrt(zeta * zeta - 1))
+    spread = 2 * root * tau
+    return 1 - np.exp(-slow * tau) * (0.5 * (1 + np.exp(-spread))
+                                      - sigma * np.expm1(-spread) / (2 * root))
+
+
+def phase_margin(zeta):
+    denominator = math.sqrt(1 / (math.sqrt(1 + 4 * zeta ** 4) + 2 * zeta ** 2))
+    return math.degrees(math.atan2(2 * zeta, denominator))
+
+
+def overshoot(zeta):
+    if zeta >= 1:
+        return 0.0
+    return math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+
+
+@dataclass(frozen=True)
+class StepFit:
+    zeta: float
+    wn: float
+    offset: float
+    amplitude: float
+    residual: float
+    unsettled: float
+    converged: bool
+
+
+def fit_step_response(time, response, start, stop, origin, points=2000, iterations=200):
+    grid = np.linspace(start, stop, points)
+    values = np.interp(grid, time, response)
+    tau = grid - origin
+    span = stop - origin
+
+    def project(parameters):
+        zeta, wn = math.exp(parameters[0]), math.exp(parameters[1]) / span
+        shape = step_response(tau, zeta, wn)
+        centered = shape - shape.mean()
+        weight = float(centered @ centered)
+        if weight <= 1e-24 * points:
+            amplitude = 0.0
+        else:
+            amplitude = float(centered @ (values - values.mean())) / weight
+        offset = values.mean() - amplitude * shape.mean()
+        return values - offset - amplitude * shape, offset, amplitude, shape
+
+    def cost(parameters):
+        residual = project(parameters)[0]
+        return float(residual @ residual)
+
+    # coarse grid first, the cost has local minima in wn for ringing responses
+    zetas = np.log(np.logspace(math.log10(0.03), math.log10(20), 32))
+    speeds = np.log(np.logspace(0, 3.5, 48))
+    best = min(((cost((z, w)), (z, w)) for z in zetas for w in speeds), key=lambda pair: pair[0])
+    parameters = np.array(best[1])
+    current = best[0]
+
+    damping = 1e-3
+    converged = False
+    for _ in range(iterations):
+        residual = project(parameters)[0]
+        jacobian = np.empty((points, 2))
+        for index in range(2):
+            delta = np.zeros(2)
+            delta[index] = 1e-6
+            jacobian[:, index] = (project(parameters + delta)[0]
+                                  - project(parameters - delta)[0]) / 2e-6
+        gradient = jacobian.T @ residual
+        hessian = jacobian.T @ jacobian
+        try:
+            change = np.linalg.solve(hessian + damping * np.diag(np.diag(hessian) + 1e-30),
+                                     -gradient)
+        except np.linalg.LinAlgError:
+            break
+        trial = parameters + change
+        trial_cost = cost(trial)
+        if trial_cost < current:
+            parameters, current = trial, trial_cost
+            damping = max(damping / 3, 1e-12)
+            if np.max(np.abs(change)) < 1e-9:
+                converged = True
+                break
+        else:
+            damping *= 4
+            if damping > 1e10:
+                converged = True
+                break
+        if not (math.log(0.005) < parameters[0] < math.log(100)
+                and math.log(0.1) < parameters[1] < math.log(1e5)):
+            break
+
+    residual, offset, amplitude, shape = project(parameters)
+    return StepFit(
+        zeta=math.exp(parameters[0]),
+        wn=math.exp(parameters[1]) / span,
+        offset=float(offset),
+        amplitude=float(amplitude),
+        residual=float(np.sqrt(np.mean(residual ** 2))),
+        unsettled=float(np.max(np.abs(1 - shape))),
+        converged=converged,
+    )
+
+
+def loop_step(table, vdd=None, delay=2e-9, guard=5e-9):
+    time, vinp, vinn, iip, iin, phaz = columns(table, LOOP_COLUMNS)
+    threshold = level(phaz, vdd)
+    step = find_step(time, iip - iin)
+    if np.any(np.interp([step.start, step.end], time, phaz) <= threshold):
+        raise MeasureError(f"the step at {step.start:.4e} s is not inside a track phase")
+    falls = crossings(time, phaz, threshold)
+    falls = falls[falls > step.end]
+    if falls.size == 0:
+        raise MeasureError("the record ends before the track phase of the step")
+
+    # the fit starts a little after the step because the pins first jump
+    # through their own capacitance before the loop takes over, a fast part
+    # that the second-order model does not have
+    start = step.middle + delay
+    stop = falls[0] - guard
+    if stop - start < 10 * delay:
+        raise MeasureError(f"fit window of {stop - start:.3e} s is too short")
+
+    fit = fit_step_response(time, vinp - vinn, start, stop, step.middle)
+    size = abs(fit.amplitude)
+    if not fit.converged:
+        raise MeasureError(f"the step response fit did not converge "
+                           f"(last zeta {fit.zeta:.3g}, wn {fit.wn:.3e} rad/s)")
+    if size == 0:
+        raise MeasureError("no response to the step")
+    if fit.residual > 0.05 * size:
+        raise MeasureError(f"fit residual is {100 * fit.residual / size:.1f}% of the step in rms")
+    if fit.unsettled < 0.05:
+        raise MeasureError("the response settles before the fit starts")
+    return step, fit
+
+
+# noise
+
+def rss(values):
+    return math.sqrt(sum(value * value for value in values))
+
+
+def dynamic_range_db(total, full_scale=FULL_SCALE_RMS):
+    if total <= 0:
+        raise MeasureError("total noise is zero")
+    return 20 * math.log10(full_scale / total)
+
+
+def psd_rms(frequency, psd):
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequency.shape != psd.shape or frequency.ndim != 1 or frequency.size < 2:
+        raise MeasureError("frequency and psd must be equal 1-d arrays of 2 points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd))):
+        raise MeasureError("psd or frequency is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] < 0 or np.any(psd < 0):
+        raise MeasureError("frequency must increase from 0 or above and psd must be positive")
+    return math.sqrt(trapezoid(psd, frequency))
+
+
+def read_window_weight(frequency, window=READ_WINDOW):
+    return np.sinc(np.asarray(frequency, dtype=float) * window) ** 2
+
+
+def psd_rms_read(frequency, psd, window=READ_WINDOW):
+    return psd_rms(frequency, np.asarray(psd, dtype=float) * read_window_weight(frequency, window))

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+from pathlib import Path
+
+# the benches are posted side by side on a shared machine and the work is
+# small, so keep numpy's BLAS to one thread
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+
+MICRO = 1e6
+NANO = 1e9
+
+
+def note(text):
+    print(text, file=sys.stderr)
+
+
+def held(path, vdd):
+    samples = measure.samples(measure.read_table(path), vdd)
+    note(f"{len(samples)} complete samples, {int(measure.settled(samples).sum())} settled")
+    return samples
+
+
+def function(path, vdd):
+    return [("error_ua", measure.function_error(held(path, vdd)) * MICRO)]
+
+
+def pedestal(path, vdd):
+    spread, offset = measure.pedestal(held(path, vdd))
+    return [("spread_ua", spread * MICRO), ("offset_ua", offset * MICRO)]
+
+
+def step(path, vdd):
+    table = measure.read_table(path)
+    time, iip, iin = measure.columns(table, ("time", "iip", "iin"))
+    edge = measure.find_step(time, iip - iin)
+    note(f"step of {(edge.after - edge.before) * MICRO:.3f} uA at {edge.start:.4e} s")
+    error, settled = measure.step_error(measure.samples(table, vdd), edge.start)
+    return [("error_ua", error * MICRO), ("settled_ua", settled * MICRO)]
+
+
+def thd(path, vdd):
+    samples = held(path, vdd)
+    if len(samples) < 64:
+        raise measure.MeasureError(f"{len(samples)} complete samples, 64 needed")
+    thd_dbc, fundamental = measure.thd(samples.held_diff[-64:])
+    return [("thd_dbc", thd_dbc), ("fund_ua", fundamental * MICRO)]
+
+
+def loop_sample(path, vdd):
+    edge, fit = measure.loop_step(measure.read_table(path), vdd)
+    note(f"step of {(edge.after - edge.before) * MICRO:.3f} uA at {edge.middle:.4e} s, "
+         f"fit wn {fit.wn:.4e} rad/s, residual {100 * fit.residual / abs(fit.amplitude):.2f}%")
+    return [
+        ("pm_deg", measure.phase_margin(fit.zeta)),
+        ("overshoot_pct", 100 * measure.overshoot(fit.zeta)),
+        ("zeta", fit.zeta),
+    ]
+
+
+def noise(path, vdd):
+    terms = measure.read_terms(path)
+    total = measure.rss(terms.values())
+    note("noise figures are an estimate from .noise, not from a transient noise run")
+    figures = [(f"{name}_na", value) for name, value in terms.items()]
+    figures.append(("total_na", total))
+    figures.append(("dr_db", measure.dynamic_range_db(total / NANO)))
+    return figures
+
+
+BENCHES = {
+    "function": function,
+    "pedestal": pedestal,
+    "step": step,
+    "thd": thd,
+    "loop_sample": loop_sample,
+    "noise": noise,
+}
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD", "").strip()
+    if not text:
+        return None
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"SIGNOFF_VDD {text!r} is not a number") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise measure.MeasureError(f"SIGNOFF_VDD {text!r} is not a supply voltage")
+    return vdd
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        note(f"usage: post.py {{{'|'.join(BENCHES)}}} [file]")
+        return 2
+    bench = argv[1]
+
+    try:
+        if len(argv) == 3:
+            path = argv[2]
+        elif os.environ.get("SIGNOFF_DIR"):
+            path = os.path.join(os.environ["SIGNOFF_DIR"], f"{bench}.dat")
+        else:
+            raise measure.MeasureError("SIGNOFF_DIR is not set and no file was given")
+        figures = BENCHES[bench](path, supply())
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise measure.MeasureError(f"{name} is not finite")
+    except (measure.MeasureError, OSError) as error:
+        note(f"{bench}: {error}")
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

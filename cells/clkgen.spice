@@ -1,0 +1,122 @@
+.subckt clkgen_inv a y vdd vss
+xn y a vss vss sg13_hv_nmos w=0.5u l=0.45u ; small logic load
+xp y a vdd vdd sg13_hv_pmos w=1u l=0.4u ; twice n for symmetry
+.ends clkgen_inv
+
+.subckt clkgen_nand2 a b y vdd vss
+xna y a mid vss sg13_hv_nmos w=1u l=0.45u ; doubled for the stack
+xnb mid b vss vss sg13_hv_nmos w=1u l=0.45u ; doubled for the stack
+xpa y a vdd vdd sg13_hv_pmos w=1u l=0.4u ; as the inverter
+xpb y b vdd vdd sg13_hv_pmos w=1u l=0.4u ; as the inverter
+.ends clkgen_nand2
+
+.subckt clkgen_nor2 a b y vdd vss
+xna y a vss vss sg13_hv_nmos w=0.5u l=0.45u ; as the inverter
+xnb y b vss vss sg13_hv_nmos w=0.5u l=0.45u ; as the inverter
+xpa mid a vdd vdd sg13_hv_pmos w=2u l=0.4u ; doubled for the stack
+xpb y b mid vdd sg13_hv_pmos w=2u l=0.4u ; doubled for the stack
+.ends clkgen_nor2
+
+* y = not((a or b) and c)
+.subckt clkgen_oai21 a b c y vdd vss
+xna y a mid vss sg13_hv_nmos w=1u l=0.45u ; doubled for the stack
+xnb y b mid vss sg13_hv_nmos w=1u l=0.45u ; doubled for the stack
+xnc mid c vss vss sg13_hv_nmos w=1u l=0.45u ; doubled for the stack
+xpa top a vdd vdd sg13_hv_pmos w=2u l=0.4u ; doubled for the stack
+xpb y b top vdd sg13_hv_pmos w=2u l=0.4u ; doubled for the stack
+xpc y c vdd vdd sg13_hv_pmos w=1u l=0.4u ; as the inverter
+.ends clkgen_oai21
+
+.subckt clkgen_tgate a y gn gp vdd vss
+xn a gn y vss sg13_hv_nmos w=0.5u l=0.45u ; latch path, small
+xp a gp y vdd sg13_hv_pmos w=1u l=0.4u ; latch path, small
+.ends clkgen_tgate
+
+* long channels set the tap delay, the first tap is the longer one
+.subckt clkgen_slow1 a y vdd vss
+xn y a vss vss sg13_hv_nmos w=0.3u l=6.5u ; sets the az to s gap
+xp y a vdd vdd sg13_hv_pmos w=0.3u l=3.4u ; matched to n in delay
+.ends clkgen_slow1
+
+.subckt clkgen_slow a y vdd vss
+xn y a vss vss sg13_hv_nmos w=0.3u l=5u ; sets the tap delay
+xp y a vdd vdd sg13_hv_pmos w=0.3u l=2.4u ; matched to n in delay
+.ends clkgen_slow
+
+* non-inverting tap, forced high by reset
+* the two slow stages sit back to back, so that every edge goes through one
+* slow pull-up and one slow pull-down and both directions get the same delay
+.subckt clkgen_tap a rst_b y vdd vss
+xs1 a s1 vdd vss clkgen_slow
+xs2 s1 s2 vdd vss clkgen_slow
+xi1 s2 s3 vdd vss clkgen_inv
+xg s3 rst_b y vdd vss clkgen_nand2
+.ends clkgen_tap
+
+.subckt clkgen_tap1 a rst_b y vdd vss
+xs1 a s1 vdd vss clkgen_slow1
+xs2 s1 s2 vdd vss clkgen_slow1
+xi1 s2 s3 vdd vss clkgen_inv
+xg s3 rst_b y vdd vss clkgen_nand2
+.ends clkgen_tap1
+
+* output pair from one node, the always-on pass gate stands in for the
+* inverter delay of the other branch so that both edges line up
+.subckt clkgen_split a y yb vdd vss
+xpre a pa vdd vss clkgen_inv
+xpn a vdd pb vss sg13_hv_nmos w=0.5u l=0.45u ; matches the inverter delay
+xpp a vss pb vdd sg13_hv_pmos w=1u l=0.4u ; matches the inverter delay
+xnya y pa vss vss sg13_hv_nmos w=1.5u l=0.45u ; 2 ns edge at ss_hot
+xpya y pa vdd vdd sg13_hv_pmos w=4u l=0.4u ; 2 ns edge at ss_hot
+xnyb yb pb vss vss sg13_hv_nmos w=1.5u l=0.45u ; 2 ns edge at ss_hot
+xpyb yb pb vdd vdd sg13_hv_pmos w=4u l=0.4u ; 2 ns edge at ss_hot
+.ends clkgen_split
+
+.subckt clkgen clk2x rst_n phi_az phi_az_b phi_s phi_s_b phi_t phi_t_b phi_h phi_h_b
++ phi_r phi_r_b phi_d phi_d_b phi_c phi_c_b vdd vss
+
+* input buffers
+xick clk2x ck_b vdd vss clkgen_inv
+xick2 ck_b ck vdd vss clkgen_inv
+xirst rst_n rst vdd vss clkgen_inv
+xirst2 rst rst_b vdd vss clkgen_inv
+
+* toggle flip-flop, master transparent while ck is low
+* reset also clears the master, so that a release while ck is high leaves t
+* high until the next rising edge
+xtm1 tq m1 ck_b ck vdd vss clkgen_tgate
+xm2 m1 rst m2 vdd vss clkgen_nor2
+xmf m2 mf vdd vss clkgen_inv
+xtm2 mf m1 ck ck_b vdd vss clkgen_tgate
+xts1 m2 s1 ck ck_b vdd vss clkgen_tgate
+xs2 s1 rst_b t vdd vss clkgen_nand2
+xsf t tq vdd vss clkgen_inv
+xts2 tq s1 ck_b ck vdd vss clkgen_tgate
+
+* delay taps
+xd0a t t_b vdd vss clkgen_inv
+xd0 t_b d0 vdd vss clkgen_inv
+xd1 d0 rst_b d1 vdd vss clkgen_tap1
+xd2 d1 rst_b d2 vdd vss clkgen_tap
+xd3 d2 rst_b d3 vdd vss clkgen_tap
+xd4 d3 rst_b d4 vdd vss clkgen_tap
+
+* phase logic
+xlaz d0 d4 l_az vdd vss clkgen_nand2
+xls d1 d3 l_s vdd vss clkgen_nand2
+xlt d2 l_t vdd vss clkgen_inv
+xlh d0 d3 l_h vdd vss clkgen_nor2
+xlr d0 d3 rst_b l_r vdd vss clkgen_oai21
+xld d2 rst_b l_d vdd vss clkgen_nand2
+xlc d2 rst_b l_c vdd vss clkgen_nand2
+
+* output drivers
+xoaz l_az phi_az_b phi_az vdd vss clkgen_split
+xos l_s phi_s_b phi_s vdd vss clkgen_split
+xot l_t phi_t_b phi_t vdd vss clkgen_split
+xoh l_h phi_h phi_h_b vdd vss clkgen_split
+xor l_r phi_r phi_r_b vdd vss clkgen_split
+xod l_d phi_d phi_d_b vdd vss clkgen_split
+xoc l_c phi_c_b phi_c vdd vss clkgen_split
+
+.ends clkgen

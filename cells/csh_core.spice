@@ -1,0 +1,23 @@
+.subckt csh_core inp inn outp outn dip din dop don
++ phi_az phi_s phi_t phi_h phi_d phi_c_b phi_r_b
++ vbn vbp vbcm vcsref vdump vbtail vdd vss
+
+xcopier xf xr d3f d3r pg vbn vbp vdd vss csh_copier
+xbuffer va vb vcs d3f d3r vbtail vdd vss csh_buffer
+xswitches inp inn xf xr va vb outp outn dip din dop don vcs cmt pg vbcm vcsref vdump
++ phi_az phi_s phi_t phi_h phi_d phi_c_b phi_r_b vdd vss csh_switches
+
+* hold capacitors, 1.2 pf keeps va under 3.6 pf with c1 and c3
+xca va vss cap_cmim w=28.2u l=28.2u
+xcb vb vss cap_cmim w=28.2u l=28.2u
+
+* dcfa coupling, 0.8 pf each
+xc1 va dip cap_cmim w=23u l=23u
+xc2 vb din cap_cmim w=23u l=23u
+xc3 va don cap_cmim w=23u l=23u
+xc4 vb dop cap_cmim w=23u l=23u
+
+* cmfb capacitor, twice the gate load of both j sources
+xccm cmt pg cap_cmim w=36.5u l=36.5u
+
+.ends csh_core

@@ -1,0 +1,521 @@
+import contextlib
+import functools
+import io
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+POST = ROOT / "benches" / "post.py"
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import post  # noqa: E402
+import records  # noqa: E402
+from records import NS, UA  # noqa: E402
+
+
+# post.py runner
+
+def run(bench, path=None, env=None, cli=False):
+    argv = [str(POST), bench] + ([] if path is None else [str(path)])
+    saved = dict(os.environ)
+    for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+        del os.environ[key]
+    os.environ.update(env or {})
+    try:
+        if cli:
+            done = subprocess.run([sys.executable] + argv, capture_output=True, text=True,
+                                  cwd=ROOT, timeout=60)
+            code, stdout, stderr = done.returncode, done.stdout, done.stderr
+        else:
+            out, err = io.StringIO(), io.StringIO()
+            with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+                code = post.main(argv)
+            stdout, stderr = out.getvalue(), err.getvalue()
+    finally:
+        os.environ.clear()
+        os.environ.update(saved)
+
+    result = {}
+    for line in stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            result[name.strip()] = float(value)
+    return code, stdout, stderr, result
+
+
+def figures(bench, path, env=None, cli=False):
+    code, _, stderr, result = run(bench, path, env, cli)
+    assert code == 0, stderr
+    return result
+
+
+def fails(bench, path, env=None, cli=False):
+    code, stdout, stderr, result = run(bench, path, env, cli)
+    assert code != 0
+    assert " = " not in stdout and not result
+    assert stderr.strip()
+    return stderr
+
+
+def write(tmp_path, table, name="bench.dat", drop=None):
+    names = [column for column in table if column != drop]
+    return records.write_table(tmp_path / name, table, names)
+
+
+def corrupt(path, token, line=40, field=2):
+    lines = path.read_text().splitlines()
+    fields = lines[line].split()
+    fields[field] = token
+    lines[line] = " " + " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# bench records
+
+def pairs(levels):
+    return [level for level in levels for _ in range(2)]
+
+
+FUNCTION_LEVELS = [(65, -25), (-100, 100), (180, -180), (0, 0), (20, 20), (-20, -20)]
+
+
+def function_record(errors_p=None, errors_n=None, passes_common_mode=False, levels=FUNCTION_LEVELS):
+    errors_p = [0.0] * len(levels) if errors_p is None else errors_p
+    errors_n = [0.0] * len(levels) if errors_n is None else errors_n
+    ideal_p, ideal_n, held_p, held_n = [], [], [], []
+    for index, (p, n) in enumerate(levels):
+        for repeat in range(2):
+            half = (p - n) / 2
+            if passes_common_mode:
+                out_p, out_n = p, n
+            else:
+                out_p, out_n = half, -half
+            if repeat == 0:
+                # the first sample of a level is not settled, so give it a large error
+                out_p, out_n = out_p + 9, out_n - 9
+            else:
+                out_p, out_n = out_p + errors_p[index], out_n + errors_n[index]
+            ideal_p.append(p * UA)
+            ideal_n.append(n * UA)
+            held_p.append(out_p * UA)
+            held_n.append(out_n * UA)
+    return records.clocked(ideal_p, ideal_n, held_p, held_n)
+
+
+PATTERN = [0.0, 0.03, 0.11, -0.01, 0.02, 0.05, -0.03, 0.04, 0.0,
+           0.01, -0.02, 0.06, 0.03, -0.04, -0.07, 0.02, 0.01]
+
+
+def pedestal_record(pattern=PATTERN, offset=1.3, input_common=20.0, output_common=7.0, garbage=5.0):
+    ideal_p, ideal_n, held_p, held_n = [], [], [], []
+    for diff, error in zip(np.linspace(-180, 180, len(pattern)), pattern):
+        for repeat in range(2):
+            held = diff + (garbage if repeat == 0 else offset + error)
+            ideal_p.append((input_common + diff / 2) * UA)
+            ideal_n.append((input_common - diff / 2) * UA)
+            held_p.append((output_common + held / 2) * UA)
+            held_n.append((output_common - held / 2) * UA)
+    return records.clocked(ideal_p, ideal_n, held_p, held_n)
+
+
+def step_record(sign=1.0, samples=8):
+    diffs = [-190, -190, -180, -180, 180, 180, 180, 180][:samples]
+    helds = [-189.99, -190.01, -179.98, -180.01, 180.31, 180.06, 180.02, 180.015][:samples]
+    ideal_p = [sign * (5 + d / 2) * UA for d in diffs]
+    ideal_n = [sign * (5 - d / 2) * UA for d in diffs]
+    held_p = [(3 + sign * h / 2) * UA for h in helds]
+    held_n = [(3 - sign * h / 2) * UA for h in helds]
+    return records.clocked(ideal_p, ideal_n, held_p, held_n)
+
+
+def sine(count, amplitude, harmonics=(), offset=0.0, phase=0.4):
+    k = np.arange(count)
+    angle = 2 * np.pi * 7 * k / 64 + phase
+    value = amplitude * np.sin(angle) + offset
+    for order, size in harmonics:
+        value = value + size * np.sin(order * angle + 0.3 * order)
+    return value
+
+
+def thd_record(amplitude=160.0, harmonics=(), count=70, garbage=6):
+    held = sine(count, amplitude, harmonics, offset=0.7)
+    held[:garbage] = np.linspace(300, -300, garbage)
+    ideal = sine(count, amplitude)
+    return records.clocked(ideal / 2 * UA, -ideal / 2 * UA, (2 + held / 2) * UA, (2 - held / 2) * UA)
+
+
+@functools.lru_cache(maxsize=None)
+def cached(kind):
+    return {
+        "function": lambda: function_record(),
+        "pedestal": lambda: pedestal_record(),
+        "step": lambda: step_record(),
+        "thd": lambda: thd_record(harmonics=((2, 0.08), (3, 0.05))),
+        "loop_sample": lambda: records.loop(0.6),
+    }[kind]()
+
+
+# data file reader
+
+NGSPICE_HEAD = (
+    " time              iop               ion               iip               iin"
+    "               phaz              phh              \n"
+    " 0.0000000000e+00 -1.3703361362e-13  2.0000000000e-06  6.5000000000e-05"
+    " -2.5000000000e-05  3.3000000000e+00  0.0000000000e+00 \n"
+    " 1.0000000000e-11 -1.3703361362e-13  2.0000000000e-06  6.5000000000e-05"
+    " -2.5000000000e-05  3.2670000000e+00  0.0000000000e+00 \n"
+)
+
+
+def test_reader_takes_ngspice_layout(tmp_path):
+    path = tmp_path / "head.dat"
+    path.write_text(NGSPICE_HEAD)
+    table = measure.read_table(path)
+    assert list(table) == ["time", "iop", "ion", "iip", "iin", "phaz", "phh"]
+    assert table["time"][1] == 1e-11
+    assert table["iin"][0] == -25e-6
+    assert table["phaz"][1] == pytest.approx(3.267)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " iop time\n 1 2\n 3 4\n",
+    " time iop\n 0 1\n 1e-9 2 3\n",
+    " time iop\n 0 1\n 1e-9 abc\n",
+    " time iop\n 0 1\n 1e-9 nan\n",
+    " time iop\n 0 1\n 1e-9 inf\n",
+    " time iop\n 1e-9 1\n 0 2\n",
+    " time iop\n 0 1\n",
+    " time iop iop\n 0 1 1\n 1e-9 1 1\n",
+])
+def test_reader_rejects(tmp_path, text):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+
+
+def test_missing_column_is_named():
+    with pytest.raises(measure.MeasureError, match="phh"):
+        measure.columns({"time": np.zeros(2), "phaz": np.zeros(2)}, ("time", "phaz", "phh"))
+
+
+# waveform primitives
+
+def test_crossings_pick_the_edge():
+    time = np.array([0, 1, 1.5, 4, 6, 6.2, 9, 10.0])
+    phase = np.array([0, 0, 3, 3, 0, 0, 3, 3.0])
+    assert measure.crossings(time, phase, 1.5, "falling") == pytest.approx([5.0])
+    assert measure.crossings(time, phase, 1.5, "rising") == pytest.approx([1.25, 7.6])
+
+
+def test_level_from_supply_or_maximum():
+    phase = np.array([0.0, 3.0, 2.9])
+    assert measure.level(phase) == 1.5
+    assert measure.level(phase, 3.6) == 1.8
+
+
+def test_window_mean_is_time_weighted():
+    time = np.array([0.0, 1.0, 1.1, 1.2, 1.3, 4.0])
+    ramp = 2.0 * time
+    assert measure.window_mean(time, ramp, 0.5, 3.5) == pytest.approx(4.0, abs=1e-12)
+    assert measure.window_mean(time, ramp, 1.0, 4.0) == pytest.approx(5.0, abs=1e-12)
+    assert np.mean(ramp[1:]) != pytest.approx(5.0, abs=0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, ramp, 3.5, 4.5)
+
+
+# held error and function
+
+def test_held_error_ignores_blocked_common_mode():
+    held = measure.samples(function_record(levels=[(65, -25), (-100, 100)]))
+    assert len(held) == 4
+    assert held.ideal_p[1] == pytest.approx(65 * UA)
+    assert held.held_p[1] == pytest.approx(45 * UA, abs=1e-11)
+    assert held.held_n[1] == pytest.approx(-45 * UA, abs=1e-11)
+    assert np.abs(measure.held_error(held)[measure.settled(held)]).max() < 1e-11
+
+
+def test_function_blocked_common_mode_is_exact(tmp_path):
+    result = figures("function", write(tmp_path, cached("function")))
+    assert result == {"error_ua": pytest.approx(0.0, abs=1e-4)}
+
+
+def test_function_passed_common_mode_counts(tmp_path):
+    result = figures("function", write(tmp_path, function_record(passes_common_mode=True)))
+    assert result["error_ua"] == pytest.approx(20.0, abs=1e-4)
+
+
+WORST_P = [0.1, -1.5, 0.3, 0.2, 0.0, 0.4]
+WORST_N = [0.2, 0.5, -0.9, 0.1, 0.3, 1.1]
+
+
+@pytest.mark.parametrize("errors_p, errors_n", [
+    (WORST_P, WORST_N),
+    (WORST_N, WORST_P),
+    (WORST_P[::-1], WORST_N[::-1]),
+    (WORST_N[::-1], WORST_P[::-1]),
+])
+def test_function_takes_the_worst(tmp_path, errors_p, errors_n):
+    result = figures("function", write(tmp_path, function_record(errors_p, errors_n)))
+    assert result["error_ua"] == pytest.approx(1.5, abs=1e-4)
+
+
+def test_function_needs_five_settled(tmp_path):
+    fails("function", write(tmp_path, function_record(levels=FUNCTION_LEVELS[:4])))
+
+
+# pedestal
+
+@pytest.mark.parametrize("pattern", [PATTERN, PATTERN[::-1]])
+def test_pedestal_spread_and_offset(tmp_path, pattern):
+    result = figures("pedestal", write(tmp_path, pedestal_record(pattern)))
+    assert result["spread_ua"] == pytest.approx(0.18, abs=1e-4)
+    assert result["offset_ua"] == pytest.approx(1.3 + np.mean(PATTERN), abs=1e-4)
+
+
+def test_pedestal_blocked_common_mode_is_zero(tmp_path):
+    record = pedestal_record([0.0] * 17, offset=0.0, output_common=0.0)
+    held = measure.samples(record)
+    assert held.ideal_p[1] - held.ideal_n[1] == pytest.approx(-180 * UA)
+    assert held.ideal_p[1] + held.ideal_n[1] == pytest.approx(40 * UA)
+    result = figures("pedestal", write(tmp_path, record))
+    assert result["spread_ua"] == pytest.approx(0.0, abs=1e-4)
+    assert result["offset_ua"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_pedestal_needs_seventeen_settled(tmp_path):
+    fails("pedestal", write(tmp_path, pedestal_record(PATTERN[:16])))
+
+
+# step
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_step_error_against_third_sample(tmp_path, sign):
+    result = figures("step", write(tmp_path, step_record(sign)))
+    assert result["error_ua"] == pytest.approx(0.29, abs=1e-4)
+    assert result["settled_ua"] == pytest.approx(sign * 180.02, abs=1e-4)
+
+
+def test_step_start_is_the_ramp_start():
+    table = step_record()
+    time, iip, iin = measure.columns(table, ("time", "iip", "iin"))
+    edge = measure.find_step(time, iip - iin)
+    change = records.START + 4 * records.PERIOD + records.CHANGE
+    assert edge.start == pytest.approx(change - records.EDGE / 2, abs=1e-12)
+    assert edge.middle == pytest.approx(change, abs=1e-12)
+    assert edge.after - edge.before == pytest.approx(360 * UA)
+
+    # picosecond steps inside the ramp and solver noise on the flat parts
+    table = records.loop(0.6)
+    time = table["time"]
+    noise = 1e-15 * np.random.default_rng(5).standard_normal(time.size)
+    edge = measure.find_step(time, table["iip"] - table["iin"] + noise)
+    assert edge.middle == pytest.approx(records.START + records.PERIOD + 20 * NS, abs=1e-12)
+    assert edge.after - edge.before == pytest.approx(2 * UA, abs=1e-14)
+
+
+def test_step_needs_the_third_sample(tmp_path):
+    fails("step", write(tmp_path, step_record(samples=6)))
+
+
+# thd
+
+def test_thd_known_harmonics(tmp_path):
+    result = figures("thd", write(tmp_path, cached("thd")), cli=True)
+    expected = 10 * math.log10((0.08 ** 2 + 0.05 ** 2) / 160.0 ** 2)
+    assert result["thd_dbc"] == pytest.approx(expected, abs=0.1)
+    assert result["fund_ua"] == pytest.approx(160.0, rel=1e-6)
+
+
+def test_thd_pure_sine(tmp_path):
+    result = figures("thd", write(tmp_path, thd_record()))
+    assert result["thd_dbc"] < -100
+    assert result["fund_ua"] == pytest.approx(160.0, rel=1e-6)
+
+
+def test_thd_folds_high_harmonics():
+    record = sine(64, 100.0, ((5, 0.1), (9, 0.2)))
+    assert [measure.harmonic_bin(h, 7, 64) for h in range(2, 10)] == [14, 21, 28, 29, 22, 15, 8, 1]
+    thd_dbc, amplitude = measure.thd(record)
+    assert thd_dbc == pytest.approx(10 * math.log10(0.05 / 1e4), abs=0.01)
+    assert amplitude == pytest.approx(100.0)
+
+
+def test_thd_needs_64_samples(tmp_path):
+    fails("thd", write(tmp_path, thd_record(count=63, garbage=0)))
+
+
+def test_thd_fails_on_a_weak_fundamental(tmp_path):
+    fails("thd", write(tmp_path, thd_record(amplitude=20.0, harmonics=((3, 60.0),))))
+
+
+# loop_sample
+
+@pytest.mark.parametrize("zeta", [0.3, 0.999999, 1.0, 1.000001, 1.2, 20.0])
+def test_step_response_shape(zeta):
+    wn = 2 * np.pi * 20e6
+    tau = np.linspace(0, 300 * NS, 301)
+    expected = records.second_order(tau, zeta if zeta != 1.0 else 0.9999999, wn)
+    assert measure.step_response(tau, zeta, wn) == pytest.approx(expected, abs=1e-6)
+
+
+def crossover_margin(zeta, wn=1.0):
+    low, high = 1e-6 * wn, 1e3 * wn
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        gain = abs(wn ** 2 / (1j * middle * (1j * middle + 2 * zeta * wn)))
+        low, high = (middle, high) if gain > 1 else (low, middle)
+    s = 1j * low
+    return 180 + math.degrees(np.angle(wn ** 2 / (s * (s + 2 * zeta * wn))))
+
+
+@pytest.mark.parametrize("zeta", [0.1, 0.3, 0.6, 1.0, 1.2, 3.0])
+def test_phase_margin_formula(zeta):
+    assert measure.phase_margin(zeta) == pytest.approx(crossover_margin(zeta), abs=1e-6)
+
+
+@pytest.mark.parametrize("zeta, step", [(0.3, 2 * UA), (0.6, 2 * UA), (0.6, -2 * UA), (1.2, 2 * UA)])
+def test_loop_margin(tmp_path, zeta, step):
+    record = cached("loop_sample") if (zeta, step) == (0.6, 2 * UA) else records.loop(zeta, step=step)
+    result = figures("loop_sample", write(tmp_path, record), cli=record is cached("loop_sample"))
+    assert result["pm_deg"] == pytest.approx(measure.phase_margin(zeta), abs=2.0)
+    assert result["zeta"] == pytest.approx(zeta, rel=0.03)
+    assert result["overshoot_pct"] == pytest.approx(100 * measure.overshoot(zeta), abs=1.0)
+
+
+def test_loop_fit_rejects_a_poor_fit(tmp_path):
+    assert "residual" in fails("loop_sample", write(tmp_path, records.loop(0.6, ripple=0.1)))
+
+
+def test_loop_step_must_be_in_track(tmp_path):
+    step_at = records.START + records.PERIOD + records.TRACK + 40 * NS
+    assert "inside a track" in fails("loop_sample", write(tmp_path, records.loop(0.6, step_at=step_at)))
+
+
+def test_loop_response_must_be_visible(tmp_path):
+    assert "settles" in fails("loop_sample", write(tmp_path, records.loop(0.6, wn=2e10)))
+
+
+def test_loop_needs_the_whole_track(tmp_path):
+    table = records.loop(0.6)
+    keep = table["time"] < records.START + records.PERIOD + 150 * NS
+    fails("loop_sample", write(tmp_path, {name: values[keep] for name, values in table.items()}))
+
+
+# noise
+
+NOISE = "s4_frozen 3.0\ncopier_frozen 4.0\namp_frozen 1.0\ncopier_read 2.0\namp_read 2.0\n"
+
+
+def test_noise_figures(tmp_path):
+    path = tmp_path / "noise.dat"
+    path.write_text(NOISE)
+    code, _, stderr, result = run("noise", path, cli=True)
+    assert code == 0, stderr
+    assert "estimate" in stderr and ".noise" in stderr
+    total = math.sqrt(34.0)
+    assert result == {
+        "s4_frozen_na": 3.0, "copier_frozen_na": 4.0, "amp_frozen_na": 1.0,
+        "copier_read_na": 2.0, "amp_read_na": 2.0,
+        "total_na": pytest.approx(total, rel=1e-6),
+        "dr_db": pytest.approx(20 * math.log10(141421.356 / total), abs=1e-4),
+    }
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "s4_frozen 3.0\ncopier_frozen\n",
+    "s4_frozen 3.0\ncopier_frozen abc\n",
+    "s4_frozen 3.0\ncopier_frozen nan\n",
+    "s4_frozen 3.0\ncopier_frozen -1\n",
+    "s4_frozen 3.0\ns4_frozen 1.0\n",
+    "s4_frozen = 3.0\n",
+    "s4_frozen 0\n",
+])
+def test_noise_rejects(tmp_path, text):
+    path = tmp_path / "noise.dat"
+    path.write_text(text)
+    fails("noise", path)
+
+
+def test_psd_rms():
+    frequency = np.linspace(0, 1e9, 1001)
+    assert measure.psd_rms(frequency, np.full_like(frequency, 1e-24)) == pytest.approx(math.sqrt(1e-15))
+
+    corner = 1e6
+    frequency = np.concatenate(([0.0], np.geomspace(1.0, 1e12, 40000)))
+    lorentz = 1e-24 / (1 + (frequency / corner) ** 2)
+    expected = math.sqrt(1e-24 * corner * math.atan(1e12 / corner))
+    assert measure.psd_rms(frequency, lorentz) == pytest.approx(expected, rel=1e-5)
+
+    with pytest.raises(measure.MeasureError):
+        measure.psd_rms(frequency[::-1], lorentz[::-1])
+
+
+def test_psd_rms_read_window():
+    window = 100 * NS
+    assert measure.read_window_weight([0.0, 5e6, 1e7]) == pytest.approx([1.0, 4 / math.pi ** 2, 0.0], abs=1e-15)
+    frequency = np.linspace(0, 2000 / window, 400001)
+    white = np.full_like(frequency, 1e-24)
+    assert measure.psd_rms_read(frequency, white) == pytest.approx(math.sqrt(1e-24 / (2 * window)), rel=1e-3)
+
+
+# post.py inputs
+
+WAVEFORM_BENCHES = ["function", "pedestal", "step", "thd", "loop_sample"]
+
+
+def test_post_reads_the_run_folder(tmp_path):
+    write(tmp_path, cached("function"), name="function.dat")
+    result = figures("function", None, env={"SIGNOFF_DIR": str(tmp_path)}, cli=True)
+    assert result["error_ua"] == pytest.approx(0.0, abs=1e-4)
+    fails("pedestal", None, env={"SIGNOFF_DIR": str(tmp_path)}, cli=True)
+    fails("function", None, cli=True)
+
+
+def test_post_supply_sets_the_level(tmp_path):
+    path = write(tmp_path, cached("function"))
+    assert figures("function", path, env={"SIGNOFF_VDD": "3.3"})["error_ua"] == pytest.approx(0.0, abs=1e-4)
+    fails("function", path, env={"SIGNOFF_VDD": "10"})
+    fails("function", path, env={"SIGNOFF_VDD": "high"})
+
+
+def test_post_rejects_an_unknown_bench(tmp_path):
+    code, _, _, result = run("power", tmp_path / "power.dat", cli=True)
+    assert code == 2 and not result
+
+
+@pytest.mark.parametrize("bench", WAVEFORM_BENCHES + ["noise"])
+def test_post_missing_file(tmp_path, bench):
+    fails(bench, tmp_path / f"{bench}.dat", cli=True)
+
+
+@pytest.mark.parametrize("bench, column", [
+    ("function", "ion"), ("function", "phh"), ("pedestal", "iin"), ("step", "iip"),
+    ("thd", "phaz"), ("thd", "iop"), ("loop_sample", "vinn"), ("loop_sample", "phaz"),
+])
+def test_post_missing_column(tmp_path, bench, column):
+    assert "missing column" in fails(bench, write(tmp_path, cached(bench), drop=column))
+
+
+@pytest.mark.parametrize("bench", WAVEFORM_BENCHES)
+@pytest.mark.parametrize("token", ["1.0e-6x", "NaN"])
+def test_post_garbled_number(tmp_path, bench, token):
+    fails(bench, corrupt(write(tmp_path, cached(bench)), token), cli=token == "NaN")
+
+
+def test_post_needs_rows(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text(NGSPICE_HEAD)
+    for bench in ("function", "step"):
+        fails(bench, path)
