@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 READ_WINDOW = 100e-9
+SAMPLE_TO_READ = 200e-9
 SETTLE_TOLERANCE = 1e-9
 FULL_SCALE_RMS = 200e-6 / math.sqrt(2)
 HELD_COLUMNS = ("time", "iop", "ion", "iip", "iin", "phaz", "phh")
@@ -461,3 +462,76 @@ def read_window_weight(frequency, window=READ_WINDOW):
 
 def psd_rms_read(frequency, psd, window=READ_WINDOW):
     return psd_rms(frequency, np.asarray(psd, dtype=float) * read_window_weight(frequency, window))
+
+
+# noise spectra of the noise bench
+
+NOISE_PARTS = ("flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "igs", "rbulk", "rdrain",
+               "rgate", "rjund", "rjuns", "rsource", "rwell", "thermal", "1overf", "rs", "id")
+NOISE_GROUPS = (("s4", ("xs4a.", "xs4b.")), ("amp", ("xamp.",)), ("copier", ("xcore.",)),
+                ("bias", ("xbias.",)))
+
+
+def read_spectra(path):
+    with open(path) as handle:
+        header = handle.readline().split()
+    if not header or header[0] != "frequency":
+        raise MeasureError(f"{path}: the first column is not frequency")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(header) or data.shape[0] < 2:
+        raise MeasureError(f"{path}: {data.shape[1]} columns for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def device_spectra(spectra):
+    # ngspice writes each device's total and then its parts, named by suffix
+    devices = {}
+    for name, values in spectra.items():
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        device = name[len("onoise_"):]
+        if device.rsplit("_", 1)[-1] in NOISE_PARTS and "_" in device:
+            continue
+        devices[device] = values
+    if not devices:
+        raise MeasureError("no device noise in the spectra")
+    total = spectra.get("onoise_spectrum")
+    if total is None:
+        raise MeasureError("onoise_spectrum is missing")
+    summed = np.sqrt(sum(values ** 2 for values in devices.values()))
+    if not np.allclose(summed, total, rtol=0.02, atol=1e-30):
+        raise MeasureError("the device spectra do not add up to onoise_spectrum")
+    return devices
+
+
+def group_noise(frequency, devices, weight=None):
+    # rms of each group, from the squared spectral densities
+    power = {name: 0.0 for name, _ in NOISE_GROUPS}
+    power["frontend"] = 0.0
+    for device, density in devices.items():
+        group = next((name for name, keys in NOISE_GROUPS if any(key in device for key in keys)),
+                     "frontend")
+        psd = density ** 2 if weight is None else density ** 2 * weight
+        power[group] += psd_rms(frequency, psd) ** 2
+    return {name: math.sqrt(value) for name, value in power.items()}
+
+
+def cds_weight(frequency, delay=SAMPLE_TO_READ):
+    # noise slower than the time from the sampling instant to the read is held by the copier
+    # and the auto-zero and cancels, so below 1/(2 delay) the frozen and the read term each
+    # take half of the correlated double sampling weight 4 sin^2(pi f delay)
+    frequency = np.asarray(frequency, dtype=float)
+    return np.where(frequency < 0.5 / delay, 2 * np.sin(np.pi * frequency * delay) ** 2, 1.0)
+
+
+def noise_terms(track, hold, gm_loop):
+    if not (math.isfinite(gm_loop) and gm_loop > 0):
+        raise MeasureError(f"loop transconductance {gm_loop} is not positive")
+    frozen = group_noise(track["frequency"], device_spectra(track), cds_weight(track["frequency"]))
+    read = group_noise(hold["frequency"], device_spectra(hold),
+                       cds_weight(hold["frequency"]) * read_window_weight(hold["frequency"]))
+    terms = {f"{name}_frozen": value * gm_loop for name, value in frozen.items()}
+    terms.update({f"{name}_read": value for name, value in read.items() if name != "s4"})
+    return terms

@@ -31,16 +31,16 @@ xnnc nnc nnc vss vss sg13_hv_nmos w=1u l=2u
 
 * j source replica at 1/16, its gate taken from below the cascode
 xp1rep p1rep vbcm vdd vdd sg13_hv_pmos w=5u l=1u
-xp2rep vbcm vbp p1rep vdd sg13_hv_pmos w=5u l=0.5u
+xp2rep vbcm vbp p1rep vdd sg13_hv_pmos w=5u l=2u
 * tail replica, same structure on its own branch to keep switch kicks off vbtail
 xp3rep p3rep vbtail vdd vdd sg13_hv_pmos w=5u l=1u
-xp3cas vbtail vbp p3rep vdd sg13_hv_pmos w=5u l=0.5u
+xp3cas vbtail vbp p3rep vdd sg13_hv_pmos w=5u l=2u
 * j source cascode gate, sets about 0.7 v across p1
-xpbp vbp vbp vdd vdd sg13_hv_pmos w=1u l=2u
+xpbp vbp vbp vdd vdd sg13_hv_pmos w=0.6u l=2u
 
 * n2 gate, replica of n2 at 260 ua over a narrow n1 replica
-xn2rep vbn vbn n1rep vss sg13_hv_nmos w=1.5u l=0.5u
-xn1rep n1rep vbn vss vss sg13_hv_nmos w=0.4u l=1.5u
+xn2rep vbn vbn n1rep vss sg13_hv_nmos w=3u l=2u
+xn1rep n1rep vbn vss vss sg13_hv_nmos w=0.4u l=2u
 
 * x reference, 10 ua of the 20 ua, the rest runs through the follower's replica
 xxref vxref vxref vss vss sg13_hv_nmos w=1.2u l=2u
