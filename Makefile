@@ -7,7 +7,7 @@ dcfa_amp_parts := cells/dcfa_amp.spice
 bias_parts := cells/bias.spice
 clkgen_parts := cells/clkgen.spice
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists test signoff check pending clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -25,8 +25,20 @@ $(BUILD)/cells/%.spice: $$($$*_parts) cells/%.wires
 test:
 	python3 -m pytest -q tests
 
+# every configuration in signoff/, whole; the limits files are included by them
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists
-	signoff run signoff/isocash.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending, the figures and parts not yet met or built:"
+	@cat signoff/pending
+
+check: netlists
+	@status=0; $(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending || status=1; exit $$status
 
 clean:
 	rm -rf $(BUILD)/cells

@@ -8,7 +8,7 @@ vcm wc 0 0
 
 .control
 save v(inp) v(inn) v(wp) v(wn) v(xdut.phi_az)
-tran 0.1n 3.8u
+tran 0.5n 3.8u
 let vinp = v(inp)
 let vinn = v(inn)
 let iip = v(wp)*1e-6

@@ -1,4 +1,4 @@
-.subckt bias iref vbn vbp vbcm vbtail vcsref vdump vcm_amp ibamp vdd vss
+.subckt bias iref vbp vbcm vbtail vcsref vdump vcm_amp ibamp vdd vss
 
 * reference diode, one stage so the pin stays near 0.9 v
 xnref iref iref vss vss sg13_hv_nmos w=4u l=2u
@@ -19,7 +19,6 @@ xnm5 vgp iref vss vss sg13_hv_nmos w=4u l=2u
 * pmos master and sources
 xpm pm pm vdd vdd sg13_hv_pmos w=8u l=2u
 xpo1 nnc pm vdd vdd sg13_hv_pmos w=8u l=2u
-xpo2 vbn pm vdd vdd sg13_hv_pmos w=8u l=2u
 xpo3a vxref pm vdd vdd sg13_hv_pmos w=8u l=2u
 xpo3b vxref pm vdd vdd sg13_hv_pmos w=8u l=2u
 xpo4 vcsref pm vdd vdd sg13_hv_pmos w=8u l=2u
@@ -37,10 +36,6 @@ xp3rep p3rep vbtail vdd vdd sg13_hv_pmos w=5u l=1u
 xp3cas vbtail vbp p3rep vdd sg13_hv_pmos w=5u l=2u
 * j source cascode gate, sets about 0.7 v across p1
 xpbp vbp vbp vdd vdd sg13_hv_pmos w=0.6u l=2u
-
-* n2 gate, replica of n2 at 260 ua over a narrow n1 replica
-xn2rep vbn vbn n1rep vss sg13_hv_nmos w=3u l=2u
-xn1rep n1rep vbn vss vss sg13_hv_nmos w=0.4u l=2u
 
 * x reference, 10 ua of the 20 ua, the rest runs through the follower's replica
 xxref vxref vxref vss vss sg13_hv_nmos w=1.2u l=2u

@@ -1,4 +1,4 @@
-.subckt csh_copier xf xr d3f d3r pg vbn vbp vdd vss
+.subckt csh_copier xf xr d3f d3r pg vbp vbtail vdd vss
 
 * j sources
 * 80/1 keeps the gate load on ccm near 1 pF for both sides
@@ -12,8 +12,15 @@ xp2r xr vbp p1r vdd sg13_hv_pmos w=80u l=2u ng=8
 * n1f mirrors n3r and n1r mirrors n3f so that the sample loop is negative
 xn1f n1f d3r vss vss sg13_hv_nmos w=80u l=2u ng=8
 xn1r n1r d3f vss vss sg13_hv_nmos w=80u l=2u ng=8
-* cascodes, long for rout and wide so that n1 and n2 fit under 1.05 v at 260 ua
-xn2f xf vbn n1f vss sg13_hv_nmos w=80u l=2u ng=8
-xn2r xr vbn n1r vss sg13_hv_nmos w=80u l=2u ng=8
+* regulated cascodes, wide so that n1 and n2 fit under 1.05 v at 260 ua
+* a plain cascode gave only 14 meg at 0.6 v of vds, the boost raises it by the gain of xna
+xn2f xf g2f n1f vss sg13_hv_nmos w=80u l=2u ng=8
+xn2r xr g2r n1r vss sg13_hv_nmos w=80u l=2u ng=8
+* boost amplifiers, their vgs near vth sets about 0.65 v across n1
+xnaf g2f n1f vss vss sg13_hv_nmos w=20u l=1u ng=2
+xnar g2r n1r vss vss sg13_hv_nmos w=20u l=1u ng=2
+* 10 ua loads, 1/16 of the tail at the tail's gate bias
+xpaf g2f vbtail vdd vdd sg13_hv_pmos w=5u l=1u
+xpar g2r vbtail vdd vdd sg13_hv_pmos w=5u l=1u
 
 .ends csh_copier

@@ -2,9 +2,9 @@
 
 xcore inp inn outp outn dip din dop don
 + phi_az phi_s phi_t phi_h phi_d phi_c_b phi_r_b
-+ vbn vbp vbcm vcsref vdump vbtail vdd vss csh_core
++ vbp vbcm vcsref vdump vbtail vdd vss csh_core
 xamp dip din dop don vcm_amp ibamp vdd vss dcfa_amp
-xbias iref vbn vbp vbcm vbtail vcsref vdump vcm_amp ibamp vdd vss bias
+xbias iref vbp vbcm vbtail vcsref vdump vcm_amp ibamp vdd vss bias
 xclk clk2x rst_n phi_az phi_az_b phi_s phi_s_b phi_t phi_t_b phi_h phi_h_b
 + phi_r phi_r_b phi_d phi_d_b phi_c phi_c_b vdd vss clkgen
 
@@ -20,7 +20,6 @@ cw_phi_h phi_h vss 40f
 cw_phi_d phi_d vss 40f
 cw_phi_c_b phi_c_b vss 30f
 cw_phi_r_b phi_r_b vss 40f
-cw_vbn vbn vss 50f
 cw_vbp vbp vss 50f
 cw_vbcm vbcm vss 50f
 cw_vbtail vbtail vss 50f
