@@ -5,9 +5,9 @@
 xs1a xf phi_s va vss sg13_hv_nmos w=4u l=0.45u
 xs1b xr phi_s vb vss sg13_hv_nmos w=4u l=0.45u
 
-* input and dump, the dump wide because it holds x in reset
-xs3a inp phi_t xf vss sg13_hv_nmos w=4u l=0.45u
-xs3b inn phi_t xr vss sg13_hv_nmos w=4u l=0.45u
+* input and dump, wide: the pin follows x through s3 into the front end's 10 meg, and the dump holds x in reset
+xs3a inp phi_t xf vss sg13_hv_nmos w=8u l=0.45u
+xs3b inn phi_t xr vss sg13_hv_nmos w=8u l=0.45u
 xsda inp phi_d vdump vss sg13_hv_nmos w=8u l=0.45u
 xsdb inn phi_d vdump vss sg13_hv_nmos w=8u l=0.45u
 
