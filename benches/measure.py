@@ -261,6 +261,16 @@ def step_error(held, start):
     return float(abs(diff[first] - diff[first + 2])), float(diff[first + 2])
 
 
+def startup_error(held, release, index=8):
+    # the index-th sample whose sampling instant follows the release of rst_n
+    after = np.flatnonzero(held.instants > release)
+    if after.size < index:
+        raise MeasureError(f"{after.size} complete samples after the release, {index} needed")
+    k = int(after[index - 1])
+    error = max(abs(held.held_p[k] - held.ideal_diff[k] / 2), abs(held.held_n[k] + held.ideal_diff[k] / 2))
+    return error, float(held.instants[k])
+
+
 def harmonic_bin(harmonic, cycles, length):
     place = (cycles * harmonic) % length
     return min(place, length - place)
@@ -399,10 +409,16 @@ def fit_step_response(time, response, start, stop, origin, points=2000, iteratio
     )
 
 
-def loop_step(table, vdd=None, delay=2e-9, guard=5e-9):
+def loop_step(table, vdd=None, delay=2e-9, guard=5e-9, mode="differential"):
     time, vinp, vinn, iip, iin, phaz = columns(table, LOOP_COLUMNS)
+    if mode == "differential":
+        response, drive = vinp - vinn, iip - iin
+    elif mode == "common":
+        response, drive = (vinp + vinn) / 2, (iip + iin) / 2
+    else:
+        raise MeasureError(f"unknown loop mode {mode!r}")
     threshold = level(phaz, vdd)
-    step = find_step(time, iip - iin)
+    step = find_step(time, drive)
     if np.any(np.interp([step.start, step.end], time, phaz) <= threshold):
         raise MeasureError(f"the step at {step.start:.4e} s is not inside a track phase")
     falls = crossings(time, phaz, threshold)
@@ -418,7 +434,7 @@ def loop_step(table, vdd=None, delay=2e-9, guard=5e-9):
     if stop - start < 10 * delay:
         raise MeasureError(f"fit window of {stop - start:.3e} s is too short")
 
-    fit = fit_step_response(time, vinp - vinn, start, stop, step.middle)
+    fit = fit_step_response(time, response, start, stop, step.middle)
     size = abs(fit.amplitude)
     if not fit.converged:
         raise MeasureError(f"the step response fit did not converge "

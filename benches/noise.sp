@@ -72,6 +72,7 @@ vnoise dummy 0 dc 0 ac 1
 rnoise dummy 0 1k noisy=0
 
 .control
+echo "the noise figures of this bench are an estimate from .noise in static states"
 set wr_singlescale
 set wr_vecnames
 

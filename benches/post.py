@@ -43,6 +43,18 @@ def step(path, vdd):
     return [("error_ua", error * MICRO), ("settled_ua", settled * MICRO)]
 
 
+def startup(path, vdd):
+    table = measure.read_table(path)
+    time, vinp, vinn, rstn = measure.columns(table, ("time", "vinp", "vinn", "rstn"))
+    releases = measure.crossings(time, rstn, measure.level(rstn, vdd), edge="rising")
+    if releases.size != 1:
+        raise measure.MeasureError(f"rst_n rises {releases.size} times, once expected")
+    error, instant = measure.startup_error(measure.samples(table, vdd), releases[0])
+    note(f"release at {releases[0]:.4e} s, eighth sample at {instant:.4e} s")
+    return [("error_ua", error * MICRO), ("vinp_min", vinp.min()), ("vinp_max", vinp.max()),
+            ("vinn_min", vinn.min()), ("vinn_max", vinn.max())]
+
+
 def thd(path, vdd):
     samples = held(path, vdd)
     if len(samples) < 64:
@@ -51,8 +63,8 @@ def thd(path, vdd):
     return [("thd_dbc", thd_dbc), ("fund_ua", fundamental * MICRO)]
 
 
-def loop_sample(path, vdd):
-    edge, fit = measure.loop_step(measure.read_table(path), vdd)
+def loop_sample(path, vdd, mode="differential"):
+    edge, fit = measure.loop_step(measure.read_table(path), vdd, mode=mode)
     note(f"step of {(edge.after - edge.before) * MICRO:.3f} uA at {edge.middle:.4e} s, "
          f"fit wn {fit.wn:.4e} rad/s, residual {100 * fit.residual / abs(fit.amplitude):.2f}%")
     return [
@@ -77,7 +89,9 @@ BENCHES = {
     "pedestal": pedestal,
     "step": step,
     "thd": thd,
+    "startup": startup,
     "loop_sample": loop_sample,
+    "loop_copier_cm": lambda path, vdd: loop_sample(path, vdd, mode="common"),
     "noise": noise,
 }
 

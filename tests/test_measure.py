@@ -393,6 +393,27 @@ def test_loop_margin(tmp_path, zeta, step):
     assert result["overshoot_pct"] == pytest.approx(100 * measure.overshoot(zeta), abs=1.0)
 
 
+def common_mode_record(zeta):
+    # the differential record turned into a common-mode one: the sum of the pins carries
+    # the response and the sum of the inputs carries the step
+    table = records.loop(zeta)
+    common = dict(table)
+    common["vinn"] = 2.4 - table["vinn"]
+    common["iin"] = -table["iin"]
+    return common
+
+
+@pytest.mark.parametrize("zeta", [0.3, 1.2])
+def test_common_mode_loop_margin(tmp_path, zeta):
+    result = figures("loop_copier_cm", write(tmp_path, common_mode_record(zeta)))
+    assert result["pm_deg"] == pytest.approx(measure.phase_margin(zeta), abs=2.0)
+
+
+def test_common_mode_loop_ignores_a_differential_step(tmp_path):
+    # a differential record has no common-mode step to find
+    fails("loop_copier_cm", write(tmp_path, records.loop(0.6)))
+
+
 def test_loop_fit_rejects_a_poor_fit(tmp_path):
     assert "residual" in fails("loop_sample", write(tmp_path, records.loop(0.6, ripple=0.1)))
 
