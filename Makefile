@@ -7,7 +7,7 @@ dcfa_amp_parts := cells/dcfa_amp.spice
 bias_parts := cells/bias.spice
 clkgen_parts := cells/clkgen.spice
 
-.PHONY: all netlists test signoff check pending clean
+.PHONY: all netlists test signoff check pending plots clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -39,6 +39,10 @@ check: netlists
 	@status=0; $(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
+
+# the datasheet's plots, from the last whole run (needs matplotlib)
+plots:
+	python3 doc/plots.py $(BUILD)/signoff/isocash/spec doc
 
 clean:
 	rm -rf $(BUILD)/cells

@@ -9,7 +9,8 @@ isocash noise: static track and hold states, estimate of the held noise
 * closed and s5 open, so every node has a dc path. the copier's common mode then has no
 * feedback, and a bench servo that acts only below a microhertz sets i_cm to hold x at vdump.
 * the frozen noise is v(va,vb) integrated to 1 ghz times the differential transconductance
-* of the loop, found from two operating points with +-1 ua of input.
+* of the loop, found from two operating points with +-20 ua of input, large enough
+* against the tolerance of the operating point.
 *
 * hold, in the read window: s2 and the dump closed, s1, s3, s4 open. va, vb, dip and din keep
 * their track values through 1 gohm bench resistors, so the amplifier and c1 to c4 still
@@ -71,23 +72,30 @@ rkeepn din keepn 1g noisy=0
 vnoise dummy 0 dc 0 ac 1
 rnoise dummy 0 1k noisy=0
 
+* starting values for the operating point, from the track state at tt, without which ngspice
+* falls back to a transient that leaves the result on its capacitors
+.nodeset v(xcore.xf)=1.2 v(xcore.xr)=1.2 v(xcore.va)=1.2 v(xcore.vb)=1.2 v(xcore.vcs)=2.08
++ v(xcore.pg)=2.31 v(dip)=1.53 v(din)=1.53 v(dop)=1.53 v(don)=1.53
++ v(vbcm)=2.31 v(vbtail)=2.31 v(vbp)=1.51 v(vcsref)=2.09 v(vdump)=1.2 v(vcm_amp)=1.52
++ v(xbias.pm)=2.3 v(xbias.nnc)=1.23 v(xbias.vgp)=0.49 v(xbias.vxref)=1.2 v(iref)=0.92
+
 .control
 echo "the noise figures of this bench are an estimate from .noise in static states"
 set wr_singlescale
 set wr_vecnames
 
 * loop transconductance in track
-alter vdiff dc = 1
+alter vdiff dc = 20
 op
 let vd = v(xcore.va) - v(xcore.vb)
 set vd_plus = "$&vd"
-alter vdiff dc = -1
+alter vdiff dc = -20
 op
 let vd = v(xcore.va) - v(xcore.vb)
 set vd_minus = "$&vd"
 alter vdiff dc = 0
 op
-let gm_loop = 2e-6/($vd_plus - $vd_minus)
+let gm_loop = 40e-6/($vd_plus - $vd_minus)
 echo "gm_loop $&gm_loop" > noise_gm.txt
 let xcm = (v(xcore.xf) + v(xcore.xr))/2
 echo "track state, x common mode $&xcm, vcs $&v(xcore.vcs), p1 gates $&v(xcore.pg)"

@@ -7,9 +7,10 @@ xbuffer va vb vcs d3f d3r vbtail vdd vss csh_buffer
 xswitches inp inn xf xr va vb outp outn dip din dop don vcs cmt pg vbcm vcsref vdump
 + phi_az phi_s phi_t phi_h phi_d phi_c_b phi_r_b vdd vss csh_switches
 
-* hold capacitors, 1.2 pf keeps va under 3.6 pf with c1 and c3
-xca va vss cap_cmim w=28.2u l=28.2u
-xcb vb vss cap_cmim w=28.2u l=28.2u
+* hold capacitors, 3 pf: the frozen noise of the copier and the amplifier falls with the
+* bandwidth and with c1 and c3 against va, and the step still settles in 23 time constants
+xca va vss cap_cmim w=44.7u l=44.7u
+xcb vb vss cap_cmim w=44.7u l=44.7u
 
 * dcfa coupling, 0.8 pf each
 xc1 va dip cap_cmim w=23u l=23u
