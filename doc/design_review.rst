@@ -16,7 +16,7 @@ The plan of Isocash was reviewed before design work by readers who had only the 
      - AC and .noise had no operating point: the P1 gates see only Ccm in track, and VA, VB, dip and din see only capacitors in hold. The loops were linearised around a dead circuit, and a reset in track never refreshed Ccm.
      - high
      - Loops are measured on the clocked circuit from a current step at a port. .noise runs in static states in which every node has a DC path. Reset is track with the refresh closed.
-     - ``loop_sample`` bench and the fit tests of its post script. The ``noise`` deck prints X common mode, VCS and the P1 gates of its track state (1.204 V, 2.084 V and 2.309 V at tt). The comparison with the same nodes in a transient, and the benches of the other three loops, are not built yet.
+     - ``loop_sample`` bench and the fit tests of its post script. The ``noise`` deck prints X common mode, VCS and the P1 gates of its track state. ``loop_copier_cm`` measures the copier's common-mode loop on the clocked circuit. The comparison with the same nodes in a transient, and the benches of the two DCFA loops, are not built yet.
    * - R2
      - With N1f mirroring N3f the sample loop is positive and the copier latches. With C3 from dop to VA the DCFA hold loop is positive and the amplifier rails.
      - high
@@ -31,7 +31,7 @@ The plan of Isocash was reviewed before design work by readers who had only the 
      - The eighth sample after start-up fell while VDD was still ramping, and the front end charged its 2 pF to 10 V before any switch conducted.
      - high
      - rst_n rises 1 us after VDD is final, the eighth sample after release is scored, and the front end ramps with VDD and is clamped by the kit's diodes.
-     - ``startup`` bench, not built yet. The clocked benches ramp the front end with the supply and clamp it with the kit's diodes.
+     - ``startup`` bench at every corner, which also prints the extremes of V(inp) and V(inn).
    * - R5
      - S5 and the Ccm refresh at VCS (2.3 to 2.7 V) never conduct as NMOS at ss_cold.
      - high
@@ -41,7 +41,7 @@ The plan of Isocash was reviewed before design work by readers who had only the 
      - Step settling at ss_hot took 209 ns with 9 pF on X and VA.
      - high
      - VA under 3.6 pF, tau under 10 ns at ss_hot, 65 degrees as the target, slewing budgeted.
-     - ``step`` bench at every corner with the step 197 ns before phi_az falls. The variants at 180 and 160 ns are not run yet.
+     - ``step`` bench at every corner with the step 197 ns before phi_az falls. VA now carries about 5 pF, because 3 pF hold capacitors were needed for the noise, and the step still settles because the loop transconductance is higher than budgeted. The variants at 180 and 160 ns are not run yet.
    * - R7
      - Headroom at ss_hot: N2 goes into triode at +200 uA.
      - high
@@ -51,7 +51,7 @@ The plan of Isocash was reviewed before design work by readers who had only the 
      - Noise was underestimated and a kT/C term added to a wideband track .noise counts S4 twice.
      - high
      - k = 2, a 100 ns read window, the budget term by term, no kT/C on top of the track .noise.
-     - ``noise`` bench, which prints every term. The transient check with a seeded trrandom current is not built yet.
+     - ``noise`` bench, which prints every term apart and says that its figure is an estimate. The transient check with a seeded trrandom current is not built yet.
    * - R9
      - The CI time left out fault reruns, the serial layout chain and the model.
      - medium

@@ -12,11 +12,28 @@ With the dump node driven by an NMOS source follower, the operating point of the
 
 ## Common-mode error of the held outputs
 
-The first copier used 20/1 and 40/1 devices for N3 and N1. The held outputs then carried -3.6 uA of common mode each, because N1 sits at about 0.5 V of drain voltage against the 1 V of the N3 diodes and the mirror ratio fell 3% short of k = 2. N1 and N3 are now 2 um long, which brings the common-mode error to about -0.7 uA at tt (function bench, schematic).
+The first copier used 20/1 and 40/1 devices for N3 and N1. The held outputs then carried -3.6 uA of common mode each, because N1 sits at about 0.5 V of drain voltage against the 1 V of the N3 diodes and the mirror ratio fell 3% short of k = 2. N1 and N3 are now 2 um long. With the later regulated cascodes the common-mode error of the held outputs is -0.1 to -0.5 uA at tt (function bench, schematic).
 
-## Gain error from the copier output resistance
+## Pedestal spread above its limit
 
-With 0.5 um cascodes the copier's output resistance was 4.5 Mohm for both sides together, and the held error reached -0.158 uA at +180 uA (function bench at tt, schematic), so the pedestal spread would exceed its limit. P2 and N2 are now 80/2, which gives 12.8 Mohm at tt (operating-point sweep of the copier at 1.2 V, schematic) and -0.114 uA at +180 uA. This term still dominates the pedestal spread and is the first item for the next iteration of the copier.
+The pedestal spread is set by a gain error of the held current. The X nodes move by about 0.14 V per side between track and hold at full scale, and in track the input pins follow X into the front end's 10 Mohm. Four attempts are recorded, each with the schematic and its estimated wire loads.
+
+| Attempt | Change | Figure |
+|---|---|---|
+| 1 | P2 and N2 80/0.5, 4.5 Mohm of output resistance for both sides at tt | held error -0.158 uA at +180 uA (function bench, tt), about 0.35 uA of spread |
+| 2 | P2 and N2 80/2, 12.8 Mohm | -0.114 uA at +180 uA, spread 0.254 uA at tt (pedestal bench) |
+| 3 | regulated N cascodes (xnaf, xnar), 290 Mohm at tt | -0.093 uA at +180 uA, spread 0.206 uA at tt |
+| 4 | S3 8 um wide, so the pin follows X more closely | spread 0.195 uA at tt and 0.098 uA at ff_cold, but 0.40 uA at ss_hot and 0.29 uA at ss_cold |
+
+Scratch runs at tt showed that the front end's 10 Mohm gives -0.028 uA of the error at +180 uA, and that halving S1 leaves it unchanged, so the charge of S1 is not the cause. The rest (-0.065 uA at +180 uA at tt) is not yet found, and it grows at the slow corners. The row stays unmet in `signoff/pending`.
+
+## Frozen noise above its budget
+
+With 1.2 pF hold capacitors the dynamic range was 60.5 dB at ss_hot (noise bench, schematic, estimate), against 62 dB. The copier, buffer and S1 froze 121 nA at sampling at tt against a budget of 45 nA, and the amplifier 62 nA against 35 nA. CA and CB are now 3 pF. The copier's bandwidth falls with the added capacitance, and C1 and C3 couple less of the amplifier's noise into VA, so the estimate at ss_hot is 62.9 dB (scratch signoff sim of the noise bench). The step still settled to 2e-5 uA at ss_hot, and the sample loop's phase margin at ss_hot is 54 degrees (scratch signoff sim of the step and loop_sample benches). VA now carries about 5 pF, more than the 3.6 pF that the budget allowed, because the loop's transconductance is higher than the budget assumed, so its time constant stays under 10 ns.
+
+## Operating point of the noise bench
+
+The noise bench first measured the loop transconductance from two operating points with +-1 uA of input. ngspice found those points only through its transient fallback, which leaves the result on its capacitors, and the transconductance at tt came out at 1.08 mS with one set of capacitors and 2.09 mS with another. The bench now gives .nodeset values of the track state and uses +-20 uA. At tt the operating points then converge directly and give 1.09 mS. At ss_hot the fallback is still used, which signoff notes.
 
 ## Transient stalled on the kit's antenna diode
 
