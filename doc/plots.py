@@ -33,14 +33,14 @@ def pedestal(runs, output):
 
 def function(path, output):
     table = measure.read_table(path)
+    held = measure.samples(table)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.plot(table["time"] * 1e6, table["iop"] * UA, linewidth=0.6, label="outp")
-    axes.plot(table["time"] * 1e6, table["ion"] * UA, linewidth=0.6, label="outn")
     axes.plot(table["time"] * 1e6, (table["iip"] - table["iin"]) / 2 * UA, "k--", linewidth=0.6,
               label="half the differential input")
-    axes.set_xlabel("time (us)")
+    axes.plot(held.instants * 1e6, held.held_p * UA, "o", markersize=4, label="held outp")
+    axes.plot(held.instants * 1e6, held.held_n * UA, "s", markersize=4, label="held outn")
+    axes.set_xlabel("sampling instant (us)")
     axes.set_ylabel("current into the pin (uA)")
-    axes.set_ylim(-120, 120)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="lower right")
     figure.tight_layout()

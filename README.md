@@ -22,9 +22,26 @@ Isocash is a fully differential current sample-and-hold for the readout column o
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated in ngspice 45 with the kit's PSP models. None is from an extracted layout yet, because the core is not drawn. The run that made each figure is named in its row. Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
+Every figure below is from the schematic with estimated wire loads, simulated in ngspice 45 with the kit's PSP models. None is from an extracted layout yet, because the core is not drawn, and none is from the behavioural model, which is not built yet. Rows that are not met or not built are listed in `signoff/pending`, which CI prints. This section is the datasheet of the first whole circuit.
 
-RESULTS_TABLE
+The figures come from one `signoff run` of this circuit (the run of the commit that brought the 3 pF hold capacitors), except for the start-up at tt and ss_hot, which did not finish.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| Held error, DC levels and common-mode step (uA) | 4 | 0.56 | 1.72 | 0.95 | 0.71 | met |
+| Pedestal spread, 17 levels (uA) | 0.2 | 0.198 | 0.408 | 0.297 | 0.101 | not met |
+| Pedestal spread, worst of 16 mismatch seeds (uA) | 0.4 | 0.204 | | | | met |
+| Step -180 to +180 uA, error after 200 ns (uA) | 0.36 | 2e-5 | 2e-5 | 8e-5 | 2e-5 | met |
+| THD, 0.8 of full scale (dBc) | -60 | -70.6 | -66.7 | -70.6 | -73.8 | met |
+| Phase margin, sample loop (deg) | 50 | 67.7 | 54.5 | 63.6 | 68.8 | met |
+| Phase margin, copier common-mode loop (deg) | 50 | 71.9 | 69.1 | 70.3 | 70.5 | met |
+| Start-up, eighth sample after release (uA) | 4 | no value | no value | 0.58 | 0.69 | pending |
+| Dynamic range, estimate from .noise (dB) | 62 | | 62.9 | | | met |
+| Power (mW) | 5.5 | 2.59 | | | | met |
+
+The start-up runs at tt and ss_hot stall in ngspice on the kit's antenna diode that clamps the input pins, and are listed as pending. The DCFA loop benches, the behavioural model, the clock logic with its flow, the drawn core, the planted faults and the runs at the crossings of the ranges are not built yet and are listed there too. The stretch rows stand at -66.7 dBc of THD (met, against -66 dBc) and 62.9 dB of dynamic range (against 68 dB).
+
+The pedestal error is a pure gain error, largest at ss_hot (`doc/pedestal.png`). The held outputs at tt follow half the differential input, common mode removed (`doc/function_tt.png`). Both plots are drawn by `doc/plots.py` from the same run (`make plots`, which needs matplotlib).
 
 ## Blocks
 
