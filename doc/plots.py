@@ -28,7 +28,7 @@ def pedestal(runs, output):
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(output)
+    figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from a signoff run"})
 
 
 def function(path, output):
@@ -44,7 +44,7 @@ def function(path, output):
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
-    figure.savefig(output)
+    figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from a signoff run"})
 
 
 def main(argv):
