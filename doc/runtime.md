@@ -15,4 +15,4 @@ Each figure is the time of one ngspice run, single-threaded, taken from the run 
 | noise | two .noise sweeps | | 9 s | | |
 | power | 20.04 us | 265 s | | | |
 
-The whole `.ci/run` took 35 minutes of wall time and 193 CPU minutes. 40 of those minutes were the two stalled start-up runs, which then waited for a 20-minute time-out. The time-out of the start-up bench is now 10 minutes, which gives about 30 minutes of wall time, at the aim of 30 minutes. The mismatch runs of the pedestal and the THD bench are the longest items. A shorter record for the mismatch row is the first saving to take when the model, the logic flow and the layout chain join CI.
+That whole `.ci/run` took 35 minutes of wall time and 193 CPU minutes, 40 of them in the two stalled start-up runs, which waited for a 20-minute time-out. With the time-out of the start-up bench at 10 minutes, the next whole `.ci/run` on a fresh clone took 24.6 minutes of wall time and 170 CPU minutes, within the aim of 30 minutes. The mismatch runs of the pedestal and the THD bench are the longest items. A shorter record for the mismatch row is the first saving to take when the model, the logic flow and the layout chain join CI.
