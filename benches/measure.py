@@ -202,13 +202,16 @@ def held_error(held):
     return held.held_diff - held.ideal_diff
 
 
+def output_error(held):
+    # each output against half the differential input, so common mode that reaches it counts
+    half = held.ideal_diff / 2
+    return np.maximum(np.abs(held.held_p - half), np.abs(held.held_n + half))
+
+
 # bench figures
 
 def function_error(held, minimum=5):
-    mask = settled_only(held, minimum)
-    half = held.ideal_diff[mask] / 2
-    return float(max(np.max(np.abs(held.held_p[mask] - half)),
-                     np.max(np.abs(held.held_n[mask] + half))))
+    return float(np.max(output_error(held)[settled_only(held, minimum)]))
 
 
 def pedestal(held, minimum=17):
@@ -267,8 +270,7 @@ def startup_error(held, release, index=8):
     if after.size < index:
         raise MeasureError(f"{after.size} complete samples after the release, {index} needed")
     k = int(after[index - 1])
-    error = max(abs(held.held_p[k] - held.ideal_diff[k] / 2), abs(held.held_n[k] + held.ideal_diff[k] / 2))
-    return error, float(held.instants[k])
+    return float(output_error(held)[k]), float(held.instants[k])
 
 
 def harmonic_bin(harmonic, cycles, length):
