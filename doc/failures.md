@@ -37,8 +37,12 @@ The noise bench first measured the loop transconductance from two operating poin
 
 ## Transient stalled on the kit's antenna diode
 
-A transient with a 0.78 um dantenna on the front-end pin never finished: 50 ns of simulated time did not complete in 100 s, while the same deck without the diode ran in 1.3 s. The stall also appeared with a 5 um diode at ss_hot. The bench clamps are now 10 x 10 um dantenna and dpantenna diodes, which ran at all four corners.
+A transient with a 0.78 um dantenna on the front-end pin never finished: 50 ns of simulated time did not complete in 100 s, while the same deck without the diode ran in 1.3 s. The stall also appeared with a 5 um diode at ss_hot. The bench clamps are now 10 x 10 um dantenna and dpantenna diodes, which ran at all four corners in the clocked benches, where the pins pass the region quickly. In the start-up bench the pins rest near 0.1 V of reverse bias during the 5 us supply ramp, and the runs at tt and ss_hot still stall. Scratch runs traced the stall to the darea diode of the dantenna subcircuit, at any size from 0.78 to 30 um and with every solver option tried (gear or trapezoidal, reltol, gmin, rshunt, itl4, trtol). The start-up row stays pending for those two corners, and its bench now times out after 10 minutes.
 
 ## Operating point of the whole circuit
 
 ngspice could not find the operating point of the whole circuit with the supply up, even with the reset state applied, because gmin and source stepping fail on the bias and copier together. The clocked benches therefore ramp the supply and the front-end currents from 0 in 200 ns, so the analysis starts from the unpowered state and the reset holds the circuit in track until rst_n is released at 1125 ns.
+
+## Rows judged at every corner could not run
+
+The first whole run gave no value for any row judged at every corner, because the blocks had only a netlist key and signoff asked for their schematics as well. Each block now names its source files as its schematic beside the netlist with wire loads, which is still the one simulated.
