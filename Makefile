@@ -7,7 +7,7 @@ dcfa_amp_parts := cells/dcfa_amp.spice
 bias_parts := cells/bias.spice
 clkgen_parts := cells/clkgen.spice
 
-.PHONY: all netlists test signoff check pending plots clean
+.PHONY: all netlists test signoff check pending plots gain-terms clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -39,6 +39,11 @@ check: netlists
 	@status=0; $(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
+
+# the held gain error split into its terms, and the resistance at x, on the schematic
+gain-terms: netlists
+	@for corner in tt ss_hot; do for bench in gain_terms x_resistance; do \
+	  signoff sim signoff/isocash.toml $$bench --corner $$corner --schematic || exit 1; done; done
 
 # the datasheet's plots, from the last whole run (needs matplotlib)
 plots:
