@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 MICRO = 1e6
-TERM_COLUMNS = ("vinp", "vinn", "xf", "xr", "va", "vb", "is3a", "is3b", "ip2f", "ip2r", "in2f", "in2r")
+TERM_COLUMNS = ("vinp", "vinn", "xf", "xr", "va", "vb", "vcs", "pg", "is3a", "is3b", "ip2f", "ip2r",
+                "in2f", "in2r")
 RESISTANCE_COLUMNS = ("va", "xf", "xr", "ipf", "ipr", "inf", "inr")
 TERMS = ("front_end", "p_side", "n_side", "dcfa", "s2_opening", "other")
 # the hold proper ends where phi_h leaves 90% of the supply, before s2 starts to open
@@ -126,6 +127,9 @@ def gain_terms(table, vdd=None, window=measure.READ_WINDOW):
     high = int(index[np.flatnonzero(ideal == ideal.max())[-1]])
     if held.ideal_diff[high] - held.ideal_diff[low] <= 0:
         raise measure.MeasureError("the steady samples have one level only")
+    zero = index[np.abs(ideal) <= measure.SETTLE_TOLERANCE]
+    if zero.size == 0:
+        raise measure.MeasureError("no steady sample at zero input")
 
     ends = hold_ends(table, measure.level(table["phh"], vdd) * 2)
     values = {k: level_terms(table, held, k, ends, window) for k in (low, high)}
@@ -143,7 +147,18 @@ def gain_terms(table, vdd=None, window=measure.READ_WINDOW):
             terms=split(values[k], float(held.ideal_diff[k]), float(held.held_diff[k]), gm_loop),
             x_track=values[k]["x_track"], x_read=values[k]["x_read"],
             dcfa_peak=gm_loop * values[k]["v_peak"])
-    return levels, gm_loop
+    return levels, gm_loop, track_state(table, float(held.instants[zero[-1]]))
+
+
+def track_state(table, sample):
+    # common mode of x, vcs and the p1 gates at the end of the track of a zero sample
+    time = table["time"]
+    start, stop = sample - TRACK_GUARD - TRACK_SPAN, sample - TRACK_GUARD
+    return {
+        "xcm_track_v": measure.window_mean(time, (table["xf"] + table["xr"]) / 2, start, stop),
+        "vcs_track_v": measure.window_mean(time, table["vcs"], start, stop),
+        "pg_track_v": measure.window_mean(time, table["pg"], start, stop),
+    }
 
 
 def term_figures(levels, gm_loop):
@@ -230,13 +245,14 @@ def main(argv):
             raise measure.MeasureError("SIGNOFF_DIR is not set and no file was given")
         if mode == "terms":
             vdd = os.environ.get("SIGNOFF_VDD")
-            levels, gm_loop = gain_terms(measure.read_table(path), float(vdd) if vdd else None)
+            levels, gm_loop, state = gain_terms(measure.read_table(path),
+                                                float(vdd) if vdd else None)
             for label, level in levels.items():
                 note(f"{label} level {level.ideal * MICRO:.3f} uA, held error "
                      f"{(level.held - level.ideal) * MICRO:.5f} uA: "
                      + ", ".join(f"{term} {level.terms[term] * MICRO:.5f}" for term in TERMS)
                      + f"; the dcfa term peaked at {level.dcfa_peak * MICRO:.4f} uA before the read")
-            figures = term_figures(levels, gm_loop)
+            figures = term_figures(levels, gm_loop) + list(state.items())
         else:
             worst, rows = x_resistance(read_sweep(path))
             for level, side, kind, lowest, low, high in rows:

@@ -7,10 +7,16 @@ isocash noise: static track and hold states, estimate of the held noise
 *
 * track, frozen at the opening of s4: s1, s3, s4 closed, the dump open, the refresh and s6
 * closed and s5 open, so every node has a dc path. the copier's common mode then has no
-* feedback, and a bench servo that acts only below a microhertz sets i_cm to hold x at vdump.
-* the frozen noise is v(va,vb) integrated to 1 ghz times the differential transconductance
-* of the loop, found from two operating points with +-20 ua of input, large enough
-* against the tolerance of the operating point.
+* feedback of its own, and a bench servo does what the cmfb does in track: it draws the same
+* current from both x nodes until vcs equals vcsref. the servo senses and drives the common
+* mode only, so it leaves the differential noise alone, and it acts on x and not on the pins,
+* because from a poor starting point x rises above the gate of s3, which would cut it off.
+* in hold the amplifier returns dip and din to their auto-zero level, which moves va by
+* (1 + cp/c1) times that step, so what stays on va is v(va,vb) - (1 + cp/c1)*v(dip,din) at
+* the opening of s4. that difference, formed by noiseless controlled sources, is integrated
+* to 1 ghz and multiplied by the differential transconductance of the loop, from an ac
+* analysis of the track state at 1 khz. 1 + cp/c1 is the ratio of va to dip in an ac
+* analysis of the hold state, where dip sees only c1 and its own parasitics.
 *
 * hold, in the read window: s2 and the dump closed, s1, s3, s4 open. va, vb, dip and din keep
 * their track values through 1 gohm bench resistors, so the amplifier and c1 to c4 still
@@ -37,17 +43,15 @@ vpd phi_d 0 0
 vpc phi_c_b 0 {vdd}
 vpr phi_r_b 0 0
 
-* front ends at zero input, the common mode from the servo
+* front ends at zero input
 vdiff wd 0 0
 bwp wp 0 v = v(wd)/2
 bwn wn 0 v = -v(wd)/2
 xfep inp wp vdd 0 frontend
 xfen inn wn vdd 0 frontend
-eerror error 0 value = {1e3*((v(xcore.xf) + v(xcore.xr))/2 - v(vdump))}
-rservo error servo 1meg noisy=0
-cservo servo 0 1
-gservop inp 0 servo 0 1u
-gservon inn 0 servo 0 1u
+eerror error 0 value = {1e3*(v(xcore.vcs) - v(vcsref))}
+gservop xcore.xf 0 error 0 1u
+gservon xcore.xr 0 error 0 1u
 
 * converters without their resistor noise, which belongs to the next stage
 vsensep sensep 0 1.2
@@ -68,48 +72,46 @@ rkeepb xcore.vb keepb 1g noisy=0
 rkeepp dip keepp 1g noisy=0
 rkeepn din keepn 1g noisy=0
 
+* frozen quantity of the track state, the gain of efb is set to 1 + cp/c1 by the control
+efa fa 0 xcore.va xcore.vb 1
+efb fb 0 dip din 1
+
+* differential drive of the pins for the loop transconductance, and of va and vb for
+* 1 + cp/c1, each switched on by the control in its own state
+iacip 0 inp dc 0 ac 0
+iacin 0 inn dc 0 ac 0 180
+iacp 0 xcore.va dc 0 ac 0
+iacn 0 xcore.vb dc 0 ac 0 180
+
 * input of the noise analysis, an unconnected dummy
 vnoise dummy 0 dc 0 ac 1
 rnoise dummy 0 1k noisy=0
-
-* starting values for the operating point, from the track state at tt, without which ngspice
-* falls back to a transient that leaves the result on its capacitors
-.nodeset v(xcore.xf)=1.2 v(xcore.xr)=1.2 v(xcore.va)=1.2 v(xcore.vb)=1.2 v(xcore.vcs)=2.08
-+ v(xcore.pg)=2.31 v(dip)=1.53 v(din)=1.53 v(dop)=1.53 v(don)=1.53
-+ v(vbcm)=2.31 v(vbtail)=2.31 v(vbp)=1.51 v(vcsref)=2.09 v(vdump)=1.2 v(vcm_amp)=1.52
-+ v(xbias.pm)=2.3 v(xbias.nnc)=1.23 v(xbias.vgp)=0.49 v(xbias.vxref)=1.2 v(iref)=0.92
 
 .control
 echo "the noise figures of this bench are an estimate from .noise in static states"
 set wr_singlescale
 set wr_vecnames
 
-* loop transconductance in track
-alter vdiff dc = 20
+* track state and its loop transconductance, 1 a differential into the pins
 op
-let vd = v(xcore.va) - v(xcore.vb)
-set vd_plus = "$&vd"
-alter vdiff dc = -20
-op
-let vd = v(xcore.va) - v(xcore.vb)
-set vd_minus = "$&vd"
-alter vdiff dc = 0
-op
-let gm_loop = 40e-6/($vd_plus - $vd_minus)
-echo "gm_loop $&gm_loop" > noise_gm.txt
 let xcm = (v(xcore.xf) + v(xcore.xr))/2
 echo "track state, x common mode $&xcm, vcs $&v(xcore.vcs), p1 gates $&v(xcore.pg)"
+echo "xcm_v $&xcm" > noise_state.txt
+echo "vcs_v $&v(xcore.vcs)" >> noise_state.txt
+echo "pg_v $&v(xcore.pg)" >> noise_state.txt
 let supply = v(vdd)
 set supply = "$&supply"
 alter vkeepa dc = v(xcore.va)
 alter vkeepb dc = v(xcore.vb)
 alter vkeepp dc = v(dip)
 alter vkeepn dc = v(din)
-
-noise v(xcore.va, xcore.vb) vnoise dec 20 1 1g 1
-echo "track state, v(va,vb) rms $&onoise_total"
-setplot previous
-wrdata noise_track.dat all
+alter iacip acmag = 0.5
+alter iacin acmag = 0.5
+ac lin 1 1k 1k
+let gm_loop = 1/real(v(xcore.va) - v(xcore.vb))
+echo "gm_loop $&gm_loop" > noise_gm.txt
+alter iacip acmag = 0
+alter iacin acmag = 0
 
 * hold state
 alter vaz dc = 0
@@ -119,9 +121,31 @@ alter vph dc = $supply
 alter vpd dc = $supply
 op
 echo "hold state, va $&v(xcore.va), x $&v(xcore.xf), outp $&v(outp)"
+alter iacp acmag = 1
+alter iacn acmag = 1
+ac lin 1 1meg 1meg
+let ratio = (v(xcore.va) - v(xcore.vb))/(v(dip) - v(din))
+let k_dip = real(ratio)
+let k_phase = imag(ratio)/real(ratio)
+echo "hold state, va - vb over dip - din $&k_dip, quadrature part $&k_phase"
+echo "k_dip $&k_dip" >> noise_gm.txt
+alter iacp acmag = 0
+alter iacn acmag = 0
+alter efb gain = k_dip
 noise v(iout) vnoise dec 20 1 1g 1
 setplot previous
 wrdata noise_hold.dat all
+
+* track state
+alter vaz dc = $supply
+alter vps dc = $supply
+alter vpt dc = $supply
+alter vph dc = 0
+alter vpd dc = 0
+noise v(fa, fb) vnoise dec 20 1 1g 1
+echo "track state, frozen quantity rms $&onoise_total"
+setplot previous
+wrdata noise_track.dat all
 .endc
 
 .end

@@ -7,16 +7,18 @@ xbuffer va vb vcs d3f d3r vbtail vdd vss csh_buffer
 xswitches inp inn xf xr va vb outp outn dip din dop don vcs cmt pg vbcm vcsref vdump
 + phi_az phi_s phi_t phi_h phi_d phi_c_b phi_r_b vdd vss csh_switches
 
-* hold capacitors, 3 pf: the frozen noise of the copier and the amplifier falls with the
-* bandwidth and with c1 and c3 against va, and the step still settles in 23 time constants
-xca va vss cap_cmim w=44.7u l=44.7u
-xcb vb vss cap_cmim w=44.7u l=44.7u
+* dcfa coupling, 2.2 pf each: in auto-zero the amplifier holds their far plates, so they carry
+* most of the hold capacitance of va, and the noise of s4 and of the amplifier that stays on va
+* falls with their size
+xc1 va dip cap_cmim w=38.3u l=38.3u
+xc2 vb din cap_cmim w=38.3u l=38.3u
+xc3 va don cap_cmim w=38.3u l=38.3u
+xc4 vb dop cap_cmim w=38.3u l=38.3u
 
-* dcfa coupling, 0.8 pf each
-xc1 va dip cap_cmim w=23u l=23u
-xc2 vb din cap_cmim w=23u l=23u
-xc3 va don cap_cmim w=23u l=23u
-xc4 vb dop cap_cmim w=23u l=23u
+* hold capacitors to vss, 0.1 pf: va's capacitance is kept at 4.5 pf so that the loop's delay,
+* and with it the third harmonic of the held sine, stays as it was
+xca va vss cap_cmim w=8.2u l=8.2u
+xcb vb vss cap_cmim w=8.2u l=8.2u
 
 * cmfb capacitor, twice the gate load of both j sources
 xccm cmt pg cap_cmim w=36.5u l=36.5u

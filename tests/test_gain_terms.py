@@ -53,8 +53,9 @@ def clocked(levels, front_end=0.03 * UA, p_side=0.004 * UA, n_side=0.002 * UA, d
 
     swing = 0.23 / (200 * UA)
     gm = None
-    columns = {name: [] for name in ("iip", "iin", "vinp", "vinn", "xf", "xr", "va", "vb",
-                                     "is3a", "is3b", "ip2f", "ip2r", "in2f", "in2r", "iop", "ion")}
+    columns = {name: [] for name in ("iip", "iin", "vinp", "vinn", "xf", "xr", "va", "vb", "vcs",
+                                     "pg", "is3a", "is3b", "ip2f", "ip2r", "in2f", "in2r", "iop",
+                                     "ion")}
     starts = []
     for k, level in enumerate(levels):
         sign = np.sign(level)
@@ -70,12 +71,13 @@ def clocked(levels, front_end=0.03 * UA, p_side=0.004 * UA, n_side=0.002 * UA, d
         meter = (n_read - p_read) + sign * settle
 
         track = dict(iip=ideal / 2, iin=-ideal / 2, xf=1.2 + v_track / 2, xr=1.2 - v_track / 2,
-                     va=1.25 + v_track / 2, vb=1.25 - v_track / 2,
+                     va=1.25 + v_track / 2, vb=1.25 - v_track / 2, vcs=2.18 + 0.01 * sign,
+                     pg=1.98,
                      s3a=s3 / 2, s3b=-s3 / 2, ip2f=150 * UA, ip2r=150 * UA,
                      in2f=150 * UA + n_track / 2, in2r=150 * UA - n_track / 2,
                      iop=0.0, ion=0.0)
         sequence = dict(track, xf=0.4 if sign > 0 else 2.1, xr=2.1 if sign > 0 else 0.4,
-                        va=track["va"] + 0.05, vb=track["vb"] - 0.05)
+                        va=track["va"] + 0.05, vb=track["vb"] - 0.05, pg=2.3)
         hold = dict(track, xf=1.2 - sign * 0.02, xr=1.2 + sign * 0.02,
                     va=track["va"] + sign * dv / 2, vb=track["vb"] - sign * dv / 2,
                     ip2f=151 * UA + p_read / 2, ip2r=151 * UA - p_read / 2,
@@ -132,11 +134,11 @@ def expected(levels, front_end=0.03 * UA, p_side=0.004 * UA, n_side=0.002 * UA, 
 
 
 def figures_of(table):
-    levels, gm = gain_terms.gain_terms(table, VDD)
-    return dict(gain_terms.term_figures(levels, gm)), levels, gm
+    levels, gm, state = gain_terms.gain_terms(table, VDD)
+    return dict(gain_terms.term_figures(levels, gm)) | state, levels, gm
 
 
-@pytest.mark.parametrize("levels", [(-200, -200, 200), (200, 200, -200)])
+@pytest.mark.parametrize("levels", [(0, -200, 200), (0, 200, -200)])
 def test_terms_known_answer_in_both_orders(levels):
     table, gm = clocked(levels)
     figures, split, measured_gm = figures_of(table)
@@ -153,15 +155,20 @@ def test_terms_known_answer_in_both_orders(levels):
     assert figures["dx_track_v"] == pytest.approx(0.46, rel=1e-6)
     assert figures["dx_read_v"] == pytest.approx(-0.08, rel=1e-6)
 
+    # the track state of the zero sample, where the sign of the level is 0
+    assert figures["xcm_track_v"] == pytest.approx(1.2, rel=1e-9)
+    assert figures["vcs_track_v"] == pytest.approx(2.18, rel=1e-9)
+    assert figures["pg_track_v"] == pytest.approx(1.98, rel=1e-9)
+
 
 def test_each_term_lands_in_its_own_place():
     # unequal terms, each moved alone, so a swapped term or a factor of 2 is seen
-    base, gm = clocked((-200, 200), collapse=False)
+    base, gm = clocked((0, -200, 200), collapse=False)
     reference, _, _ = figures_of(base)
     for name, change in (("front_end", dict(front_end=0.06 * UA)), ("p_side", dict(p_side=0.008 * UA)),
                          ("n_side", dict(n_side=0.004 * UA)), ("dcfa", dict(dv=10e-6)),
                          ("other", dict(settle=0.002 * UA))):
-        table, _ = clocked((-200, 200), collapse=False, **change)
+        table, _ = clocked((0, -200, 200), collapse=False, **change)
         figures, _, _ = figures_of(table)
         for other in gain_terms.TERMS:
             key = f"{other}_ua"
@@ -172,7 +179,7 @@ def test_each_term_lands_in_its_own_place():
 
 
 def test_no_collapse_no_s2_term():
-    table, _ = clocked((-200, 200), collapse=False)
+    table, _ = clocked((0, -200, 200), collapse=False)
     figures, _, _ = figures_of(table)
     assert abs(figures["s2_opening_ua"]) < 1e-6
 
@@ -183,20 +190,26 @@ def test_one_level_fails():
         gain_terms.gain_terms(table, VDD)
 
 
+def test_no_zero_level_fails():
+    table, _ = clocked((-100, -200, 200))
+    with pytest.raises(measure.MeasureError, match="zero"):
+        gain_terms.gain_terms(table, VDD)
+
+
 def test_missing_column_fails():
-    table, _ = clocked((-200, 200))
+    table, _ = clocked((0, -200, 200))
     del table["in2r"]
     with pytest.raises(measure.MeasureError):
         gain_terms.gain_terms(table, VDD)
 
 
 def test_unsteady_sample_is_left_out():
-    # the input moves 100 ns before the last sampling instant, so only two samples count
-    table, _ = clocked((-200, -150, 200))
-    late = table["time"] > 2 * PERIOD + 160 * NS
+    # the input moves 100 ns before the last sampling instant, so that sample is left out
+    table, _ = clocked((0, -200, 150, 200))
+    late = table["time"] > 3 * PERIOD + 160 * NS
     table["iip"][late] += 1 * UA
-    levels, _ = gain_terms.gain_terms(table, VDD)
-    assert levels["high"].ideal == pytest.approx(-150 * UA)
+    levels, _, _ = gain_terms.gain_terms(table, VDD)
+    assert levels["high"].ideal == pytest.approx(150 * UA)
 
 
 def run_script(mode, path, vdd="3.0"):
@@ -206,7 +219,7 @@ def run_script(mode, path, vdd="3.0"):
 
 
 def test_script_prints_terms(tmp_path):
-    table, gm = clocked((-200, -200, 200))
+    table, gm = clocked((0, -200, 200))
     path = records.write_table(tmp_path / "gain_terms.dat", table)
     done = run_script("terms", path)
     assert done.returncode == 0, done.stderr
@@ -216,7 +229,7 @@ def test_script_prints_terms(tmp_path):
 
 
 def test_script_fails_on_garbled_record(tmp_path):
-    table, _ = clocked((-200, -200, 200))
+    table, _ = clocked((0, -200, 200))
     path = records.write_table(tmp_path / "gain_terms.dat", table)
     lines = path.read_text().splitlines()
     lines[400] = lines[400].replace("e", "x", 1)

@@ -118,12 +118,14 @@ def run_script(folder):
                           capture_output=True, text=True, timeout=60)
 
 
-def make_folder(folder, gm_text="gm_loop 0.001"):
+def make_folder(folder, gm_text="gm_loop 0.001\nk_dip 1.07",
+                state_text="xcm_v 1.29\nvcs_v 2.18\npg_v 1.98"):
     density = rc_density(FREQUENCY, 1e3, 1e-12)
     columns = spectra(FREQUENCY, {"n.xcore.xcopier.xn1f.nsg13_hv_nmos": density})
     write_spectra(folder / "noise_track.dat", FREQUENCY, columns)
     write_spectra(folder / "noise_hold.dat", FREQUENCY, columns)
     (folder / "noise_gm.txt").write_text(gm_text + "\n")
+    (folder / "noise_state.txt").write_text(state_text + "\n")
 
 
 def test_script_prints_dynamic_range(tmp_path):
@@ -134,16 +136,29 @@ def test_script_prints_dynamic_range(tmp_path):
     frozen = 1e-3 * math.sqrt(KT / 1e-12)
     assert float(figures["copier_frozen_na"]) == pytest.approx(frozen * 1e9, rel=0.02)
     assert float(figures["dr_db"]) < 20 * math.log10(measure.FULL_SCALE_RMS / frozen)
+    assert float(figures["k_dip"]) == pytest.approx(1.07)
+    assert float(figures["gm_loop_ms"]) == pytest.approx(1.0)
+    assert float(figures["vcs_v"]) == pytest.approx(2.18)
     assert "estimate" in done.stderr
 
 
-@pytest.mark.parametrize("damage", ["no_gm", "garbled_gm", "no_track", "garbled_track"])
+@pytest.mark.parametrize("damage", ["no_gm", "garbled_gm", "no_k", "small_k", "no_state",
+                                    "partial_state", "no_track", "garbled_track"])
 def test_script_fails_on_bad_input(tmp_path, damage):
     make_folder(tmp_path)
     if damage == "no_gm":
         (tmp_path / "noise_gm.txt").unlink()
     elif damage == "garbled_gm":
-        (tmp_path / "noise_gm.txt").write_text("gm_loop fast\n")
+        (tmp_path / "noise_gm.txt").write_text("gm_loop fast\nk_dip 1.07\n")
+    elif damage == "no_k":
+        (tmp_path / "noise_gm.txt").write_text("gm_loop 0.001\n")
+    elif damage == "small_k":
+        # 1 + cp/c1 below 1 means a wrong sign or a wrong node
+        (tmp_path / "noise_gm.txt").write_text("gm_loop 0.001\nk_dip 0.93\n")
+    elif damage == "no_state":
+        (tmp_path / "noise_state.txt").unlink()
+    elif damage == "partial_state":
+        (tmp_path / "noise_state.txt").write_text("xcm_v 1.29\nvcs_v\n")
     elif damage == "no_track":
         (tmp_path / "noise_track.dat").unlink()
     else:
