@@ -7,6 +7,7 @@ import numpy as np
 READ_WINDOW = 100e-9
 SAMPLE_TO_READ = 200e-9
 SETTLE_TOLERANCE = 1e-9
+QUIET_BEFORE_SAMPLE = 200e-9
 FULL_SCALE_RMS = 200e-6 / math.sqrt(2)
 HELD_COLUMNS = ("time", "iop", "ion", "iip", "iin", "phaz", "phh")
 LOOP_COLUMNS = ("time", "vinp", "vinn", "iip", "iin", "phaz")
@@ -135,6 +136,7 @@ class Samples:
     held_n: np.ndarray
     ideal_p: np.ndarray
     ideal_n: np.ndarray
+    quiet: np.ndarray
 
     def __len__(self):
         return len(self.instants)
@@ -175,19 +177,39 @@ def samples(table, vdd=None, window=READ_WINDOW):
     if late.size:
         raise MeasureError(f"phh does not fall between samples {late[0]} and {late[0] + 1}")
 
+    ideal_p = np.interp(instants, time, iip)
+    ideal_n = np.interp(instants, time, iin)
     return Samples(
         instants=instants,
         held_p=np.array([window_mean(time, iop, end - window, end) for end in ends]),
         held_n=np.array([window_mean(time, ion, end - window, end) for end in ends]),
-        ideal_p=np.interp(instants, time, iip),
-        ideal_n=np.interp(instants, time, iin),
+        ideal_p=ideal_p,
+        ideal_n=ideal_n,
+        quiet=np.array([quiet_time(time, iip, iin, instant, p, n)
+                        for instant, p, n in zip(instants, ideal_p, ideal_n)]),
     )
 
 
-def settled(held, tolerance=SETTLE_TOLERANCE):
-    mask = np.zeros(len(held), dtype=bool)
-    mask[1:] = ((np.abs(np.diff(held.ideal_p)) <= tolerance)
-                & (np.abs(np.diff(held.ideal_n)) <= tolerance))
+def quiet_time(time, iip, iin, instant, ideal_p, ideal_n, tolerance=SETTLE_TOLERANCE):
+    # how long both ideal inputs have stayed at their value of the sampling instant
+    before = time < instant
+    moved = before & ((np.abs(iip - ideal_p) > tolerance) | (np.abs(iin - ideal_n) > tolerance))
+    if not moved.any():
+        return float(instant - time[0])
+    last = int(np.flatnonzero(moved)[-1])
+    if last + 1 < time.size and time[last + 1] < instant:
+        # the input reaches its value between two points, so take the crossing of the tolerance
+        drift = max(abs(iip[last] - ideal_p), abs(iin[last] - ideal_n))
+        step = max(abs(iip[last] - iip[last + 1]), abs(iin[last] - iin[last + 1]))
+        share = (drift - tolerance) / step if step > 0 else 1.0
+        return float(instant - (time[last] + share * (time[last + 1] - time[last])))
+    return 0.0
+
+
+def settled(held, quiet=QUIET_BEFORE_SAMPLE):
+    # the first sample after the release of rst_n is never valid
+    mask = held.quiet >= quiet
+    mask[:1] = False
     return mask
 
 

@@ -2,17 +2,18 @@ isocash pedestal: 17 dc levels across full scale at 2 MS/s
 
 .include clocked.spice
 
-* -200 to +200 ua in 25 ua steps, each held for two periods
-vdiff wd 0 pwl(0 -200 1800n -200 1805n -175 2800n -175 2805n -150 3800n -150 3805n -125
-+ 4800n -125 4805n -100 5800n -100 5805n -75 6800n -75 6805n -50 7800n -50 7805n -25
-+ 8800n -25 8805n 0 9800n 0 9805n 25 10800n 25 10805n 50 11800n 50 11805n 75
-+ 12800n 75 12805n 100 13800n 100 13805n 125 14800n 125 14805n 150 15800n 150 15805n 175
-+ 16800n 175 16805n 200)
+* -200 to +200 ua in 25 ua steps, one period each. every change falls 50 ns into a hold,
+* so each level is sampled once, 450 ns after it was set
+vdiff wd 0 pwl(0 -200 1800n -200 1805n -175 2300n -175 2305n -150 2800n -150 2805n -125
++ 3300n -125 3305n -100 3800n -100 3805n -75 4300n -75 4305n -50 4800n -50 4805n -25
++ 5300n -25 5305n 0 5800n 0 5805n 25 6300n 25 6305n 50 6800n 50 6805n 75 7300n 75
++ 7305n 100 7800n 100 7805n 125 8300n 125 8305n 150 8800n 150 8805n 175 9300n 175
++ 9305n 200)
 vcm wc 0 0
 
 .control
 save v(xdut.phi_az) v(xdut.phi_h) v(wp) v(wn) i(v.xcp.vmeter) i(v.xcn.vmeter)
-tran 0.5n 18.05u
+tran 0.5n 10.05u 0 2n
 let iop = i(v.xcp.vmeter)
 let ion = i(v.xcn.vmeter)
 let iip = v(wp)*1e-6

@@ -8,7 +8,8 @@ TRACK = 250 * NS
 GAP = 2 * NS
 EDGE = 1 * NS
 START = 10 * NS
-CHANGE = 20 * NS
+# the input changes 150 ns before the sampling instant, so that sample is not settled
+CHANGE = 100 * NS
 SPIKE = 5 * UA
 SETTLE = 10 * NS
 TRACK_OFFSET = 30 * UA
@@ -51,7 +52,7 @@ def steps(time, changes, levels):
     return value
 
 
-def clocked(ideal_p, ideal_n, held_p, held_n, vdd=VDD, seed=1, spacing=2 * NS):
+def clocked(ideal_p, ideal_n, held_p, held_n, vdd=VDD, seed=1, spacing=2 * NS, change=CHANGE):
     ideal_p, ideal_n = list(ideal_p), list(ideal_n)
     held_p, held_n = list(held_p), list(held_n)
     count = len(ideal_p)
@@ -68,7 +69,7 @@ def clocked(ideal_p, ideal_n, held_p, held_n, vdd=VDD, seed=1, spacing=2 * NS):
     phaz_falls = phaz_rises + TRACK
     phh_rises = phaz_falls + GAP
     phh_falls = START + (periods + 1) * PERIOD - GAP
-    changes = phaz_rises[1:] + CHANGE
+    changes = phaz_rises[1:] + change
     hold_starts = phh_rises
     hold_stops = phaz_rises + PERIOD
 

@@ -297,6 +297,68 @@ def test_pedestal_needs_seventeen_settled(tmp_path):
     fails("pedestal", write(tmp_path, pedestal_record(PATTERN[:16])))
 
 
+# settled samples: the input unchanged for 200 ns before the sampling instant
+
+ONE_PERIOD_CHANGE = -200 * NS
+
+
+def one_period_pedestal(pattern=PATTERN, offset=1.3, garbage=5.0):
+    # one sample a level, each change 50 ns into the hold before it, behind a first hold
+    # after the release that is never valid
+    diffs = list(np.linspace(-180, 180, len(pattern)))
+    helds = [diffs[0] + garbage] + [d + offset + e for d, e in zip(diffs, pattern)]
+    diffs = [diffs[0]] + diffs
+    ideal_p = [(20 + d / 2) * UA for d in diffs]
+    ideal_n = [(20 - d / 2) * UA for d in diffs]
+    held_p = [(7 + h / 2) * UA for h in helds]
+    held_n = [(7 - h / 2) * UA for h in helds]
+    return records.clocked(ideal_p, ideal_n, held_p, held_n, change=ONE_PERIOD_CHANGE)
+
+
+def changing_levels(change, count=6, side="both"):
+    diffs = [10.0 * (k + 1) * (-1) ** k for k in range(count)]
+    ideal_p = [(d / 2 if side != "n" else 5.0) * UA for d in diffs]
+    ideal_n = [(-d / 2 if side != "p" else -5.0) * UA for d in diffs]
+    return records.clocked(ideal_p, ideal_n, ideal_p, ideal_n, change=change)
+
+
+@pytest.mark.parametrize("pattern", [PATTERN, PATTERN[::-1]])
+def test_pedestal_one_period_a_level(tmp_path, pattern):
+    held = measure.samples(one_period_pedestal(pattern))
+    assert list(measure.settled(held)) == [False] + [True] * 17
+    result = figures("pedestal", write(tmp_path, one_period_pedestal(pattern)))
+    assert result["spread_ua"] == pytest.approx(0.18, abs=1e-4)
+    assert result["offset_ua"] == pytest.approx(1.3 + np.mean(PATTERN), abs=1e-4)
+
+
+@pytest.mark.parametrize("quiet, expected", [(195 * NS, False), (205 * NS, True)])
+def test_settled_needs_200_ns_of_quiet_input(quiet, expected):
+    # the ramp of the change ends half an edge after its centre
+    change = records.TRACK - quiet - records.EDGE / 2
+    held = measure.samples(changing_levels(change))
+    assert held.quiet[1:] == pytest.approx(quiet, abs=0.01 * NS)
+    assert list(measure.settled(held)) == [False] + [expected] * (len(held) - 1)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_settled_watches_both_inputs(side):
+    held = measure.samples(changing_levels(records.CHANGE, side=side))
+    assert held.quiet[1:] == pytest.approx(records.TRACK - records.CHANGE - records.EDGE / 2,
+                                           abs=0.01 * NS)
+    assert not measure.settled(held).any()
+
+
+def test_first_sample_is_never_settled():
+    record = records.clocked([30 * UA] * 4, [-30 * UA] * 4, [30 * UA] * 4, [-30 * UA] * 4)
+    held = measure.samples(record)
+    assert held.quiet[0] > 200 * NS
+    assert list(measure.settled(held)) == [False, True, True, True]
+
+
+def test_pedestal_one_period_needs_seventeen_levels(tmp_path):
+    fails("pedestal", write(tmp_path, one_period_pedestal(PATTERN[:16])))
+
+
 # step
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
