@@ -7,8 +7,8 @@ dcfa_amp_parts := cells/dcfa_amp.spice
 bias_parts := cells/bias.spice
 clkgen_parts := cells/clkgen.spice
 
-.PHONY: all netlists test signoff check pending plots clean
-all: netlists
+.PHONY: all netlists layout picture test signoff check pending plots clean
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -22,20 +22,32 @@ $(BUILD)/cells/%.spice: $$($$*_parts) cells/%.wires
 	grep -q '^cw_' $@.tmp
 	mv $@.tmp $@
 
+# the drawn core; the kit's PCells come from its own python folder
+PYTHON_EXE ?= python3
+layout: $(BUILD)/layout/csh_core.gds
+
+$(BUILD)/layout/csh_core.gds: layout/csh_core.py $(csh_core_parts)
+	$(PYTHON_EXE) layout/csh_core.py $@ cells
+
+# doc/layout.png, committed, drawn from the GDS by layout/picture.py
+picture: $(BUILD)/layout/csh_core.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/layout.png \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
 test:
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole; the limits files are included by them
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending, the figures and parts not yet met or built:"
 	@cat signoff/pending
 
-check: netlists
+check: netlists layout
 	@status=0; $(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
@@ -45,4 +57,4 @@ plots:
 	python3 doc/plots.py $(BUILD)/signoff/isocash/spec doc
 
 clean:
-	rm -rf $(BUILD)/cells
+	rm -rf $(BUILD)/cells $(BUILD)/layout

@@ -1,0 +1,12 @@
+# run by klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG -rd lyp=LYP
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(lyp)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 800, 1300)
