@@ -7,7 +7,7 @@ dcfa_amp_parts := cells/dcfa_amp.spice
 bias_parts := cells/bias.spice
 clkgen_parts := cells/clkgen.spice
 
-.PHONY: all netlists layout picture test signoff check pending plots clean
+.PHONY: all netlists layout picture rules test signoff check pending plots clean
 all: netlists layout
 
 netlists: $(NETLISTS)
@@ -34,6 +34,10 @@ picture: $(BUILD)/layout/csh_core.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/layout.png \
 	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
+# the project's own measurement of LU.b and the wide-metal spacing on the core
+rules: $(BUILD)/layout/csh_core.gds
+	python3 layout/rules.py $<
+
 test:
 	python3 -m pytest -q tests
 
@@ -49,6 +53,7 @@ pending:
 
 check: netlists layout
 	@status=0; $(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
 

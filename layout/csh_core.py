@@ -22,10 +22,10 @@ TOP = "csh_core"
 # centre, "list" segments keep the order given, left to right
 BANDS = [
     [("centroid", ["xp1f", "xp1r", "xp3"]), ("centroid", ["xp2f", "xp2r"])],
-    [("list", ["xs4a", "xs2a", "xs3a", "xsda", "xs1a", "xs1b", "xsdb", "xs3b", "xs2b", "xs4b"]),
+    [("list", ["xs5", "xsrf", "xs6", "xpaf", "xpar"]),
+     ("list", ["xs4a", "xs2a", "xs3a", "xsda", "xs1a", "xs1b", "xsdb", "xs3b", "xs2b", "xs4b"]),
      ("centroid", ["xn2f", "xn2r", "xnaf", "xnar"])],
-    [("centroid", ["xn1f", "xn1r", "xn3r", "xn3f"])],
-    [("centroid", ["xp4f", "xp4r"]), ("list", ["xs5", "xsrf", "xs6", "xpaf", "xpar"])],
+    [("centroid", ["xn1f", "xn1r", "xn3r", "xn3f"]), ("centroid", ["xp4f", "xp4r"])],
 ]
 
 # capacitor array above the bands: rows from the bottom up, each given as its left half, which is
@@ -38,7 +38,7 @@ SUPPLIES = ["vss", "vdd"]
 # geometry in nm, on the 5 nm grid
 UNIT_GAP = 600
 SEGMENT_GAP = 4000
-BAND_GAP = 3400
+BAND_GAP = 3200
 PITCH = 700
 TRACK = 360
 STUB = 280
@@ -46,7 +46,7 @@ COLUMN = 360
 SUPPLY_COLUMN = 1000
 VIA = 190
 TIE = 600
-CAP_WIDTH = 9600
+CAP_WIDTH = 10000
 CAP_GAP = 2000
 DROP_OFFSET = 2500
 
@@ -423,13 +423,12 @@ def draw(devices, ports):
     for net in ports:
         if net not in wanted and net not in SUPPLIES and net not in net_tracks:
             fail(f"port {net} has no device")
-    taken = set(round(x / PITCH) for x in router.reserved)
-    for x in router.reserved:
-        taken.update({round(x / PITCH) - 1, round(x / PITCH) + 1})
+    taken = list(router.reserved)
 
-    def free(slot):
-        return slot not in taken
+    def free(x):
+        return all(abs(x - t) >= PITCH for t in taken)
 
+    # pairs (xf and xr, va and vb, inp and inn) get columns mirrored about the middle of their loads
     partners = {}
     for net in wanted:
         for a, b in (("f", "r"), ("a", "b"), ("p", "n")):
@@ -437,24 +436,22 @@ def draw(devices, ports):
                 partners[net] = net[:-1] + b
     for net in sorted(partners):
         other = partners[net]
-        if net in router.columns:
-            continue
-        offset = (abs(wanted[net]) + abs(wanted[other])) / 2 / PITCH
+        axis = snap((wanted[net] + wanted[other]) / 2)
         sign = -1 if wanted[net] <= wanted[other] else 1
-        best = None
-        for k in range(1, 400):
-            if free(k) and free(-k) and (best is None or abs(k - offset) < abs(best - offset)):
-                best = k
-        taken.update({best, -best})
-        router.columns[net] = sign * best * PITCH
-        router.columns[other] = -sign * best * PITCH
+        spread = abs(wanted[net] - wanted[other]) / 2
+        steps = [PITCH // 2 + k * (PITCH // 2) for k in range(800)]
+        best = min((d for d in steps if free(axis - d) and free(axis + d)), key=lambda d: abs(d - spread))
+        router.columns[net] = axis + sign * best
+        router.columns[other] = axis - sign * best
+        taken += [axis - best, axis + best]
     for net in sorted(wanted):
         if net in router.columns:
             continue
-        target = round(wanted[net] / PITCH)
-        best = min((s for s in range(target - 400, target + 400) if free(s)), key=lambda s: abs(s - target))
-        taken.add(best)
-        router.columns[net] = best * PITCH
+        target = snap(wanted[net])
+        candidates = [target + k * (PITCH // 2) for k in range(-800, 801)]
+        best = min((x for x in candidates if free(x)), key=lambda x: abs(x - target))
+        taken.append(best)
+        router.columns[net] = best
 
     # tracks reach their columns
     for (region, net), track in router.tracks.items():
@@ -468,15 +465,15 @@ def draw(devices, ports):
     column_points = {net: [] for net in router.columns}
     supply_points = {net: [] for net in SUPPLIES}
     for index, segments in enumerate(bands):
-        sd_nets = router.nets_in(("sd", index))
-        gate_nets = router.nets_in(("gate", index))
         base = y
-        sd_y = {net: base + TIE + 600 + TRACK // 2 + k * PITCH for k, net in enumerate(sd_nets)}
-        active = base + TIE + 600 + len(sd_nets) * PITCH + 1000
+        sd_slot, sd_count = pack(router, ("sd", index))
+        sd_y = {net: base + TIE + 600 + TRACK // 2 + k * PITCH for net, k in sd_slot.items()}
+        active = base + TIE + 600 + sd_count * PITCH + 1000
         tallest = max(slot["geometry"]["finger"] for s in segments for slot in s["slots"])
         gate_base = active + tallest + 520 + 600 + TRACK // 2
-        gate_y = {net: gate_base + k * PITCH for k, net in enumerate(gate_nets)}
-        top_tie = gate_base + max(len(gate_nets) - 1, 0) * PITCH + TRACK // 2 + 600
+        gate_slot, gate_count = pack(router, ("gate", index))
+        gate_y = {net: gate_base + k * PITCH for net, k in gate_slot.items()}
+        top_tie = gate_base + max(gate_count - 1, 0) * PITCH + TRACK // 2 + 600
         for net, ty in sd_y.items():
             draw_track(core, router.tracks[(("sd", index), net)]["xs"], ty)
             (supply_points if net in SUPPLIES else column_points).setdefault(net, []).append(ty)
@@ -488,12 +485,12 @@ def draw(devices, ports):
         y = top_tie + TIE + BAND_GAP
 
     # channel under the capacitors
-    channel_nets = router.nets_in("channel")
-    channel_y = {net: y + TRACK // 2 + k * PITCH for k, net in enumerate(channel_nets)}
+    channel_slot, channel_count = pack(router, "channel")
+    channel_y = {net: y + TRACK // 2 + k * PITCH for net, k in channel_slot.items()}
     for net, ty in channel_y.items():
         draw_track(core, router.tracks[("channel", net)]["xs"], ty)
         (supply_points if net in SUPPLIES else column_points).setdefault(net, []).append(ty)
-    stack_y = y + len(channel_nets) * PITCH + 800
+    stack_y = y + channel_count * PITCH + 800
     row_y = [stack_y + 2600]
     for row in row_names[:-1]:
         row_y.append(row_y[-1] + max(heights[n] for n in row) + CAP_GAP)
@@ -543,6 +540,23 @@ def draw(devices, ports):
         core.label("Metal3.text", x, bottom, net)
 
     return core, (left, bottom, right, array_top)
+
+
+def pack(router, region):
+    # tracks that do not overlap share a height, lowest free slot first
+    spans = sorted((min(router.tracks[(region, net)]["xs"]), max(router.tracks[(region, net)]["xs"]), net)
+                   for net in router.nets_in(region))
+    ends, slot = [], {}
+    for x0, x1, net in spans:
+        for k, end in enumerate(ends):
+            if end + 1000 + 600 <= x0:
+                ends[k] = x1
+                slot[net] = k
+                break
+        else:
+            slot[net] = len(ends)
+            ends.append(x1)
+    return slot, len(ends)
 
 
 def draw_track(core, xs, y):
@@ -627,7 +641,7 @@ def stack_down(core, x, y):
 
 def draw_tab(core, x, stack_y, plate_y, track_y, half=820):
     via_y = stack_y + 700
-    core.box("TopMetal1.drawing", x - half, via_y - 630, x + half, plate_y + 500)
+    core.box("TopMetal1.drawing", x - half, via_y - 630, x + half, plate_y + 1500)
     core.square("TopVia1.drawing", x, via_y, 420)
     core.box("Metal5.drawing", x - 310, stack_y - 200, x + 310, via_y + 310)
     stack_down(core, x, stack_y)
