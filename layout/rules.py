@@ -120,8 +120,10 @@ def wide_spacing(shapes, dbu):
         metal = shapes[layer]
         half = round(width / 2 / dbu)
         wide = metal.sized(-half).sized(half)
+        # no shielding: where both lines are wide, the edges of the wide copy coincide with the
+        # metal's own and would hide each other
         pairs = metal.separation_check(wide, round(space / dbu), False, db.Metrics.Euclidian, None,
-                                       round(run / dbu) + 1, None)
+                                       round(run / dbu) + 1, None, False)
         results.append({"rule": name, "layer": layer, "wide": wide.count(),
                         "errors": [p.bbox() for p in pairs.each()]})
     return results

@@ -128,6 +128,12 @@ def test_very_wide_line(tmp_path, space, fails):
     assert spacing(path, "M4.e") == []
 
 
+@pytest.mark.parametrize("space,fails", [(0.4, True), (0.6, False)])
+def test_two_wide_plates(tmp_path, space, fails):
+    path = draw(tmp_path / "plates.gds", lines("Metal5", 11, space, 20, other=11))
+    assert bool(spacing(path, "M5.f")) == fails
+
+
 def test_very_wide_needs_the_long_run(tmp_path):
     path = draw(tmp_path / "plate.gds", lines("Metal4", 11, 0.5, 9.5))
     assert spacing(path, "M4.f") == []

@@ -46,3 +46,15 @@ ngspice could not find the operating point of the whole circuit with the supply 
 ## Rows judged at every corner could not run
 
 The first whole run gave no value for any row judged at every corner, because the blocks had only a netlist key and signoff asked for their schematics as well. Each block now names its source files as its schematic beside the netlist with wire loads, which is still the one simulated.
+
+## Capacitor top plates left open
+
+The first capacitor array at 10 um columns extracted with both halves of Ccm unconnected, and LVS reported two cap_cmim top plates on nets of their own. The cmim PCell insets its TopMetal1 from the MIM edge by an amount that grows with the plate size (0.545 um on a 10 x 66.6 um plate, 0.16 um on the smaller ones), and the TopMetal1 tab from the channel stopped 0.5 um above the MIM edge. Each tab now runs 1.5 um over the plate.
+
+## TopMetal1 tab beside a MIM edge
+
+A TopMetal1 tab dropped into the 2 um gap between two columns of the same top plate faced both MIM edges at 0.18 um, and the kit's deck flagged MIM.e (TopMetal1 space to MIM, 0.6 um). A tab between two columns is now 5 um wide, so its edges lie over the plates.
+
+## Wide-plate spacing not seen by the own rule script
+
+The first rule script checked the space between each metal and its wide part with shielding on. Where both neighbours are wide, as between two MIM bottom plates, the coincident edges of the metal and of its wide copy shielded each other, and plates 0.4 um apart passed M5.f. Shielding is now off, and a test with two wide plates at 0.4 and 0.6 um covers it.
