@@ -234,7 +234,7 @@ def finger_units(device, mode):
 def unit_cell(core, kind, finger, length, fingers):
     name = "nmosHV" if kind == "n" else "pmosHV"
     cell = core.pcell(name, {"w": microns(finger * fingers), "l": microns(length), "ng": str(fingers)})
-    activ = [b for b in core.shapes_of(cell, "Activ.drawing")]
+    activ = core.shapes_of(cell, "Activ.drawing")
     area = activ[0]
     for b in activ[1:]:
         area += b
@@ -299,7 +299,6 @@ class Router:
     def __init__(self, core):
         self.core = core
         self.tracks = {}      # (region, net) -> {"y", "xs"}
-        self.points = {}      # net -> list of (x, y) where its column must pass a track
         self.reserved = []    # x of fixed Metal3 drops
         self.columns = {}
 
@@ -397,7 +396,7 @@ def draw(devices, ports):
         router.reserved.append(drop["x"])
     for region in regions:
         router.reserved.append(region["tab"])
-    for k, x in enumerate(side_x):
+    for x in side_x:
         router.reserved.append(snap(x + CAP_WIDTH / 2))
 
     # extents
