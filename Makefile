@@ -7,8 +7,8 @@ dcfa_amp_parts := cells/dcfa_amp.spice
 bias_parts := cells/bias.spice
 clkgen_parts := cells/clkgen.spice
 
-.PHONY: all netlists layout picture rules test signoff check pending plots clean
-all: netlists layout
+.PHONY: all netlists layout extracted picture rules test signoff check pending plots clean
+all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,17 @@ layout: $(BUILD)/layout/csh_core.gds
 $(BUILD)/layout/csh_core.gds: layout/csh_core.py $(csh_core_parts)
 	$(PYTHON_EXE) layout/csh_core.py $@ cells
 
+# magic's extraction, through signoff, with the fingers of each device merged into one instance.
+# signoff extract refuses a configuration whose own extraction is still missing, so it reads a
+# copy without that key
+extracted: $(BUILD)/layout/csh_core.pex.spice
+
+$(BUILD)/layout/csh_core.pex.spice: $(BUILD)/layout/csh_core.gds layout/merge_fingers.py signoff/isocash_core.toml
+	@mkdir -p $(@D)
+	grep -v '^extracted = ' signoff/isocash_core.toml > $(BUILD)/layout/magic.toml
+	signoff extract $(BUILD)/layout/magic.toml csh_core
+	python3 layout/merge_fingers.py $(BUILD)/extracted/csh_core.spice $@
+
 # doc/layout.png, committed, drawn from the GDS by layout/picture.py
 picture: $(BUILD)/layout/csh_core.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/layout.png \
@@ -44,14 +55,14 @@ test:
 # every configuration in signoff/, whole; the limits files are included by them
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists layout
+signoff: netlists layout extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending, the figures and parts not yet met or built:"
 	@cat signoff/pending
 
-check: netlists layout
+check: netlists layout extracted
 	@status=0; $(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
