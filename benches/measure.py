@@ -6,6 +6,8 @@ import numpy as np
 
 READ_WINDOW = 100e-9
 SAMPLE_TO_READ = 200e-9
+# S2 starts to open where phi_h leaves 90% of the supply, and the converter's read ends there
+READ_END_SHARE = 0.9
 SETTLE_TOLERANCE = 1e-9
 QUIET_BEFORE_SAMPLE = 200e-9
 FULL_SCALE_RMS = 200e-6 / math.sqrt(2)
@@ -91,13 +93,13 @@ def read_terms(path):
 
 # waveform primitives
 
-def level(phase, vdd=None):
+def level(phase, vdd=None, share=0.5):
     if vdd is not None:
-        return vdd / 2
+        return share * vdd
     high = float(np.max(phase))
     if high <= 0:
         raise MeasureError("phase never goes high")
-    return high / 2
+    return share * high
 
 
 def crossings(time, signal, threshold, edge="falling"):
@@ -153,7 +155,7 @@ class Samples:
 def samples(table, vdd=None, window=READ_WINDOW):
     time, iop, ion, iip, iin, phaz, phh = columns(table, HELD_COLUMNS)
     instants = crossings(time, phaz, level(phaz, vdd))
-    hold_ends = crossings(time, phh, level(phh, vdd))
+    hold_ends = crossings(time, phh, level(phh, vdd, READ_END_SHARE))
     if instants.size == 0:
         raise MeasureError("phaz never falls, no sampling instant")
 

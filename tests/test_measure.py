@@ -297,6 +297,35 @@ def test_pedestal_needs_seventeen_settled(tmp_path):
     fails("pedestal", write(tmp_path, pedestal_record(PATTERN[:16])))
 
 
+# the read window ends where S2 starts to open
+
+def collapsing(record, vdd=records.VDD):
+    # the held current falls to zero as S2 opens, between 90% and 50% of phi_h on its fall
+    table = dict(record)
+    falling = np.concatenate(([False], np.diff(table["phh"]) < 0))
+    share = np.clip((table["phh"] - 0.5 * vdd) / (0.4 * vdd), 0.0, 1.0)
+    share = np.where(falling, share, 1.0)
+    for name in ("iop", "ion"):
+        table[name] = table[name] * share
+    return table
+
+
+@pytest.mark.parametrize("held_p, held_n", [(90 * UA, -90 * UA), (-40 * UA, 70 * UA)])
+def test_read_window_ends_before_s2_opens(held_p, held_n):
+    record = records.clocked([held_p] * 3, [held_n] * 3, [held_p] * 3, [held_n] * 3,
+                             spacing=0.02 * NS)
+    held = measure.samples(collapsing(record))
+    # the grid puts the start of the collapse between two points, hence 2 na
+    assert held.held_p == pytest.approx([held_p] * 3, abs=2e-9)
+    assert held.held_n == pytest.approx([held_n] * 3, abs=2e-9)
+
+    # a window that ran on to the middle of the edge would lose 0.2 ns of the 100 ns
+    table = collapsing(record)
+    end = measure.crossings(table["time"], table["phh"], 0.5 * records.VDD)[0]
+    late = measure.window_mean(table["time"], table["iop"], end - measure.READ_WINDOW, end)
+    assert late == pytest.approx(held_p * (1 - 0.2 * NS / measure.READ_WINDOW), rel=0.05 * 0.002)
+
+
 # settled samples: the input unchanged for 200 ns before the sampling instant
 
 ONE_PERIOD_CHANGE = -200 * NS
