@@ -1,12 +1,13 @@
 * front end, one side: 1 v on wave is 1 ua into the pin
+* its output stage has a compliance of 0.3 v beyond either supply, outside which the current
+* folds back smoothly. the kit's antenna diodes first clamped the pin and stalled ngspice's
+* transient while a pin rested near 0.1 v of reverse bias in the supply ramp
 .subckt frontend pin wave vdd vss
-gsig vss pin wave vss 1u
+bsig vss pin i = 1u*v(wave)*(v(wave) > 0
++ ? 0.5*(1 + tanh((v(vdd) + 0.3 - v(pin))/0.05))
++ : 0.5*(1 + tanh((v(pin) - v(vss) + 0.3)/0.05)))
 rout pin vss 10meg
 cout pin vss 2p
-* 10 x 10 um clamps: the kit's default 0.78 um dantenna stalled ngspice's transient near
-* zero bias, and 5 um still stalled at ss_hot
-xclamp_n vss pin dantenna l=10u w=10u
-xclamp_p pin vdd dpantenna l=10u w=10u
 .ends frontend
 
 * column converter input, one side

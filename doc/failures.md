@@ -46,3 +46,7 @@ ngspice could not find the operating point of the whole circuit with the supply 
 ## Rows judged at every corner could not run
 
 The first whole run gave no value for any row judged at every corner, because the blocks had only a netlist key and signoff asked for their schematics as well. Each block now names its source files as its schematic beside the netlist with wire loads, which is still the one simulated.
+
+## Front end without the antenna diodes
+
+The start-up stall was removed by taking the kit's diodes out of the bench's front end. Its current source now models the compliance of a real output stage: the current folds back smoothly (a tanh over 50 mV) once the pin passes 0.3 V beyond either supply, so the pin stays inside the rails without a junction model. The start-up bench then ran at all four corners (signoff sim of the startup bench, schematic): 0.175 uA at tt, 1.17 uA at ss_hot, 0.58 uA at ss_cold and 0.69 uA at ff_cold, with the pins between -0.42 V and 2.63 V. In normal operation the fold-back is exactly 1, and the held values of the function bench at tt moved by at most 0.0008 uA.
