@@ -10,6 +10,7 @@ SETTLE_TOLERANCE = 1e-9
 FULL_SCALE_RMS = 200e-6 / math.sqrt(2)
 HELD_COLUMNS = ("time", "iop", "ion", "iip", "iin", "phaz", "phh")
 LOOP_COLUMNS = ("time", "vinp", "vinn", "iip", "iin", "phaz")
+KICK_COLUMNS = ("time", "vdop", "vdon", "ikp", "ikn", "phaz")
 TERM_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
 
@@ -448,6 +449,90 @@ def loop_step(table, vdd=None, delay=2e-9, guard=5e-9, mode="differential"):
     if fit.unsettled < 0.05:
         raise MeasureError("the response settles before the fit starts")
     return step, fit
+
+
+# loop charge kick
+
+@dataclass(frozen=True)
+class Pulse:
+    start: float
+    end: float
+    centroid: float
+    charge: float
+
+
+def find_pulse(time, drive, floor=0.01):
+    peak_index = int(np.argmax(np.abs(drive)))
+    peak = float(drive[peak_index])
+    if abs(peak) <= 1e-15:
+        raise MeasureError("no current pulse in the drive")
+
+    outside = np.abs(drive) <= floor * abs(peak)
+    left = peak_index
+    while left > 0 and not outside[left - 1]:
+        left -= 1
+    right = peak_index
+    while right < drive.size - 1 and not outside[right + 1]:
+        right += 1
+    if left == 0 or right == drive.size - 1:
+        raise MeasureError("the current pulse runs off the record")
+    if not (outside[:left].all() and outside[right + 1:].all()):
+        raise MeasureError("the drive holds more than one pulse")
+
+    span = slice(left - 1, right + 2)
+    charge = trapezoid(drive[span], time[span])
+    if charge * peak <= 0:
+        raise MeasureError("the current pulse has no net charge")
+    centroid = trapezoid(time[span] * drive[span], time[span]) / charge
+    return Pulse(float(time[left - 1]), float(time[right + 1]), float(centroid), float(charge))
+
+
+def loop_kick(table, vdd=None, delay=1e-9, guard=5e-9, before=10e-9, mode="differential"):
+    # the response of a two-pole loop to a charge kick at its output returns to its level
+    # along one minus the step response of the closed loop, so the step fit applies with
+    # the kick at the pulse's centroid
+    time, vdop, vdon, ikp, ikn, phaz = columns(table, KICK_COLUMNS)
+    if mode == "differential":
+        response, drive = vdop - vdon, ikp - ikn
+    elif mode == "common":
+        response, drive = (vdop + vdon) / 2, (ikp + ikn) / 2
+    else:
+        raise MeasureError(f"unknown loop mode {mode!r}")
+    pulse = find_pulse(time, drive)
+
+    threshold = level(phaz, vdd)
+    falls = crossings(time, phaz, threshold)
+    rises = crossings(time, phaz, threshold, edge="rising")
+    falls = falls[falls < pulse.start]
+    rises = rises[rises > falls[-1]] if falls.size else rises
+    if falls.size == 0 or rises.size == 0 or rises[0] < pulse.end:
+        raise MeasureError(f"the pulse at {pulse.start:.4e} s is not inside a hold phase that ends")
+    if pulse.start - before < falls[-1]:
+        raise MeasureError(f"the pulse comes {pulse.start - falls[-1]:.3e} s after the hold starts, "
+                           f"{before:.1e} s needed")
+
+    start = pulse.end + delay
+    stop = rises[0] - guard
+    if stop - start < 20 * delay:
+        raise MeasureError(f"fit window of {stop - start:.3e} s is too short")
+    baseline = window_mean(time, response, pulse.start - before, pulse.start)
+    fit = fit_step_response(time, response, start, stop, pulse.centroid)
+    kick = -fit.amplitude
+    size = abs(kick)
+    if not fit.converged:
+        raise MeasureError(f"the kick response fit did not converge "
+                           f"(last zeta {fit.zeta:.3g}, wn {fit.wn:.3e} rad/s)")
+    if size == 0:
+        raise MeasureError("no response to the kick")
+    if fit.residual > 0.05 * size:
+        raise MeasureError(f"fit residual is {100 * fit.residual / size:.1f}% of the kick in rms")
+    if fit.unsettled < 0.05:
+        raise MeasureError("the response settles before the fit starts")
+    if kick * pulse.charge <= 0:
+        raise MeasureError("the response moves against the charge of the kick")
+    if abs(fit.offset + fit.amplitude - baseline) > 0.25 * size:
+        raise MeasureError("the response does not return to its level before the kick")
+    return pulse, fit, kick
 
 
 # noise

@@ -74,6 +74,17 @@ def loop_sample(path, vdd, mode="differential"):
     ]
 
 
+def loop_dcfa(path, vdd, mode="differential"):
+    pulse, fit, kick = measure.loop_kick(measure.read_table(path), vdd, mode=mode)
+    note(f"kick of {pulse.charge * 1e15:.3f} fC at {pulse.centroid:.4e} s, "
+         f"fit wn {fit.wn:.4e} rad/s, residual {100 * fit.residual / abs(kick):.2f}%")
+    return [
+        ("pm_deg", measure.phase_margin(fit.zeta)),
+        ("zeta", fit.zeta),
+        ("kick_mv", kick * 1e3),
+    ]
+
+
 def noise(path, vdd):
     terms = measure.read_terms(path)
     total = measure.rss(terms.values())
@@ -92,6 +103,8 @@ BENCHES = {
     "startup": startup,
     "loop_sample": loop_sample,
     "loop_copier_cm": lambda path, vdd: loop_sample(path, vdd, mode="common"),
+    "loop_dcfa": loop_dcfa,
+    "loop_dcfa_cm": lambda path, vdd: loop_dcfa(path, vdd, mode="common"),
     "noise": noise,
 }
 

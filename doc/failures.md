@@ -50,3 +50,7 @@ The first whole run gave no value for any row judged at every corner, because th
 ## Front end without the antenna diodes
 
 The start-up stall was removed by taking the kit's diodes out of the bench's front end. Its current source now models the compliance of a real output stage: the current folds back smoothly (a tanh over 50 mV) once the pin passes 0.3 V beyond either supply, so the pin stays inside the rails without a junction model. The start-up bench then ran at all four corners (signoff sim of the startup bench, schematic): 0.175 uA at tt, 1.17 uA at ss_hot, 0.58 uA at ss_cold and 0.69 uA at ff_cold, with the pins between -0.42 V and 2.63 V. In normal operation the fold-back is exactly 1, and the held values of the function bench at tt moved by at most 0.0008 uA.
+
+## Amplifier common-mode loop under its margin
+
+The first run of the loop_dcfa_cm bench (10 fC of common-mode charge into dop and don 50 ns into a hold, schematic) showed the outputs' common mode ringing back with about 21% undershoot at tt. The second-order fit gives 46.4 degrees at tt, 49.4 at ss_hot, 47.9 at ss_cold and 42.7 at ff_cold, against the 50 degrees of the specification. The differential hold loop of the same amplifier is nearly first order (84 degrees or more at every corner). The amplifier is not changed yet, so the row stays in `signoff/pending`.
