@@ -7,10 +7,10 @@ dcfa_amp_parts := cells/dcfa_amp.spice
 bias_parts := cells/bias.spice
 clkgen_parts := cells/clkgen.spice
 
-.PHONY: all netlists test signoff check pending plots clean
+.PHONY: all netlists test signoff check pending plots clean loop-probe
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/benches/csh_core_probe.spice
 
 # the wire estimates go in just before the block's own .ends
 .SECONDEXPANSION:
@@ -20,6 +20,19 @@ $(BUILD)/cells/%.spice: $$($$*_parts) cells/%.wires
 	  'tolower($$1) == ".ends" && $$2 == name { while ((getline line < wires) > 0) print line } { print }' \
 	  $($*_parts) > $@.tmp
 	grep -q '^cw_' $@.tmp
+	mv $@.tmp $@
+
+# the core with the switches cut off x, for the loop-gain probe between x and s1. its parts
+# come along, because a deck that does not instantiate csh_core is not given them
+$(BUILD)/benches/csh_core_probe.spice: $(BUILD)/cells/csh_core.spice
+	@mkdir -p $(@D)
+	awk '/^\.subckt csh_core( |$$)/ { inside = 1; $$2 = "csh_core_probe sf sr" } \
+	  inside && $$1 == "xswitches" { for (i = 2; i <= NF; i++) \
+	    if ($$i == "xf") { $$i = "sf"; cut++ } else if ($$i == "xr") { $$i = "sr"; cut++ } } \
+	  inside && tolower($$1) == ".ends" { $$2 = "csh_core_probe"; inside = 0 } \
+	  { print } \
+	  END { if (cut != 2) { print "csh_core_probe: x is not cut at the switches" > "/dev/stderr"; exit 1 } }' \
+	  $< > $@.tmp
 	mv $@.tmp $@
 
 test:
@@ -39,6 +52,12 @@ check: netlists
 	@status=0; $(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
+
+# the sample loop's gain by double injection, beside the clocked loop_sample bench
+PROBE_CORNERS ?= tt,ss_hot
+loop-probe: netlists
+	signoff sim signoff/isocash.toml loop_probe --corner $(PROBE_CORNERS) --schematic -j 2 \
+	  --out $(BUILD)/signoff/loop_probe
 
 # the datasheet's plots, from the last whole run (needs matplotlib)
 plots:

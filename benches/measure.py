@@ -9,8 +9,8 @@ SAMPLE_TO_READ = 200e-9
 SETTLE_TOLERANCE = 1e-9
 FULL_SCALE_RMS = 200e-6 / math.sqrt(2)
 HELD_COLUMNS = ("time", "iop", "ion", "iip", "iin", "phaz", "phh")
-LOOP_COLUMNS = ("time", "vinp", "vinn", "iip", "iin", "phaz")
 KICK_COLUMNS = ("time", "vdop", "vdon", "ikp", "ikn", "phaz")
+PROBE_COLUMNS = ("frequency", "vx_re", "vx_im", "vs_re", "vs_im", "ix_re", "ix_im")
 TERM_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
 
@@ -20,14 +20,14 @@ class MeasureError(Exception):
 
 # data files
 
-def read_table(path):
+def read_table(path, first="time"):
     with open(path) as handle:
         lines = handle.read().splitlines()
     if not lines or not lines[0].split():
         raise MeasureError(f"{path} is empty")
     names = lines[0].split()
-    if names[0] != "time":
-        raise MeasureError(f"{path}: the first column is {names[0]!r}, not time")
+    if names[0] != first:
+        raise MeasureError(f"{path}: the first column is {names[0]!r}, not {first}")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated column names in {' '.join(names)}")
 
@@ -54,7 +54,7 @@ def read_table(path):
 
     time = data[:, 0]
     if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
-        raise MeasureError(f"{path}: time does not increase")
+        raise MeasureError(f"{path}: {first} does not increase")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -412,12 +412,13 @@ def fit_step_response(time, response, start, stop, origin, points=2000, iteratio
     )
 
 
-def loop_step(table, vdd=None, delay=2e-9, guard=5e-9, mode="differential"):
-    time, vinp, vinn, iip, iin, phaz = columns(table, LOOP_COLUMNS)
+def loop_step(table, vdd=None, delay=2e-9, guard=5e-9, mode="differential", nodes=("vinp", "vinn")):
+    time, iip, iin, phaz = columns(table, ("time", "iip", "iin", "phaz"))
+    positive, negative = columns(table, nodes)
     if mode == "differential":
-        response, drive = vinp - vinn, iip - iin
+        response, drive = positive - negative, iip - iin
     elif mode == "common":
-        response, drive = (vinp + vinn) / 2, (iip + iin) / 2
+        response, drive = (positive + negative) / 2, (iip + iin) / 2
     else:
         raise MeasureError(f"unknown loop mode {mode!r}")
     threshold = level(phaz, vdd)
@@ -533,6 +534,59 @@ def loop_kick(table, vdd=None, delay=1e-9, guard=5e-9, before=10e-9, mode="diffe
     if abs(fit.offset + fit.amplitude - baseline) > 0.25 * size:
         raise MeasureError("the response does not return to its level before the kick")
     return pulse, fit, kick
+
+
+# loop gain by double injection
+
+def double_injection(voltage_gain, current_gain):
+    # the voltage and current loop gains of one break, combined as 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
+    denominator = voltage_gain + current_gain + 2
+    if np.any(denominator == 0):
+        raise MeasureError("the voltage and current loop gains cancel")
+    return (voltage_gain * current_gain - 1) / denominator
+
+
+def probe_loop_gain(table):
+    # the voltage source sets v(s) - v(x) to 1, the unit current goes into the switch side s,
+    # and ix flows through the probe from s into x
+    frequency, vx_re, vx_im, vs_re, vs_im, ix_re, ix_im = columns(table, PROBE_COLUMNS)
+    vx, vs, ix = vx_re + 1j * vx_im, vs_re + 1j * vs_im, ix_re + 1j * ix_im
+    if np.any(vs == 0) or np.any(ix == 1):
+        raise MeasureError("the probe record has a zero on its switch side")
+    if frequency[0] <= 0:
+        raise MeasureError("the frequencies must be positive")
+    return frequency, double_injection(-vx / vs, ix / (1 - ix))
+
+
+@dataclass(frozen=True)
+class Margin:
+    degrees: float
+    crossover: float
+    low_gain: float
+
+
+def loop_margin(frequency, gain):
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, below 1")
+    # a negative loop starts near 0 degrees, or near -90 above its dominant pole
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if not -135 < phase[0] < 45:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.1f} degrees, so the loop is positive")
+
+    above = magnitude > 1
+    edges = np.flatnonzero(above[:-1] != above[1:])
+    if edges.size == 0:
+        raise MeasureError("the loop gain stays above 1 up to the last frequency")
+    margins = []
+    for index in edges:
+        low, high = np.log(frequency[index]), np.log(frequency[index + 1])
+        start, end = np.log(magnitude[index]), np.log(magnitude[index + 1])
+        share = start / (start - end)
+        crossover = math.exp(low + share * (high - low))
+        margins.append((180 + phase[index] + share * (phase[index + 1] - phase[index]), crossover))
+    worst, crossover = min(margins)
+    return Margin(float(worst), float(crossover), float(magnitude[0]))
 
 
 # noise

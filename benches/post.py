@@ -63,8 +63,8 @@ def thd(path, vdd):
     return [("thd_dbc", thd_dbc), ("fund_ua", fundamental * MICRO)]
 
 
-def loop_sample(path, vdd, mode="differential"):
-    edge, fit = measure.loop_step(measure.read_table(path), vdd, mode=mode)
+def loop_sample(path, vdd, mode="differential", nodes=("va", "vb")):
+    edge, fit = measure.loop_step(measure.read_table(path), vdd, mode=mode, nodes=nodes)
     note(f"step of {(edge.after - edge.before) * MICRO:.3f} uA at {edge.middle:.4e} s, "
          f"fit wn {fit.wn:.4e} rad/s, residual {100 * fit.residual / abs(fit.amplitude):.2f}%")
     return [
@@ -85,6 +85,16 @@ def loop_dcfa(path, vdd, mode="differential"):
     ]
 
 
+def loop_probe(path, vdd):
+    frequency, gain = measure.probe_loop_gain(measure.read_table(path, first="frequency"))
+    margin = measure.loop_margin(frequency, gain)
+    note(f"differential loop gain {20 * math.log10(margin.low_gain):.1f} dB at {frequency[0]:.3g} Hz")
+    return [
+        ("pm_deg", margin.degrees),
+        ("crossover_mhz", margin.crossover / 1e6),
+    ]
+
+
 def noise(path, vdd):
     terms = measure.read_terms(path)
     total = measure.rss(terms.values())
@@ -102,9 +112,10 @@ BENCHES = {
     "thd": thd,
     "startup": startup,
     "loop_sample": loop_sample,
-    "loop_copier_cm": lambda path, vdd: loop_sample(path, vdd, mode="common"),
+    "loop_copier_cm": lambda path, vdd: loop_sample(path, vdd, mode="common", nodes=("vinp", "vinn")),
     "loop_dcfa": loop_dcfa,
     "loop_dcfa_cm": lambda path, vdd: loop_dcfa(path, vdd, mode="common"),
+    "loop_probe": loop_probe,
     "noise": noise,
 }
 

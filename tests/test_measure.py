@@ -523,7 +523,7 @@ def test_post_missing_file(tmp_path, bench):
 
 @pytest.mark.parametrize("bench, column", [
     ("function", "ion"), ("function", "phh"), ("pedestal", "iin"), ("step", "iip"),
-    ("thd", "phaz"), ("thd", "iop"), ("loop_sample", "vinn"), ("loop_sample", "phaz"),
+    ("thd", "phaz"), ("thd", "iop"), ("loop_sample", "vb"), ("loop_sample", "phaz"),
 ])
 def test_post_missing_column(tmp_path, bench, column):
     assert "missing column" in fails(bench, write(tmp_path, cached(bench), drop=column))

@@ -54,3 +54,7 @@ The start-up stall was removed by taking the kit's diodes out of the bench's fro
 ## Amplifier common-mode loop under its margin
 
 The first run of the loop_dcfa_cm bench (10 fC of common-mode charge into dop and don 50 ns into a hold, schematic) showed the outputs' common mode ringing back with about 21% undershoot at tt. The second-order fit gives 46.4 degrees at tt, 49.4 at ss_hot, 47.9 at ss_cold and 42.7 at ff_cold, against the 50 degrees of the specification. The differential hold loop of the same amplifier is nearly first order (84 degrees or more at every corner). The amplifier is not changed yet, so the row stays in `signoff/pending`.
+
+## Phase margin of the sample loop read at the pins
+
+The loop_sample bench first fitted its second-order step to the input pins. The pins sit ahead of the pole of S1 against VA, so their response carries that pole as a zero, and at ss_hot it overshot by 9% and then settled slowly. The fit read 52.9 degrees, while the loop gain by double injection between X and S1 (loop_probe bench, static track state, schematic) gave 65.9 degrees. The closed-loop response of the static state, taken from an AC run, matched the clocked transient within 1%, so the difference lay in the fit and not in the state. The bench now fits the response at VA and VB, behind the pole, and reads 67.1 degrees at ss_hot.
