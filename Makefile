@@ -10,7 +10,9 @@ clkgen_parts := cells/clkgen.spice
 .PHONY: all netlists test signoff check pending plots clean loop-probe
 all: netlists
 
-netlists: $(NETLISTS) $(BUILD)/benches/csh_core_probe.spice
+BENCH_PARTS := $(addprefix $(BUILD)/benches/,csh_core_probe.spice clock_wires.spice core_devices.spice)
+
+netlists: $(NETLISTS) $(BENCH_PARTS)
 
 # the wire estimates go in just before the block's own .ends
 .SECONDEXPANSION:
@@ -33,6 +35,28 @@ $(BUILD)/benches/csh_core_probe.spice: $(BUILD)/cells/csh_core.spice
 	  { print } \
 	  END { if (cut != 2) { print "csh_core_probe: x is not cut at the switches" > "/dev/stderr"; exit 1 } }' \
 	  $< > $@.tmp
+	mv $@.tmp $@
+
+# the column's wires on the phase lines, for the clock generator's own benches
+$(BUILD)/benches/clock_wires.spice: cells/isocash.spice
+	@mkdir -p $(@D)
+	awk '$$1 ~ /^cw_phi_/ && $$3 == "vss" { $$3 = "0"; print; count++ } \
+	  END { if (count == 0) { print "clock_wires: no phase wires in isocash" > "/dev/stderr"; exit 1 } }' \
+	  $< > $@.tmp
+	mv $@.tmp $@
+
+# vds and vdsat of every transistor of the copier and the buffer, for the headroom bench.
+# the switches work in triode and are left out
+$(BUILD)/benches/core_devices.spice: $(BUILD)/cells/csh_core.spice
+	@mkdir -p $(@D)
+	awk 'FNR == NR { if ($$1 == ".subckt") name = $$2; \
+	    else if (name == "csh_core" && ($$NF == "csh_copier" || $$NF == "csh_buffer")) part[$$NF] = $$1; next } \
+	  $$1 == ".subckt" { inside = ($$2 in part) ? part[$$2] : ""; next } \
+	  inside != "" && $$1 ~ /^x/ && $$6 ~ /^sg13_hv_[np]mos$$/ { \
+	    device = "@n.xdut.xcore." inside "." $$1 ".n" $$6; \
+	    print ".save " device "[vds] " device "[vdss]"; count++ } \
+	  END { if (count == 0) { print "core_devices: no transistors found" > "/dev/stderr"; exit 1 } }' \
+	  $< $< > $@.tmp
 	mv $@.tmp $@
 
 test:

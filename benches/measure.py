@@ -23,6 +23,21 @@ class MeasureError(Exception):
 def read_table(path, first="time"):
     with open(path) as handle:
         lines = handle.read().splitlines()
+    return parse_table(path, lines, first)
+
+
+def read_runs(path, first="time"):
+    # ngspice appends one block, with its own header, for each run of a loop
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    starts = [number for number, line in enumerate(lines) if line.split()[:1] == [first]]
+    if not starts or any(line.strip() for line in lines[:starts[0]]):
+        raise MeasureError(f"{path} does not start with a header")
+    ends = starts[1:] + [len(lines)]
+    return [parse_table(path, lines[start:end], first, start) for start, end in zip(starts, ends)]
+
+
+def parse_table(path, lines, first="time", skipped=0):
     if not lines or not lines[0].split():
         raise MeasureError(f"{path} is empty")
     names = lines[0].split()
@@ -31,7 +46,8 @@ def read_table(path, first="time"):
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated column names in {' '.join(names)}")
 
-    rows = [(number, line.split()) for number, line in enumerate(lines[1:], start=2) if line.strip()]
+    rows = [(number, line.split()) for number, line in enumerate(lines[1:], start=skipped + 2)
+            if line.strip()]
     for number, tokens in rows:
         if len(tokens) != len(names):
             raise MeasureError(f"{path} line {number}: {len(tokens)} fields for {len(names)} columns")
@@ -295,6 +311,120 @@ def thd(record, cycles=7, harmonics=range(2, 10)):
     # an exact sine has no distortion power at all, so clamp to keep the figure finite
     thd_dbc = 10 * math.log10(max(ratio, 1e-30))
     return thd_dbc, 2 * abs(spectrum[cycles]) / record.size
+
+
+# review checks on the clocked circuit
+
+def track_mean(time, signal, instant, length=50e-9, guard=5e-9):
+    # mean over the end of the track that the sampling instant closes
+    return window_mean(time, signal, instant - guard - length, instant - guard)
+
+
+def around_step(held, edge):
+    before = np.flatnonzero(held.instants < edge.start)
+    after = np.flatnonzero(held.instants > edge.end)
+    if before.size == 0 or after.size == 0:
+        raise MeasureError(f"no sample on both sides of the step at {edge.start:.4e} s")
+    return int(before[-1]), int(after[0])
+
+
+def input_step(table, vdd=None):
+    time, iip, iin, in1f, in1r = columns(table, ("time", "iip", "iin", "in1f", "in1r"))
+    held = samples(table, vdd)
+    edge = find_step(time, iip - iin)
+    before, after = around_step(held, edge)
+    first, second = held.instants[before], held.instants[after]
+    return {
+        "input": (edge.after - edge.before) / 2,
+        "n1f": track_mean(time, in1f, second) - track_mean(time, in1f, first),
+        "n1r": track_mean(time, in1r, second) - track_mean(time, in1r, first),
+        "outp": held.held_p[after] - held.held_p[before],
+        "outn": held.held_n[after] - held.held_n[before],
+    }
+
+
+FOLLOW_COLUMNS = ("time", "iip", "iin", "phaz", "vcs", "pg", "xcm", "vcsref", "vbcm")
+
+
+def common_mode_follow(table, vdd=None):
+    time, iip, iin, phaz, vcs, pg, xcm, vcsref, vbcm = columns(table, FOLLOW_COLUMNS)
+    edge = find_step(time, (iip + iin) / 2)
+    instants = crossings(time, phaz, level(phaz, vdd))
+    before = instants[instants < edge.start]
+    after = instants[instants > edge.end]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError(f"no track on both sides of the step at {edge.start:.4e} s")
+    levels = {name: track_mean(time, signal, before[-1])
+              for name, signal in (("vcs", vcs), ("pg", pg), ("xcm", xcm), ("vcsref", vcsref),
+                                   ("vbcm", vbcm))}
+    vcs_step = track_mean(time, vcs, after[0]) - levels["vcs"]
+    pg_step = track_mean(time, pg, after[0]) - levels["pg"]
+    if abs(vcs_step) < 1e-4:
+        raise MeasureError(f"vcs moves by {vcs_step * 1e3:.3g} mV with the common-mode step")
+    return levels, vcs_step, pg_step
+
+
+def step_lead(table, vdd=None):
+    time, iip, iin = columns(table, ("time", "iip", "iin"))
+    edge = find_step(time, iip - iin)
+    held = samples(table, vdd)
+    later = held.instants[held.instants > edge.start]
+    if later.size == 0:
+        raise MeasureError(f"no sampling instant after the step at {edge.start:.4e} s")
+    return float(later[0] - edge.start)
+
+
+# headroom of the core's transistors
+
+DEVICE = re.compile(r"@n\.xdut\.xcore\.(.+)\.nsg13_hv_[np]mos\[(vds|vdss)\]$")
+HEADROOM_PHASES = ("xdut.phi_az", "xdut.phi_h", "wp", "wn")
+
+
+@dataclass(frozen=True)
+class Headroom:
+    device: str
+    margin: float
+    phase: str
+    level: float
+
+
+def headroom(table, vdd=None, settle=SAMPLE_TO_READ, track_guard=10e-9, hold_guard=50e-9):
+    # vds - vdsat of each device at the end of each track and in each read window, for the
+    # samples whose input has not moved for the settling time
+    time, phaz, phh, wp, wn = columns(table, ("time",) + HEADROOM_PHASES)
+    pairs = {}
+    for name in table:
+        match = DEVICE.match(name)
+        if match:
+            pairs.setdefault(match.group(1).replace(".", "_"), {})[match.group(2)] = table[name]
+    incomplete = [device for device, values in pairs.items() if len(values) != 2]
+    if not pairs or incomplete:
+        raise MeasureError(f"no vds and vdss pairs for {' '.join(incomplete) or 'any device'}")
+
+    instants = crossings(time, phaz, level(phaz, vdd))[1:]
+    hold_ends = crossings(time, phh, level(phh, vdd))
+    drive = wp - wn
+    points = []
+    for instant in instants:
+        ends = hold_ends[hold_ends > instant]
+        if ends.size == 0 or instant - settle < time[0]:
+            continue
+        now, earlier = np.interp([instant, instant - settle], time, drive)
+        if abs(now - earlier) > 1e-3:
+            continue
+        points.append(("track", instant - track_guard, now))
+        points.append(("hold", ends[0] - hold_guard, now))
+    if len({round(level_ua, 3) for _, _, level_ua in points}) < 17:
+        raise MeasureError(f"{len(points) // 2} settled samples cover fewer than 17 levels")
+
+    worst = []
+    for device, values in sorted(pairs.items()):
+        margins = [(float(np.interp(moment, time, np.abs(values["vds"]))
+                          - np.interp(moment, time, np.abs(values["vdss"]))), phase, level_ua)
+                   for phase, moment, level_ua in points]
+        margin, phase, level_ua = min(margins)
+        worst.append(Headroom(device, margin, phase, level_ua))
+    return sorted(worst, key=lambda item: item.margin)
 
 
 # loop step response
@@ -587,6 +717,60 @@ def loop_margin(frequency, gain):
         margins.append((180 + phase[index] + share * (phase[index + 1] - phase[index]), crossover))
     worst, crossover = min(margins)
     return Margin(float(worst), float(crossover), float(magnitude[0]))
+
+
+# reset release against the clock
+
+RESET_COLUMNS = ("time", "ck", "rstn", "t")
+
+
+def release_trial(table, vdd=None):
+    # one run: the offset of the clock edge after the release, and the delay from that
+    # edge to the fall of t, or None where t stays high in the record
+    time, clock, reset, toggle = columns(table, RESET_COLUMNS)
+    threshold = level(clock, vdd)
+    edges = crossings(time, clock, threshold, edge="rising")
+    releases = crossings(time, reset, threshold, edge="rising")
+    if edges.size != 1 or releases.size != 1:
+        raise MeasureError(f"a run has {edges.size} clock edges and {releases.size} releases, "
+                           "one each expected")
+    if toggle[0] <= threshold:
+        raise MeasureError("t is not high in reset")
+    falls = crossings(time, toggle, threshold)
+    if falls.size and falls[0] < edges[0]:
+        raise MeasureError(f"t falls at {falls[0]:.4e} s, before the clock edge")
+    delay = float(falls[0] - edges[0]) if falls.size else None
+    return float(edges[0] - releases[0]), delay
+
+
+@dataclass(frozen=True)
+class ResetWindow:
+    recovery: float
+    removal: float
+    delay: float
+
+
+def reset_window(trials, slack=0.1):
+    # recovery: the release must come this long before the edge for every later trial to
+    # toggle within (1 + slack) of the nominal delay. removal: the release must come this
+    # long after the edge for no trial to toggle on it
+    trials = sorted(trials, key=lambda trial: trial[0])
+    if len(trials) < 3:
+        raise MeasureError(f"{len(trials)} release trials, 3 or more needed")
+    offsets = np.array([offset for offset, _ in trials])
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("two trials release at the same offset")
+    nominal = trials[-1][1]
+    if nominal is None:
+        raise MeasureError("the earliest release does not toggle on the edge")
+    if trials[0][1] is not None:
+        raise MeasureError("the latest release still toggles on the edge")
+
+    clean = np.array([delay is not None and delay <= (1 + slack) * nominal for _, delay in trials])
+    missed = np.array([delay is None for _, delay in trials])
+    first_clean = int(np.flatnonzero(~clean)[-1]) + 1
+    last_missed = int(np.flatnonzero(~missed)[0]) - 1
+    return ResetWindow(float(offsets[first_clean]), float(-offsets[last_missed]), float(nominal))
 
 
 # noise

@@ -95,6 +95,44 @@ def loop_probe(path, vdd):
     ]
 
 
+def reset_window(path, vdd):
+    trials = [measure.release_trial(table, vdd) for table in measure.read_runs(path)]
+    window = measure.reset_window(trials)
+    note(f"{len(trials)} releases from {min(t[0] for t in trials) * NANO:.3f} to "
+         f"{max(t[0] for t in trials) * NANO:.3f} ns before the clock edge")
+    return [
+        ("recovery_ns", window.recovery * NANO),
+        ("removal_ns", window.removal * NANO),
+        ("delay_ns", window.delay * NANO),
+    ]
+
+
+def n1_step(path, vdd):
+    steps = measure.input_step(measure.read_table(path), vdd)
+    note(f"input step of {steps.pop('input') * MICRO:+.3f} uA into inp and out of inn")
+    return [(f"{name}_step_ua", value * MICRO) for name, value in steps.items()]
+
+
+def cmfb_follow(path, vdd):
+    levels, vcs_step, pg_step = measure.common_mode_follow(measure.read_table(path), vdd)
+    figures = [(f"{name}_v", value) for name, value in levels.items()]
+    return figures + [("vcs_step_mv", vcs_step * 1e3), ("pg_step_mv", pg_step * 1e3),
+                      ("follow", pg_step / vcs_step)]
+
+
+def step_lead(path, vdd):
+    lead = measure.step_lead(measure.read_table(path), vdd)
+    return step(path, vdd) + [("lead_ns", lead * NANO)]
+
+
+def headroom(path, vdd):
+    worst = measure.headroom(measure.read_table(path), vdd)
+    for item in worst[:5]:
+        note(f"{item.device}: {item.margin * 1e3:.0f} mV in {item.phase} at {item.level:+.0f} uA")
+    return [("worst_mv", worst[0].margin * 1e3)] + [(f"{item.device}_mv", item.margin * 1e3)
+                                                     for item in worst]
+
+
 def noise(path, vdd):
     terms = measure.read_terms(path)
     total = measure.rss(terms.values())
@@ -116,6 +154,11 @@ BENCHES = {
     "loop_dcfa": loop_dcfa,
     "loop_dcfa_cm": lambda path, vdd: loop_dcfa(path, vdd, mode="common"),
     "loop_probe": loop_probe,
+    "reset_window": reset_window,
+    "n1_step": n1_step,
+    "cmfb_follow": cmfb_follow,
+    "step_lead": step_lead,
+    "headroom": headroom,
     "noise": noise,
 }
 

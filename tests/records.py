@@ -155,7 +155,7 @@ def write_table(path, table, names=None):
     names = list(table) if names is None else names
     data = np.column_stack([table[name] for name in names])
     with open(path, "w") as handle:
-        handle.write(" " + "".join(f"{name:<18}" for name in names) + "\n")
+        handle.write(" " + " ".join(f"{name:<17}" for name in names) + "\n")
         for row in data:
             handle.write("".join(f"{value: .10e} " for value in row) + "\n")
     return path

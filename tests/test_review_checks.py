@@ -1,0 +1,174 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import records  # noqa: E402
+from records import CHANGE, EDGE, GAP, NS, PERIOD, START, TRACK, UA, VDD  # noqa: E402
+from test_measure import corrupt, fails, figures, step_record, write  # noqa: E402
+
+J = 160 * UA
+
+
+# n1_step
+
+def n1_record(sign=1.0):
+    ideal_p = [0.0] * 3 + [1 * UA] * 3
+    ideal_n = [-value for value in ideal_p]
+    held_p = [0.3 * UA + value for value in ideal_p]
+    held_n = [-0.2 * UA + value for value in ideal_n]
+    table = records.clocked(ideal_p, ideal_n, held_p, held_n)
+    table["in1f"] = J + sign * table["iip"]
+    table["in1r"] = J + 2 * UA + sign * table["iin"]
+    return table
+
+
+def test_n1_follows_the_input(tmp_path):
+    result = figures("n1_step", write(tmp_path, n1_record()))
+    assert result == {
+        "n1f_step_ua": pytest.approx(1.0, abs=1e-6), "n1r_step_ua": pytest.approx(-1.0, abs=1e-6),
+        "outp_step_ua": pytest.approx(1.0, abs=1e-6), "outn_step_ua": pytest.approx(-1.0, abs=1e-6),
+    }
+
+
+def test_n1_swapped_sign_shows(tmp_path):
+    result = figures("n1_step", write(tmp_path, n1_record(sign=-1.0)))
+    assert result["n1f_step_ua"] == pytest.approx(-1.0, abs=1e-6)
+    assert result["n1r_step_ua"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("column", ["in1f", "in1r", "iop", "phaz"])
+def test_n1_missing_column(tmp_path, column):
+    fails("n1_step", write(tmp_path, n1_record(), drop=column))
+
+
+def test_n1_garbled(tmp_path):
+    fails("n1_step", corrupt(write(tmp_path, n1_record()), "x"))
+
+
+# cmfb_follow
+
+def follow_record(vcs_move=0.02, pg_move=0.012):
+    periods = np.arange(4)
+    rises = START + periods * PERIOD
+    falls = rises + TRACK
+    step_at = falls[1] + 50 * NS
+    marks = np.concatenate((records.edge_marks(rises), records.edge_marks(falls), [step_at]))
+    time = records.uneven_grid(falls[-1] + 20 * NS, marks, np.random.default_rng(2), spacing=1 * NS)
+    common = records.steps(time, [step_at], [0.0, 20 * UA])
+    moved = common / (20 * UA)
+    return {
+        "time": time, "iip": 5 * UA + common, "iin": -5 * UA + common,
+        "phaz": records.edges(time, rises, falls),
+        "vcs": 2.1 + vcs_move * moved, "pg": 2.3 + pg_move * moved, "xcm": 1.2 + 0.01 * moved,
+        "vcsref": np.full_like(time, 2.09), "vbcm": np.full_like(time, 2.31),
+    }
+
+
+def test_follow_ratio(tmp_path):
+    result = figures("cmfb_follow", write(tmp_path, follow_record()))
+    assert result["follow"] == pytest.approx(0.6, abs=1e-6)
+    assert result["vcs_step_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert result["pg_step_mv"] == pytest.approx(12.0, abs=1e-6)
+    assert result["vcs_v"] == pytest.approx(2.1)
+    assert result["xcm_v"] == pytest.approx(1.2)
+    assert result["vbcm_v"] == pytest.approx(2.31)
+
+
+def test_frozen_gates_show(tmp_path):
+    result = figures("cmfb_follow", write(tmp_path, follow_record(pg_move=0.0)))
+    assert result["follow"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_still_vcs_fails(tmp_path):
+    fails("cmfb_follow", write(tmp_path, follow_record(vcs_move=0.0)))
+
+
+@pytest.mark.parametrize("column", ["pg", "vcs", "vcsref"])
+def test_follow_missing_column(tmp_path, column):
+    fails("cmfb_follow", write(tmp_path, follow_record(), drop=column))
+
+
+# step_lead
+
+def test_step_lead(tmp_path):
+    result = figures("step_lead", write(tmp_path, step_record()))
+    assert result["lead_ns"] == pytest.approx((TRACK - CHANGE + EDGE / 2) / NS, abs=1e-6)
+    assert result["error_ua"] == pytest.approx(0.29, abs=1e-4)
+
+
+# headroom
+
+LEVELS = [-200 + 25 * k for k in range(17)]
+
+
+def headroom_record(margins, levels=LEVELS):
+    # margins maps a device to a function of (phase, level) giving vds - vdsat in volts
+    count = len(levels) + 1
+    periods = np.arange(count + 1)
+    rises = START + periods * PERIOD
+    falls = rises + TRACK
+    hold_rises = falls + GAP
+    hold_falls = rises + PERIOD - GAP
+    changes = falls[:-1] + 50 * NS
+    marks = np.concatenate([records.edge_marks(values)
+                            for values in (rises, falls, hold_rises, hold_falls, changes)])
+    time = records.uneven_grid(hold_falls[count - 1] + 20 * NS, marks, np.random.default_rng(6),
+                               spacing=2 * NS)
+
+    drive = records.steps(time, changes[:len(levels)], [levels[0]] + list(levels))
+    table = {"time": time, "xdut.phi_az": records.edges(time, rises, falls),
+             "xdut.phi_h": records.edges(time, hold_rises, hold_falls),
+             "wp": drive / 2, "wn": -drive / 2}
+    index = np.clip(np.searchsorted(rises, time, side="right") - 1, 0, count)
+    in_track = time < falls[index]
+    # the track of period k takes sample k, which the following hold keeps
+    level_now = np.array([levels[min(max(k - 1, 0), len(levels) - 1)] for k in index])
+    for device, margin in margins.items():
+        vdsat = 0.25 + 0.001 * np.abs(level_now)
+        vds = vdsat + np.array([margin("track" if track else "hold", level)
+                                for track, level in zip(in_track, level_now)])
+        sign = -1.0 if "xp" in device else 1.0
+        table[f"@n.xdut.xcore.{device}.nsg13_hv_nmos[vds]"] = sign * vds
+        table[f"@n.xdut.xcore.{device}.nsg13_hv_nmos[vdss]"] = sign * vdsat
+    return table
+
+
+def memory(phase, level):
+    return 0.4 - (0.0015 * level if phase == "track" else 0.0)
+
+
+def cascode(phase, level):
+    return 0.35 + (0.0009 * level if phase == "hold" else 0.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_worst_device(tmp_path, order):
+    devices = [("xcopier.xn1f", memory), ("xbuffer.xp4r", cascode)][::order]
+    result = figures("headroom", write(tmp_path, headroom_record(dict(devices))))
+    assert result["xcopier_xn1f_mv"] == pytest.approx(100.0, abs=1e-3)
+    assert result["xbuffer_xp4r_mv"] == pytest.approx(170.0, abs=1e-3)
+    assert result["worst_mv"] == pytest.approx(100.0, abs=1e-3)
+
+
+def test_headroom_needs_seventeen_levels(tmp_path):
+    record = headroom_record({"xcopier.xn1f": memory}, levels=LEVELS[:16])
+    assert "17 levels" in fails("headroom", write(tmp_path, record))
+
+
+def test_headroom_needs_both_values(tmp_path):
+    record = headroom_record({"xcopier.xn1f": memory, "xbuffer.xp4r": cascode})
+    assert "xbuffer_xp4r" in fails("headroom", write(
+        tmp_path, record, drop="@n.xdut.xcore.xbuffer.xp4r.nsg13_hv_nmos[vdss]"))
+
+
+@pytest.mark.parametrize("column", ["xdut.phi_az", "xdut.phi_h", "wp"])
+def test_headroom_missing_column(tmp_path, column):
+    fails("headroom", write(tmp_path, headroom_record({"xcopier.xn1f": memory}), drop=column))
+
+
+def test_headroom_garbled(tmp_path):
+    fails("headroom", corrupt(write(tmp_path, headroom_record({"xcopier.xn1f": memory})), "1..2"))
