@@ -7,7 +7,8 @@ dcfa_amp_parts := cells/dcfa_amp.spice
 bias_parts := cells/bias.spice
 clkgen_parts := cells/clkgen.spice
 
-.PHONY: all netlists test signoff check pending plots clean loop-probe
+.PHONY: all netlists test signoff check pending plots clean loop-probe review
+.PHONY: review-n1 review-cmfb review-step review-headroom review-reset
 all: netlists
 
 BENCH_PARTS := $(addprefix $(BUILD)/benches/,csh_core_probe.spice clock_wires.spice core_devices.spice)
@@ -82,6 +83,26 @@ PROBE_CORNERS ?= tt,ss_hot
 loop-probe: netlists
 	signoff sim signoff/isocash.toml loop_probe --corner $(PROBE_CORNERS) --schematic -j 2 \
 	  --out $(BUILD)/signoff/loop_probe
+
+# checks of the design review that no row holds; each run leaves its figures in its folder
+SIM := signoff sim signoff/isocash.toml
+
+review: review-n1 review-cmfb review-step review-headroom review-reset
+
+review-n1: netlists
+	$(SIM) n1_step --corner tt --schematic --out $(BUILD)/signoff/n1_step
+
+review-cmfb: netlists
+	$(SIM) cmfb_follow --corner ss_cold,ff_cold,tt,ss_hot -j 2 --out $(BUILD)/signoff/cmfb_follow
+
+review-step: netlists
+	$(SIM) step_lead --corner ss_hot --at lead=180n,160n -j 2 --out $(BUILD)/signoff/step_lead
+
+review-headroom: netlists
+	$(SIM) headroom --corner ss_hot,ss_cold --schematic -j 2 --out $(BUILD)/signoff/headroom
+
+review-reset: netlists
+	$(SIM) reset_window --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out $(BUILD)/signoff/reset_window
 
 # the datasheet's plots, from the last whole run (needs matplotlib)
 plots:

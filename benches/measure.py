@@ -20,10 +20,34 @@ class MeasureError(Exception):
 
 # data files
 
-def read_table(path, first="time"):
+def read_table(path, first="time", repeated_scale=False):
     with open(path) as handle:
         lines = handle.read().splitlines()
+    if repeated_scale:
+        lines = drop_repeated_scale(path, lines, first)
     return parse_table(path, lines, first)
+
+
+def drop_repeated_scale(path, lines, first):
+    # wrdata of saved device values and node voltages writes the scale once for each group
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if index == 0 or name != first]
+    if len(keep) == len(names):
+        return lines
+    repeats = [index for index in range(1, len(names)) if names[index] == first]
+    result = [" ".join(names[index] for index in keep)]
+    for number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if len(tokens) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(tokens)} fields for {len(names)} columns")
+        if any(tokens[index] != tokens[0] for index in repeats):
+            raise MeasureError(f"{path} line {number}: the repeated {first} columns differ")
+        result.append(" ".join(tokens[index] for index in keep))
+    return result
 
 
 def read_runs(path, first="time"):

@@ -126,7 +126,7 @@ def step_lead(path, vdd):
 
 
 def headroom(path, vdd):
-    worst = measure.headroom(measure.read_table(path), vdd)
+    worst = measure.headroom(measure.read_table(path, repeated_scale=True), vdd)
     for item in worst[:5]:
         note(f"{item.device}: {item.margin * 1e3:.0f} mV in {item.phase} at {item.level:+.0f} uA")
     return [("worst_mv", worst[0].margin * 1e3)] + [(f"{item.device}_mv", item.margin * 1e3)

@@ -172,3 +172,16 @@ def test_headroom_missing_column(tmp_path, column):
 
 def test_headroom_garbled(tmp_path):
     fails("headroom", corrupt(write(tmp_path, headroom_record({"xcopier.xn1f": memory})), "1..2"))
+
+
+def test_headroom_reads_a_repeated_scale(tmp_path):
+    record = headroom_record({"xcopier.xn1f": memory})
+    path = write(tmp_path, record)
+    lines = path.read_text().splitlines()
+    lines = [line + " " + line.split()[0] for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+    assert figures("headroom", path)["worst_mv"] == pytest.approx(100.0, abs=1e-3)
+
+    lines[5] = lines[5].rsplit(" ", 1)[0] + " 1.0e-3"
+    path.write_text("\n".join(lines) + "\n")
+    assert "differ" in fails("headroom", path)
