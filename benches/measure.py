@@ -398,6 +398,70 @@ def step_lead(table, vdd=None):
     return float(later[0] - edge.start)
 
 
+def final_means(table, window=100e-9):
+    # mean of every column over the end of the record
+    time = columns(table, ("time",))[0]
+    if time[-1] - window < time[0]:
+        raise MeasureError(f"the record is shorter than {window:.3e} s")
+    return {name: window_mean(time, values, time[-1] - window, time[-1])
+            for name, values in table.items() if name != "time"}
+
+
+# clock phases
+
+PHASE_COLUMNS = ("phaz", "phs", "pht", "phh", "phd")
+GAPS = (
+    ("az_s", "phaz", "falling", "phs", "falling"),
+    ("s_t", "phs", "falling", "pht", "falling"),
+    ("t_h", "pht", "falling", "phh", "rising"),
+    ("t_d", "pht", "falling", "phd", "rising"),
+    ("h_t", "phh", "falling", "pht", "rising"),
+    ("d_t", "phd", "falling", "pht", "rising"),
+)
+
+
+def phase_gaps(table, vdd, start=0.0, reach=50e-9):
+    # a gap runs from the phase that falls crossing 10% of vdd to the next one leaving its
+    # rail (90% when it falls, 10% when it rises); the smallest of each kind after start
+    if vdd is None:
+        raise MeasureError("the gaps need the supply voltage")
+    time = columns(table, ("time",))[0]
+    phases = dict(zip(PHASE_COLUMNS, columns(table, PHASE_COLUMNS)))
+    low, high = 0.1 * vdd, 0.9 * vdd
+
+    def moments(name, edge, threshold):
+        found = crossings(time, phases[name], threshold, edge=edge)
+        return found[found > start]
+
+    gaps = {}
+    for label, first, first_edge, second, second_edge in GAPS:
+        off = moments(first, first_edge, low)
+        leaving = moments(second, second_edge, high if second_edge == "falling" else low)
+        values = []
+        for moment in off:
+            later = leaving[(leaving > moment - reach) & (leaving < moment + reach)]
+            if later.size != 1:
+                raise MeasureError(f"{second} has {later.size} {second_edge} edges near the "
+                                   f"{first_edge} edge of {first} at {moment:.4e} s")
+            values.append(later[0] - moment)
+        if not values:
+            raise MeasureError(f"no {first_edge} edge of {first} after {start:.4e} s")
+        gaps[label] = float(min(values))
+
+    edges = []
+    for name, values in phases.items():
+        for edge, begin, end in (("rising", low, high), ("falling", high, low)):
+            begins = moments(name, edge, begin)
+            ends = moments(name, edge, end)
+            for moment in begins:
+                after = ends[ends >= moment]
+                if after.size:
+                    edges.append(after[0] - moment)
+    if not edges:
+        raise MeasureError("no complete phase edge")
+    return gaps, float(max(edges))
+
+
 # headroom of the core's transistors
 
 DEVICE = re.compile(r"@n\.xdut\.xcore\.(.+)\.nsg13_hv_[np]mos\[(vds|vdss)\]$")

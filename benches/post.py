@@ -133,6 +133,21 @@ def headroom(path, vdd):
                                                      for item in worst]
 
 
+def clock_gaps(path, vdd):
+    # the first hold after the release of rst_n at 1125 ns starts at 1250 ns
+    gaps, edge = measure.phase_gaps(measure.read_table(path), vdd, start=1.2e-6)
+    return [(f"gap_{name}_ns", value * NANO) for name, value in gaps.items()] + [
+        ("edge_ns", edge * NANO)]
+
+
+def bias_op(path, vdd):
+    values = measure.final_means(measure.read_table(path))
+    if "supply" not in values:
+        raise measure.MeasureError("missing column supply")
+    supply = values.pop("supply")
+    return [(f"{name}_v", value) for name, value in values.items()] + [("supply_ua", supply * MICRO)]
+
+
 def noise(path, vdd):
     terms = measure.read_terms(path)
     total = measure.rss(terms.values())
@@ -159,6 +174,8 @@ BENCHES = {
     "cmfb_follow": cmfb_follow,
     "step_lead": step_lead,
     "headroom": headroom,
+    "clock_gaps": clock_gaps,
+    "bias_op": bias_op,
     "noise": noise,
 }
 
