@@ -8,7 +8,7 @@ bias_parts := cells/bias.spice
 clkgen_parts := cells/clkgen.spice
 
 .PHONY: all netlists test signoff check pending plots clean loop-probe review
-.PHONY: review-n1 review-cmfb review-step review-headroom review-reset
+.PHONY: review-n1 review-cmfb review-step review-headroom review-reset crossings
 all: netlists
 
 BENCH_PARTS := $(addprefix $(BUILD)/benches/,csh_core_probe.spice clock_wires.spice core_devices.spice)
@@ -103,6 +103,13 @@ review-headroom: netlists
 
 review-reset: netlists
 	$(SIM) reset_window --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out $(BUILD)/signoff/reset_window
+
+# each block's shortest bench at the crossings of the ranges, outside the locked corners
+CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs,sf,fs
+
+crossings: netlists
+	signoff sim benches/crossings.toml step loop_dcfa loop_dcfa_cm bias_op clock_gaps \
+	  --corner $(CROSSINGS) -j 2 --out $(BUILD)/signoff/crossings
 
 # the datasheet's plots, from the last whole run (needs matplotlib)
 plots:
