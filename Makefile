@@ -8,9 +8,12 @@ bias_parts := cells/bias.spice
 clkgen_parts := cells/clkgen.spice
 
 .PHONY: all netlists layout extracted picture rules test signoff check pending plots clean
+.PHONY: loop-probe review review-n1 review-cmfb review-step review-headroom review-reset crossings
 all: netlists layout extracted
 
-netlists: $(NETLISTS)
+BENCH_PARTS := $(addprefix $(BUILD)/benches/,csh_core_probe.spice clock_wires.spice core_devices.spice)
+
+netlists: $(NETLISTS) $(BENCH_PARTS)
 
 # the wire estimates go in just before the block's own .ends
 .SECONDEXPANSION:
@@ -49,6 +52,41 @@ picture: $(BUILD)/layout/csh_core.gds
 rules: $(BUILD)/layout/csh_core.gds
 	python3 layout/rules.py $<
 
+# the core with the switches cut off x, for the loop-gain probe between x and s1. its parts
+# come along, because a deck that does not instantiate csh_core is not given them
+$(BUILD)/benches/csh_core_probe.spice: $(BUILD)/cells/csh_core.spice
+	@mkdir -p $(@D)
+	awk '/^\.subckt csh_core( |$$)/ { inside = 1; $$2 = "csh_core_probe sf sr" } \
+	  inside && $$1 == "xswitches" { for (i = 2; i <= NF; i++) \
+	    if ($$i == "xf") { $$i = "sf"; cut++ } else if ($$i == "xr") { $$i = "sr"; cut++ } } \
+	  inside && tolower($$1) == ".ends" { $$2 = "csh_core_probe"; inside = 0 } \
+	  { print } \
+	  END { if (cut != 2) { print "csh_core_probe: x is not cut at the switches" > "/dev/stderr"; exit 1 } }' \
+	  $< > $@.tmp
+	mv $@.tmp $@
+
+# the column's wires on the phase lines, for the clock generator's own benches
+$(BUILD)/benches/clock_wires.spice: cells/isocash.spice
+	@mkdir -p $(@D)
+	awk '$$1 ~ /^cw_phi_/ && $$3 == "vss" { $$3 = "0"; print; count++ } \
+	  END { if (count == 0) { print "clock_wires: no phase wires in isocash" > "/dev/stderr"; exit 1 } }' \
+	  $< > $@.tmp
+	mv $@.tmp $@
+
+# vds and vdsat of every transistor of the copier and the buffer, for the headroom bench.
+# the switches work in triode and are left out
+$(BUILD)/benches/core_devices.spice: $(BUILD)/cells/csh_core.spice
+	@mkdir -p $(@D)
+	awk 'FNR == NR { if ($$1 == ".subckt") name = $$2; \
+	    else if (name == "csh_core" && ($$NF == "csh_copier" || $$NF == "csh_buffer")) part[$$NF] = $$1; next } \
+	  $$1 == ".subckt" { inside = ($$2 in part) ? part[$$2] : ""; next } \
+	  inside != "" && $$1 ~ /^x/ && $$6 ~ /^sg13_hv_[np]mos$$/ { \
+	    device = "@n.xdut.xcore." inside "." $$1 ".n" $$6; \
+	    print ".save " device "[vds] " device "[vdss]"; count++ } \
+	  END { if (count == 0) { print "core_devices: no transistors found" > "/dev/stderr"; exit 1 } }' \
+	  $< $< > $@.tmp
+	mv $@.tmp $@
+
 test:
 	python3 -m pytest -q tests
 
@@ -79,6 +117,39 @@ check: netlists layout extracted
 	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
+
+# the sample loop's gain by double injection, beside the clocked loop_sample bench
+PROBE_CORNERS ?= tt,ss_hot
+loop-probe: netlists
+	signoff sim signoff/isocash.toml loop_probe --corner $(PROBE_CORNERS) --schematic -j 2 \
+	  --out $(BUILD)/signoff/loop_probe
+
+# checks of the design review that no row holds; each run leaves its figures in its folder
+SIM := signoff sim signoff/isocash.toml
+
+review: review-n1 review-cmfb review-step review-headroom review-reset
+
+review-n1: netlists
+	$(SIM) n1_step --corner tt --schematic --out $(BUILD)/signoff/n1_step
+
+review-cmfb: netlists
+	$(SIM) cmfb_follow --corner ss_cold,ff_cold,tt,ss_hot -j 2 --out $(BUILD)/signoff/cmfb_follow
+
+review-step: netlists
+	$(SIM) step_lead --corner ss_hot --at lead=180n,160n -j 2 --out $(BUILD)/signoff/step_lead
+
+review-headroom: netlists
+	$(SIM) headroom --corner ss_hot,ss_cold --schematic -j 2 --out $(BUILD)/signoff/headroom
+
+review-reset: netlists
+	$(SIM) reset_window --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out $(BUILD)/signoff/reset_window
+
+# each block's shortest bench at the crossings of the ranges, outside the locked corners
+CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs,sf,fs
+
+crossings: netlists
+	signoff sim benches/crossings.toml step loop_dcfa loop_dcfa_cm bias_op clock_gaps \
+	  --corner $(CROSSINGS) -j 2 --out $(BUILD)/signoff/crossings
 
 # the datasheet's plots, from the last whole run (needs matplotlib)
 plots:

@@ -12,7 +12,8 @@ SETTLE_TOLERANCE = 1e-9
 QUIET_BEFORE_SAMPLE = 200e-9
 FULL_SCALE_RMS = 200e-6 / math.sqrt(2)
 HELD_COLUMNS = ("time", "iop", "ion", "iip", "iin", "phaz", "phh")
-LOOP_COLUMNS = ("time", "vinp", "vinn", "iip", "iin", "phaz")
+KICK_COLUMNS = ("time", "vdop", "vdon", "ikp", "ikn", "phaz")
+PROBE_COLUMNS = ("frequency", "vx_re", "vx_im", "vs_re", "vs_im", "ix_re", "ix_im")
 TERM_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
 
@@ -22,18 +23,58 @@ class MeasureError(Exception):
 
 # data files
 
-def read_table(path):
+def read_table(path, first="time", repeated_scale=False):
     with open(path) as handle:
         lines = handle.read().splitlines()
+    if repeated_scale:
+        lines = drop_repeated_scale(path, lines, first)
+    return parse_table(path, lines, first)
+
+
+def drop_repeated_scale(path, lines, first):
+    # wrdata of saved device values and node voltages writes the scale once for each group
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if index == 0 or name != first]
+    if len(keep) == len(names):
+        return lines
+    repeats = [index for index in range(1, len(names)) if names[index] == first]
+    result = [" ".join(names[index] for index in keep)]
+    for number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if len(tokens) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(tokens)} fields for {len(names)} columns")
+        if any(tokens[index] != tokens[0] for index in repeats):
+            raise MeasureError(f"{path} line {number}: the repeated {first} columns differ")
+        result.append(" ".join(tokens[index] for index in keep))
+    return result
+
+
+def read_runs(path, first="time"):
+    # ngspice appends one block, with its own header, for each run of a loop
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    starts = [number for number, line in enumerate(lines) if line.split()[:1] == [first]]
+    if not starts or any(line.strip() for line in lines[:starts[0]]):
+        raise MeasureError(f"{path} does not start with a header")
+    ends = starts[1:] + [len(lines)]
+    return [parse_table(path, lines[start:end], first, start) for start, end in zip(starts, ends)]
+
+
+def parse_table(path, lines, first="time", skipped=0):
     if not lines or not lines[0].split():
         raise MeasureError(f"{path} is empty")
     names = lines[0].split()
-    if names[0] != "time":
-        raise MeasureError(f"{path}: the first column is {names[0]!r}, not time")
+    if names[0] != first:
+        raise MeasureError(f"{path}: the first column is {names[0]!r}, not {first}")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated column names in {' '.join(names)}")
 
-    rows = [(number, line.split()) for number, line in enumerate(lines[1:], start=2) if line.strip()]
+    rows = [(number, line.split()) for number, line in enumerate(lines[1:], start=skipped + 2)
+            if line.strip()]
     for number, tokens in rows:
         if len(tokens) != len(names):
             raise MeasureError(f"{path} line {number}: {len(tokens)} fields for {len(names)} columns")
@@ -56,7 +97,7 @@ def read_table(path):
 
     time = data[:, 0]
     if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
-        raise MeasureError(f"{path}: time does not increase")
+        raise MeasureError(f"{path}: {first} does not increase")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -320,6 +361,184 @@ def thd(record, cycles=7, harmonics=range(2, 10)):
     return thd_dbc, 2 * abs(spectrum[cycles]) / record.size
 
 
+# review checks on the clocked circuit
+
+def track_mean(time, signal, instant, length=50e-9, guard=5e-9):
+    # mean over the end of the track that the sampling instant closes
+    return window_mean(time, signal, instant - guard - length, instant - guard)
+
+
+def around_step(held, edge):
+    before = np.flatnonzero(held.instants < edge.start)
+    after = np.flatnonzero(held.instants > edge.end)
+    if before.size == 0 or after.size == 0:
+        raise MeasureError(f"no sample on both sides of the step at {edge.start:.4e} s")
+    return int(before[-1]), int(after[0])
+
+
+def input_step(table, vdd=None):
+    time, iip, iin, in1f, in1r = columns(table, ("time", "iip", "iin", "in1f", "in1r"))
+    held = samples(table, vdd)
+    edge = find_step(time, iip - iin)
+    before, after = around_step(held, edge)
+    first, second = held.instants[before], held.instants[after]
+    return {
+        "input": (edge.after - edge.before) / 2,
+        "n1f": track_mean(time, in1f, second) - track_mean(time, in1f, first),
+        "n1r": track_mean(time, in1r, second) - track_mean(time, in1r, first),
+        "outp": held.held_p[after] - held.held_p[before],
+        "outn": held.held_n[after] - held.held_n[before],
+    }
+
+
+FOLLOW_COLUMNS = ("time", "iip", "iin", "phaz", "vcs", "pg", "xcm", "vcsref", "vbcm")
+
+
+def common_mode_follow(table, vdd=None):
+    time, iip, iin, phaz, vcs, pg, xcm, vcsref, vbcm = columns(table, FOLLOW_COLUMNS)
+    edge = find_step(time, (iip + iin) / 2)
+    instants = crossings(time, phaz, level(phaz, vdd))
+    before = instants[instants < edge.start]
+    after = instants[instants > edge.end]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError(f"no track on both sides of the step at {edge.start:.4e} s")
+    levels = {name: track_mean(time, signal, before[-1])
+              for name, signal in (("vcs", vcs), ("pg", pg), ("xcm", xcm), ("vcsref", vcsref),
+                                   ("vbcm", vbcm))}
+    vcs_step = track_mean(time, vcs, after[0]) - levels["vcs"]
+    pg_step = track_mean(time, pg, after[0]) - levels["pg"]
+    if abs(vcs_step) < 1e-4:
+        raise MeasureError(f"vcs moves by {vcs_step * 1e3:.3g} mV with the common-mode step")
+    return levels, vcs_step, pg_step
+
+
+def step_lead(table, vdd=None):
+    time, iip, iin = columns(table, ("time", "iip", "iin"))
+    edge = find_step(time, iip - iin)
+    held = samples(table, vdd)
+    later = held.instants[held.instants > edge.start]
+    if later.size == 0:
+        raise MeasureError(f"no sampling instant after the step at {edge.start:.4e} s")
+    return float(later[0] - edge.start)
+
+
+def final_means(table, window=100e-9):
+    # mean of every column over the end of the record
+    time = columns(table, ("time",))[0]
+    if time[-1] - window < time[0]:
+        raise MeasureError(f"the record is shorter than {window:.3e} s")
+    return {name: window_mean(time, values, time[-1] - window, time[-1])
+            for name, values in table.items() if name != "time"}
+
+
+# clock phases
+
+PHASE_COLUMNS = ("phaz", "phs", "pht", "phh", "phd")
+GAPS = (
+    ("az_s", "phaz", "falling", "phs", "falling"),
+    ("s_t", "phs", "falling", "pht", "falling"),
+    ("t_h", "pht", "falling", "phh", "rising"),
+    ("t_d", "pht", "falling", "phd", "rising"),
+    ("h_t", "phh", "falling", "pht", "rising"),
+    ("d_t", "phd", "falling", "pht", "rising"),
+)
+
+
+def phase_gaps(table, vdd, start=0.0, reach=50e-9):
+    # a gap runs from the phase that falls crossing 10% of vdd to the next one leaving its
+    # rail (90% when it falls, 10% when it rises); the smallest of each kind after start
+    if vdd is None:
+        raise MeasureError("the gaps need the supply voltage")
+    time = columns(table, ("time",))[0]
+    phases = dict(zip(PHASE_COLUMNS, columns(table, PHASE_COLUMNS)))
+    low, high = 0.1 * vdd, 0.9 * vdd
+
+    def moments(name, edge, threshold):
+        found = crossings(time, phases[name], threshold, edge=edge)
+        return found[found > start]
+
+    gaps = {}
+    for label, first, first_edge, second, second_edge in GAPS:
+        off = moments(first, first_edge, low)
+        leaving = moments(second, second_edge, high if second_edge == "falling" else low)
+        values = []
+        for moment in off:
+            later = leaving[(leaving > moment - reach) & (leaving < moment + reach)]
+            if later.size != 1:
+                raise MeasureError(f"{second} has {later.size} {second_edge} edges near the "
+                                   f"{first_edge} edge of {first} at {moment:.4e} s")
+            values.append(later[0] - moment)
+        if not values:
+            raise MeasureError(f"no {first_edge} edge of {first} after {start:.4e} s")
+        gaps[label] = float(min(values))
+
+    edges = []
+    for name, values in phases.items():
+        for edge, begin, end in (("rising", low, high), ("falling", high, low)):
+            begins = moments(name, edge, begin)
+            ends = moments(name, edge, end)
+            for moment in begins:
+                after = ends[ends >= moment]
+                if after.size:
+                    edges.append(after[0] - moment)
+    if not edges:
+        raise MeasureError("no complete phase edge")
+    return gaps, float(max(edges))
+
+
+# headroom of the core's transistors
+
+DEVICE = re.compile(r"@n\.xdut\.xcore\.(.+)\.nsg13_hv_[np]mos\[(vds|vdss)\]$")
+HEADROOM_PHASES = ("xdut.phi_az", "xdut.phi_h", "wp", "wn")
+
+
+@dataclass(frozen=True)
+class Headroom:
+    device: str
+    margin: float
+    phase: str
+    level: float
+
+
+def headroom(table, vdd=None, settle=SAMPLE_TO_READ, track_guard=10e-9, hold_guard=50e-9):
+    # vds - vdsat of each device at the end of each track and in each read window, for the
+    # samples whose input has not moved for the settling time
+    time, phaz, phh, wp, wn = columns(table, ("time",) + HEADROOM_PHASES)
+    pairs = {}
+    for name in table:
+        match = DEVICE.match(name)
+        if match:
+            pairs.setdefault(match.group(1).replace(".", "_"), {})[match.group(2)] = table[name]
+    incomplete = [device for device, values in pairs.items() if len(values) != 2]
+    if not pairs or incomplete:
+        raise MeasureError(f"no vds and vdss pairs for {' '.join(incomplete) or 'any device'}")
+
+    instants = crossings(time, phaz, level(phaz, vdd))[1:]
+    hold_ends = crossings(time, phh, level(phh, vdd))
+    drive = wp - wn
+    points = []
+    for instant in instants:
+        ends = hold_ends[hold_ends > instant]
+        if ends.size == 0 or instant - settle < time[0]:
+            continue
+        now, earlier = np.interp([instant, instant - settle], time, drive)
+        if abs(now - earlier) > 1e-3:
+            continue
+        points.append(("track", instant - track_guard, now))
+        points.append(("hold", ends[0] - hold_guard, now))
+    if len({round(level_ua, 3) for _, _, level_ua in points}) < 17:
+        raise MeasureError(f"{len(points) // 2} settled samples cover fewer than 17 levels")
+
+    worst = []
+    for device, values in sorted(pairs.items()):
+        margins = [(float(np.interp(moment, time, np.abs(values["vds"]))
+                          - np.interp(moment, time, np.abs(values["vdss"]))), phase, level_ua)
+                   for phase, moment, level_ua in points]
+        margin, phase, level_ua = min(margins)
+        worst.append(Headroom(device, margin, phase, level_ua))
+    return sorted(worst, key=lambda item: item.margin)
+
+
 # loop step response
 
 def step_response(tau, zeta, wn):
@@ -435,12 +654,13 @@ def fit_step_response(time, response, start, stop, origin, points=2000, iteratio
     )
 
 
-def loop_step(table, vdd=None, delay=2e-9, guard=5e-9, mode="differential"):
-    time, vinp, vinn, iip, iin, phaz = columns(table, LOOP_COLUMNS)
+def loop_step(table, vdd=None, delay=2e-9, guard=5e-9, mode="differential", nodes=("vinp", "vinn")):
+    time, iip, iin, phaz = columns(table, ("time", "iip", "iin", "phaz"))
+    positive, negative = columns(table, nodes)
     if mode == "differential":
-        response, drive = vinp - vinn, iip - iin
+        response, drive = positive - negative, iip - iin
     elif mode == "common":
-        response, drive = (vinp + vinn) / 2, (iip + iin) / 2
+        response, drive = (positive + negative) / 2, (iip + iin) / 2
     else:
         raise MeasureError(f"unknown loop mode {mode!r}")
     threshold = level(phaz, vdd)
@@ -472,6 +692,197 @@ def loop_step(table, vdd=None, delay=2e-9, guard=5e-9, mode="differential"):
     if fit.unsettled < 0.05:
         raise MeasureError("the response settles before the fit starts")
     return step, fit
+
+
+# loop charge kick
+
+@dataclass(frozen=True)
+class Pulse:
+    start: float
+    end: float
+    centroid: float
+    charge: float
+
+
+def find_pulse(time, drive, floor=0.01):
+    peak_index = int(np.argmax(np.abs(drive)))
+    peak = float(drive[peak_index])
+    if abs(peak) <= 1e-15:
+        raise MeasureError("no current pulse in the drive")
+
+    outside = np.abs(drive) <= floor * abs(peak)
+    left = peak_index
+    while left > 0 and not outside[left - 1]:
+        left -= 1
+    right = peak_index
+    while right < drive.size - 1 and not outside[right + 1]:
+        right += 1
+    if left == 0 or right == drive.size - 1:
+        raise MeasureError("the current pulse runs off the record")
+    if not (outside[:left].all() and outside[right + 1:].all()):
+        raise MeasureError("the drive holds more than one pulse")
+
+    span = slice(left - 1, right + 2)
+    charge = trapezoid(drive[span], time[span])
+    if charge * peak <= 0:
+        raise MeasureError("the current pulse has no net charge")
+    centroid = trapezoid(time[span] * drive[span], time[span]) / charge
+    return Pulse(float(time[left - 1]), float(time[right + 1]), float(centroid), float(charge))
+
+
+def loop_kick(table, vdd=None, delay=1e-9, guard=5e-9, before=10e-9, mode="differential"):
+    # the response of a two-pole loop to a charge kick at its output returns to its level
+    # along one minus the step response of the closed loop, so the step fit applies with
+    # the kick at the pulse's centroid
+    time, vdop, vdon, ikp, ikn, phaz = columns(table, KICK_COLUMNS)
+    if mode == "differential":
+        response, drive = vdop - vdon, ikp - ikn
+    elif mode == "common":
+        response, drive = (vdop + vdon) / 2, (ikp + ikn) / 2
+    else:
+        raise MeasureError(f"unknown loop mode {mode!r}")
+    pulse = find_pulse(time, drive)
+
+    threshold = level(phaz, vdd)
+    falls = crossings(time, phaz, threshold)
+    rises = crossings(time, phaz, threshold, edge="rising")
+    falls = falls[falls < pulse.start]
+    rises = rises[rises > falls[-1]] if falls.size else rises
+    if falls.size == 0 or rises.size == 0 or rises[0] < pulse.end:
+        raise MeasureError(f"the pulse at {pulse.start:.4e} s is not inside a hold phase that ends")
+    if pulse.start - before < falls[-1]:
+        raise MeasureError(f"the pulse comes {pulse.start - falls[-1]:.3e} s after the hold starts, "
+                           f"{before:.1e} s needed")
+
+    start = pulse.end + delay
+    stop = rises[0] - guard
+    if stop - start < 20 * delay:
+        raise MeasureError(f"fit window of {stop - start:.3e} s is too short")
+    baseline = window_mean(time, response, pulse.start - before, pulse.start)
+    fit = fit_step_response(time, response, start, stop, pulse.centroid)
+    kick = -fit.amplitude
+    size = abs(kick)
+    if not fit.converged:
+        raise MeasureError(f"the kick response fit did not converge "
+                           f"(last zeta {fit.zeta:.3g}, wn {fit.wn:.3e} rad/s)")
+    if size == 0:
+        raise MeasureError("no response to the kick")
+    if fit.residual > 0.05 * size:
+        raise MeasureError(f"fit residual is {100 * fit.residual / size:.1f}% of the kick in rms")
+    if fit.unsettled < 0.05:
+        raise MeasureError("the response settles before the fit starts")
+    if kick * pulse.charge <= 0:
+        raise MeasureError("the response moves against the charge of the kick")
+    if abs(fit.offset + fit.amplitude - baseline) > 0.25 * size:
+        raise MeasureError("the response does not return to its level before the kick")
+    return pulse, fit, kick
+
+
+# loop gain by double injection
+
+def double_injection(voltage_gain, current_gain):
+    # the voltage and current loop gains of one break, combined as 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
+    denominator = voltage_gain + current_gain + 2
+    if np.any(denominator == 0):
+        raise MeasureError("the voltage and current loop gains cancel")
+    return (voltage_gain * current_gain - 1) / denominator
+
+
+def probe_loop_gain(table):
+    # the voltage source sets v(s) - v(x) to 1, the unit current goes into the switch side s,
+    # and ix flows through the probe from s into x
+    frequency, vx_re, vx_im, vs_re, vs_im, ix_re, ix_im = columns(table, PROBE_COLUMNS)
+    vx, vs, ix = vx_re + 1j * vx_im, vs_re + 1j * vs_im, ix_re + 1j * ix_im
+    if np.any(vs == 0) or np.any(ix == 1):
+        raise MeasureError("the probe record has a zero on its switch side")
+    if frequency[0] <= 0:
+        raise MeasureError("the frequencies must be positive")
+    return frequency, double_injection(-vx / vs, ix / (1 - ix))
+
+
+@dataclass(frozen=True)
+class Margin:
+    degrees: float
+    crossover: float
+    low_gain: float
+
+
+def loop_margin(frequency, gain):
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, below 1")
+    # a negative loop starts near 0 degrees, or near -90 above its dominant pole
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if not -135 < phase[0] < 45:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.1f} degrees, so the loop is positive")
+
+    above = magnitude > 1
+    edges = np.flatnonzero(above[:-1] != above[1:])
+    if edges.size == 0:
+        raise MeasureError("the loop gain stays above 1 up to the last frequency")
+    margins = []
+    for index in edges:
+        low, high = np.log(frequency[index]), np.log(frequency[index + 1])
+        start, end = np.log(magnitude[index]), np.log(magnitude[index + 1])
+        share = start / (start - end)
+        crossover = math.exp(low + share * (high - low))
+        margins.append((180 + phase[index] + share * (phase[index + 1] - phase[index]), crossover))
+    worst, crossover = min(margins)
+    return Margin(float(worst), float(crossover), float(magnitude[0]))
+
+
+# reset release against the clock
+
+RESET_COLUMNS = ("time", "ck", "rstn", "t")
+
+
+def release_trial(table, vdd=None):
+    # one run: the offset of the clock edge after the release, and the delay from that
+    # edge to the fall of t, or None where t stays high in the record
+    time, clock, reset, toggle = columns(table, RESET_COLUMNS)
+    threshold = level(clock, vdd)
+    edges = crossings(time, clock, threshold, edge="rising")
+    releases = crossings(time, reset, threshold, edge="rising")
+    if edges.size != 1 or releases.size != 1:
+        raise MeasureError(f"a run has {edges.size} clock edges and {releases.size} releases, "
+                           "one each expected")
+    if toggle[0] <= threshold:
+        raise MeasureError("t is not high in reset")
+    falls = crossings(time, toggle, threshold)
+    if falls.size and falls[0] < edges[0]:
+        raise MeasureError(f"t falls at {falls[0]:.4e} s, before the clock edge")
+    delay = float(falls[0] - edges[0]) if falls.size else None
+    return float(edges[0] - releases[0]), delay
+
+
+@dataclass(frozen=True)
+class ResetWindow:
+    recovery: float
+    removal: float
+    delay: float
+
+
+def reset_window(trials, slack=0.1):
+    # recovery: the release must come this long before the edge for every later trial to
+    # toggle within (1 + slack) of the nominal delay. removal: the release must come this
+    # long after the edge for no trial to toggle on it
+    trials = sorted(trials, key=lambda trial: trial[0])
+    if len(trials) < 3:
+        raise MeasureError(f"{len(trials)} release trials, 3 or more needed")
+    offsets = np.array([offset for offset, _ in trials])
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("two trials release at the same offset")
+    nominal = trials[-1][1]
+    if nominal is None:
+        raise MeasureError("the earliest release does not toggle on the edge")
+    if trials[0][1] is not None:
+        raise MeasureError("the latest release still toggles on the edge")
+
+    clean = np.array([delay is not None and delay <= (1 + slack) * nominal for _, delay in trials])
+    missed = np.array([delay is None for _, delay in trials])
+    first_clean = int(np.flatnonzero(~clean)[-1]) + 1
+    last_missed = int(np.flatnonzero(~missed)[0]) - 1
+    return ResetWindow(float(offsets[first_clean]), float(-offsets[last_missed]), float(nominal))
 
 
 # noise

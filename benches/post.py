@@ -63,8 +63,8 @@ def thd(path, vdd):
     return [("thd_dbc", thd_dbc), ("fund_ua", fundamental * MICRO)]
 
 
-def loop_sample(path, vdd, mode="differential"):
-    edge, fit = measure.loop_step(measure.read_table(path), vdd, mode=mode)
+def loop_sample(path, vdd, mode="differential", nodes=("va", "vb")):
+    edge, fit = measure.loop_step(measure.read_table(path), vdd, mode=mode, nodes=nodes)
     note(f"step of {(edge.after - edge.before) * MICRO:.3f} uA at {edge.middle:.4e} s, "
          f"fit wn {fit.wn:.4e} rad/s, residual {100 * fit.residual / abs(fit.amplitude):.2f}%")
     return [
@@ -72,6 +72,80 @@ def loop_sample(path, vdd, mode="differential"):
         ("overshoot_pct", 100 * measure.overshoot(fit.zeta)),
         ("zeta", fit.zeta),
     ]
+
+
+def loop_dcfa(path, vdd, mode="differential"):
+    pulse, fit, kick = measure.loop_kick(measure.read_table(path), vdd, mode=mode)
+    note(f"kick of {pulse.charge * 1e15:.3f} fC at {pulse.centroid:.4e} s, "
+         f"fit wn {fit.wn:.4e} rad/s, residual {100 * fit.residual / abs(kick):.2f}%")
+    return [
+        ("pm_deg", measure.phase_margin(fit.zeta)),
+        ("zeta", fit.zeta),
+        ("kick_mv", kick * 1e3),
+    ]
+
+
+def loop_probe(path, vdd):
+    frequency, gain = measure.probe_loop_gain(measure.read_table(path, first="frequency"))
+    margin = measure.loop_margin(frequency, gain)
+    note(f"differential loop gain {20 * math.log10(margin.low_gain):.1f} dB at {frequency[0]:.3g} Hz")
+    return [
+        ("pm_deg", margin.degrees),
+        ("crossover_mhz", margin.crossover / 1e6),
+    ]
+
+
+def reset_window(path, vdd):
+    trials = [measure.release_trial(table, vdd) for table in measure.read_runs(path)]
+    window = measure.reset_window(trials)
+    note(f"{len(trials)} releases from {min(t[0] for t in trials) * NANO:.3f} to "
+         f"{max(t[0] for t in trials) * NANO:.3f} ns before the clock edge")
+    return [
+        ("recovery_ns", window.recovery * NANO),
+        ("removal_ns", window.removal * NANO),
+        ("delay_ns", window.delay * NANO),
+    ]
+
+
+def n1_step(path, vdd):
+    steps = measure.input_step(measure.read_table(path), vdd)
+    note(f"input step of {steps.pop('input') * MICRO:+.3f} uA into inp and out of inn")
+    return [(f"{name}_step_ua", value * MICRO) for name, value in steps.items()]
+
+
+def cmfb_follow(path, vdd):
+    levels, vcs_step, pg_step = measure.common_mode_follow(measure.read_table(path), vdd)
+    figures = [(f"{name}_v", value) for name, value in levels.items()]
+    return figures + [("vcs_step_mv", vcs_step * 1e3), ("pg_step_mv", pg_step * 1e3),
+                      ("follow", pg_step / vcs_step)]
+
+
+def step_lead(path, vdd):
+    lead = measure.step_lead(measure.read_table(path), vdd)
+    return step(path, vdd) + [("lead_ns", lead * NANO)]
+
+
+def headroom(path, vdd):
+    worst = measure.headroom(measure.read_table(path, repeated_scale=True), vdd)
+    for item in worst[:5]:
+        note(f"{item.device}: {item.margin * 1e3:.0f} mV in {item.phase} at {item.level:+.0f} uA")
+    return [("worst_mv", worst[0].margin * 1e3)] + [(f"{item.device}_mv", item.margin * 1e3)
+                                                     for item in worst]
+
+
+def clock_gaps(path, vdd):
+    # the first hold after the release of rst_n at 1125 ns starts at 1250 ns
+    gaps, edge = measure.phase_gaps(measure.read_table(path), vdd, start=1.2e-6)
+    return [(f"gap_{name}_ns", value * NANO) for name, value in gaps.items()] + [
+        ("edge_ns", edge * NANO)]
+
+
+def bias_op(path, vdd):
+    values = measure.final_means(measure.read_table(path))
+    if "supply" not in values:
+        raise measure.MeasureError("missing column supply")
+    supply = values.pop("supply")
+    return [(f"{name}_v", value) for name, value in values.items()] + [("supply_ua", supply * MICRO)]
 
 
 def noise(path, vdd):
@@ -91,7 +165,17 @@ BENCHES = {
     "thd": thd,
     "startup": startup,
     "loop_sample": loop_sample,
-    "loop_copier_cm": lambda path, vdd: loop_sample(path, vdd, mode="common"),
+    "loop_copier_cm": lambda path, vdd: loop_sample(path, vdd, mode="common", nodes=("vinp", "vinn")),
+    "loop_dcfa": loop_dcfa,
+    "loop_dcfa_cm": lambda path, vdd: loop_dcfa(path, vdd, mode="common"),
+    "loop_probe": loop_probe,
+    "reset_window": reset_window,
+    "n1_step": n1_step,
+    "cmfb_follow": cmfb_follow,
+    "step_lead": step_lead,
+    "headroom": headroom,
+    "clock_gaps": clock_gaps,
+    "bias_op": bias_op,
     "noise": noise,
 }
 

@@ -144,6 +144,8 @@ def loop(zeta, wn=2 * np.pi * 20e6, step=2 * UA, gain=2e3, seed=3, ripple=0.0, s
         "time": time,
         "vinp": common + diff / 2,
         "vinn": common - diff / 2,
+        "va": common + diff / 2,
+        "vb": common - diff / 2,
         "iip": 30 * UA + inputs / 2,
         "iin": 30 * UA - inputs / 2,
         "phaz": phaz,
@@ -154,7 +156,7 @@ def write_table(path, table, names=None):
     names = list(table) if names is None else names
     data = np.column_stack([table[name] for name in names])
     with open(path, "w") as handle:
-        handle.write(" " + "".join(f"{name:<18}" for name in names) + "\n")
+        handle.write(" " + " ".join(f"{name:<17}" for name in names) + "\n")
         for row in data:
             handle.write("".join(f"{value: .10e} " for value in row) + "\n")
     return path
