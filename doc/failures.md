@@ -65,7 +65,7 @@ The start-up stall was removed by taking the kit's diodes out of the bench's fro
 
 ## Amplifier common-mode loop under its margin
 
-The first run of the loop_dcfa_cm bench (10 fC of common-mode charge into dop and don 50 ns into a hold, schematic) showed the outputs' common mode ringing back with about 21% undershoot at tt. The second-order fit gives 46.4 degrees at tt, 49.4 at ss_hot, 47.9 at ss_cold and 42.7 at ff_cold, against the 50 degrees of the specification. The differential hold loop of the same amplifier is nearly first order (84 degrees or more at every corner). The amplifier is not changed yet, so the row stays in `signoff/pending`.
+The first run of the loop_dcfa_cm bench (10 fC of common-mode charge into dop and don 50 ns into a hold, schematic) showed the outputs' common mode ringing back with about 21% undershoot at tt. The second-order fit gives 46.4 degrees at tt, 49.4 at ss_hot, 47.9 at ss_cold and 42.7 at ff_cold, against the 50 degrees of the specification. The differential hold loop of the same amplifier is nearly first order (84 degrees or more at every corner). A small-signal run of the amplifier alone, with its common-mode loop broken at the gates of the sense pairs and each output loaded by 0.7 pF (a scratch ac analysis, not committed), gave the same 44 degrees at tt and placed the second pole at the sense pairs' common sources and at vcmfb, both near the 20 MHz crossover. The sense tails (xmc1, xmc2) now carry 20 uA instead of 5 uA and the vcmfb diode (xmc7, with xmc8) is four times wider, so the sinks mirror it at 0.88 instead of 3.5 and carry the same current. The crossover falls to 13 MHz while both poles move up, and loop_dcfa_cm reads 74.0 degrees at tt, 75.8 at ss_hot, 74.8 at ss_cold and 71.2 at ff_cold (signoff sim, extracted core). The supply current grows by 30 uA.
 
 ## Phase margin of the sample loop read at the pins
 
