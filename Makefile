@@ -7,10 +7,14 @@ dcfa_amp_parts := cells/dcfa_amp.spice
 bias_parts := cells/bias.spice
 clkgen_parts := cells/clkgen.spice
 
-.PHONY: all netlists test signoff check pending plots gain-terms clean
-all: netlists
+.PHONY: all netlists layout extracted picture rules test signoff check pending plots clean
+.PHONY: loop-probe review review-n1 review-cmfb review-step review-headroom review-reset crossings
+.PHONY: gain-terms
+all: netlists layout extracted
 
-netlists: $(NETLISTS)
+BENCH_PARTS := $(addprefix $(BUILD)/benches/,csh_core_probe.spice clock_wires.spice core_devices.spice)
+
+netlists: $(NETLISTS) $(BENCH_PARTS)
 
 # the wire estimates go in just before the block's own .ends
 .SECONDEXPANSION:
@@ -22,21 +26,96 @@ $(BUILD)/cells/%.spice: $$($$*_parts) cells/%.wires
 	grep -q '^cw_' $@.tmp
 	mv $@.tmp $@
 
+# the drawn core; the kit's PCells come from its own python folder
+PYTHON_EXE ?= python3
+layout: $(BUILD)/layout/csh_core.gds
+
+$(BUILD)/layout/csh_core.gds: layout/csh_core.py $(csh_core_parts)
+	$(PYTHON_EXE) layout/csh_core.py $@ cells
+
+# magic's extraction, through signoff, with the fingers of each device merged into one instance.
+# signoff extract refuses a configuration whose own extraction is still missing, so it reads a
+# copy without that key
+extracted: $(BUILD)/layout/csh_core.pex.spice
+
+$(BUILD)/layout/csh_core.pex.spice: $(BUILD)/layout/csh_core.gds layout/merge_fingers.py signoff/isocash_core.toml
+	@mkdir -p $(@D)
+	grep -v '^extracted = ' signoff/isocash_core.toml > $(BUILD)/layout/magic.toml
+	signoff extract $(BUILD)/layout/magic.toml csh_core
+	python3 layout/merge_fingers.py $(BUILD)/extracted/csh_core.spice $@
+
+# doc/layout.png, committed, drawn from the GDS by layout/picture.py
+picture: $(BUILD)/layout/csh_core.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/layout.png \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# the project's own measurement of LU.b and the wide-metal spacing on the core
+rules: $(BUILD)/layout/csh_core.gds
+	python3 layout/rules.py $<
+
+# the core with the switches cut off x, for the loop-gain probe between x and s1. its parts
+# come along, because a deck that does not instantiate csh_core is not given them
+$(BUILD)/benches/csh_core_probe.spice: $(BUILD)/cells/csh_core.spice
+	@mkdir -p $(@D)
+	awk '/^\.subckt csh_core( |$$)/ { inside = 1; $$2 = "csh_core_probe sf sr" } \
+	  inside && $$1 == "xswitches" { for (i = 2; i <= NF; i++) \
+	    if ($$i == "xf") { $$i = "sf"; cut++ } else if ($$i == "xr") { $$i = "sr"; cut++ } } \
+	  inside && tolower($$1) == ".ends" { $$2 = "csh_core_probe"; inside = 0 } \
+	  { print } \
+	  END { if (cut != 2) { print "csh_core_probe: x is not cut at the switches" > "/dev/stderr"; exit 1 } }' \
+	  $< > $@.tmp
+	mv $@.tmp $@
+
+# the column's wires on the phase lines, for the clock generator's own benches
+$(BUILD)/benches/clock_wires.spice: cells/isocash.spice
+	@mkdir -p $(@D)
+	awk '$$1 ~ /^cw_phi_/ && $$3 == "vss" { $$3 = "0"; print; count++ } \
+	  END { if (count == 0) { print "clock_wires: no phase wires in isocash" > "/dev/stderr"; exit 1 } }' \
+	  $< > $@.tmp
+	mv $@.tmp $@
+
+# vds and vdsat of every transistor of the copier and the buffer, for the headroom bench.
+# the switches work in triode and are left out
+$(BUILD)/benches/core_devices.spice: $(BUILD)/cells/csh_core.spice
+	@mkdir -p $(@D)
+	awk 'FNR == NR { if ($$1 == ".subckt") name = $$2; \
+	    else if (name == "csh_core" && ($$NF == "csh_copier" || $$NF == "csh_buffer")) part[$$NF] = $$1; next } \
+	  $$1 == ".subckt" { inside = ($$2 in part) ? part[$$2] : ""; next } \
+	  inside != "" && $$1 ~ /^x/ && $$6 ~ /^sg13_hv_[np]mos$$/ { \
+	    device = "@n.xdut.xcore." inside "." $$1 ".n" $$6; \
+	    print ".save " device "[vds] " device "[vdss]"; count++ } \
+	  END { if (count == 0) { print "core_devices: no transistors found" > "/dev/stderr"; exit 1 } }' \
+	  $< $< > $@.tmp
+	mv $@.tmp $@
+
 test:
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole; the limits files are included by them
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# the configurations run side by side, each into its own log, which is printed when both are done.
+# the analog one holds four short runs, so it takes two cores and the rest go to the whole circuit
+CORES := $(shell nproc)
+JOBS_isocash_core := 2
+
+signoff: netlists layout extracted
+	@status=0; pids=; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in isocash_core) jobs=$(JOBS_isocash_core) ;; *) jobs=$(CORES) ;; esac; \
+	  signoff run -j $$jobs $$config > $(BUILD)/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending, the figures and parts not yet met or built:"
 	@cat signoff/pending
 
-check: netlists
+check: netlists layout extracted
 	@status=0; $(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
 
@@ -45,9 +124,42 @@ gain-terms: netlists
 	@for corner in tt ss_hot; do for bench in gain_terms x_resistance; do \
 	  signoff sim signoff/isocash.toml $$bench --corner $$corner --schematic || exit 1; done; done
 
+# the sample loop's gain by double injection, beside the clocked loop_sample bench
+PROBE_CORNERS ?= tt,ss_hot
+loop-probe: netlists
+	signoff sim signoff/isocash.toml loop_probe --corner $(PROBE_CORNERS) --schematic -j 2 \
+	  --out $(BUILD)/signoff/loop_probe
+
+# checks of the design review that no row holds; each run leaves its figures in its folder
+SIM := signoff sim signoff/isocash.toml
+
+review: review-n1 review-cmfb review-step review-headroom review-reset
+
+review-n1: netlists
+	$(SIM) n1_step --corner tt --schematic --out $(BUILD)/signoff/n1_step
+
+review-cmfb: netlists
+	$(SIM) cmfb_follow --corner ss_cold,ff_cold,tt,ss_hot -j 2 --out $(BUILD)/signoff/cmfb_follow
+
+review-step: netlists
+	$(SIM) step_lead --corner ss_hot --at lead=180n,160n -j 2 --out $(BUILD)/signoff/step_lead
+
+review-headroom: netlists
+	$(SIM) headroom --corner ss_hot,ss_cold --schematic -j 2 --out $(BUILD)/signoff/headroom
+
+review-reset: netlists
+	$(SIM) reset_window --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out $(BUILD)/signoff/reset_window
+
+# each block's shortest bench at the crossings of the ranges, outside the locked corners
+CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs,sf,fs
+
+crossings: netlists
+	signoff sim benches/crossings.toml step loop_dcfa loop_dcfa_cm bias_op clock_gaps \
+	  --corner $(CROSSINGS) -j 2 --out $(BUILD)/signoff/crossings
+
 # the datasheet's plots, from the last whole run (needs matplotlib)
 plots:
 	python3 doc/plots.py $(BUILD)/signoff/isocash/spec doc
 
 clean:
-	rm -rf $(BUILD)/cells
+	rm -rf $(BUILD)/cells $(BUILD)/layout

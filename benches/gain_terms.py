@@ -15,10 +15,7 @@ MICRO = 1e6
 TERM_COLUMNS = ("vinp", "vinn", "xf", "xr", "va", "vb", "vcs", "pg", "is3a", "is3b", "ip2f", "ip2r",
                 "in2f", "in2r")
 RESISTANCE_COLUMNS = ("va", "xf", "xr", "ipf", "ipr", "inf", "inr")
-TERMS = ("front_end", "p_side", "n_side", "dcfa", "s2_opening", "other")
-# the hold proper ends where phi_h leaves 90% of the supply, before s2 starts to open
-EDGE_HIGH = 0.9
-STEADY = 200e-9
+TERMS = ("front_end", "p_side", "n_side", "dcfa", "other")
 TRACK_SPAN = 10e-9
 TRACK_GUARD = 2e-9
 
@@ -33,23 +30,10 @@ class Level:
     dcfa_peak: float
 
 
-def steady(table, instants, span=STEADY, tolerance=measure.SETTLE_TOLERANCE):
-    # a sample counts when the input has not moved for span before its sampling instant
-    time, iip, iin = measure.columns(table, ("time", "iip", "iin"))
-    mask = np.zeros(len(instants), dtype=bool)
-    for k, instant in enumerate(instants):
-        if instant - span < time[0]:
-            continue
-        inside = (time >= instant - span) & (time <= instant)
-        ends = [instant - span, instant]
-        p = np.concatenate((iip[inside], np.interp(ends, time, iip)))
-        n = np.concatenate((iin[inside], np.interp(ends, time, iin)))
-        mask[k] = np.ptp(p) <= tolerance and np.ptp(n) <= tolerance
-    return mask
-
-
-def hold_ends(table, high):
-    return measure.crossings(table["time"], table["phh"], EDGE_HIGH * high, edge="falling")
+def read_ends(table, vdd):
+    # the read window ends where measure.samples ends it, as s2 starts to open
+    phh = table["phh"]
+    return measure.crossings(table["time"], phh, measure.level(phh, vdd, measure.READ_END_SHARE))
 
 
 def next_after(edges, instant, name):
@@ -72,10 +56,9 @@ def level_terms(table, held, k, ends, window):
     diff["s3"] = (np.sign(table["vinp"] - table["xf"]) * table["is3a"]
                   - np.sign(table["vinn"] - table["xr"]) * table["is3b"])
     diff["v"] = table["va"] - table["vb"]
-    diff["meter"] = table["iop"] - table["ion"]
 
     sample = float(held.instants[k])
-    end = next_after(ends, sample, "fall of phh")
+    end = next_after(ends, sample, "end of a read window")
     if end - window < sample:
         raise measure.MeasureError(f"the read window of the sample at {sample:.4e} s starts "
                                    "before it")
@@ -95,21 +78,20 @@ def level_terms(table, held, k, ends, window):
         "n_track": track("in2"), "n_read": read("in2"),
         "v_track": track("v"), "v_read": read("v"),
         "v_peak": peak(time, diff["v"] - track("v"), sample, end),
-        "meter": read("meter"),
         "x_track": track("x"), "x_read": read("x"),
     }
 
 
 def split(values, ideal, held, gm_loop):
     # held - ideal, term by term; the sum is exact, so 'other' holds what no term names
-    # (current into x in track other than through n2 and p2, and settling in the read window)
+    # (current into x in track other than through n2 and p2, and the current of x's own
+    # capacitance and of s1 in the read window)
     v = values
     terms = {
         "front_end": v["s3"] - ideal,
         "p_side": -(v["p_read"] - v["p_track"]),
         "n_side": (v["n_read"] - v["n_track"]) - gm_loop * (v["v_read"] - v["v_track"]),
         "dcfa": gm_loop * (v["v_read"] - v["v_track"]),
-        "s2_opening": held - v["meter"],
     }
     terms["other"] = (held - ideal) - sum(terms.values())
     return terms
@@ -118,20 +100,20 @@ def split(values, ideal, held, gm_loop):
 def gain_terms(table, vdd=None, window=measure.READ_WINDOW):
     measure.columns(table, TERM_COLUMNS)
     held = measure.samples(table, vdd, window)
-    mask = steady(table, held.instants)
+    mask = measure.settled(held)
     if mask.sum() < 2:
-        raise measure.MeasureError(f"{int(mask.sum())} steady samples, 2 needed")
+        raise measure.MeasureError(f"{int(mask.sum())} settled samples, 2 needed")
     index = np.flatnonzero(mask)
     ideal = held.ideal_diff[index]
     low = int(index[np.flatnonzero(ideal == ideal.min())[-1]])
     high = int(index[np.flatnonzero(ideal == ideal.max())[-1]])
     if held.ideal_diff[high] - held.ideal_diff[low] <= 0:
-        raise measure.MeasureError("the steady samples have one level only")
+        raise measure.MeasureError("the settled samples have one level only")
     zero = index[np.abs(ideal) <= measure.SETTLE_TOLERANCE]
     if zero.size == 0:
-        raise measure.MeasureError("no steady sample at zero input")
+        raise measure.MeasureError("no settled sample at zero input")
 
-    ends = hold_ends(table, measure.level(table["phh"], vdd) * 2)
+    ends = read_ends(table, vdd)
     values = {k: level_terms(table, held, k, ends, window) for k in (low, high)}
 
     # loop transconductance in track, from va - vb to the n2 currents between the two levels

@@ -16,7 +16,7 @@ isocash noise: static track and hold states, estimate of the held noise
 * the opening of s4. that difference, formed by noiseless controlled sources, is integrated
 * to 1 ghz and multiplied by the differential transconductance of the loop, from an ac
 * analysis of the track state at 1 khz. 1 + cp/c1 is the ratio of va to dip in an ac
-* analysis of the hold state, where dip sees only c1 and its own parasitics.
+* analysis of the hold state at 10 mhz, where dip sees only c1 and its own parasitics.
 *
 * hold, in the read window: s2 and the dump closed, s1, s3, s4 open. va, vb, dip and din keep
 * their track values through 1 gohm bench resistors, so the amplifier and c1 to c4 still
@@ -123,7 +123,7 @@ op
 echo "hold state, va $&v(xcore.va), x $&v(xcore.xf), outp $&v(outp)"
 alter iacp acmag = 1
 alter iacn acmag = 1
-ac lin 1 1meg 1meg
+ac lin 1 10meg 10meg
 let ratio = (v(xcore.va) - v(xcore.vb))/(v(dip) - v(din))
 let k_dip = real(ratio)
 let k_phase = imag(ratio)/real(ratio)

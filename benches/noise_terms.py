@@ -29,6 +29,9 @@ def main(argv):
     except (measure.MeasureError, OSError, ValueError) as error:
         print(f"noise_terms: {error}", file=sys.stderr)
         return 1
+    if "s4_frozen" not in terms:
+        print("noise_terms: no device is named as s4, as in an extracted core, so its noise is "
+              "counted in copier_frozen", file=sys.stderr)
     with open(folder / "noise.dat", "w") as handle:
         for name, value in terms.items():
             handle.write(f"{name} {value * 1e9:.6g}\n")

@@ -34,7 +34,7 @@ def pieces(time, starts, values):
 
 
 def clocked(levels, front_end=0.03 * UA, p_side=0.004 * UA, n_side=0.002 * UA, dv=5e-6,
-            settle=0.001 * UA, collapse=True):
+            settle=0.001 * UA):
     # three kinds of interval per period: track, the sampling sequence and hold, each
     # with its own constant values; a level's terms scale with the sign of its input
     count = len(levels)
@@ -111,12 +111,6 @@ def clocked(levels, front_end=0.03 * UA, p_side=0.004 * UA, n_side=0.002 * UA, d
     table["phaz"] = phaz
     table["phh"] = phh
 
-    # s2 starts to open as phi_h leaves 90%, and the meter current falls to zero by 50%
-    if collapse:
-        for fall in phh_falls:
-            edge = (time > fall - 0.4 * NS) & (time <= fall)
-            table["iop"][edge] = 0.0
-            table["ion"][edge] = 0.0
     return table, gm
 
 
@@ -138,18 +132,14 @@ def figures_of(table):
     return dict(gain_terms.term_figures(levels, gm)) | state, levels, gm
 
 
-@pytest.mark.parametrize("levels", [(0, -200, 200), (0, 200, -200)])
+# the first sample after the release is never counted, so each record starts with a spare one
+@pytest.mark.parametrize("levels", [(0, 0, -200, 200), (0, 0, 200, -200)])
 def test_terms_known_answer_in_both_orders(levels):
     table, gm = clocked(levels)
     figures, split, measured_gm = figures_of(table)
     assert measured_gm == pytest.approx(gm, rel=1e-6)
     for name, value in expected(levels, gm=gm).items():
         assert figures[name] == pytest.approx(value, rel=1e-3, abs=1e-7), name
-
-    # the meter falls to zero over the last 0.4 ns before the 50% crossing, a loss of 0.4% of
-    # each held value from the window that the pedestal uses
-    full = 200 * UA + 0.03 * UA
-    assert figures["s2_opening_ua"] == pytest.approx(-2 * 0.004 * full / UA, rel=0.03)
     total = sum(figures[f"{name}_ua"] for name in gain_terms.TERMS)
     assert total == pytest.approx(figures["total_ua"], rel=1e-9, abs=1e-9)
     assert figures["dx_track_v"] == pytest.approx(0.46, rel=1e-6)
@@ -163,12 +153,12 @@ def test_terms_known_answer_in_both_orders(levels):
 
 def test_each_term_lands_in_its_own_place():
     # unequal terms, each moved alone, so a swapped term or a factor of 2 is seen
-    base, gm = clocked((0, -200, 200), collapse=False)
+    base, gm = clocked((0, 0, -200, 200))
     reference, _, _ = figures_of(base)
     for name, change in (("front_end", dict(front_end=0.06 * UA)), ("p_side", dict(p_side=0.008 * UA)),
                          ("n_side", dict(n_side=0.004 * UA)), ("dcfa", dict(dv=10e-6)),
                          ("other", dict(settle=0.002 * UA))):
-        table, _ = clocked((0, -200, 200), collapse=False, **change)
+        table, _ = clocked((0, 0, -200, 200), **change)
         figures, _, _ = figures_of(table)
         for other in gain_terms.TERMS:
             key = f"{other}_ua"
@@ -178,26 +168,20 @@ def test_each_term_lands_in_its_own_place():
                 assert figures[key] == pytest.approx(reference[key], rel=0.01, abs=2e-6), (name, other)
 
 
-def test_no_collapse_no_s2_term():
-    table, _ = clocked((0, -200, 200), collapse=False)
-    figures, _, _ = figures_of(table)
-    assert abs(figures["s2_opening_ua"]) < 1e-6
-
-
 def test_one_level_fails():
-    table, _ = clocked((100, 100, 100))
+    table, _ = clocked((0, 100, 100, 100))
     with pytest.raises(measure.MeasureError):
         gain_terms.gain_terms(table, VDD)
 
 
 def test_no_zero_level_fails():
-    table, _ = clocked((-100, -200, 200))
+    table, _ = clocked((0, -100, -200, 200))
     with pytest.raises(measure.MeasureError, match="zero"):
         gain_terms.gain_terms(table, VDD)
 
 
 def test_missing_column_fails():
-    table, _ = clocked((0, -200, 200))
+    table, _ = clocked((0, 0, -200, 200))
     del table["in2r"]
     with pytest.raises(measure.MeasureError):
         gain_terms.gain_terms(table, VDD)
@@ -205,8 +189,8 @@ def test_missing_column_fails():
 
 def test_unsteady_sample_is_left_out():
     # the input moves 100 ns before the last sampling instant, so that sample is left out
-    table, _ = clocked((0, -200, 150, 200))
-    late = table["time"] > 3 * PERIOD + 160 * NS
+    table, _ = clocked((0, 0, -200, 150, 200))
+    late = table["time"] > 4 * PERIOD + 160 * NS
     table["iip"][late] += 1 * UA
     levels, _, _ = gain_terms.gain_terms(table, VDD)
     assert levels["high"].ideal == pytest.approx(150 * UA)
@@ -219,7 +203,7 @@ def run_script(mode, path, vdd="3.0"):
 
 
 def test_script_prints_terms(tmp_path):
-    table, gm = clocked((0, -200, 200))
+    table, gm = clocked((0, 0, -200, 200))
     path = records.write_table(tmp_path / "gain_terms.dat", table)
     done = run_script("terms", path)
     assert done.returncode == 0, done.stderr
@@ -229,7 +213,7 @@ def test_script_prints_terms(tmp_path):
 
 
 def test_script_fails_on_garbled_record(tmp_path):
-    table, _ = clocked((0, -200, 200))
+    table, _ = clocked((0, 0, -200, 200))
     path = records.write_table(tmp_path / "gain_terms.dat", table)
     lines = path.read_text().splitlines()
     lines[400] = lines[400].replace("e", "x", 1)

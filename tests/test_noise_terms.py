@@ -59,7 +59,7 @@ def test_groups_by_device_name_in_both_orders():
         groups = measure.group_noise(FREQUENCY, devices)
         assert groups["s4"] == pytest.approx(measure.psd_rms(FREQUENCY, first ** 2), rel=1e-9)
         assert groups["amp"] == pytest.approx(measure.psd_rms(FREQUENCY, second ** 2), rel=1e-9)
-        assert groups["copier"] == 0 and groups["bias"] == 0 and groups["frontend"] == 0
+        assert set(groups) == {"s4", "amp"}
 
 
 def test_core_switch_other_than_s4_counts_as_copier():
@@ -69,7 +69,7 @@ def test_core_switch_other_than_s4_counts_as_copier():
         "r.xfep.rout": 2 * density,
     }))
     groups = measure.group_noise(FREQUENCY, devices)
-    assert groups["s4"] == 0
+    assert "s4" not in groups
     assert groups["copier"] == pytest.approx(math.sqrt(KT / 1e-12), rel=0.01)
     assert groups["frontend"] == pytest.approx(2 * math.sqrt(KT / 1e-12), rel=0.01)
 
