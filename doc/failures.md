@@ -70,3 +70,35 @@ The first run of the loop_dcfa_cm bench (10 fC of common-mode charge into dop an
 ## Phase margin of the sample loop read at the pins
 
 The loop_sample bench first fitted its second-order step to the input pins. The pins sit ahead of the pole of S1 against VA, so their response carries that pole as a zero, and at ss_hot it overshot by 9% and then settled slowly. The fit read 52.9 degrees, while the loop gain by double injection between X and S1 (loop_probe bench, static track state, schematic) gave 65.9 degrees. The closed-loop response of the static state, taken from an AC run, matched the clocked transient within 1%, so the difference lay in the fit and not in the state. The bench now fits the response at VA and VB, behind the pole, and reads 67.1 degrees at ss_hot.
+
+## Pedestal term that was the read window
+
+The term that the pedestal attempts above could not find was the opening of S2. The gain_terms bench splits the held error at -200 and +200 uA into the front end's 10 Mohm, the change of the P2 and N2 currents between track and read, the change of VA - VB that DCFA leaves, and the rest. Its first run (wire loads, ss_hot, read window ending at the 50% fall of phi_h) gave -0.410 uA between the two ends, of which -0.331 uA was the read window itself: the ammeter mean over the window ending at the 50% fall of phi_h minus the mean over the window ending where phi_h leaves 90%. S2 starts to open at about 87% of phi_h's fall on the side that sources current, X must then move to push the current through its rising resistance, and the current collapses within the last 0.4 ns of the window. The front end gave -0.069 uA, the P side -0.003 uA, the N side -0.002 uA and DCFA -0.002 uA. The static resistance at X in hold (x_resistance bench, schematic) is at least 90 Mohm on the P side and 92 Mohm on the N side at ss_hot, and 289 and 212 Mohm at tt.
+
+Scratch runs of the core alone could not remove the window term. With S2 4 um or 16 um wide instead of 8 um it stayed at -0.16 uA per end at ss_hot, and a phi_h pull-down four times wider cut it only to -0.055 uA, while the front end alone gives about -0.035 uA per end. The read window of the measurement now ends where phi_h leaves 90% of the supply.
+
+A further attempt to shrink the front-end term made S3 16 um wide. It cut the front-end term from -0.070 to -0.058 uA at ss_hot (gain_terms, schematic), but the sample loop's fit fell from 54.5 to 45.4 degrees at ss_hot (loop_sample with the fit at the pins, wire loads), because the drop across S3 had been a stabilising zero with the pin's 2 pF. S3 stays 8 um wide.
+
+With the 90% window and the DCFA capacitors of the next section, the pedestal spread on the schematic is 0.053 uA at tt, 0.074 uA at ss_hot, 0.048 uA at ss_cold and 0.038 uA at ff_cold (signoff sim of the pedestal bench, --schematic). The split at ss_hot is -0.070 uA front end, -0.003 P side, -0.005 N side, -0.0002 DCFA and 0.002 rest (gain_terms, --schematic).
+
+## Noise estimate taken in a latched state
+
+The noise bench's track operating point at ss_hot came out of ngspice's transient fallback with X at 2.97 V and VCS at 2.98 V, a latched copier whose X had risen above the gate of S3, which cut the bench servo off from X. The 62.9 dB of the first whole run came from that state. The servo now draws its current from the X nodes directly and senses VCS against vcsref, as the CMFB does in track. It has no filter, because it senses and drives the common mode only and leaves the differential noise alone. The loop transconductance comes from an AC run of the track state at 1 kHz instead of two operating points at +-20 uA, and the .nodeset values of tt are gone. The operating points then converge without the fallback at all four corners. The static track state at ss_hot has X at 1.2890 V, VCS at 2.1818 V and the P1 gates at 1.9794 V (noise bench, --schematic), against 1.2876, 2.1803 and 1.9809 V at the end of a track at zero input in the clocked circuit (gain_terms bench, --schematic).
+
+## Frozen noise with the charge that stays on VA
+
+The track .noise first integrated v(va,vb). In hold the amplifier returns dip and din to their auto-zero level, so what stays on VA is v(va,vb) - (1 + Cp/C1)*v(dip,din) at the opening of S4, which the bench now forms with noiseless controlled sources, with 1 + Cp/C1 from an AC run of the hold state. In the live state at ss_hot the corrected estimate of the 3 pF design was 59.3 dB (s4 78 nA, amplifier 88 nA and copier 91 nA frozen). S4 and the amplifier are frozen through the charge on dip and don, which falls with C1 and C3, so the capacitance of VA was moved from CA into C1 and C3 at about the same total, because the delay of the sample loop, and with it the third harmonic of the held sine, grows with that total. Attempts 1 to 7 are scratch runs of the noise and thd benches at ss_hot on the netlists with wire loads, before the core was drawn; attempts 8 and 9 are signoff sim runs on the extracted core. The noise figures are estimates from .noise.
+
+| Attempt | C1 and C2, C3 and C4, CA and CB (pF) | Noise | Other figures |
+|---|---|---|---|
+| 1 | 0.8, 0.8, 3.0 (first design) | 59.3 dB, 154 nA | THD -66.69 dBc |
+| 2 | 1.6, 1.6, 1.8 | 62.0 dB | |
+| 3 | 2.4, 2.4, 1.0 | 63.4 dB | THD -65.32 dBc, step error 0.0076 uA |
+| 4 | 2.4, 2.4, 1.0, amplifier currents doubled | | THD -65.27 dBc |
+| 5 | 2.3, 2.3, 0.1 | 63.2 dB | THD -66.60 dBc, sample loop 68.9 deg |
+| 6 | 2.2, 2.2, 0.1 | 63.0 dB | THD -66.87 dBc |
+| 7 | 2.2, 2.2, 0.1, P4 100/1 | 62.6 dB | THD -66.93 dBc |
+| 8 | 2.15, 2.15, 0.2 (CA of 0.1 pF broke TopMetal1 width in the drawn array) | 62.9 dB extracted | THD -66.85 dBc, DCFA hold loop 63.4 deg extracted |
+| 9 | 2.8, 0.9, 0.8 | 63.1 dB extracted | THD -67.12 dBc, DCFA hold loop 74.9 deg, extracted |
+
+Doubling the amplifier's currents did not help the harmonic, which is the third and comes from the delay of the sample loop, not from the amplifier's slewing. With CA small, the hold loop's feedback from don through C3 and C1 back to dip approaches unity, and its phase margin fell from 84.8 to 63.4 degrees at ss_hot (attempt 8). It grows as C3 shrinks and CA grows, while the noise depends mostly on C1, so attempt 9 splits them. Output capacitors of 1 pF on dop and don gave the hold loop 78.5 degrees as well, but they slowed the auto-zero so much that the sample loop's step became a slow doublet, and they were not kept.
