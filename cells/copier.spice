@@ -16,9 +16,10 @@ xn1r n1r d3f vss vss sg13_hv_nmos w=80u l=2u ng=8
 * a plain cascode gave only 14 meg at 0.6 v of vds, the boost raises it by the gain of xna
 xn2f xf g2f n1f vss sg13_hv_nmos w=80u l=2u ng=8
 xn2r xr g2r n1r vss sg13_hv_nmos w=80u l=2u ng=8
-* boost amplifiers, their vgs near vth sets about 0.65 v across n1
-xnaf g2f n1f vss vss sg13_hv_nmos w=20u l=1u ng=2
-xnar g2r n1r vss vss sg13_hv_nmos w=20u l=1u ng=2
+* boost amplifiers, their vgs sets the drop across n1. 40/1 lowers it by about 40 mv against
+* 20/1, which n2 needs at ss_cold to keep 100 mv above vdsat at 260 ua
+xnaf g2f n1f vss vss sg13_hv_nmos w=40u l=1u ng=4
+xnar g2r n1r vss vss sg13_hv_nmos w=40u l=1u ng=4
 * 10 ua loads, 1/16 of the tail at the tail's gate bias
 xpaf g2f vbtail vdd vdd sg13_hv_pmos w=5u l=1u
 xpar g2r vbtail vdd vdd sg13_hv_pmos w=5u l=1u

@@ -102,3 +102,11 @@ The track .noise first integrated v(va,vb). In hold the amplifier returns dip an
 | 9 | 2.8, 0.9, 0.8 | 63.1 dB extracted | THD -67.12 dBc, DCFA hold loop 74.9 deg, extracted |
 
 Doubling the amplifier's currents did not help the harmonic, which is the third and comes from the delay of the sample loop, not from the amplifier's slewing. With CA small, the hold loop's feedback from don through C3 and C1 back to dip approaches unity, and its phase margin fell from 84.8 to 63.4 degrees at ss_hot (attempt 8). It grows as C3 shrinks and CA grows, while the noise depends mostly on C1, so attempt 9 splits them. Output capacitors of 1 pF on dop and don gave the hold loop 78.5 degrees as well, but they slowed the auto-zero so much that the sample loop's step became a slow doublet, and they were not kept.
+
+## Regulated cascodes short of headroom at ss_cold
+
+The headroom bench (schematic, 17 levels in track and in hold) found N2f and N2r 97.8 mV above their Vdsat at ss_cold and 107 mV at ss_hot, against 100 mV, while N1 kept 494 mV at ss_cold. The boost transistors NA set the drain of N1 at their own Vgs, so they were made 40/1 instead of 20/1 at the same 10 uA. N2 then keeps 134.8 mV at ss_cold and 155.9 mV at ss_hot, N1 458 and 301 mV, and the pedestal spread at ss_hot moved from 0.074 to 0.073 uA (pedestal bench, --schematic, --samples 0).
+
+## Planted clock fault that the function row did not see
+
+The first planted circuit fault swapped the taps of phi_s and phi_t in the clock generator, so S3 opened before S1. The function bench at tt held every level within 0.60 uA of its input against 4 uA, because S4 has already opened then and DCFA freezes VA - VB from that instant on, while the copier keeps the current that it had. The fault was not a slip that the row could see. The planted fault now gives the auto-zero and input phases each other's taps, so S3 opens first and S4 last, and the copier samples with no input current. The function figure at tt is then 83.4 uA against 0.555 uA without the fault (signoff sim of the function bench on each netlist).
