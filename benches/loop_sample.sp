@@ -6,20 +6,21 @@ isocash loop_sample: 2 ua differential step at the inputs in the middle of a tra
 vdiff wd 0 pwl(0 0 3625n 0 3626n 2)
 vcm wc 0 0
 
-* the response is taken at va and vb, behind the pole of s1. the pins sit ahead of it, so their
-* step carries that pole as a zero and is no second-order response: a fit there read 53 degrees
-* at ss_hot where the loop gain by double injection gives 66
+* the loop's own current is read at the gates of the memory pair, and its closed-loop answer
+* H gives the loop gain as H/(1 - H). a second-order fit at va and vb read 65 to 90 degrees at
+* ss_hot by where it started, because that response is not second order, while the loop gain
+* by double injection gives 80
 .control
-save v(xdut.xcore.va) v(xdut.xcore.vb) v(wp) v(wn) v(xdut.phi_az)
+save v(xdut.xcore.d3f) v(xdut.xcore.d3r) v(wp) v(wn) v(xdut.phi_az)
 tran 0.5n 3.8u
-let va = v(xdut.xcore.va)
-let vb = v(xdut.xcore.vb)
+let d3f = v(xdut.xcore.d3f)
+let d3r = v(xdut.xcore.d3r)
 let iip = v(wp)*1e-6
 let iin = v(wn)*1e-6
 let phaz = v(xdut.phi_az)
 set wr_singlescale
 set wr_vecnames
-wrdata loop_sample.dat va vb iip iin phaz
+wrdata loop_sample.dat d3f d3r iip iin phaz
 .endc
 
 .end

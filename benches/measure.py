@@ -694,6 +694,44 @@ def loop_step(table, vdd=None, delay=2e-9, guard=5e-9, mode="differential", node
     return step, fit
 
 
+def closed_loop_gain(table, vdd=None, nodes=("d3r", "d3f"), lead=10e-9, guard=5e-9,
+                     spacing=0.05e-9, lowest=1e6, highest=200e6, points=600):
+    # the gates of the memory pair carry the loop's own current, which answers the input step
+    # as H = L/(1 + L), so the loop gain is H/(1 - H). H is the transform of the response's
+    # derivative over that of the input's, so the input's own edge drops out
+    time, iip, iin, phaz = columns(table, ("time", "iip", "iin", "phaz"))
+    positive, negative = columns(table, nodes)
+    response, drive = positive - negative, iip - iin
+    threshold = level(phaz, vdd)
+    step = find_step(time, drive)
+    start = step.start - lead
+    if np.any(np.interp([start, step.end], time, phaz) <= threshold):
+        raise MeasureError(f"the step at {step.start:.4e} s is not inside a track phase")
+    falls = crossings(time, phaz, threshold)
+    falls = falls[falls > step.end]
+    if falls.size == 0:
+        raise MeasureError("the record ends before the track phase of the step")
+    stop = falls[0] - guard
+
+    grid = np.arange(start, stop, spacing)
+    answer = np.interp(grid, time, response)
+    source = np.interp(grid, time, drive)
+    tail = grid > stop - 10e-9
+    change = answer[tail].mean() - answer[0]
+    if change * (step.after - step.before) <= 0:
+        raise MeasureError("the loop's current answers the step with the wrong sign")
+    if np.ptp(answer[tail]) > 0.01 * abs(change):
+        raise MeasureError("the loop's current has not settled before the track ends")
+
+    frequency = np.geomspace(lowest, highest, points)
+    kernel = np.exp(-2j * np.pi * np.outer(frequency, grid - grid[0]))
+    closed = (kernel @ np.gradient(answer / change, grid)) / (
+        kernel @ np.gradient(source / (step.after - step.before), grid))
+    if np.any(closed == 1):
+        raise MeasureError("the closed-loop gain is exactly 1")
+    return frequency, closed / (1 - closed)
+
+
 # loop charge kick
 
 @dataclass(frozen=True)

@@ -63,8 +63,18 @@ def thd(path, vdd):
     return [("thd_dbc", thd_dbc), ("fund_ua", fundamental * MICRO)]
 
 
-def loop_sample(path, vdd, mode="differential", nodes=("va", "vb")):
-    edge, fit = measure.loop_step(measure.read_table(path), vdd, mode=mode, nodes=nodes)
+def loop_sample(path, vdd):
+    frequency, gain = measure.closed_loop_gain(measure.read_table(path), vdd)
+    margin = measure.loop_margin(frequency, gain)
+    note(f"loop gain {20 * math.log10(margin.low_gain):.1f} dB at {frequency[0]:.3g} Hz")
+    return [
+        ("pm_deg", margin.degrees),
+        ("crossover_mhz", margin.crossover / 1e6),
+    ]
+
+
+def loop_copier_cm(path, vdd):
+    edge, fit = measure.loop_step(measure.read_table(path), vdd, mode="common", nodes=("vinp", "vinn"))
     note(f"step of {(edge.after - edge.before) * MICRO:.3f} uA at {edge.middle:.4e} s, "
          f"fit wn {fit.wn:.4e} rad/s, residual {100 * fit.residual / abs(fit.amplitude):.2f}%")
     return [
@@ -165,7 +175,7 @@ BENCHES = {
     "thd": thd,
     "startup": startup,
     "loop_sample": loop_sample,
-    "loop_copier_cm": lambda path, vdd: loop_sample(path, vdd, mode="common", nodes=("vinp", "vinn")),
+    "loop_copier_cm": loop_copier_cm,
     "loop_dcfa": loop_dcfa,
     "loop_dcfa_cm": lambda path, vdd: loop_dcfa(path, vdd, mode="common"),
     "loop_probe": loop_probe,

@@ -146,6 +146,8 @@ def loop(zeta, wn=2 * np.pi * 20e6, step=2 * UA, gain=2e3, seed=3, ripple=0.0, s
         "vinn": common - diff / 2,
         "va": common + diff / 2,
         "vb": common - diff / 2,
+        "d3r": 1.0 + step * gain * response / 2,
+        "d3f": 1.0 - step * gain * response / 2,
         "iip": 30 * UA + inputs / 2,
         "iin": 30 * UA - inputs / 2,
         "phaz": phaz,

@@ -123,7 +123,8 @@ def test_garbled_number(tmp_path, token):
     fails("loop_probe", corrupt(write(tmp_path, model(60.0)[0]), token))
 
 
-# the clocked sample loop: the pins see the pole of s1 as a zero, va and vb do not
+# the clocked sample loop: the pins see the pole of s1 as a zero, va, vb and the gates of the
+# memory pair do not
 
 def step_of(numerator, denominator, tau):
     # step response of a rational transfer with simple poles, from its residues
@@ -149,7 +150,9 @@ def sample_loop_record(margin):
     step_at = records.START + records.PERIOD + 20 * NS
     time = table["time"]
     delays = np.linspace(-EDGE / 2, EDGE / 2, 41)
-    for nodes, numerator in ((("va", "vb"), [1.0]), (("vinp", "vinn"), [1 / pole, 1.0])):
+    # the memory pair's gates carry gm v(va), the loop's own current
+    for nodes, numerator in ((("va", "vb"), [1.0]), (("d3r", "d3f"), [1.0]),
+                             (("vinp", "vinn"), [1 / pole, 1.0])):
         response = np.mean([step_of(numerator, denominator, time - step_at - d) for d in delays],
                            axis=0)
         response = 2 * UA * response * (time > step_at - EDGE)
@@ -159,7 +162,7 @@ def sample_loop_record(margin):
 
 
 @pytest.mark.parametrize("margin", [55.0, 70.0])
-def test_sample_loop_reads_va(tmp_path, margin):
+def test_sample_loop_reads_the_memory_gates(tmp_path, margin):
     table, expected = sample_loop_record(margin)
     result = figures("loop_sample", write(tmp_path, table))
     assert result["pm_deg"] == pytest.approx(expected, abs=2.0)

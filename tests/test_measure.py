@@ -475,19 +475,41 @@ def test_phase_margin_formula(zeta):
     assert measure.phase_margin(zeta) == pytest.approx(crossover_margin(zeta), abs=1e-6)
 
 
+def crossover(zeta, wn=1.0):
+    return wn * math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
+
+
 @pytest.mark.parametrize("zeta, step", [(0.3, 2 * UA), (0.6, 2 * UA), (0.6, -2 * UA), (1.2, 2 * UA)])
 def test_loop_margin(tmp_path, zeta, step):
+    # the record's loop is wn^2/(s (s + 2 zeta wn)), whose margin and crossover are known
     record = cached("loop_sample") if (zeta, step) == (0.6, 2 * UA) else records.loop(zeta, step=step)
     result = figures("loop_sample", write(tmp_path, record), cli=record is cached("loop_sample"))
-    assert result["pm_deg"] == pytest.approx(measure.phase_margin(zeta), abs=2.0)
-    assert result["zeta"] == pytest.approx(zeta, rel=0.03)
-    assert result["overshoot_pct"] == pytest.approx(100 * measure.overshoot(zeta), abs=1.0)
+    assert result["pm_deg"] == pytest.approx(crossover_margin(zeta), abs=0.5)
+    wn = 2 * np.pi * 20e6
+    assert result["crossover_mhz"] == pytest.approx(crossover(zeta, wn) / (2 * np.pi * 1e6), rel=0.02)
 
 
-def common_mode_record(zeta):
+def test_loop_margin_of_a_slower_loop(tmp_path):
+    wn = 2 * np.pi * 8e6
+    result = figures("loop_sample", write(tmp_path, records.loop(0.8, wn=wn)))
+    assert result["pm_deg"] == pytest.approx(crossover_margin(0.8), abs=0.5)
+    assert result["crossover_mhz"] == pytest.approx(crossover(0.8, wn) / (2 * np.pi * 1e6), rel=0.02)
+
+
+def test_loop_gates_swapped(tmp_path):
+    table = dict(records.loop(0.6))
+    table["d3r"], table["d3f"] = table["d3f"], table["d3r"]
+    assert "wrong sign" in fails("loop_sample", write(tmp_path, table))
+
+
+def test_loop_must_settle_in_track(tmp_path):
+    assert "not settled" in fails("loop_sample", write(tmp_path, records.loop(0.9, wn=2 * np.pi * 2e6)))
+
+
+def common_mode_record(zeta, **options):
     # the differential record turned into a common-mode one: the sum of the pins carries
     # the response and the sum of the inputs carries the step
-    table = records.loop(zeta)
+    table = records.loop(zeta, **options)
     common = dict(table)
     common["vinn"] = 2.4 - table["vinn"]
     common["iin"] = -table["iin"]
@@ -498,6 +520,8 @@ def common_mode_record(zeta):
 def test_common_mode_loop_margin(tmp_path, zeta):
     result = figures("loop_copier_cm", write(tmp_path, common_mode_record(zeta)))
     assert result["pm_deg"] == pytest.approx(measure.phase_margin(zeta), abs=2.0)
+    assert result["zeta"] == pytest.approx(zeta, rel=0.03)
+    assert result["overshoot_pct"] == pytest.approx(100 * measure.overshoot(zeta), abs=1.0)
 
 
 def test_common_mode_loop_ignores_a_differential_step(tmp_path):
@@ -506,16 +530,23 @@ def test_common_mode_loop_ignores_a_differential_step(tmp_path):
 
 
 def test_loop_fit_rejects_a_poor_fit(tmp_path):
-    assert "residual" in fails("loop_sample", write(tmp_path, records.loop(0.6, ripple=0.1)))
+    assert "residual" in fails("loop_copier_cm", write(tmp_path, common_mode_record(0.6, ripple=0.1)))
 
 
 def test_loop_step_must_be_in_track(tmp_path):
     step_at = records.START + records.PERIOD + records.TRACK + 40 * NS
     assert "inside a track" in fails("loop_sample", write(tmp_path, records.loop(0.6, step_at=step_at)))
+    assert "inside a track" in fails("loop_copier_cm",
+                                     write(tmp_path, common_mode_record(0.6, step_at=step_at)))
 
 
-def test_loop_response_must_be_visible(tmp_path):
-    assert "settles" in fails("loop_sample", write(tmp_path, records.loop(0.6, wn=2e10)))
+def test_loop_crossover_beyond_the_record(tmp_path):
+    assert "last frequency" in fails("loop_sample", write(tmp_path, records.loop(0.6, wn=2e10)))
+
+
+def test_loop_fit_response_must_be_visible(tmp_path):
+    message = fails("loop_copier_cm", write(tmp_path, common_mode_record(0.6, wn=2e10)))
+    assert "settles" in message or "did not converge" in message
 
 
 def test_loop_needs_the_whole_track(tmp_path):
@@ -614,7 +645,7 @@ def test_post_missing_file(tmp_path, bench):
 
 @pytest.mark.parametrize("bench, column", [
     ("function", "ion"), ("function", "phh"), ("pedestal", "iin"), ("step", "iip"),
-    ("thd", "phaz"), ("thd", "iop"), ("loop_sample", "vb"), ("loop_sample", "phaz"),
+    ("thd", "phaz"), ("thd", "iop"), ("loop_sample", "d3f"), ("loop_sample", "phaz"),
 ])
 def test_post_missing_column(tmp_path, bench, column):
     assert "missing column" in fails(bench, write(tmp_path, cached(bench), drop=column))

@@ -110,3 +110,7 @@ The headroom bench (schematic, 17 levels in track and in hold) found N2f and N2r
 ## Planted clock fault that the function row did not see
 
 The first planted circuit fault swapped the taps of phi_s and phi_t in the clock generator, so S3 opened before S1. The function bench at tt held every level within 0.60 uA of its input against 4 uA, because S4 has already opened then and DCFA freezes VA - VB from that instant on, while the copier keeps the current that it had. The fault was not a slip that the row could see. The planted fault now gives the auto-zero and input phases each other's taps, so S3 opens first and S4 last, and the copier samples with no input current. The function figure at tt is then 83.4 uA against 0.555 uA without the fault (signoff sim of the function bench on each netlist).
+
+## Second-order fit of a sample loop that is no longer second order
+
+After the DCFA capacitors were split (C1 2.8 pF, CA 0.8 pF), the loop_sample bench's fit at VA and VB read 89.8 degrees at ss_hot on the extracted core, while the double injection between X and S1 (loop_probe, schematic) gave 80.3 degrees. The response of VA - VB to the 2 uA step rose to two thirds of its step within 7 ns and crept to the rest over 25 ns with 1.7% overshoot, a shape that a second-order model does not have. The fit had two minima, and with its start moved from 2 to 4, 6, 8 and 10 ns it read 89.9, 66.6, 64.8, 65.3 and 66.3 degrees at ss_hot. A conversion of the VA response by L = H/(1 - H) gave 91.2 degrees, because VA leads the loop's own current by the lag of the buffer and the mirror. The bench now reads the gates of the memory pair (d3r - d3f), which carry the loop's current, takes the closed-loop gain H as the transform of that response over the transform of the input step, and reads the margin from H/(1 - H): 82.8 degrees at tt and 79.3 at ss_hot on the extracted core, 83.7 and 79.5 on the schematic, against 81.6 and 80.3 from the probe, with the crossovers within 1 MHz of the probe's.
