@@ -22,26 +22,36 @@ Isocash is a fully differential current sample-and-hold for the readout column o
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated in ngspice 45 with the kit's PSP models. None is from the behavioural model, which is not built yet. The core has since been drawn (see Layout), and every row of `signoff/isocash.toml` now runs on its extraction, but this table has not been rerun on it. Rows that are not met or not built are listed in `signoff/pending`, which CI prints. This section is the datasheet of the first whole circuit.
+Every figure of the first table comes from one `bash .ci/run` on a clean clone (@CIRUN@), simulated in ngspice 45 with the kit's PSP models. The rows of `signoff/isocash.toml` run on the extracted core (`make extracted`), with the amplifier, the bias and the clock generator as schematics with their estimated wire loads. None is from the behavioural model, which is not built yet. Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
 
-The figures come from one `signoff run` of this circuit (the run of the commit that brought the 3 pF hold capacitors), except for the start-up at tt and ss_hot, which did not finish.
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
+|---|---|---|---|---|---|---|---|
+@TABLE@
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| Held error, DC levels and common-mode step (uA) | 4 | 0.56 | 1.72 | 0.95 | 0.71 | met |
-| Pedestal spread, 17 levels (uA) | 0.2 | 0.198 | 0.408 | 0.297 | 0.101 | not met |
-| Pedestal spread, worst of 16 mismatch seeds (uA) | 0.4 | 0.204 | | | | met |
-| Step -180 to +180 uA, error after 200 ns (uA) | 0.36 | 2e-5 | 2e-5 | 8e-5 | 2e-5 | met |
-| THD, 0.8 of full scale (dBc) | -60 | -70.6 | -66.7 | -70.6 | -73.8 | met |
-| Phase margin, sample loop (deg) | 50 | 67.7 | 54.5 | 63.6 | 68.8 | met |
-| Phase margin, copier common-mode loop (deg) | 50 | 71.9 | 69.1 | 70.3 | 70.5 | met |
-| Start-up, eighth sample after release (uA) | 4 | no value | no value | 0.58 | 0.69 | pending |
-| Dynamic range, estimate from .noise (dB) | 62 | | 62.9 | | | met |
-| Power (mW) | 5.5 | 2.59 | | | | met |
+The stretch rows stand at @THDSTRETCH@ of THD (against -66 dBc) and @DRSTRETCH@ of dynamic range (against 68 dB). The dynamic range is an estimate from .noise in two static states, because ngspice has no periodic noise analysis: what stays on VA at the opening of S4 is v(va,vb) - (1 + Cp/C1) v(dip,din) of the track state, and the read window's noise comes from the hold state.
 
-The start-up runs at tt and ss_hot stall in ngspice on the kit's antenna diode that clamps the input pins, and are listed as pending. The DCFA loop benches, the behavioural model, the clock logic with its flow, the drawn core, the planted faults and the runs at the crossings of the ranges are not built yet and are listed there too. The stretch rows stand at -66.7 dBc of THD (met, against -66 dBc) and 62.9 dB of dynamic range (against 68 dB).
+The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. The main figures are:
 
-The pedestal error is a pure gain error, largest at ss_hot (`doc/pedestal.png`). The held outputs at tt follow half the differential input, common mode removed (`doc/function_tt.png`). Both plots are drawn by `doc/plots.py` from the same run (`make plots`, which needs matplotlib).
+| Check | Figure | Source and run |
+|---|---|---|
+| Sample loop gain by double injection between X and S1 | 81.6 deg at 25.7 MHz at tt, 80.3 deg at 17.9 MHz at ss_hot | schematic, `make loop-probe` |
+| Vds - Vdsat over the 17 levels, in track and in hold | at least 155.9 mV at ss_hot and 134.8 mV at ss_cold (N2f, N2r) | schematic, `make review-headroom` |
+| +1 uA input step into N1f and N1r | +0.99987 and -0.99989 uA | schematic, tt, `make review-n1` |
+| P1 gates against VCS in track | 0.75 to 0.79 of VCS's step at the four corners | extracted core, `make review-cmfb` |
+| Step 177.9 and 157.9 ns before the sampling instant | 0.0090 and 0.0128 uA at ss_hot | extracted core, `make review-step` |
+| Recovery and removal of the toggle flip-flop | recovery 0.35, 0.475, 0.375 and 0.25 ns, removal 0, 0.025, 0 and 0 ns at tt, ss_hot, ss_cold and ff_cold | schematic with wire loads, `make review-reset` |
+| Pedestal spread on the schematic | 0.052, 0.073, 0.047 and 0.038 uA at tt, ss_hot, ss_cold and ff_cold | schematic without wire loads, `signoff sim ... pedestal --schematic --samples 0` |
+| Held noise by a seeded trrandom current against .noise | @R8FIG@ | schematic, `make review-noise` |
+
+The six crossings of the specification's ranges are in `doc/crossings.md`. The pedestal error is a gain error, largest at ss_hot (`doc/pedestal.png`). The held outputs at tt follow half the differential input, common mode removed (`doc/function_tt.png`). Both plots are drawn by `doc/plots.py` from the run folders of the last whole run (`make plots`, which needs matplotlib).
+
+## Design notes
+
+The held error is a gain error. Its terms are printed by the `gain_terms` bench (`make gain-terms`, schematic): at ss_hot the front end's 10 Mohm gives -0.070 uA between the ends of the range, the P and the N side at X -0.0035 uA each and the DCFA residual -0.0002 uA. The static resistance at X in hold is at least 90 Mohm on the P side and 181 Mohm on the N side at ss_hot (`x_resistance`, schematic).
+
+C1 and C2 are 2.8 pF, because the noise of S4 and of the amplifier that stays on VA falls with them. C3 and C4 are 0.9 pF, because the hold loop's margin falls as C3 grows against CA, and CA and CB are 0.8 pF, so that VA carries about 4.5 pF and the loop's delay, which sets the third harmonic of a held sine, stays as it was. The boost transistors of the regulated N cascodes are 40/1, so that N2 keeps 100 mV above Vdsat at ss_cold with N1 at 260 uA.
+
+The sample loop's margin is measured on the clocked circuit. The `loop_sample` bench steps the input by 2 uA in the middle of a track, reads the loop's own current at the gates of the memory pair (d3r - d3f), takes the closed-loop gain H as the transform of that response over the transform of the input step, and reads the margin of H/(1 - H). A second-order fit of the step at VA and VB is not used, because the split DCFA capacitors made that response other than second order (doc/failures.md). The two DCFA loops are measured from a charge kick into dop and don in hold, with a second-order fit. The benches' front end is a current source with 10 Mohm and 2 pF whose current folds back smoothly once its pin passes 0.3 V beyond either supply, as the detector's output stage would. It has no junction diode, which stalled ngspice at start-up.
 
 ## Blocks
 
@@ -71,20 +81,19 @@ Transistors sit in three bands below the capacitor array. Each band holds segmen
 
 The capacitor array has eight columns of 10 um wide unit plates, mirrored about its centre. The lower row holds C1, C2, C4, C3 and their mirror (two units each), the upper row CA, CB, CB, CA and their mirror (four units each), so every capacitor's centroid is the array centre. Each column has one top plate net, VA or VB, on a TopMetal1 sheet over both rows. The bottom plates of CA and CB form one vss sheet on Metal5. Ccm is split into two units in a column at each end. Plates reach the wiring through a channel below the array, by TopMetal1 tabs and Metal5 to Metal3 stacks.
 
-These figures come from `signoff run signoff/isocash_core.toml` of the extracted layout.
+These figures come from the `signoff run signoff/isocash_core.toml` of the CI run named under Results, on the extracted layout.
 
 | Item | Figure |
 |---|---|
-| Size | 129.6 x 166.8 um, 21,629 um2 (csh_core.area_um2) |
+| Size | 129.6 x 197.8 um, 25,641 um2 (csh_core.area_um2) |
 | DRC, the kit's KLayout deck | no error |
-| LVS, Magic and netgen | match |
-| Wiring capacitance, Magic | 1041 fF in all (csh_core.wiring_fF) |
-| Wiring capacitance of X (xf, xr) | 43.8 fF, 33.1 fF |
-| Wiring capacitance of VA, VB | 127.6 fF, 107.8 fF, of which 28.4 fF between them |
-| Step settling, core_step_settling | 0.0013 uA at tt, 0.0009 uA at ss_hot, 0.0012 uA at ss_cold, 0.0018 uA at ff_cold (limit 0.36 uA) |
-| Step run time, extracted core | 108 s at tt, 105 s at ss_hot, 115 s at ss_cold, 133 s at ff_cold |
+| LVS, Magic and netgen | 37 devices and 22 ports match |
+| Wiring capacitance, Magic | 1129 fF in all (csh_core.wiring_fF) |
+| Wiring capacitance of X (xf, xr) | 42.6 fF, 34.5 fF |
+| Wiring capacitance of VA, VB | 142.7 fF, 125.1 fF, of which 35.4 fF between them |
+| Step settling, core_step_settling | @CORESTEP@ (limit 0.36 uA) |
 
-The step bench ran on the extracted core with the other three blocks as schematics, so signoff counts the row as met on the schematic and fails it, which stands in `signoff/pending`. The same bench through `signoff sim signoff/isocash.toml step --corner tt` gives the same 0.0013 uA in 109 s, against 64 s with the schematic core (doc/runtime.md). The extraction holds one MOS instance for each finger, 139 of them (24 in dummies) against 30 in the schematic, which is the most likely reason for the longer runs. This was not measured apart. VA carries about 20 fF more than VB, because its columns take the two outer edges of the array, beside Ccm, and the centre pair.
+The step bench runs on the extracted core with the other three blocks as schematics, so signoff counts the row as met on the schematic only and fails it, which stands in `signoff/pending` with its figures. Magic extracts one MOS instance for each finger, 143 of them with the dummies, which slowed every bench to about twice its time on the schematic. `layout/merge_fingers.py` joins the parallel fingers of each device into one instance with its summed width and its finger count, and leaves out the dummies, whose terminals are all tied to the bulk. `make extracted` runs the extraction and the merge. The merged netlist holds the same 30 devices as the schematic and every wiring capacitor of the extraction, and the step at tt ran in 54 s on it against 109 s on Magic's netlist, with the same error of 0.0013 uA. VA carries about 18 fF more than VB, because its columns take the two outer edges of the array, beside Ccm, and the centre pair.
 
 ### Rule script
 
@@ -103,7 +112,7 @@ The planted layout fault (`tests/faults/narrow_cap_gap.patch`) draws the capacit
 
 ## Timing
 
-The toggle flip-flop divides clk2x (4 MHz) on its rising edge, so track and hold last 250 ns each. rst_n is asynchronous and active low. It must be released at a falling edge of clk2x, that is 125 ns from either rising edge, and the first rising edge after the release starts the first hold. Samples are valid from the second hold on. During reset the circuit tracks with the Ccm refresh closed, S5 open and the dump switches closed, so vdump sets the X nodes.
+The toggle flip-flop divides clk2x (4 MHz) on its rising edge, so track and hold last 250 ns each. rst_n is asynchronous and active low. It must be released at a falling edge of clk2x, that is 125 ns from either rising edge, and the first rising edge after the release starts the first hold. Samples are valid from the second hold on. The converter must finish its read before phi_h starts to fall, because S2 starts to open at about 87% of that fall and the held current collapses in the last 0.4 ns. The benches take the held value as the mean over the 100 ns before phi_h leaves 90% of VDD. During reset the circuit tracks with the Ccm refresh closed, S5 open and the dump switches closed, so vdump sets the X nodes.
 
 | Phase | Drives | High in |
 |---|---|---|

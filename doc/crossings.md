@@ -18,38 +18,35 @@ The locked corners hold the process, the supply and the temperature together (sl
 | bias | bias_op | every bias output and the supply current after a supply ramp, with the amplifier as load |
 | clkgen | clock_gaps | the gaps between the phases and the slowest edge, on the clock generator with its switch and wire loads |
 
-Every figure below is from the schematic with its estimated wire loads, simulated in ngspice. They come from one `signoff sim benches/crossings.toml` of the commit that added this page, and the columns of the locked corners from `signoff sim signoff/isocash.toml` of the same benches and commit.
+Every figure below comes from one `make crossings` (`signoff sim benches/crossings.toml`) of the commit that widened the boost transistors NA, on the schematic with its estimated wire loads. The rows of the locked corners come from the whole CI run of the same design, on the extracted core (step and the two amplifier loops), and from `signoff sim signoff/isocash.toml bias_op clock_gaps --corner tt` (the bias and the clock generator with their wire loads).
 
 ## Core and amplifier
 
 | Corner | Step error (uA) | Held value after the step (uA) | pm_dcfa (deg) | pm_dcfa_cm (deg) |
 |---|---|---|---|---|
-| slow_cold | 6.9e-5 | 179.87 | 90.0 | 46.1 |
-| fast_hot_low | 1.1e-4 | 179.89 | 83.7 | 44.2 |
-| ss_bcs | 7.6e-6 | 179.82 | 84.0 | 45.6 |
-| ff_wcs | 4.5e-5 | 179.95 | 89.8 | 46.5 |
-| sf | 2.6e-5 | 179.90 | 89.9 | 46.1 |
-| fs | 5.1e-5 | 179.92 | 84.3 | 46.7 |
-| tt (locked) | | | 84.3 | 46.4 |
-| ss_hot (locked) | | | 89.9 | 49.4 |
-| ss_cold (locked) | | | 84.9 | 47.9 |
-| ff_cold (locked) | | | 89.9 | 42.7 |
+| slow_cold | 0.0029 | 179.98 | 71.6 | 69.6 |
+| fast_hot_low | 0.0017 | 179.97 | 71.3 | 68.7 |
+| ss_bcs | 0.0041 | 179.97 | 71.7 | 69.8 |
+| ff_wcs | 0.0022 | 179.98 | 71.8 | 69.5 |
+| sf | 0.0027 | 179.97 | 72.0 | 69.5 |
+| fs | 0.0029 | 179.98 | 71.7 | 70.3 |
+@LOCKED@
 
-The step settles at every crossing, far inside its limit of 0.36 uA. The differential hold loop is close to first order everywhere, so its fitted damping is large and poorly defined (zeta from 1.5 to 20), and its margin reads between 84 and 90 degrees. The amplifier's common-mode loop misses 50 degrees at every crossing by about as much as at the locked corners. No crossing is worse than ff_cold. This miss stands in `signoff/pending`.
+The step settles at every crossing, far inside its limit of 0.36 uA. The DCFA hold loop keeps 71 to 72 degrees and the amplifier's common-mode loop 68.7 to 70.3 degrees at every crossing, against 50. No crossing is worse than the locked corners.
 
 ## Bias
 
 | Corner | iref | vbp | vbcm, vbtail | vcsref | vdump | vcm_amp | ibamp | Supply (uA) |
 |---|---|---|---|---|---|---|---|---|
-| slow_cold | 0.991 | 0.951 | 1.923 | 2.218 | 1.232 | 1.526 | 2.077 | 285.4 |
-| fast_hot_low | 0.846 | 0.868 | 2.099 | 1.949 | 1.159 | 1.509 | 1.744 | 294.0 |
-| ss_bcs | 0.952 | 0.682 | 1.979 | 2.181 | 1.279 | 1.655 | 1.983 | 290.1 |
-| ff_wcs | 0.885 | 1.720 | 2.643 | 1.999 | 1.126 | 1.399 | 1.844 | 295.0 |
-| sf | 0.944 | 1.242 | 2.339 | 2.092 | 1.231 | 1.559 | 1.974 | 291.9 |
-| fs | 0.891 | 1.150 | 2.279 | 2.092 | 1.174 | 1.487 | 1.854 | 292.9 |
-| tt (locked) | 0.919 | 1.197 | 2.309 | 2.092 | 1.203 | 1.524 | 1.915 | 292.4 |
+| slow_cold | 0.991 | 0.951 | 1.923 | 2.218 | 1.232 | 1.526 | 2.077 | 314.7 |
+| fast_hot_low | 0.846 | 0.868 | 2.099 | 1.949 | 1.159 | 1.509 | 1.744 | 325.0 |
+| ss_bcs | 0.952 | 0.682 | 1.979 | 2.181 | 1.279 | 1.655 | 1.983 | 320.5 |
+| ff_wcs | 0.885 | 1.720 | 2.643 | 1.999 | 1.126 | 1.399 | 1.844 | 325.7 |
+| sf | 0.944 | 1.242 | 2.339 | 2.092 | 1.231 | 1.559 | 1.974 | 322.4 |
+| fs | 0.891 | 1.150 | 2.279 | 2.092 | 1.174 | 1.487 | 1.854 | 323.5 |
+| tt (locked) | 0.919 | 1.197 | 2.309 | 2.092 | 1.203 | 1.524 | 1.915 | 322.9 |
 
-Voltages are in volts. The bias starts from the supply ramp at every crossing and lands within the spread of the locked corners. Its outputs depend on the process, the supply and the temperature only, so ss_bcs equals ss_hot, slow_cold equals ss_cold and ff_wcs equals ff_cold to every printed digit. The largest departure is vbp at ss_bcs (0.68 V), the same as at ss_hot, where the headroom bench finds the cascodes P2 with 395 mV to spare.
+Voltages are in volts. The bias starts from the supply ramp at every crossing and lands within the spread of the locked corners. Its outputs depend on the process, the supply and the temperature only, so ss_bcs equals ss_hot, slow_cold equals ss_cold and ff_wcs equals ff_cold to every printed digit. The largest departure is vbp at ss_bcs (0.68 V), the same as at ss_hot, where the headroom bench finds the cascodes P2 with 394 mV to spare. The supply current of the bias and the amplifier grew by about 30 uA when the amplifier's common-mode sense tails were raised to 20 uA.
 
 ## Clock generator
 
