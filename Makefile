@@ -8,7 +8,7 @@ bias_parts := cells/bias.spice
 clkgen_parts := cells/clkgen.spice
 
 .PHONY: all netlists layout extracted picture rules test signoff check pending plots clean
-.PHONY: loop-probe review review-n1 review-cmfb review-step review-headroom review-reset crossings
+.PHONY: loop-probe review review-n1 review-cmfb review-step review-headroom review-reset review-noise crossings
 .PHONY: gain-terms
 all: netlists layout extracted
 
@@ -133,7 +133,7 @@ loop-probe: netlists
 # checks of the design review that no row holds; each run leaves its figures in its folder
 SIM := signoff sim signoff/isocash.toml
 
-review: review-n1 review-cmfb review-step review-headroom review-reset
+review: review-n1 review-cmfb review-step review-headroom review-reset review-noise
 
 review-n1: netlists
 	$(SIM) n1_step --corner tt --schematic --out $(BUILD)/signoff/n1_step
@@ -149,6 +149,12 @@ review-headroom: netlists
 
 review-reset: netlists
 	$(SIM) reset_window --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out $(BUILD)/signoff/reset_window
+
+# the seeded transient against the frozen noise estimate, at the corner of the dynamic range row,
+# with wideband steps and with slow ones that the correction for dip decides
+review-noise: netlists
+	$(SIM) noise_check --corner ss_hot --schematic --at noise_step=2.003n,20.03n -j 2 \
+	  --out $(BUILD)/signoff/noise_check
 
 # each block's shortest bench at the crossings of the ranges, outside the locked corners
 CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs,sf,fs
