@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Isocash was reviewed before design work by readers who had only the requirements and the plan, and the faults below were fixed in the plan. Two further cases came from a second reading of the plan and were checked against the circuit by simulation. Each row names the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan of Isocash was reviewed before design work by readers who had only the requirements and the plan, and the faults below were fixed in the plan. Two further cases came from a second reading of the plan and were checked against the circuit by simulation. Each row names the test or run that covers it, and the figures of runs on the final core come from the commit that widened the boost transistors NA. Where a test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The plan of Isocash was reviewed before design work by readers who had only the 
    * - R1
      - AC and .noise had no operating point: the P1 gates see only Ccm in track, and VA, VB, dip and din see only capacitors in hold. The loops were linearised around a dead circuit, and a reset in track never refreshed Ccm.
      - high
-     - Loops are measured on the clocked circuit from a current step at a port. .noise runs in static states in which every node has a DC path. Reset is track with the refresh closed.
-     - ``loop_sample`` bench and the fit tests of its post script. The ``noise`` deck prints X common mode, VCS and the P1 gates of its track state. ``loop_copier_cm`` measures the copier's common-mode loop on the clocked circuit. The comparison with the same nodes in a transient, and the benches of the two DCFA loops, are not built yet.
+     - Loops are measured on the clocked circuit from a current step or a charge kick at a port. .noise runs in static states in which every node has a DC path. Reset is track with the refresh closed.
+     - ``loop_sample``, ``loop_copier_cm``, ``loop_dcfa`` and ``loop_dcfa_cm`` measure the four loops on the clocked circuit at every corner. The ``noise`` deck prints X common mode, VCS and the P1 gates of its static track state, and ``cmfb_follow`` prints the same nodes at the end of a track at zero input in the clocked circuit. At ss_hot they are 1.2893, 2.1821 and 1.9794 V in the static state against 1.2915, 2.1842 and 1.9815 V in the transient (``signoff sim`` of ``noise`` and ``make review-cmfb``, extracted core, the commit that widened NA).
    * - R2
      - With N1f mirroring N3f the sample loop is positive and the copier latches. With C3 from dop to VA the DCFA hold loop is positive and the amplifier rails.
      - high
      - The connection table of the architecture, which the netlist follows (N1f on N3r, C1 VA to dip, C3 don to VA, S4A don to dip).
-     - ``function`` holds every level with the right sign. ``loop_sample`` fits a decaying response. The +1 uA step check of I(N1f) and the DCFA loop bench are not built yet.
+     - ``function`` holds every level with the right sign, and ``loop_dcfa`` fits a decaying hold loop at every corner. A +1 uA step into inp and out of inn raises I(N1f) by 0.99987 uA and lowers I(N1r) by 0.99989 uA (``make review-n1``, schematic, tt).
    * - R3
      - A common-mode input read against the single-ended input gives 20 uA of error for a correct circuit.
      - high
@@ -30,28 +30,28 @@ The plan of Isocash was reviewed before design work by readers who had only the 
    * - R4
      - The eighth sample after start-up fell while VDD was still ramping, and the front end charged its 2 pF to 10 V before any switch conducted.
      - high
-     - rst_n rises 1 us after VDD is final, the eighth sample after release is scored, and the front end ramps with VDD and is clamped by the kit's diodes.
+     - rst_n rises 1 us after VDD is final, the eighth sample after release is scored, and the front end ramps with VDD. Its current folds back once a pin passes 0.3 V beyond either supply, as a real output stage does (R13).
      - ``startup`` bench at every corner, which also prints the extremes of V(inp) and V(inn).
    * - R5
      - S5 and the Ccm refresh at VCS (2.3 to 2.7 V) never conduct as NMOS at ss_cold.
      - high
      - S5, S6 and the refresh are PMOS.
-     - Netlist (``cells/switches.spice``). The transient at ss_cold and ff_cold that shows the P1 gates following VCS is not run yet.
+     - ``cmfb_follow`` puts 20 uA of common mode into the inputs and reads VCS and the P1 gates in the next track. The gates move by 0.79 times the step of VCS at ss_cold and 0.75 times at ff_cold, 0.78 at tt and 0.79 at ss_hot (``make review-cmfb``, extracted core).
    * - R6
      - Step settling at ss_hot took 209 ns with 9 pF on X and VA.
      - high
      - VA under 3.6 pF, tau under 10 ns at ss_hot, 65 degrees as the target, slewing budgeted.
-     - ``step`` bench at every corner with the step 197 ns before phi_az falls. VA now carries about 5 pF, because 3 pF hold capacitors were needed for the noise, and the step still settles because the loop transconductance is higher than budgeted. The variants at 180 and 160 ns are not run yet.
+     - ``step`` bench at every corner with the step 197 ns before phi_az falls. VA carries about 4.5 pF, because the DCFA capacitors were enlarged for the noise, and the step settles because the loop transconductance is higher than budgeted. With the step 177.9 and 157.9 ns before the sampling instant the error at ss_hot is 0.0090 and 0.0128 uA (``make review-step``, extracted core).
    * - R7
      - Headroom at ss_hot: N2 goes into triode at +200 uA.
      - high
-     - gm1 Avd at least 0.7 mS at ss_hot, headroom checked at ss_hot and ss_cold.
-     - The operating-point print over the 17 levels is not built yet.
+     - gm1 Avd at least 0.7 mS at ss_hot, headroom checked at ss_hot and ss_cold. The boost transistors NA are 40/1, so that the drop across N1 leaves N2 its margin.
+     - ``headroom`` bench over the 17 levels, in track and in hold: N2f and N2r keep 155.9 mV above Vdsat at ss_hot and 134.8 mV at ss_cold, N1 301 and 458 mV, and every other device of the copier and the buffer 340 mV or more (``make review-headroom``, schematic). With the first NA of 20/1, N2 kept 97.8 mV at ss_cold.
    * - R8
      - Noise was underestimated and a kT/C term added to a wideband track .noise counts S4 twice.
      - high
      - k = 2, a 100 ns read window, the budget term by term, no kT/C on top of the track .noise.
-     - ``noise`` bench, which prints every term apart and says that its figure is an estimate. The transient check with a seeded trrandom current is not built yet.
+     - ``noise`` bench, which prints every term apart and says that its figure is an estimate. ``noise_check`` injects a seeded Gaussian trrandom current of 650 nA rms into dip and din while phi_az is high and compares the variance of 120 held samples with gm_loop squared times the source's spectrum through the AC transfer to the frozen quantity of the track state. At ss_hot the measured over the predicted variance is 0.942 with steps of 2 ns (947.8 against 976.3 nA rms) and 0.953 with steps of 20 ns (1927 against 1974 nA rms), against a limit of 30% and a scatter of the estimate of 13% (``make review-noise``, schematic). The seed is signoff's fixed one.
    * - R9
      - The CI time left out fault reruns, the serial layout chain and the model.
      - medium
@@ -60,10 +60,70 @@ The plan of Isocash was reviewed before design work by readers who had only the 
    * - R10
      - In reset as first planned, S5 and the refresh tie VCS to vcsref and S6 fixes the P1 gates, so a rise of X lowers both P4 currents and N1 currents and X runs to a rail. A .noise in that state describes no working circuit.
      - high
-     - Reset keeps S5 open (phi_c low in reset) and closes the dump switches together with S3 (phi_d high in reset), so vdump sets X. The dump follower is a PMOS follower that sinks without limit, because the NMOS follower first used let the operating point latch with X at the supply. The track .noise opens the dump and lets a bench servo set the common-mode input current to hold X at vdump.
+     - Reset keeps S5 open (phi_c low in reset) and closes the dump switches together with S3 (phi_d high in reset), so vdump sets X. The dump follower is a PMOS follower that sinks without limit, because the NMOS follower first used let the operating point latch with X at the supply. The track .noise opens the dump and lets a bench servo hold the copier's common mode.
      - Every clocked bench starts in reset, and ``function`` scores the first samples after release. The ``noise`` deck uses the servo.
    * - R11
      - Reset release can race clk2x, so hold starts one clk2x period early and the converter reads while S2 is open.
      - high
-     - The toggle flip-flop toggles on the rising edge of clk2x, and rst_n must be released at a falling edge of clk2x, 125 ns from either rising edge. Recovery and removal of the flip-flop were found below 0.5 ns at the four corners in block runs of the clock generator outside CI.
-     - Every clocked bench releases rst_n at the falling edge at 1125 ns. A committed recovery and removal bench of the clock generator is not built yet.
+     - The toggle flip-flop toggles on the rising edge of clk2x, and the benches release rst_n at a falling edge of clk2x, 125 ns from either rising edge.
+     - Every clocked bench releases rst_n at the falling edge at 1125 ns. ``reset_window`` sweeps the release about a rising edge of clk2x: recovery 0.35, 0.475, 0.375 and 0.25 ns and removal 0, 0.025, 0 and 0 ns at tt, ss_hot, ss_cold and ff_cold (``make review-reset``, schematic with wire loads).
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read against the specification and the plan, as netlists, benches and waveforms of its CI run, together with the work planned next. Its cases were checked by scratch runs, and the plan was fixed where it was wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - The pedestal is a gain error of 0.10% at ss_hot, from the resistance at X against the track-to-hold swing and from the front end's 10 Mohm.
+     - high
+     - The ``gain_terms`` bench split the error into the front end, the P side, the N side, DCFA and the read window. The largest term was the read window itself: S2 starts to open at about 87% of phi_h's fall, and the mean that ended at the 50% fall counted the current collapse. The read window now ends where phi_h leaves 90% of VDD, so the converter's read must end before phi_h falls. The resistance at X in hold is at least 90 Mohm on each side at ss_hot (``x_resistance``). The front end's 10 Mohm is what remains.
+     - ``pedestal`` at every corner on the extracted core (CI). On the schematic the spread is 0.052, 0.073, 0.047 and 0.038 uA at tt, ss_hot, ss_cold and ff_cold (``signoff sim`` of ``pedestal``, ``--schematic --samples 0``). ``make gain-terms`` prints the terms.
+   * - R13
+     - The start-up bench stalls on the kit's antenna diode at tt and ss_hot, so start-up is unproven at two corners.
+     - high
+     - The bench's front end has no diode. Its current folds back smoothly once the pin passes 0.3 V beyond either supply, and every bench uses the same front end.
+     - ``startup`` at every corner (CI).
+   * - R14
+     - The sample loop's phase margin rests on a second-order fit of one step, never compared with a loop-gain measurement.
+     - medium
+     - The loop gain is measured by double injection between X and S1 on a core built from the three blocks (``loop_probe``). The fit proved wrong once the DCFA capacitors were split, so ``loop_sample`` now reads the loop's own current at the gates of the memory pair and takes the loop gain as H/(1 - H) of its closed-loop response.
+     - ``make loop-probe`` (schematic): 81.6 degrees at 25.7 MHz at tt and 80.3 degrees at 17.9 MHz at ss_hot. ``loop_sample`` on the same schematic gives 83.7 and 79.5 degrees at 26.4 and 17.3 MHz, and on the extracted core 82.8 and 79.3 degrees (``signoff sim`` of ``loop_sample``).
+   * - R15
+     - Extraction slows every bench, and CI was already at 26.3 minutes of its 30.
+     - medium
+     - tmax on the long benches, one period per level (R18), the two configurations side by side, the fingers of the extracted core merged into one device each, and the faults on short rows.
+     - ``doc/runtime.md``, from the whole CI run.
+   * - R16
+     - The noise estimate leaves out the charge frozen across C1 and C2 when S4 opens, about 2.4 dB at ss_hot.
+     - high
+     - The frozen quantity is v(va,vb) - (1 + Cp/C1) v(dip,din), formed by noiseless controlled sources, with 1 + Cp/C1 from the hold state. C1 and C2 grew to 2.8 pF, and C3 and C4 shrank to 0.9 pF for the hold loop's margin.
+     - ``noise`` at ss_hot: 63.16 dB with the corrected term (estimate from .noise, extracted core, ``signoff sim``). The seeded transient of R8 with steps of 20 ns, slow enough for the amplifier to return dip to its level, gives 1927 nA rms where v(va,vb) alone predicts 529 nA and the corrected term 1974 nA.
+   * - R17
+     - A configuration of kind analog that lists csh_core alone cannot run a deck that instantiates the whole circuit.
+     - high
+     - The analog configuration lists all four leaf blocks, only csh_core with a layout.
+     - ``core_step_settling`` at every corner on the extracted core. signoff still judges that row as met on the schematic only, because the other three blocks have no layout, which stands in ``signoff/pending`` with its figures.
+   * - R18
+     - With one period per level no sample counts as settled, because the rule asked for the same input as the previous sample, so the pedestal figure fails at every corner.
+     - medium
+     - A sample is settled when the input has not changed for at least 200 ns before its sampling instant, and the first sample after release never is.
+     - The measurement's known-answer tests in ``tests/test_measure.py``.
+   * - R19
+     - A reset synchroniser would shift the first hold by its latency, so the benches' fixed release would lose the first level of the pedestal and move the step's sample to 450 ns after the step.
+     - high
+     - No synchroniser. rst_n stays asynchronous, and its release may fall at any phase outside the flip-flop's recovery and removal window.
+     - The logic bench with releases at several phases is not built yet (``signoff/pending``, logic_bench).
+   * - R20
+     - The stock flow's platform has only the kit's 1.2 V standard cells, so its slack judges a 1.2 V implementation of the clock logic, and tap inputs are untimed unless constrained.
+     - medium
+     - The datasheet says what the flow shows, the tap inputs are timed against clk2x with the delay line's extremes, and the transistor clock generator is compared edge by edge with the RTL.
+     - The flow and the edge comparison are not built yet (``signoff/pending``, flow rows).

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Prints the run-time table of doc/runtime.md from the run folders of a whole signoff run."""
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def seconds(folder):
+    # ngspice writes run.log from the moment its command line is written to run.log.cmd
+    start, end = folder / "run.log.cmd", folder / "run.log"
+    if not start.is_file() or not end.is_file():
+        raise SystemExit(f"runtime.py: {folder} has no run.log.cmd and run.log")
+    return end.stat().st_mtime - start.stat().st_mtime
+
+
+def collect(spec):
+    times = defaultdict(dict)
+    samples = defaultdict(list)
+    for folder in sorted(path.parent for path in spec.glob("*/*/run.log.cmd")):
+        bench, where = folder.parent.name, folder.name
+        if "_sample_" in where:
+            samples[bench].append(seconds(folder))
+        else:
+            times[bench][where] = seconds(folder)
+    if not times and not samples:
+        raise SystemExit(f"runtime.py: no run folders under {spec}")
+    return times, samples
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit("usage: runtime.py BUILD/signoff/NAME/spec ...")
+    total = 0.0
+    print("| Configuration | Bench | " + " | ".join(CORNERS) + " | Mismatch samples |")
+    print("|---|---|" + "---|" * (len(CORNERS) + 1))
+    for spec in map(Path, argv[1:]):
+        times, samples = collect(spec)
+        name = spec.parent.name
+        for bench in sorted(set(times) | set(samples)):
+            cells = [f"{times[bench][c]:.0f} s" if c in times[bench] else "" for c in CORNERS]
+            extra = sorted(set(times[bench]) - set(CORNERS))
+            if extra:
+                raise SystemExit(f"runtime.py: {bench} ran at {', '.join(extra)}, not a locked corner")
+            mismatch = ""
+            if samples[bench]:
+                runs = samples[bench]
+                mismatch = f"{len(runs)} runs, {sum(runs) / len(runs):.0f} s mean, {sum(runs):.0f} s in all"
+            total += sum(times[bench].values()) + sum(samples[bench])
+            print(f"| {name} | {bench} | " + " | ".join(cells) + f" | {mismatch} |")
+    print()
+    print(f"Sum of the simulation times: {total / 60:.1f} minutes.")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

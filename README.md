@@ -136,8 +136,8 @@ Build the netlists, run the tests, then `signoff run` on each configuration in `
 
     make check
 
-While designing, one bench runs at one corner with `signoff sim signoff/isocash.toml BENCH --corner tt`.
+While designing, one bench runs at one corner with `signoff sim signoff/isocash.toml BENCH --corner tt`. A bench that probes a device or a net that the extracted core no longer has runs with `--schematic`, which takes the blocks without their wire loads. The checks of the design review, the loop-gain probe, the gain terms and the crossings are make targets outside CI (`make review`, `make loop-probe`, `make gain-terms`, `make crossings`).
 
 ## Repository
 
-`cells/` holds the blocks, `layout/` the layout script of the core, its picture script and the rule script, `benches/` the ngspice decks and their post scripts (`measure.py` holds the measurements), `signoff/` the configuration, the locked limits and the pending list, `tests/` the tests of the measurement code, and `doc/` the design review, the failure notes and the run times.
+`cells/` holds the blocks, `layout/` the layout script of the core, the merge of its extracted fingers, its picture script and the rule script, `benches/` the ngspice decks and their post scripts (`measure.py` holds the measurements), `signoff/` the configurations, the locked limits and the pending list, `tests/` the tests of the measurement code and the planted faults, and `doc/` the design review, the failure notes, the crossings, the run times and the plots.
