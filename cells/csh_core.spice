@@ -20,7 +20,8 @@ xc4 vb dop cap_cmim w=24.5u l=24.5u
 xca va vss cap_cmim w=23.1u l=23.1u
 xcb vb vss cap_cmim w=23.1u l=23.1u
 
-* cmfb capacitor, twice the gate load of both j sources
-xccm cmt pg cap_cmim w=36.5u l=36.5u
+* cmfb capacitor, about the gate load of both j sources. twice that load gave the common-mode
+* loop 55 degrees once ca shrank, because only ca then adds to x in common mode at its crossover
+xccm cmt pg cap_cmim w=25.8u l=25.8u
 
 .ends csh_core

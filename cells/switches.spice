@@ -19,8 +19,9 @@ xs2b xr phi_h outn vss sg13_hv_nmos w=8u l=0.45u
 xs4a don phi_az dip vss sg13_hv_nmos w=2u l=0.45u
 xs4b dop phi_az din vss sg13_hv_nmos w=2u l=0.45u
 
-* cmfb, pmos because vcs and vbcm sit 0.6 to 1.1 v below vdd
-xs5 cmt phi_c_b vcs vdd sg13_hv_pmos w=4u l=0.4u
+* cmfb, pmos because vcs and vbcm sit 0.6 to 1.1 v below vdd. s5 is wide because its ron
+* against ccm is a pole of the common-mode loop
+xs5 cmt phi_c_b vcs vdd sg13_hv_pmos w=12u l=0.4u
 xsrf cmt phi_r_b vcsref vdd sg13_hv_pmos w=4u l=0.4u
 xs6 pg phi_r_b vbcm vdd sg13_hv_pmos w=4u l=0.4u
 
