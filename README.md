@@ -49,7 +49,7 @@ The six crossings of the specification's ranges are in `doc/crossings.md`. The p
 
 The held error is a gain error. Its terms are printed by the `gain_terms` bench (`make gain-terms`, schematic): at ss_hot the front end's 10 Mohm gives -0.070 uA between the ends of the range, the P and the N side at X -0.0035 uA each and the DCFA residual -0.0002 uA. The static resistance at X in hold is at least 90 Mohm on the P side and 181 Mohm on the N side at ss_hot (`x_resistance`, schematic).
 
-C1 and C2 are 2.8 pF, because the noise of S4 and of the amplifier that stays on VA falls with them. C3 and C4 are 0.9 pF, because the hold loop's margin falls as C3 grows against CA, and CA and CB are 0.8 pF, so that VA carries about 4.5 pF and the loop's delay, which sets the third harmonic of a held sine, stays as it was. The boost transistors of the regulated N cascodes are 40/1, so that N2 keeps 100 mV above Vdsat at ss_cold with N1 at 260 uA.
+C1 and C2 are 2.8 pF, because the noise of S4 and of the amplifier that stays on VA falls with them. C3 and C4 are 0.9 pF, because the hold loop's margin falls as C3 grows against CA, and CA and CB are 0.8 pF, so that VA carries about 4.5 pF and the loop's delay, which sets the third harmonic of a held sine, stays as it was. Ccm is about 1 pF, near the gate load of the two J sources, and S5 is 12 um wide, because in common mode the amplifier holds dip and dop only slowly, so VA carries only CA at the copier's common-mode crossover and that loop is faster than the differential one. The boost transistors of the regulated N cascodes are 40/1, so that N2 keeps 100 mV above Vdsat at ss_cold with N1 at 260 uA.
 
 The sample loop's margin is measured on the clocked circuit. The `loop_sample` bench steps the input by 2 uA in the middle of a track, reads the loop's own current at the gates of the memory pair (d3r - d3f), takes the closed-loop gain H as the transform of that response over the transform of the input step, and reads the margin of H/(1 - H). A second-order fit of the step at VA and VB is not used, because the split DCFA capacitors made that response other than second order (doc/failures.md). The two DCFA loops are measured from a charge kick into dop and don in hold, with a second-order fit. The benches' front end is a current source with 10 Mohm and 2 pF whose current folds back smoothly once its pin passes 0.3 V beyond either supply, as the detector's output stage would. It has no junction diode, which stalled ngspice at start-up.
 

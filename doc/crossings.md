@@ -4,12 +4,12 @@ The locked corners hold the process, the supply and the temperature together (sl
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors, capacitors |
 |---|---|---|---|---|
-| slow_cold | ss | 3.0 | -40 | typ |
-| fast_hot_low | ff | 3.0 | 85 | bcs |
-| ss_bcs | ss | 3.0 | 85 | bcs |
-| ff_wcs | ff | 3.6 | -40 | wcs |
-| sf | sf | 3.3 | 27 | typ |
-| fs | fs | 3.3 | 27 | typ |
+| slow_cold | 0.0029 | 179.98 | 71.6 | 69.7 |
+| fast_hot_low | 0.0018 | 179.98 | 71.3 | 68.9 |
+| ss_bcs | 0.0038 | 179.97 | 71.7 | 70.0 |
+| ff_wcs | 0.0024 | 179.98 | 71.8 | 69.5 |
+| sf | 0.0029 | 179.98 | 71.9 | 69.7 |
+| fs | 0.0031 | 179.98 | 71.7 | 70.4 |
 
 | Block | Bench | Figures |
 |---|---|---|
@@ -18,29 +18,29 @@ The locked corners hold the process, the supply and the temperature together (sl
 | bias | bias_op | every bias output and the supply current after a supply ramp, with the amplifier as load |
 | clkgen | clock_gaps | the gaps between the phases and the slowest edge, on the clock generator with its switch and wire loads |
 
-Every figure below comes from one `make crossings` (`signoff sim benches/crossings.toml`) of the commit that widened the boost transistors NA, on the schematic with its estimated wire loads. The rows of the locked corners come from the whole CI run of the same design, on the extracted core (step and the two amplifier loops), and from `signoff sim signoff/isocash.toml bias_op clock_gaps --corner tt` (the bias and the clock generator with their wire loads).
+Every figure below comes from one `make crossings` (`signoff sim benches/crossings.toml`) of the commit that set Ccm and S5 of the copier's common-mode loop, on the schematic with its estimated wire loads. The rows of the locked corners come from the whole CI run of the same design, on the extracted core (step and the two amplifier loops), and from `signoff sim signoff/isocash.toml bias_op clock_gaps --corner tt` (the bias and the clock generator with their wire loads).
 
 ## Core and amplifier
 
 | Corner | Step error (uA) | Held value after the step (uA) | pm_dcfa (deg) | pm_dcfa_cm (deg) |
 |---|---|---|---|---|
-| slow_cold | 0.0029 | 179.98 | 71.6 | 69.6 |
-| fast_hot_low | 0.0017 | 179.97 | 71.3 | 68.7 |
-| ss_bcs | 0.0041 | 179.97 | 71.7 | 69.8 |
-| ff_wcs | 0.0022 | 179.98 | 71.8 | 69.5 |
-| sf | 0.0027 | 179.97 | 72.0 | 69.5 |
-| fs | 0.0029 | 179.98 | 71.7 | 70.3 |
+| slow_cold | 0.0029 | 179.98 | 71.6 | 69.7 |
+| fast_hot_low | 0.0018 | 179.98 | 71.3 | 68.9 |
+| ss_bcs | 0.0038 | 179.97 | 71.7 | 70.0 |
+| ff_wcs | 0.0024 | 179.98 | 71.8 | 69.5 |
+| sf | 0.0029 | 179.98 | 71.9 | 69.7 |
+| fs | 0.0031 | 179.98 | 71.7 | 70.4 |
 @LOCKED@
 
-The step settles at every crossing, far inside its limit of 0.36 uA. The DCFA hold loop keeps 71 to 72 degrees and the amplifier's common-mode loop 68.7 to 70.3 degrees at every crossing, against 50. No crossing is worse than the locked corners.
+The step settles at every crossing, far inside its limit of 0.36 uA. The DCFA hold loop keeps 71 to 72 degrees and the amplifier's common-mode loop 68.9 to 70.4 degrees at every crossing, against 50. No crossing is worse than the locked corners.
 
 ## Bias
 
 | Corner | iref | vbp | vbcm, vbtail | vcsref | vdump | vcm_amp | ibamp | Supply (uA) |
 |---|---|---|---|---|---|---|---|---|
 | slow_cold | 0.991 | 0.951 | 1.923 | 2.218 | 1.232 | 1.526 | 2.077 | 314.7 |
-| fast_hot_low | 0.846 | 0.868 | 2.099 | 1.949 | 1.159 | 1.509 | 1.744 | 325.0 |
-| ss_bcs | 0.952 | 0.682 | 1.979 | 2.181 | 1.279 | 1.655 | 1.983 | 320.5 |
+| fast_hot_low | 0.846 | 0.868 | 2.099 | 1.948 | 1.159 | 1.509 | 1.744 | 325.0 |
+| ss_bcs | 0.952 | 0.682 | 1.979 | 2.181 | 1.278 | 1.655 | 1.983 | 320.5 |
 | ff_wcs | 0.885 | 1.720 | 2.643 | 1.999 | 1.126 | 1.399 | 1.844 | 325.7 |
 | sf | 0.944 | 1.242 | 2.339 | 2.092 | 1.231 | 1.559 | 1.974 | 322.4 |
 | fs | 0.891 | 1.150 | 2.279 | 2.092 | 1.174 | 1.487 | 1.854 | 323.5 |
@@ -52,7 +52,7 @@ Voltages are in volts. The bias starts from the supply ramp at every crossing an
 
 | Corner | az to s | s to t | t to h | h to t | t to d | d to t | Slowest edge |
 |---|---|---|---|---|---|---|---|
-| slow_cold | 4.70 | 2.56 | 2.57 | 6.75 | -0.52 | -0.52 | 0.59 |
+| slow_cold | 4.70 | 2.56 | 2.57 | 6.74 | -0.52 | -0.52 | 0.59 |
 | fast_hot_low | 6.67 | 3.71 | 3.70 | 9.58 | -0.53 | -0.58 | 0.57 |
 | ss_bcs | 7.33 | 4.08 | 4.08 | 10.84 | -0.68 | -0.70 | 0.74 |
 | ff_wcs | 3.45 | 1.88 | 1.87 | 4.85 | -0.37 | -0.41 | 0.41 |

@@ -114,3 +114,16 @@ The first planted circuit fault swapped the taps of phi_s and phi_t in the clock
 ## Second-order fit of a sample loop that is no longer second order
 
 After the DCFA capacitors were split (C1 2.8 pF, CA 0.8 pF), the loop_sample bench's fit at VA and VB read 89.8 degrees at ss_hot on the extracted core, while the double injection between X and S1 (loop_probe, schematic) gave 80.3 degrees. The response of VA - VB to the 2 uA step rose to two thirds of its step within 7 ns and crept to the rest over 25 ns with 1.7% overshoot, a shape that a second-order model does not have. The fit had two minima, and with its start moved from 2 to 4, 6, 8 and 10 ns it read 89.9, 66.6, 64.8, 65.3 and 66.3 degrees at ss_hot. A conversion of the VA response by L = H/(1 - H) gave 91.2 degrees, because VA leads the loop's own current by the lag of the buffer and the mirror. The bench now reads the gates of the memory pair (d3r - d3f), which carry the loop's current, takes the closed-loop gain H as the transform of that response over the transform of the input step, and reads the margin from H/(1 - H): 82.8 degrees at tt and 79.3 at ss_hot on the extracted core, 83.7 and 79.5 on the schematic, against 81.6 and 80.3 from the probe, with the crossovers within 1 MHz of the probe's.
+
+## Copier's common-mode loop after the DCFA capacitors were split
+
+The first whole CI run with the split DCFA capacitors and the drawn core failed pm_copier_cm: 47.8 degrees at tt, 52.1 at ss_hot, 48.9 at ss_cold and 44.0 at ff_cold (fit at the pins, extracted core), where the first whole circuit had 69 to 72. In common mode the amplifier holds dip and dop only slowly, so VA's common mode carries CA alone at the loop's crossover. CA had shrunk from 3 pF to 0.8 pF, and the crossover rose to 34 to 40 MHz, where the pole of S5 against Ccm in series with the J gates costs phase. The P1 gates (pg), which carry the loop's own current in common mode while the memory gates stay within 0.2 mV, gave 55.1 degrees at tt and 54.4 at ff_cold by the closed-loop method of loop_sample, so the fit at the pins read about 8 degrees low, as it had for the differential loop. Scratch runs of loop_copier_cm at tt and ff_cold on the extracted core:
+
+| Attempt | Ccm, S5 | Fit at the pins (deg) | From pg (deg) |
+|---|---|---|---|
+| 1 | 2.0 pF, 4 um | 47.8, 44.0 | 55.1, 54.4 |
+| 2 | 1.0 pF, 4 um | 62.8, 62.3 | 64.7, 65.2 |
+| 3 | 2.0 pF, 12 um | 59.0, 56.8 | 61.2, 61.3 |
+| 4 | 1.0 pF, 12 um | 69.9, 70.4 | 69.8, 70.8 |
+
+Attempt 4 was kept. It reads 70.1 degrees at ss_hot and 68.2 at ss_cold, and at tt and ss_hot the function figure moved from 1.27 and 2.48 uA to 1.05 and 2.26 uA and the pedestal spread from 0.031 and 0.047 uA to 0.031 and 0.044 uA (signoff sim, extracted core, --samples 0). With Ccm about equal to the gate load, the P1 gates follow 0.62 to 0.67 of a step of VCS instead of 0.75 to 0.79 (make review-cmfb, extracted core).
