@@ -63,14 +63,17 @@ def thd(path, vdd):
     return [("thd_dbc", thd_dbc), ("fund_ua", fundamental * MICRO)]
 
 
-def loop_sample(path, vdd):
-    frequency, gain = measure.closed_loop_gain(measure.read_table(path), vdd)
+def margin_figures(frequency, gain):
     margin = measure.loop_margin(frequency, gain)
     note(f"loop gain {20 * math.log10(margin.low_gain):.1f} dB at {frequency[0]:.3g} Hz")
     return [
         ("pm_deg", margin.degrees),
         ("crossover_mhz", margin.crossover / 1e6),
     ]
+
+
+def loop_sample(path, vdd):
+    return margin_figures(*measure.closed_loop_gain(measure.read_table(path), vdd))
 
 
 def loop_copier_cm(path, vdd):
@@ -96,13 +99,7 @@ def loop_dcfa(path, vdd, mode="differential"):
 
 
 def loop_probe(path, vdd):
-    frequency, gain = measure.probe_loop_gain(measure.read_table(path, first="frequency"))
-    margin = measure.loop_margin(frequency, gain)
-    note(f"differential loop gain {20 * math.log10(margin.low_gain):.1f} dB at {frequency[0]:.3g} Hz")
-    return [
-        ("pm_deg", margin.degrees),
-        ("crossover_mhz", margin.crossover / 1e6),
-    ]
+    return margin_figures(*measure.probe_loop_gain(measure.read_table(path, first="frequency")))
 
 
 def reset_window(path, vdd):
