@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Isocash was reviewed before design work by readers who had only the requirements and the plan, and the faults below were fixed in the plan. Two further cases came from a second reading of the plan and were checked against the circuit by simulation. Each row names the test or run that covers it, and the figures of runs on the final core come from the commit that widened the boost transistors NA. Where a test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan of Isocash was reviewed before design work by readers who had only the requirements and the plan, and the faults below were fixed in the plan. Two further cases came from a second reading of the plan and were checked against the circuit by simulation. Each row names the test or run that covers it, and figures of the final core come from the design that widened the boost transistors NA. The last change after that, Ccm of 1 pF and S5 of 12 um, touches only the copier's common-mode loop. ``cmfb_follow``, the crossings and the whole CI run were run after it, and the other make targets named below before it. Where a test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of Isocash was reviewed before design work by readers who had only the 
      - AC and .noise had no operating point: the P1 gates see only Ccm in track, and VA, VB, dip and din see only capacitors in hold. The loops were linearised around a dead circuit, and a reset in track never refreshed Ccm.
      - high
      - Loops are measured on the clocked circuit from a current step or a charge kick at a port. .noise runs in static states in which every node has a DC path. Reset is track with the refresh closed.
-     - ``loop_sample``, ``loop_copier_cm``, ``loop_dcfa`` and ``loop_dcfa_cm`` measure the four loops on the clocked circuit at every corner. The ``noise`` deck prints X common mode, VCS and the P1 gates of its static track state, and ``cmfb_follow`` prints the same nodes at the end of a track at zero input in the clocked circuit. At ss_hot they are 1.2893, 2.1821 and 1.9794 V in the static state against 1.2915, 2.1842 and 1.9815 V in the transient (``signoff sim`` of ``noise`` and ``make review-cmfb``, extracted core, the commit that widened NA).
+     - ``loop_sample``, ``loop_copier_cm``, ``loop_dcfa`` and ``loop_dcfa_cm`` measure the four loops on the clocked circuit at every corner. The ``noise`` deck prints X common mode, VCS and the P1 gates of its static track state, and ``cmfb_follow`` prints the same nodes at the end of a track at zero input in the clocked circuit. At ss_hot they are 1.2893, 2.1821 and 1.9794 V in the static state against 1.2929, 2.1857 and 1.9815 V in the transient (``noise`` of the whole CI run and ``make review-cmfb``, extracted core).
    * - R2
      - With N1f mirroring N3f the sample loop is positive and the copier latches. With C3 from dop to VA the DCFA hold loop is positive and the amplifier rails.
      - high
@@ -36,7 +36,7 @@ The plan of Isocash was reviewed before design work by readers who had only the 
      - S5 and the Ccm refresh at VCS (2.3 to 2.7 V) never conduct as NMOS at ss_cold.
      - high
      - S5, S6 and the refresh are PMOS.
-     - ``cmfb_follow`` puts 20 uA of common mode into the inputs and reads VCS and the P1 gates in the next track. The gates move by 0.79 times the step of VCS at ss_cold and 0.75 times at ff_cold, 0.78 at tt and 0.79 at ss_hot (``make review-cmfb``, extracted core).
+     - ``cmfb_follow`` puts 20 uA of common mode into the inputs and reads VCS and the P1 gates in the next track. The gates move by 0.67 times the step of VCS at ss_cold and 0.62 times at ff_cold, 0.65 at tt and 0.67 at ss_hot, the divider of Ccm against the gates (``make review-cmfb``, extracted core).
    * - R6
      - Step settling at ss_hot took 209 ns with 9 pF on X and VA.
      - high
@@ -101,7 +101,7 @@ The first whole circuit was read against the specification and the plan, as netl
      - Extraction slows every bench, and CI was already at 26.3 minutes of its 30.
      - medium
      - tmax on the long benches, one period per level (R18), the two configurations side by side, the fingers of the extracted core merged into one device each, and the faults on short rows.
-     - ``doc/runtime.md``, from the whole CI run.
+     - ``doc/runtime.md``, from the whole CI run: 18.6 minutes of wall time on 8 cores, 124 minutes of simulation.
    * - R16
      - The noise estimate leaves out the charge frozen across C1 and C2 when S4 opens, about 2.4 dB at ss_hot.
      - high

@@ -29,15 +29,24 @@ def collect(spec):
     return times, samples
 
 
+def label(spec):
+    # BUILD/signoff/NAME/spec, or BUILD/signoff/NAME/faults/FAULT/run/spec for a fault's rerun
+    parts = spec.resolve().parts
+    if "faults" in parts:
+        at = len(parts) - 1 - parts[::-1].index("faults")
+        return f"{parts[at - 1]}, fault {parts[at + 1]}"
+    return spec.resolve().parent.name
+
+
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: runtime.py BUILD/signoff/NAME/spec ...")
+        raise SystemExit("usage: runtime.py BUILD/signoff/NAME/spec ... [BUILD/signoff/NAME/faults/FAULT/run/spec ...]")
     total = 0.0
     print("| Configuration | Bench | " + " | ".join(CORNERS) + " | Mismatch samples |")
     print("|---|---|" + "---|" * (len(CORNERS) + 1))
     for spec in map(Path, argv[1:]):
         times, samples = collect(spec)
-        name = spec.parent.name
+        name = label(spec)
         for bench in sorted(set(times) | set(samples)):
             cells = [f"{times[bench][c]:.0f} s" if c in times[bench] else "" for c in CORNERS]
             extra = sorted(set(times[bench]) - set(CORNERS))

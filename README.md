@@ -22,28 +22,40 @@ Isocash is a fully differential current sample-and-hold for the readout column o
 
 ## Results
 
-Every figure of the first table comes from one `bash .ci/run` on a clean clone (@CIRUN@), simulated in ngspice 45 with the kit's PSP models. The rows of `signoff/isocash.toml` run on the extracted core (`make extracted`), with the amplifier, the bias and the clock generator as schematics with their estimated wire loads. None is from the behavioural model, which is not built yet. Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
+Every figure of the first table comes from one `bash .ci/run` on a clean clone (commit dd38af1, 18.6 minutes on 8 cores), simulated in ngspice 45 with the kit's PSP models. The rows of `signoff/isocash.toml` run on the extracted core (`make extracted`), with the amplifier, the bias and the clock generator as schematics with their estimated wire loads. None is from the behavioural model, which is not built yet. Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-@TABLE@
+| Held error, DC levels and common-mode step (uA) | 4 | 1.05 | 2.26 | 1.36 | 0.22 | extracted core | met |
+| Pedestal spread, 17 levels (uA) | 0.2 | 0.031 | 0.044 | 0.027 | 0.016 | extracted core | met |
+| Pedestal spread, worst of 16 mismatch seeds (uA) | 0.4 | 0.055 |  |  |  | extracted core | met |
+| Step -180 to +180 uA, error after 200 ns (uA) | 0.36 | 0.0006 | 0.0038 | 0.0003 | 0.0014 | extracted core | met |
+| THD, 0.8 of full scale (dBc) | -60 | -71.0 | -67.0 | -70.9 | -74.1 | extracted core | met |
+| Phase margin, sample loop (deg) | 50 | 82.8 | 79.3 | 83.1 | 81.8 | extracted core | met |
+| Phase margin, copier common-mode loop (deg) | 50 | 69.9 | 70.1 | 68.2 | 70.4 | extracted core | met |
+| Phase margin, DCFA hold loop (deg) | 50 | 73.7 | 74.7 | 74.2 | 72.4 | extracted core | met |
+| Phase margin, amplifier common-mode loop (deg) | 50 | 70.8 | 72.5 | 71.3 | 68.0 | extracted core | met |
+| Start-up, eighth sample after release (uA) | 4 | 0.74 | 1.81 | 1.06 | 0.19 | extracted core | met |
+| Dynamic range, estimate from .noise (dB) | 62 |  | 63.16 |  |  | extracted core | met |
+| Power (mW) | 5.5 | 2.70 |  |  |  | extracted core | met |
+| Core alone, step error after 200 ns (uA) | 0.36 | 0.0006 | 0.0038 | 0.0003 | 0.0014 | extracted core | met, open in signoff (see Layout) |
 
-The stretch rows stand at @THDSTRETCH@ of THD (against -66 dBc) and @DRSTRETCH@ of dynamic range (against 68 dB). The dynamic range is an estimate from .noise in two static states, because ngspice has no periodic noise analysis: what stays on VA at the opening of S4 is v(va,vb) - (1 + Cp/C1) v(dip,din) of the track state, and the read window's noise comes from the hold state.
+The stretch rows stand at -67.0 dBc of THD at ss_hot (against -66 dBc, met) and 63.16 dB of dynamic range at ss_hot (against 68 dB, not met). The dynamic range is an estimate from .noise in two static states, because ngspice has no periodic noise analysis: what stays on VA at the opening of S4 is v(va,vb) - (1 + Cp/C1) v(dip,din) of the track state, and the read window's noise comes from the hold state.
 
-The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. The main figures are:
+The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. Except for `make review-cmfb`, they ran before the last change of the design (Ccm of 1 pF and S5 of 12 um), which touches only the copier's common-mode loop. The main figures are:
 
 | Check | Figure | Source and run |
 |---|---|---|
 | Sample loop gain by double injection between X and S1 | 81.6 deg at 25.7 MHz at tt, 80.3 deg at 17.9 MHz at ss_hot | schematic, `make loop-probe` |
 | Vds - Vdsat over the 17 levels, in track and in hold | at least 155.9 mV at ss_hot and 134.8 mV at ss_cold (N2f, N2r) | schematic, `make review-headroom` |
 | +1 uA input step into N1f and N1r | +0.99987 and -0.99989 uA | schematic, tt, `make review-n1` |
-| P1 gates against VCS in track | 0.75 to 0.79 of VCS's step at the four corners | extracted core, `make review-cmfb` |
+| P1 gates against VCS in track | 0.62 to 0.67 of VCS's step at the four corners | extracted core, `make review-cmfb` |
 | Step 177.9 and 157.9 ns before the sampling instant | 0.0090 and 0.0128 uA at ss_hot | extracted core, `make review-step` |
 | Recovery and removal of the toggle flip-flop | recovery 0.35, 0.475, 0.375 and 0.25 ns, removal 0, 0.025, 0 and 0 ns at tt, ss_hot, ss_cold and ff_cold | schematic with wire loads, `make review-reset` |
 | Pedestal spread on the schematic | 0.052, 0.073, 0.047 and 0.038 uA at tt, ss_hot, ss_cold and ff_cold | schematic without wire loads, `signoff sim ... pedestal --schematic --samples 0` |
-| Held noise by a seeded trrandom current against .noise | @R8FIG@ | schematic, `make review-noise` |
+| Held noise by a seeded trrandom current against .noise | measured over predicted variance 0.942 with 2 ns steps and 0.953 with 20 ns steps at ss_hot, limit 30% | schematic, `make review-noise` |
 
-The six crossings of the specification's ranges are in `doc/crossings.md`. The pedestal error is a gain error, largest at ss_hot (`doc/pedestal.png`). The held outputs at tt follow half the differential input, common mode removed (`doc/function_tt.png`). Both plots are drawn by `doc/plots.py` from the run folders of the last whole run (`make plots`, which needs matplotlib).
+The six crossings of the specification's ranges are in `doc/crossings.md`. The pedestal error is a gain error, largest at ss_hot (`doc/pedestal.png`). The held outputs at tt follow half the differential input, common mode removed (`doc/function_tt.png`). Both plots are drawn by `doc/plots.py` from the run folders of the CI run named above, on the extracted core (`make plots`, which needs matplotlib).
 
 ## Design notes
 
@@ -85,15 +97,15 @@ These figures come from the `signoff run signoff/isocash_core.toml` of the CI ru
 
 | Item | Figure |
 |---|---|
-| Size | 129.6 x 197.8 um, 25,641 um2 (csh_core.area_um2) |
+| Size | 129.6 x 199.8 um, 25,901 um2 (csh_core.area_um2) |
 | DRC, the kit's KLayout deck | no error |
 | LVS, Magic and netgen | 37 devices and 22 ports match |
-| Wiring capacitance, Magic | 1129 fF in all (csh_core.wiring_fF) |
-| Wiring capacitance of X (xf, xr) | 42.6 fF, 34.5 fF |
-| Wiring capacitance of VA, VB | 142.7 fF, 125.1 fF, of which 35.4 fF between them |
-| Step settling, core_step_settling | @CORESTEP@ (limit 0.36 uA) |
+| Wiring capacitance, Magic | 1118 fF in all (csh_core.wiring_fF) |
+| Wiring capacitance of X (xf, xr) | 42.5 fF, 34.5 fF |
+| Wiring capacitance of VA, VB | 139.9 fF, 125.2 fF, of which 35.4 fF between them |
+| Step settling, core_step_settling | 0.0006 uA at tt, 0.0038 uA at ss_hot, 0.0003 uA at ss_cold, 0.0014 uA at ff_cold (limit 0.36 uA) |
 
-The step bench runs on the extracted core with the other three blocks as schematics, so signoff counts the row as met on the schematic only and fails it, which stands in `signoff/pending` with its figures. Magic extracts one MOS instance for each finger, 143 of them with the dummies, which slowed every bench to about twice its time on the schematic. `layout/merge_fingers.py` joins the parallel fingers of each device into one instance with its summed width and its finger count, and leaves out the dummies, whose terminals are all tied to the bulk. `make extracted` runs the extraction and the merge. The merged netlist holds the same 30 devices as the schematic and every wiring capacitor of the extraction, and the step at tt ran in 54 s on it against 109 s on Magic's netlist, with the same error of 0.0013 uA. VA carries about 18 fF more than VB, because its columns take the two outer edges of the array, beside Ccm, and the centre pair.
+The step bench runs on the extracted core with the other three blocks as schematics, so signoff counts the row as met on the schematic only and fails it, which stands in `signoff/pending` with its figures. Magic extracts one MOS instance for each finger, 143 of them with the dummies, which slowed every bench to about twice its time on the schematic. `layout/merge_fingers.py` joins the parallel fingers of each device into one instance with its summed width and its finger count, and leaves out the dummies, whose terminals are all tied to the bulk. `make extracted` runs the extraction and the merge. The merged netlist holds the same 30 devices as the schematic and every wiring capacitor of the extraction, and the step at tt ran in 54 s on it against 109 s on Magic's netlist, with the same error of 0.0013 uA. VA carries about 15 fF more than VB, because its columns take the two outer edges of the array, beside Ccm, and the centre pair.
 
 ### Rule script
 

@@ -30,9 +30,12 @@ Every figure below comes from one `make crossings` (`signoff sim benches/crossin
 | ff_wcs | 0.0024 | 179.98 | 71.8 | 69.5 |
 | sf | 0.0029 | 179.98 | 71.9 | 69.7 |
 | fs | 0.0031 | 179.98 | 71.7 | 70.4 |
-@LOCKED@
+| tt (locked) | 0.0006 | | 73.7 | 70.8 |
+| ss_hot (locked) | 0.0038 | | 74.7 | 72.5 |
+| ss_cold (locked) | 0.0003 | | 74.2 | 71.3 |
+| ff_cold (locked) | 0.0014 | | 72.4 | 68.0 |
 
-The step settles at every crossing, far inside its limit of 0.36 uA. The DCFA hold loop keeps 71 to 72 degrees and the amplifier's common-mode loop 68.9 to 70.4 degrees at every crossing, against 50. No crossing is worse than the locked corners.
+The step settles at every crossing, far inside its limit of 0.36 uA. The DCFA hold loop keeps 71 to 72 degrees and the amplifier's common-mode loop 68.9 to 70.4 degrees at every crossing, against 50. The crossings read up to 3 degrees below the locked corners, whose figures come from the extracted core, and no crossing comes near a limit.
 
 ## Bias
 

@@ -1,18 +1,32 @@
 # Run times
 
-Each figure is the time of one ngspice run, single-threaded, taken from the run folders of one whole `bash .ci/run` on the 8-core machine (the run of the commit that brought the 3 pF hold capacitors). Up to eight runs shared the cores, so the times are close to CPU time. Loading the SG13G2 models takes under a second of each run.
+Each figure is the time of one ngspice run, single-threaded, from the run folders of one whole `bash .ci/run` on a clean clone (commit dd38af1) on the 8-core machine. `doc/runtime.py` printed the table from those folders, as the time from ngspice's command line to the end of its log. `signoff/isocash.toml` ran with 8 jobs and `signoff/isocash_core.toml` beside it with 2, so up to ten runs shared the cores and the times are a little above CPU time. Loading the SG13G2 models takes under a second of each run.
 
-| Bench | Simulated time | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| function | 7.05 us | 100 s | 98 s | 120 s | 128 s |
-| pedestal | 18.05 us | 251 s | 246 s | 309 s | 324 s |
-| pedestal, 16 mismatch seeds at tt | 18.05 us each | 259 s mean, 4140 s in all | | | |
-| step | 4.55 us | 64 s | 63 s | 74 s | 83 s |
-| thd | 35.55 us | 498 s | 497 s | 601 s | 624 s |
-| loop_sample | 3.8 us | 54 s | 50 s | 56 s | 65 s |
-| loop_copier_cm | 3.8 us | 46 s | 44 s | 62 s | 67 s |
-| startup | 10.05 us | stalled | stalled | 113 s | 120 s |
-| noise | two .noise sweeps | | 9 s | | |
-| power | 20.04 us | 265 s | | | |
+| Configuration | Bench | tt | ss_hot | ss_cold | ff_cold | Mismatch samples |
+|---|---|---|---|---|---|---|
+| isocash | function | 96 s | 99 s | 129 s | 171 s |  |
+| isocash | loop_copier_cm | 51 s | 50 s | 64 s | 128 s |  |
+| isocash | loop_dcfa | 36 s | 37 s | 52 s | 103 s |  |
+| isocash | loop_dcfa_cm | 39 s | 39 s | 50 s | 97 s |  |
+| isocash | loop_sample | 51 s | 47 s | 59 s | 108 s |  |
+| isocash | noise |  | 5 s |  |  |  |
+| isocash | pedestal | 129 s | 131 s | 162 s | 213 s | 16 runs, 113 s mean, 1813 s in all |
+| isocash | power | 234 s |  |  |  |  |
+| isocash | startup | 114 s | 108 s | 146 s | 190 s |  |
+| isocash | step | 49 s | 47 s | 62 s | 107 s |  |
+| isocash | thd | 445 s | 428 s | 540 s | 598 s |  |
+| isocash_core | step | 63 s | 57 s | 82 s | 128 s |  |
+| isocash, fault input_opens_first | function | 73 s |  |  |  |  |
 
-That whole `.ci/run` took 35 minutes of wall time and 193 CPU minutes, 40 of them in the two stalled start-up runs, which waited for a 20-minute time-out. With the time-out of the start-up bench at 10 minutes, the next whole `.ci/run` on a fresh clone took 24.6 minutes of wall time and 170 CPU minutes, within the aim of 30 minutes. The mismatch runs of the pedestal and the THD bench are the longest items. A shorter record for the mismatch row is the first saving to take when the model, the logic flow and the layout chain join CI.
+Sum of the simulation times: 123.8 minutes. That whole `bash .ci/run` took 18.6 minutes of wall time and 119 minutes of user CPU time (the shell's `time`), within the aim of 30 minutes on 8 cores. Of its wall time, the main configuration's simulations took 16.6 minutes (the spec check) and its fault 1.3 minutes, while the core's configuration spent 23 s on DRC, LVS and extraction, 3.3 minutes on its four step runs and 2 s on the rule script's fault beside it. The tests of the measurement code, the layout, the extraction and the rule script ran before them, in the first 41 s. The mismatch runs of the pedestal (30 minutes of CPU) and the THD bench (34 minutes) are still the longest items, and the model's runs and its fault come next.
+
+## Changes for the CI time
+
+Each change was kept only where every figure at tt moved by less than 0.005 uA or 0.1 dB. The times are from `signoff sim` at tt, one run at a time, on the schematic core before it was drawn unless said otherwise.
+
+| Change | Effect on the figures at tt | Run time at tt |
+|---|---|---|
+| tmax of 2 ns on function, pedestal, step, thd and power, whose print step had limited every time step to 0.5 ns | held values moved by less than 5e-5 uA, THD by 0.0005 dB | thd 561 to 451 s, function 105 to 89 s, step 64 to 47 s, power 291 to 263 s |
+| one period per level in the pedestal bench, with a sample settled when the input has not changed for 200 ns before its sampling instant | spread moved by 1.4e-6 uA | 250 to 136 s |
+| parallel fingers of the extracted core merged into one device each (`layout/merge_fingers.py`) | step error 0.0013 uA on both netlists | step on the extracted core 109 to 54 s |
+| both configurations side by side | none | the core's extraction, DRC, LVS and four step runs overlap the main configuration |
