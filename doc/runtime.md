@@ -18,7 +18,7 @@ Each figure is the time of one ngspice run, single-threaded, from the run folder
 | isocash_core | step | 63 s | 57 s | 82 s | 128 s |  |
 | isocash, fault input_opens_first | function | 73 s |  |  |  |  |
 
-Sum of the simulation times: 123.8 minutes. That whole `bash .ci/run` took 18.6 minutes of wall time and 119 minutes of user CPU time (the shell's `time`), within the aim of 30 minutes on 8 cores. Of its wall time, the main configuration's simulations took 16.6 minutes (the spec check) and its fault 1.3 minutes, while the core's configuration spent 23 s on DRC, LVS and extraction, 3.3 minutes on its four step runs and 2 s on the rule script's fault beside it. The tests of the measurement code, the layout, the extraction and the rule script ran before them, in the first 41 s. The mismatch runs of the pedestal (30 minutes of CPU) and the THD bench (34 minutes) are still the longest items, and the model's runs and its fault come next.
+Sum of the simulation times: 123.8 minutes. That whole `bash .ci/run` took 18.6 minutes of wall time and 119 minutes of user CPU time (the shell's `time`), within the aim of 30 minutes on 8 cores. A second `bash .ci/run` on a clean clone of the next commit, which changed only documents, took 21.9 minutes of wall time and 140 minutes of user CPU time, with the same figures, so the wall time varies by about 3 minutes from run to run on this machine. Of its wall time, the main configuration's simulations took 16.6 minutes (the spec check) and its fault 1.3 minutes, while the core's configuration spent 23 s on DRC, LVS and extraction, 3.3 minutes on its four step runs and 2 s on the rule script's fault beside it. The tests of the measurement code, the layout, the extraction and the rule script ran before them, in the first 41 s. The mismatch runs of the pedestal (30 minutes of CPU) and the THD bench (34 minutes) are still the longest items, and the model's runs and its fault come next.
 
 ## Changes for the CI time
 
