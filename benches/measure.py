@@ -654,6 +654,20 @@ def fit_step_response(time, response, start, stop, origin, points=2000, iteratio
     )
 
 
+def step_in_track(time, drive, phaz, vdd=None, lead=0.0):
+    # the input step, which must lie in a track phase from lead before it, and the end of
+    # that track phase
+    threshold = level(phaz, vdd)
+    step = find_step(time, drive)
+    if np.any(np.interp([step.start - lead, step.end], time, phaz) <= threshold):
+        raise MeasureError(f"the step at {step.start:.4e} s is not inside a track phase")
+    falls = crossings(time, phaz, threshold)
+    falls = falls[falls > step.end]
+    if falls.size == 0:
+        raise MeasureError("the record ends before the track phase of the step")
+    return step, falls[0]
+
+
 def loop_step(table, vdd=None, delay=2e-9, guard=5e-9, mode="differential", nodes=("vinp", "vinn")):
     time, iip, iin, phaz = columns(table, ("time", "iip", "iin", "phaz"))
     positive, negative = columns(table, nodes)
@@ -663,20 +677,13 @@ def loop_step(table, vdd=None, delay=2e-9, guard=5e-9, mode="differential", node
         response, drive = (positive + negative) / 2, (iip + iin) / 2
     else:
         raise MeasureError(f"unknown loop mode {mode!r}")
-    threshold = level(phaz, vdd)
-    step = find_step(time, drive)
-    if np.any(np.interp([step.start, step.end], time, phaz) <= threshold):
-        raise MeasureError(f"the step at {step.start:.4e} s is not inside a track phase")
-    falls = crossings(time, phaz, threshold)
-    falls = falls[falls > step.end]
-    if falls.size == 0:
-        raise MeasureError("the record ends before the track phase of the step")
+    step, fall = step_in_track(time, drive, phaz, vdd)
 
     # the fit starts a little after the step because the pins first jump
     # through their own capacitance before the loop takes over, a fast part
     # that the second-order model does not have
     start = step.middle + delay
-    stop = falls[0] - guard
+    stop = fall - guard
     if stop - start < 10 * delay:
         raise MeasureError(f"fit window of {stop - start:.3e} s is too short")
 
@@ -702,16 +709,8 @@ def closed_loop_gain(table, vdd=None, nodes=("d3r", "d3f"), lead=10e-9, guard=5e
     time, iip, iin, phaz = columns(table, ("time", "iip", "iin", "phaz"))
     positive, negative = columns(table, nodes)
     response, drive = positive - negative, iip - iin
-    threshold = level(phaz, vdd)
-    step = find_step(time, drive)
-    start = step.start - lead
-    if np.any(np.interp([start, step.end], time, phaz) <= threshold):
-        raise MeasureError(f"the step at {step.start:.4e} s is not inside a track phase")
-    falls = crossings(time, phaz, threshold)
-    falls = falls[falls > step.end]
-    if falls.size == 0:
-        raise MeasureError("the record ends before the track phase of the step")
-    stop = falls[0] - guard
+    step, fall = step_in_track(time, drive, phaz, vdd, lead)
+    start, stop = step.start - lead, fall - guard
 
     grid = np.arange(start, stop, spacing)
     answer = np.interp(grid, time, response)
