@@ -14,6 +14,7 @@ sys.path.insert(0, str(BENCHES))
 
 import measure  # noqa: E402
 from noise_terms import read_values  # noqa: E402
+from post import supply  # noqa: E402
 
 DECKS = ("noise_transfer.sp", "noise_transient.sp")
 TOLERANCE = 0.3
@@ -190,16 +191,6 @@ def check(folder, vdd=None):
         ("gm_loop_ms", constants["gm_loop"] * 1e3),
         ("k_dip", constants["k_dip"]),
     ]
-
-
-def supply():
-    text = os.environ.get("SIGNOFF_VDD", "").strip()
-    if not text:
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        raise measure.MeasureError(f"SIGNOFF_VDD {text!r} is not a number") from None
 
 
 def main(argv):
