@@ -9,7 +9,7 @@ clkgen_parts := cells/clkgen.spice
 
 .PHONY: all netlists layout extracted picture rules test signoff check pending plots clean
 .PHONY: loop-probe review review-n1 review-cmfb review-step review-headroom review-reset review-noise crossings
-.PHONY: gain-terms
+.PHONY: gain-terms datasheet
 all: netlists layout extracted
 
 BENCH_PARTS := $(addprefix $(BUILD)/benches/,csh_core_probe.spice clock_wires.spice core_devices.spice)
@@ -162,6 +162,11 @@ CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs,sf,fs
 crossings: netlists
 	signoff sim benches/crossings.toml step loop_dcfa loop_dcfa_cm bias_op clock_gaps \
 	  --corner $(CROSSINGS) -j 2 --out $(BUILD)/signoff/crossings
+
+# the datasheet's table of figures, from the spec folders of a whole run, which RUN names
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: name the run, make datasheet RUN='...'" >&2; exit 1; }
+	python3 doc/datasheet.py $(BUILD)/signoff/isocash/spec $(BUILD)/signoff/isocash_core/spec "$(RUN)"
 
 # the datasheet's plots, from the last whole run (needs matplotlib)
 plots:

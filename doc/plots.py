@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -47,6 +48,52 @@ def function(path, output):
     figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from a signoff run"})
 
 
+def step(path, output):
+    table = measure.read_table(path)
+    held = measure.samples(table)
+    time = table["time"]
+    edge = measure.find_step(time, table["iip"] - table["iin"])
+    near = (time > edge.start - 0.3e-6) & (time < edge.start + 1.3e-6)
+    chosen = (held.instants > edge.start - 0.6e-6) & (held.instants < edge.start + 1.3e-6)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot((time[near] - edge.start) * 1e9, (table["iip"] - table["iin"])[near] * UA, "k--",
+              linewidth=0.6, label="differential input")
+    axes.plot((time[near] - edge.start) * 1e9, (table["iop"] - table["ion"])[near] * UA,
+              linewidth=0.8, label="outp - outn")
+    axes.plot((held.instants[chosen] - edge.start) * 1e9, held.held_diff[chosen] * UA, "o",
+              markersize=4, label="held value at its sampling instant")
+    # the converter's pin charges through s2 as each hold starts, a spike of several hundred
+    # ua that ends long before the read window, so the axis is cut to the signal range
+    axes.set_ylim(-250, 250)
+    axes.set_xlabel("time from the start of the step (ns)")
+    axes.set_ylabel("current (uA)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from a signoff run"})
+
+
+def spectrum(path, output, cycles=7, length=64):
+    record = measure.samples(measure.read_table(path)).held_diff[-length:]
+    if record.size != length:
+        raise measure.MeasureError(f"{record.size} held values, {length} needed")
+    power = np.abs(np.fft.rfft(record)) ** 2
+    level = 10 * np.log10(np.maximum(power / power[cycles], 1e-30))
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    bins = np.arange(level.size)
+    axes.vlines(bins[1:], -140, level[1:], linewidth=1.5)
+    for harmonic in range(2, 10):
+        place = measure.harmonic_bin(harmonic, cycles, length)
+        axes.annotate(str(harmonic), (place, level[place]), textcoords="offset points", xytext=(0, 3),
+                      ha="center", fontsize=6)
+    axes.set_ylim(-140, 5)
+    axes.set_xlabel(f"bin of the {length}-sample record (fundamental in bin {cycles})")
+    axes.set_ylabel("power against the fundamental (dBc)")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from a signoff run"})
+
+
 def main(argv):
     # plots.py RUN_FOLDER OUTPUT_FOLDER, where RUN_FOLDER is build/signoff/isocash/spec
     spec, out = Path(argv[1]), Path(argv[2])
@@ -55,6 +102,8 @@ def main(argv):
     pedestal([(corner, spec / "pedestal" / corner / "pedestal.dat") for corner in corners],
              out / "pedestal.png")
     function(spec / "function" / "tt" / "function.dat", out / "function_tt.png")
+    step(spec / "step" / "ss_hot" / "step.dat", out / "step_ss_hot.png")
+    spectrum(spec / "thd" / "ss_hot" / "thd.dat", out / "thd_ss_hot.png")
     return 0
 
 
