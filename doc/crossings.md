@@ -4,12 +4,12 @@ The locked corners hold the process, the supply and the temperature together (sl
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors, capacitors |
 |---|---|---|---|---|
-| slow_cold | 0.0029 | 179.98 | 71.6 | 69.7 |
-| fast_hot_low | 0.0018 | 179.98 | 71.3 | 68.9 |
-| ss_bcs | 0.0038 | 179.97 | 71.7 | 70.0 |
-| ff_wcs | 0.0024 | 179.98 | 71.8 | 69.5 |
-| sf | 0.0029 | 179.98 | 71.9 | 69.7 |
-| fs | 0.0031 | 179.98 | 71.7 | 70.4 |
+| slow_cold | ss | 3.0 | -40 | typical |
+| fast_hot_low | ff | 3.0 | 85 | bcs |
+| ss_bcs | ss | 3.0 | 85 | bcs |
+| ff_wcs | ff | 3.6 | -40 | wcs |
+| sf | sf | 3.3 | 27 | typical |
+| fs | fs | 3.3 | 27 | typical |
 
 | Block | Bench | Figures |
 |---|---|---|
