@@ -169,3 +169,16 @@ plots:
 
 clean:
 	rm -rf $(BUILD)/cells $(BUILD)/layout
+
+# clock logic: the testbench and reset test in icarus, the stock flow, and the edge comparison
+# of the transistor clock generator with the rtl
+.PHONY: logic flow logic-edges
+
+logic:
+	$(SIM) logic --out $(BUILD)/signoff/logic
+
+flow:
+	$(SIM) flow -j 1 --out $(BUILD)/signoff/flow
+
+logic-edges: netlists
+	$(SIM) logic_edges --corner tt --out $(BUILD)/signoff/logic_edges
