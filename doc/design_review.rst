@@ -121,9 +121,9 @@ The first whole circuit was read against the specification and the plan, as netl
      - A reset synchroniser would shift the first hold by its latency, so the benches' fixed release would lose the first level of the pedestal and move the step's sample to 450 ns after the step.
      - high
      - No synchroniser. rst_n stays asynchronous, and its release may fall at any phase outside the flip-flop's recovery and removal window.
-     - The logic bench with releases at several phases is not built yet (``signoff/pending``, logic_bench).
+     - The logic bench (``logic``, CI, row logic_bench) releases rst_n at the falling edge of clk2x and 0.25, 1, 60, 200, 249 and 249.25 ns after a rising edge, with the tap delays of each corner, and checks that the first hold starts at the next rising edge and that the held values are right. The post scripts of ``function``, ``pedestal`` and ``step`` fail when a level has no settled sample or when the step is sampled more than 200 ns after it starts. @R19@
    * - R20
      - The stock flow's platform has only the kit's 1.2 V standard cells, so its slack judges a 1.2 V implementation of the clock logic, and tap inputs are untimed unless constrained.
      - medium
      - The datasheet says what the flow shows, the tap inputs are timed against clk2x with the delay line's extremes, and the transistor clock generator is compared edge by edge with the RTL.
-     - The flow and the edge comparison are not built yet (``signoff/pending``, flow rows).
+     - ``flow`` (CI, rows flow_violations and the four slack rows) runs the stock flow on ``rtl/clkgen.sv`` with the taps timed between the earliest arrival at ff_cold and the latest at ss_hot, rounded outward. On a ``signoff sim`` of the flow: no violation, setup slack 0.151 and 0.579 ns and hold slack 0.395 and 0.106 ns at the slow and fast corners with a 5% derate, in the kit's 1.2 V cells. ``make logic-edges`` compares every phase edge of the transistor clock generator (schematic with wire loads) with the RTL fed by the transistors' clk2x, rst_n and taps: no difference over 111 edges at tt, and none at ss_hot, ss_cold and ff_cold, with the transistor edges 0.43 to 1.93 ns after the RTL's at tt.
