@@ -169,3 +169,30 @@ plots:
 
 clean:
 	rm -rf $(BUILD)/cells $(BUILD)/layout
+
+# analysis runs for the datasheet, outside CI; each run leaves its figures in its folder
+.PHONY: review-dcfa review-supply review-release
+
+# the whole circuit with the core's phi_az port tied to vdd, so S4A and S4B stay closed. the
+# clock generator and its phi_az net are left as they are
+$(BUILD)/benches/isocash_az_closed.spice: cells/isocash.spice
+	@mkdir -p $(@D)
+	awk '$$1 == ".subckt" && $$2 == "isocash" { $$2 = "isocash_az_closed"; inside = 1 } \
+	  inside && $$1 == "xcore" { core = 1; print; next } \
+	  core && $$1 == "+" { if ($$2 == "phi_az") { $$2 = "vdd"; held++ } core = 0 } \
+	  inside && tolower($$1) == ".ends" { $$2 = "isocash_az_closed"; inside = 0 } \
+	  { print } \
+	  END { if (held != 1) { print "isocash_az_closed: phi_az of xcore not found" > "/dev/stderr"; exit 1 } }' \
+	  $< > $@.tmp
+	mv $@.tmp $@
+
+DCFA_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
+
+review-dcfa: netlists $(BUILD)/benches/isocash_az_closed.spice
+	$(SIM) dcfa_on dcfa_off --corner $(DCFA_CORNERS) --samples 0 -j 2 --out $(BUILD)/signoff/dcfa
+
+review-supply: netlists
+	$(SIM) supply_step --corner tt,ss_hot --at input_ua=100,0 -j 2 --out $(BUILD)/signoff/supply_step
+
+review-release: netlists
+	$(SIM) release --corner tt,ss_hot,ff_cold --at release=1001n -j 2 --out $(BUILD)/signoff/release

@@ -9,16 +9,4 @@
 * the supply and the front end ramp up in 200 ns, so the operating point is the unpowered one
 vdd vdd 0 pwl(0 0 200n {vdd})
 xdut inp inn outp outn clk2x rst_n iref vdd 0 isocash
-xref iref vdd 0 reference
-
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
-rclk clk_src clk2x 100
-vrst rst_src 0 pwl(0 0 1125n 0 1126n {vdd})
-rrst rst_src rst_n 100
-
-bwp wp 0 v = (v(wc) + v(wd)/2)*v(vdd)/{vdd}
-bwn wn 0 v = (v(wc) - v(wd)/2)*v(vdd)/{vdd}
-xfep inp wp vdd 0 frontend
-xfen inn wn vdd 0 frontend
-xcp outp 0 converter
-xcn outn 0 converter
+.include column.spice

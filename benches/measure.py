@@ -10,6 +10,9 @@ SAMPLE_TO_READ = 200e-9
 READ_END_SHARE = 0.9
 SETTLE_TOLERANCE = 1e-9
 QUIET_BEFORE_SAMPLE = 200e-9
+# an input plateau shorter than this is part of an edge, not a level
+SHORTEST_LEVEL = 20e-9
+LATEST_STEP_SAMPLE = 200e-9
 FULL_SCALE_RMS = 200e-6 / math.sqrt(2)
 HELD_COLUMNS = ("time", "iop", "ion", "iip", "iin", "phaz", "phh")
 KICK_COLUMNS = ("time", "vdop", "vdon", "ikp", "ikn", "phaz")
@@ -173,6 +176,27 @@ def window_mean(time, signal, start, stop):
 # held samples
 
 @dataclass(frozen=True)
+class Level:
+    start: float
+    end: float
+    ideal_p: float
+    ideal_n: float
+
+    def describe(self):
+        return (f"the input level of {(self.ideal_p - self.ideal_n) / 1e-6:+.3f} uA differential, "
+                f"{(self.ideal_p + self.ideal_n) / 2e-6:+.3f} uA common mode, "
+                f"from {self.start:.4e} to {self.end:.4e} s")
+
+
+def input_levels(time, iip, iin, tolerance=SETTLE_TOLERANCE, shortest=SHORTEST_LEVEL):
+    still = (np.abs(np.diff(iip)) <= tolerance) & (np.abs(np.diff(iin)) <= tolerance)
+    edges = np.diff(np.concatenate(([0], still.astype(int), [0])))
+    starts, stops = np.flatnonzero(edges == 1), np.flatnonzero(edges == -1)
+    return tuple(Level(float(time[first]), float(time[last]), float(iip[first]), float(iin[first]))
+                 for first, last in zip(starts, stops) if time[last] - time[first] >= shortest)
+
+
+@dataclass(frozen=True)
 class Samples:
     instants: np.ndarray
     held_p: np.ndarray
@@ -180,6 +204,8 @@ class Samples:
     ideal_p: np.ndarray
     ideal_n: np.ndarray
     quiet: np.ndarray
+    read_ends: np.ndarray
+    levels: tuple
 
     def __len__(self):
         return len(self.instants)
@@ -230,6 +256,8 @@ def samples(table, vdd=None, window=READ_WINDOW):
         ideal_n=ideal_n,
         quiet=np.array([quiet_time(time, iip, iin, instant, p, n)
                         for instant, p, n in zip(instants, ideal_p, ideal_n)]),
+        read_ends=ends,
+        levels=input_levels(time, iip, iin),
     )
 
 
@@ -257,9 +285,15 @@ def settled(held, quiet=QUIET_BEFORE_SAMPLE):
 
 
 def settled_only(held, minimum):
+    # the benches place their samples by a fixed release of rst_n, so a level that has lost
+    # its settled sample means the holds have moved, and the figure must not shrink to the rest
     mask = settled(held)
-    if mask.sum() < minimum:
-        raise MeasureError(f"{mask.sum()} settled samples of {len(held)}, {minimum} needed")
+    for level in held.levels:
+        inside = (held.instants > level.start) & (held.instants <= level.end)
+        if not (mask & inside).any():
+            raise MeasureError(f"{level.describe()} has no settled sample")
+    if len(held.levels) < minimum:
+        raise MeasureError(f"{len(held.levels)} input levels, {minimum} needed")
     return mask
 
 
@@ -275,7 +309,7 @@ def output_error(held):
 
 # bench figures
 
-def function_error(held, minimum=5):
+def function_error(held, minimum=6):
     return float(np.max(output_error(held)[settled_only(held, minimum)]))
 
 
@@ -320,11 +354,15 @@ def find_step(time, signal, tolerance=SETTLE_TOLERANCE):
     return Step(float(time[left]), middle, float(time[right + 1]), float(before), float(after))
 
 
-def step_error(held, start):
+def step_error(held, start, latest=LATEST_STEP_SAMPLE):
     after = np.flatnonzero(held.instants > start)
     if after.size == 0 or after[0] + 2 >= len(held):
         raise MeasureError(f"fewer than 3 complete samples after the step at {start:.4e} s")
     first = int(after[0])
+    lead = held.instants[first] - start
+    if lead > latest:
+        raise MeasureError(f"the first sample after the step comes {lead * 1e9:.1f} ns after it starts, "
+                           f"at most {latest * 1e9:.0f} ns allowed")
     diff = held.held_diff
     return float(abs(diff[first] - diff[first + 2])), float(diff[first + 2])
 
@@ -336,6 +374,94 @@ def startup_error(held, release, index=8):
         raise MeasureError(f"{after.size} complete samples after the release, {index} needed")
     k = int(after[index - 1])
     return float(output_error(held)[k]), float(held.instants[k])
+
+
+# supply steps
+
+SUPPLY_COLUMNS = HELD_COLUMNS + ("supply",)
+RETURN_BAND = 0.1e-6
+STEADY_SAMPLES = 3
+
+
+@dataclass(frozen=True)
+class SupplyEdge:
+    start: float
+    end: float
+    size: float
+
+
+def supply_edges(time, supply, after, share=0.02):
+    # the edges of one supply pulse: away from the level at after, and back to it
+    base = float(np.interp(after, time, supply))
+    later = time >= after
+    far = float(supply[later][np.argmax(np.abs(supply[later] - base))])
+    size = far - base
+    if abs(size) < 1e-3:
+        raise MeasureError(f"the supply moves by {size * 1e3:.3g} mV after {after:.4e} s, no step")
+
+    band = share * abs(size)
+    off_base = later & (np.abs(supply - base) > band)
+    near_far = later & (np.abs(supply - far) <= band)
+    edges = []
+    for leaving, arriving in ((off_base, near_far), (~near_far & later, ~off_base & later)):
+        begun = time > (edges[-1].end if edges else after)
+        first = np.flatnonzero(leaving & begun)
+        if first.size == 0:
+            raise MeasureError("the supply does not return to its level before the step")
+        start = time[first[0]]
+        arrived = np.flatnonzero(arriving & (time > start))
+        if arrived.size == 0:
+            raise MeasureError(f"the supply edge at {start:.4e} s does not end in the record")
+        end = time[arrived[0]]
+        edges.append(SupplyEdge(float(start), float(end), (far - base) if not edges else (base - far)))
+    if np.any(off_base & (time > edges[-1].end)):
+        raise MeasureError("the supply leaves its level again after the pulse")
+    return edges
+
+
+@dataclass(frozen=True)
+class SupplyResponse:
+    reference: float
+    per_volt: float
+    peak: float
+    returned: int
+
+
+def supply_response(values, held, valid, edge, until, band=RETURN_BAND, steady=STEADY_SAMPLES):
+    # the samples read before the edge starts set the reference, the rest up to until answer it
+    before = np.flatnonzero(valid & (held.read_ends < edge.start))
+    after = np.flatnonzero(valid & (held.read_ends >= edge.start) & (held.read_ends < until))
+    if before.size < steady or after.size < 2 * steady:
+        raise MeasureError(f"{before.size} samples before and {after.size} after the supply edge at "
+                           f"{edge.start:.4e} s, {steady} and {2 * steady} needed")
+    reference = float(np.mean(values[before[-steady:]]))
+    deviation = values[after] - reference
+    final = float(np.mean(values[after[-steady:]]))
+    inside = np.abs(deviation) <= band
+    if not inside[-1]:
+        raise MeasureError(f"the samples end {deviation[-1] * 1e6:+.3f} uA from their level before "
+                           f"the supply edge at {edge.start:.4e} s, outside the band of "
+                           f"{band * 1e6:.2f} uA")
+    returned = int(np.flatnonzero(~inside)[-1]) + 1 if not inside.all() else 0
+    peak = float(deviation[np.argmax(np.abs(deviation))])
+    return SupplyResponse(reference, (final - reference) / edge.size, peak, returned)
+
+
+def supply_step(table, vdd=None):
+    time, supply = columns(table, ("time", "supply"))
+    columns(table, SUPPLY_COLUMNS)
+    held = samples(table, vdd)
+    valid = settled(held)
+    if not valid.any():
+        raise MeasureError("no settled sample")
+    edges = supply_edges(time, supply, held.instants[np.flatnonzero(valid)[0]])
+    quantities = {"error": held_error(held), "common": (held.held_p + held.held_n) / 2}
+    results = []
+    for edge, until in zip(edges, (edges[1].start, math.inf)):
+        direction = "up" if edge.size > 0 else "down"
+        results.append((direction, edge, {name: supply_response(values, held, valid, edge, until)
+                                          for name, values in quantities.items()}))
+    return results
 
 
 def harmonic_bin(harmonic, cycles, length):

@@ -9,6 +9,8 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import numpy as np  # noqa: E402
+
 import measure  # noqa: E402
 
 MICRO = 1e6
@@ -32,6 +34,58 @@ def function(path, vdd):
 def pedestal(path, vdd):
     spread, offset = measure.pedestal(held(path, vdd))
     return [("spread_ua", spread * MICRO), ("offset_ua", offset * MICRO)]
+
+
+def dcfa(path, vdd):
+    samples = held(path, vdd)
+    mask = measure.settled_only(samples, 17)
+    error = measure.held_error(samples)[mask]
+    for level, value in zip(samples.ideal_diff[mask], error):
+        note(f"{level * MICRO:+8.2f} uA held with {value * MICRO:+.4f} uA of error")
+    spread = float(error.max() - error.min())
+    return [("spread_ua", spread * MICRO), ("peak_ua", spread / 2 * MICRO),
+            ("offset_ua", float(error.mean()) * MICRO)]
+
+
+def release(path, vdd):
+    table = measure.read_table(path)
+    time, clock, reset = measure.columns(table, ("time", "ck", "rstn"))
+    releases = measure.crossings(time, reset, measure.level(reset, vdd), edge="rising")
+    if releases.size != 1:
+        raise measure.MeasureError(f"rst_n rises {releases.size} times, once expected")
+    edges = measure.crossings(time, clock, measure.level(clock, vdd), edge="rising")
+    edges = edges[edges <= releases[0]]
+    if edges.size == 0:
+        raise measure.MeasureError("no rising edge of clk2x before the release")
+
+    samples = held(path, vdd)
+    error = measure.function_error(samples)
+    first = int(np.flatnonzero(measure.settled(samples))[0])
+    note(f"release at {releases[0] * NANO:.3f} ns, first hold sampled at {samples.instants[0] * NANO:.1f} ns, "
+         f"first valid sample at {samples.instants[first] * NANO:.1f} ns")
+    return [
+        ("error_ua", error * MICRO),
+        ("first_ua", measure.output_error(samples)[first] * MICRO),
+        ("first_ns", samples.instants[first] * NANO),
+        ("release_ns", releases[0] * NANO),
+        ("after_edge_ns", (releases[0] - edges[-1]) * NANO),
+    ]
+
+
+def supply_step(path, vdd):
+    figures = []
+    for direction, edge, responses in measure.supply_step(measure.read_table(path), vdd):
+        note(f"supply {direction} by {edge.size * 1e3:+.1f} mV from {edge.start * NANO:.1f} "
+             f"to {edge.end * NANO:.1f} ns")
+        figures.append((f"{direction}_mv", edge.size * 1e3))
+        for name, response in responses.items():
+            figures += [
+                (f"{name}_{direction}_before_ua", response.reference * MICRO),
+                (f"{name}_{direction}_ua_per_v", response.per_volt * MICRO),
+                (f"{name}_{direction}_peak_ua", response.peak * MICRO),
+                (f"{name}_{direction}_samples", response.returned),
+            ]
+    return figures
 
 
 def step(path, vdd):
@@ -182,6 +236,9 @@ BENCHES = {
     "step_lead": step_lead,
     "headroom": headroom,
     "clock_gaps": clock_gaps,
+    "dcfa": dcfa,
+    "release": release,
+    "supply_step": supply_step,
     "bias_op": bias_op,
     "noise": noise,
 }

@@ -115,10 +115,12 @@ PATTERN = [0.0, 0.03, 0.11, -0.01, 0.02, 0.05, -0.03, 0.04, 0.0,
            0.01, -0.02, 0.06, 0.03, -0.04, -0.07, 0.02, 0.01]
 
 
-def pedestal_record(pattern=PATTERN, offset=1.3, input_common=20.0, output_common=7.0, garbage=5.0):
+def pedestal_record(pattern=PATTERN, offset=1.3, input_common=20.0, output_common=7.0, garbage=5.0,
+                    short=None):
+    # short gives one level a single period, whose only sample is not settled
     ideal_p, ideal_n, held_p, held_n = [], [], [], []
-    for diff, error in zip(np.linspace(-180, 180, len(pattern)), pattern):
-        for repeat in range(2):
+    for index, (diff, error) in enumerate(zip(np.linspace(-180, 180, len(pattern)), pattern)):
+        for repeat in range(1 if index == short else 2):
             held = diff + (garbage if repeat == 0 else offset + error)
             ideal_p.append((input_common + diff / 2) * UA)
             ideal_n.append((input_common - diff / 2) * UA)
@@ -127,14 +129,14 @@ def pedestal_record(pattern=PATTERN, offset=1.3, input_common=20.0, output_commo
     return records.clocked(ideal_p, ideal_n, held_p, held_n)
 
 
-def step_record(sign=1.0, samples=8):
+def step_record(sign=1.0, samples=8, change=records.CHANGE):
     diffs = [-190, -190, -180, -180, 180, 180, 180, 180][:samples]
     helds = [-189.99, -190.01, -179.98, -180.01, 180.31, 180.06, 180.02, 180.015][:samples]
     ideal_p = [sign * (5 + d / 2) * UA for d in diffs]
     ideal_n = [sign * (5 - d / 2) * UA for d in diffs]
     held_p = [(3 + sign * h / 2) * UA for h in helds]
     held_n = [(3 - sign * h / 2) * UA for h in helds]
-    return records.clocked(ideal_p, ideal_n, held_p, held_n)
+    return records.clocked(ideal_p, ideal_n, held_p, held_n, change=change)
 
 
 def sine(count, amplitude, harmonics=(), offset=0.0, phase=0.4):
@@ -297,6 +299,56 @@ def test_pedestal_needs_seventeen_settled(tmp_path):
     fails("pedestal", write(tmp_path, pedestal_record(PATTERN[:16])))
 
 
+# every level keeps its settled sample
+
+def test_pedestal_level_without_a_settled_sample(tmp_path):
+    # 17 settled samples remain, so only the level check can see the lost one
+    record = pedestal_record(PATTERN + [0.02], short=8)
+    held = measure.samples(record)
+    assert measure.settled(held).sum() == 17
+    assert len(held.levels) == 18
+    message = fails("pedestal", write(tmp_path, record))
+    lost = np.linspace(-180, 180, 18)[8]
+    assert f"{lost:+.3f} uA differential" in message and "no settled sample" in message
+
+
+def test_function_level_without_a_settled_sample(tmp_path):
+    levels = FUNCTION_LEVELS + [(40, -40)]
+    ideal_p, ideal_n, held_p, held_n = [], [], [], []
+    for index, (p, n) in enumerate(levels):
+        for _ in range(1 if index == 2 else 2):
+            ideal_p.append(p * UA)
+            ideal_n.append(n * UA)
+            held_p.append((p - n) / 2 * UA)
+            held_n.append(-(p - n) / 2 * UA)
+    message = fails("function", write(tmp_path, records.clocked(ideal_p, ideal_n, held_p, held_n)))
+    assert "+360.000 uA differential" in message
+
+
+def test_pedestal_first_level_lost_behind_the_release(tmp_path):
+    # the holds one period late: the first level sees only the first sample, never valid
+    pattern = PATTERN + [0.02]
+    diffs = list(np.linspace(-180, 180, len(pattern)))
+    helds = [d + 1.3 + e for d, e in zip(diffs, pattern)]
+    record = records.clocked([(20 + d / 2) * UA for d in diffs], [(20 - d / 2) * UA for d in diffs],
+                             [(7 + h / 2) * UA for h in helds], [(7 - h / 2) * UA for h in helds],
+                             change=ONE_PERIOD_CHANGE)
+    held = measure.samples(record)
+    assert measure.settled(held).sum() == 17
+    assert "-180.000 uA differential" in fails("pedestal", write(tmp_path, record))
+
+
+def test_levels_of_the_input():
+    held = measure.samples(pedestal_record())
+    assert len(held.levels) == 17
+    assert [level.ideal_p - level.ideal_n for level in held.levels] == pytest.approx(
+        list(np.linspace(-180, 180, 17) * UA))
+    first, second = held.levels[:2]
+    assert first.start == 0.0
+    assert second.start == pytest.approx(records.START + 2 * records.PERIOD + records.CHANGE
+                                         + records.EDGE / 2, abs=0.01 * NS)
+
+
 # the read window ends where S2 starts to open
 
 def collapsing(record, vdd=records.VDD):
@@ -413,6 +465,23 @@ def test_step_start_is_the_ramp_start():
     edge = measure.find_step(time, table["iip"] - table["iin"] + noise)
     assert edge.middle == pytest.approx(records.START + records.PERIOD + 20 * NS, abs=1e-12)
     assert edge.after - edge.before == pytest.approx(2 * UA, abs=1e-14)
+
+
+def test_step_sample_within_200_ns(tmp_path):
+    # the step 50 ns into a hold, so its first sample follows 450 ns later
+    table = step_record(change=ONE_PERIOD_CHANGE)
+    held = measure.samples(table)
+    time, iip, iin = measure.columns(table, ("time", "iip", "iin"))
+    start = measure.find_step(time, iip - iin).start
+    assert held.instants[held.instants > start][0] - start == pytest.approx(450.5 * NS, abs=0.01 * NS)
+    assert "450.5 ns" in fails("step", write(tmp_path, table))
+
+
+def test_step_sample_at_the_limit(tmp_path):
+    change = records.TRACK - 200 * NS + records.EDGE / 2
+    assert "error_ua" in figures("step", write(tmp_path, step_record(change=change)))
+    change = records.TRACK - 201 * NS + records.EDGE / 2
+    assert "201.0 ns" in fails("step", write(tmp_path, step_record(change=change)))
 
 
 def test_step_needs_the_third_sample(tmp_path):

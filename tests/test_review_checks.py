@@ -185,3 +185,146 @@ def test_headroom_reads_a_repeated_scale(tmp_path):
     lines[5] = lines[5].rsplit(" ", 1)[0] + " 1.0e-3"
     path.write_text("\n".join(lines) + "\n")
     assert "differ" in fails("headroom", path)
+
+
+# dcfa on and off
+
+def test_dcfa_spread_and_peak(tmp_path):
+    from test_measure import PATTERN, pedestal_record
+    for pattern in (PATTERN, PATTERN[::-1]):
+        result = figures("dcfa", write(tmp_path, pedestal_record(pattern)))
+        assert result["spread_ua"] == pytest.approx(0.18, abs=1e-4)
+        assert result["peak_ua"] == pytest.approx(0.09, abs=1e-4)
+        assert result["offset_ua"] == pytest.approx(1.3 + np.mean(PATTERN), abs=1e-4)
+
+
+def test_dcfa_needs_every_level(tmp_path):
+    from test_measure import PATTERN, pedestal_record
+    fails("dcfa", write(tmp_path, pedestal_record(PATTERN + [0.02], short=3)))
+    fails("dcfa", write(tmp_path, pedestal_record(PATTERN[:16])))
+
+
+# release of rst_n
+
+RELEASE_LEVELS = [(-90, 90), (-45, 45), (0, 0), (45, -45), (90, -90), (55, -35)]
+
+
+def release_record(release=START + 1 * NS, errors=(0.4, 0.1, -0.2, 0.9, 0.0, -0.1)):
+    ideal_p, ideal_n, held_p, held_n = [], [], [], []
+    for (p, n), error in zip(RELEASE_LEVELS, errors):
+        for repeat in range(2):
+            half = (p - n) / 2
+            extra = 3.0 if repeat == 0 else error
+            ideal_p.append(p * UA)
+            ideal_n.append(n * UA)
+            held_p.append((half + extra) * UA)
+            held_n.append(-half * UA)
+    table = records.clocked(ideal_p, ideal_n, held_p, held_n)
+    time = table["time"]
+    # clk2x rises with phi_az here, once a track
+    table["ck"] = records.edges(time, START + PERIOD * np.arange(20) - PERIOD,
+                                START + PERIOD * np.arange(20) - PERIOD + 125 * NS)
+    # a slow ramp, so that the random grid finds its midpoint exactly
+    table["rstn"] = VDD * np.clip((time - release) / (40 * NS), 0.0, 1.0)
+    return table
+
+
+def test_release_figures(tmp_path):
+    result = figures("release", write(tmp_path, release_record()))
+    assert result["release_ns"] == pytest.approx((START + 21 * NS) / NS, abs=1e-3)
+    assert result["after_edge_ns"] == pytest.approx(21.0, abs=1e-3)
+    # the sample after the release carries 3 ua more and is never valid
+    assert result["first_ua"] == pytest.approx(0.4, abs=1e-4)
+    assert result["first_ns"] == pytest.approx((START + PERIOD + TRACK) / NS, abs=0.01)
+    assert result["error_ua"] == pytest.approx(0.9, abs=1e-4)
+
+
+def test_release_worst_first(tmp_path):
+    result = figures("release", write(tmp_path, release_record(errors=(-0.9, 0.1, -0.2, 0.4, 0.0, -0.1))))
+    assert result["first_ua"] == pytest.approx(0.9, abs=1e-4)
+    assert result["error_ua"] == pytest.approx(0.9, abs=1e-4)
+
+
+@pytest.mark.parametrize("column", ["rstn", "ck", "phh"])
+def test_release_missing_column(tmp_path, column):
+    assert "missing column" in fails("release", write(tmp_path, release_record(), drop=column))
+
+
+def test_release_twice_fails(tmp_path):
+    table = release_record()
+    time = table["time"]
+    table["rstn"] = table["rstn"] * (1 - np.clip((time - 3 * PERIOD) / (40 * NS), 0, 1)) + VDD * np.clip(
+        (time - 3 * PERIOD - 100 * NS) / (40 * NS), 0, 1)
+    assert "rises 2 times" in fails("release", write(tmp_path, table))
+
+
+# supply step
+
+UP_AT = START + 5 * PERIOD + 100 * NS
+DOWN_AT = START + 14 * PERIOD + 100 * NS
+ERROR_UP = [1.2, 0.4, 0.15, 0.05, 0.05, 0.05, 0.05, 0.05, 0.05]
+ERROR_DOWN = [-0.8, -0.2, -0.05, -0.05, -0.05, -0.05, -0.05, -0.05, -0.05, -0.05]
+COMMON_UP = [-0.3, -0.12, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+COMMON_DOWN = [0.5, 0.05, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+
+
+def supply_record(step=0.1, error_down=ERROR_DOWN):
+    # +100 ua in, held error 0.2 ua and common mode 7 ua before the supply moves
+    errors = [0.2] * 5 + [0.2 + e for e in ERROR_UP] + [0.25 + e for e in error_down]
+    commons = [7.0] * 5 + [7.0 + c for c in COMMON_UP] + [7.0 + c for c in COMMON_DOWN]
+    ideal_p = [50 * UA] * len(errors)
+    ideal_n = [-50 * UA] * len(errors)
+    held_p = [(50 + e / 2 + c) * UA for e, c in zip(errors, commons)]
+    held_n = [(-50 - e / 2 + c) * UA for e, c in zip(errors, commons)]
+    table = records.clocked(ideal_p, ideal_n, held_p, held_n)
+    table["supply"] = records.steps(table["time"], [UP_AT, DOWN_AT], [VDD, VDD + step, VDD])
+    return table
+
+
+def test_supply_step_known_answer(tmp_path):
+    result = figures("supply_step", write(tmp_path, supply_record()))
+    assert result["up_mv"] == pytest.approx(100.0)
+    assert result["down_mv"] == pytest.approx(-100.0)
+    assert result["error_up_before_ua"] == pytest.approx(0.2, abs=1e-6)
+    assert result["error_up_ua_per_v"] == pytest.approx(0.5, abs=1e-5)
+    assert result["error_up_peak_ua"] == pytest.approx(1.2, abs=1e-6)
+    assert result["error_up_samples"] == 3
+    assert result["error_down_before_ua"] == pytest.approx(0.25, abs=1e-6)
+    assert result["error_down_ua_per_v"] == pytest.approx(0.5, abs=1e-5)
+    assert result["error_down_peak_ua"] == pytest.approx(-0.8, abs=1e-6)
+    assert result["error_down_samples"] == 2
+    assert result["common_up_before_ua"] == pytest.approx(7.0, abs=1e-6)
+    assert result["common_up_ua_per_v"] == pytest.approx(0.0, abs=1e-5)
+    assert result["common_up_peak_ua"] == pytest.approx(-0.3, abs=1e-6)
+    assert result["common_up_samples"] == 2
+    assert result["common_down_peak_ua"] == pytest.approx(0.5, abs=1e-6)
+    assert result["common_down_samples"] == 1
+
+
+def test_supply_step_of_the_other_sign(tmp_path):
+    # the same answer to a dip instead of a rise, so every slope changes its sign
+    result = figures("supply_step", write(tmp_path, supply_record(step=-0.1)))
+    assert result["down_mv"] == pytest.approx(-100.0)
+    assert result["up_mv"] == pytest.approx(100.0)
+    assert result["error_down_ua_per_v"] == pytest.approx(-0.5, abs=1e-5)
+    assert result["error_up_ua_per_v"] == pytest.approx(-0.5, abs=1e-5)
+    assert result["error_down_peak_ua"] == pytest.approx(1.2, abs=1e-6)
+    assert result["error_up_peak_ua"] == pytest.approx(-0.8, abs=1e-6)
+
+
+def test_supply_step_must_return(tmp_path):
+    stuck = [e - 0.2 for e in ERROR_DOWN]
+    assert "outside the band" in fails("supply_step", write(tmp_path, supply_record(error_down=stuck)))
+
+
+def test_supply_step_needs_a_step(tmp_path):
+    assert "no step" in fails("supply_step", write(tmp_path, supply_record(step=0.0)))
+
+
+@pytest.mark.parametrize("column", ["supply", "ion", "iip"])
+def test_supply_step_missing_column(tmp_path, column):
+    assert "missing column" in fails("supply_step", write(tmp_path, supply_record(), drop=column))
+
+
+def test_supply_step_garbled(tmp_path):
+    fails("supply_step", corrupt(write(tmp_path, supply_record()), "1e-3x", field=7))
