@@ -437,11 +437,13 @@ def supply_response(values, held, valid, edge, until, band=RETURN_BAND, steady=S
     reference = float(np.mean(values[before[-steady:]]))
     deviation = values[after] - reference
     final = float(np.mean(values[after[-steady:]]))
-    inside = np.abs(deviation) <= band
-    if not inside[-1]:
-        raise MeasureError(f"the samples end {deviation[-1] * 1e6:+.3f} uA from their level before "
-                           f"the supply edge at {edge.start:.4e} s, outside the band of "
-                           f"{band * 1e6:.2f} uA")
+
+    # the count runs to the level that the samples settle at, because a supply that stays
+    # moved can leave a shift of its own, which per_volt gives
+    inside = np.abs(values[after] - final) <= band
+    if not inside[-steady:].all():
+        raise MeasureError(f"the last {steady} samples after the supply edge at {edge.start:.4e} s "
+                           f"spread beyond {band * 1e6:.2f} uA, so they have not settled")
     returned = int(np.flatnonzero(~inside)[-1]) + 1 if not inside.all() else 0
     peak = float(deviation[np.argmax(np.abs(deviation))])
     return SupplyResponse(reference, (final - reference) / edge.size, peak, returned)

@@ -262,7 +262,7 @@ def test_release_twice_fails(tmp_path):
 
 UP_AT = START + 5 * PERIOD + 100 * NS
 DOWN_AT = START + 14 * PERIOD + 100 * NS
-ERROR_UP = [1.2, 0.4, 0.15, 0.05, 0.05, 0.05, 0.05, 0.05, 0.05]
+ERROR_UP = [1.2, 0.4, 0.2, 0.05, 0.05, 0.05, 0.05, 0.05, 0.05]
 ERROR_DOWN = [-0.8, -0.2, -0.05, -0.05, -0.05, -0.05, -0.05, -0.05, -0.05, -0.05]
 COMMON_UP = [-0.3, -0.12, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
 COMMON_DOWN = [0.5, 0.05, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
@@ -312,9 +312,17 @@ def test_supply_step_of_the_other_sign(tmp_path):
     assert result["error_up_peak_ua"] == pytest.approx(-0.8, abs=1e-6)
 
 
-def test_supply_step_must_return(tmp_path):
-    stuck = [e - 0.2 for e in ERROR_DOWN]
-    assert "outside the band" in fails("supply_step", write(tmp_path, supply_record(error_down=stuck)))
+def test_supply_step_keeps_a_shift(tmp_path):
+    # the error stays 0.3 ua lower once the supply is back, and settles there after one sample
+    result = figures("supply_step", write(tmp_path, supply_record(error_down=[e - 0.25 for e in ERROR_DOWN])))
+    assert result["error_down_ua_per_v"] == pytest.approx(3.0, abs=1e-5)
+    assert result["error_down_peak_ua"] == pytest.approx(-1.05, abs=1e-6)
+    assert result["error_down_samples"] == 2
+
+
+def test_supply_step_must_settle(tmp_path):
+    ringing = ERROR_DOWN[:7] + [0.15, -0.15, 0.15]
+    assert "not settled" in fails("supply_step", write(tmp_path, supply_record(error_down=ringing)))
 
 
 def test_supply_step_needs_a_step(tmp_path):
