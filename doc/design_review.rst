@@ -121,7 +121,7 @@ The first whole circuit was read against the specification and the plan, as netl
      - A reset synchroniser would shift the first hold by its latency, so the benches' fixed release would lose the first level of the pedestal and move the step's sample to 450 ns after the step.
      - high
      - No synchroniser. rst_n stays asynchronous, and its release may fall at any phase outside the flip-flop's recovery and removal window.
-     - The logic bench (``logic``, CI, row logic_bench) releases rst_n at the falling edge of clk2x and 0.25, 1, 60, 200, 249 and 249.25 ns after a rising edge, with the tap delays of each corner, and checks that the first hold starts at the next rising edge and that the held values are right. The post scripts of ``function``, ``pedestal`` and ``step`` fail when a level has no settled sample or when the step is sampled more than 200 ns after it starts. @R19@
+     - The logic bench (``logic``, CI, row logic_bench) releases rst_n at the falling edge of clk2x and 0.25, 1, 60, 200, 249 and 249.25 ns after a rising edge, with the tap delays of each corner, and checks that the first hold starts at the next rising edge and that the held values are right. The post scripts of ``function``, ``pedestal`` and ``step`` fail when a level has no settled sample or when the step is sampled more than 200 ns after it starts. A transistor run of the whole circuit with rst_n released 1 ns after a rising edge of clk2x (``make review-release``, extracted core) samples its first hold at 1252 ns, as the release at 1125 ns does, with a worst level error of 1.05, 2.26 and 0.22 uA at tt, ss_hot and ff_cold against 4 uA. ``make review-reset`` gives a recovery of 0.35, 0.475, 0.375 and 0.25 ns and a removal of 0, 0.025, 0 and 0 ns at tt, ss_hot, ss_cold and ff_cold (schematic with wire loads).
    * - R20
      - The stock flow's platform has only the kit's 1.2 V standard cells, so its slack judges a 1.2 V implementation of the clock logic, and tap inputs are untimed unless constrained.
      - medium

@@ -124,7 +124,7 @@ The planted layout fault (`tests/faults/narrow_cap_gap.patch`) draws the capacit
 
 ## Timing
 
-The toggle flip-flop divides clk2x (4 MHz) on its rising edge, so track and hold last 250 ns each. rst_n is asynchronous and active low. It must be released at a falling edge of clk2x, that is 125 ns from either rising edge, and the first rising edge after the release starts the first hold. Samples are valid from the second hold on. The converter must finish its read before phi_h starts to fall, because S2 starts to open at about 87% of that fall and the held current collapses in the last 0.4 ns. The benches take the held value as the mean over the 100 ns before phi_h leaves 90% of VDD. During reset the circuit tracks with the Ccm refresh closed, S5 open and the dump switches closed, so vdump sets the X nodes.
+The toggle flip-flop divides clk2x (4 MHz) on its rising edge, so track and hold last 250 ns each. rst_n is asynchronous and active low. Its release may fall at any phase of clk2x outside the toggle flip-flop's recovery and removal window about a rising edge (at most 0.475 ns before and 0.025 ns after it, `make review-reset`), and the first rising edge after the release starts the first hold. Samples are valid from the second hold on. The benches release it at the falling edge at 1125 ns, and their post scripts fail when a level has no settled sample or the step is sampled more than 200 ns after it starts, which is what a shifted first hold would do. The datasheet (`doc/datasheet.md`) gives the window at each corner. The converter must finish its read before phi_h starts to fall, because S2 starts to open at about 87% of that fall and the held current collapses in the last 0.4 ns. The benches take the held value as the mean over the 100 ns before phi_h leaves 90% of VDD. During reset the circuit tracks with the Ccm refresh closed, S5 open and the dump switches closed, so vdump sets the X nodes.
 
 | Phase | Drives | High in |
 |---|---|---|
