@@ -1,0 +1,320 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(BENCHES))
+
+import measure  # noqa: E402
+from noise_check import simulate  # noqa: E402
+from noise_terms import read_values  # noqa: E402
+from post import supply  # noqa: E402
+
+MICRO = 1e6
+BLOCK_DECKS = ("model_blocks.sp", "noise.sp")
+PEDESTAL_DECK = "pedestal.sp"
+MODEL_SOURCES = (ROOT / "model" / "isocash_tb.sv", ROOT / "model" / "isocash.sv")
+BLOCK_VALUES = ("gm_loop_s", "pin_track_v_per_a", "x_track_v_per_a", "r_frontend_ohm",
+                "c_phi_s_track_f", "x_read_v_per_a", "r_x_p_ohm", "r_x_n_ohm", "c_phi_s_hold_f")
+LEVELS = 17
+SNDR_SAMPLES = 4096
+# the held level that the loop's own slew moves between, the copier's class-A range 2J
+CLASS_A_RANGE_UA = 320.0
+LEVEL_TOLERANCE = 1e-9
+
+
+def note(text):
+    print(f"model: {text}", file=sys.stderr)
+
+
+# block benches
+
+def loop_fit(frequency, response, floor=0.6):
+    # closed loop 1/H = 1 + a s + b s^2, fitted where |H| has not fallen below floor of its
+    # first point
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.size < 4 or frequency.shape != response.shape:
+        raise measure.MeasureError("the loop response needs 4 points or more")
+    if np.any(response == 0) or not np.all(np.isfinite(response)):
+        raise measure.MeasureError("the loop response is zero or not finite")
+    closed = response / response[0]
+    inside = np.abs(closed) >= floor
+    inside &= np.cumprod(inside).astype(bool)
+    if inside.sum() < 4:
+        raise measure.MeasureError("fewer than 4 points of the loop response lie above the floor")
+    # the first point is not quite dc, so the fit takes its own real dc level
+    scale = 2 * np.pi * frequency[inside][-1]
+    s = 2j * np.pi * frequency[inside] / scale
+    target = 1 / response[inside]
+    matrix = np.column_stack([np.ones(s.size), s, s ** 2])
+    stacked = np.concatenate([matrix.real, matrix.imag])
+    level, a, b = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]),
+                                  rcond=None)[0]
+    a, b = a / level / scale, b / level / scale ** 2
+    if not (a > 0 and b > 0):
+        raise measure.MeasureError(f"the loop response is not a damped second-order one "
+                                   f"(a {a:.3g}, b {b:.3g})")
+    omega = 1 / math.sqrt(b)
+    return 1 / omega, a * omega / 2
+
+
+def dcfa_terms(frequency, va_vb, dip_din, dop_don, read_delay=measure.SAMPLE_TO_READ):
+    # a differential current of 1 a into va and out of vb. its admittance over j omega is the
+    # capacitance that a charge on va meets: at the highest frequency the amplifier no longer
+    # answers, and at 1/(2 pi read_delay) it has acted for about the time to the read
+    frequency = np.asarray(frequency, dtype=float)
+    v, d, o = (np.asarray(value, dtype=complex) for value in (va_vb, dip_din, dop_don))
+    if frequency.size < 3 or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError("the dcfa sweep needs 3 rising frequencies or more")
+    if np.any(v == 0) or np.any(d == 0):
+        raise measure.MeasureError("va - vb or dip - din does not answer the drive")
+    read = 1 / (2 * np.pi * read_delay)
+    if not frequency[0] < read < frequency[-1]:
+        raise measure.MeasureError(f"the dcfa sweep does not span {read:.3g} Hz")
+    capacitance = np.abs(1 / (2j * np.pi * frequency * v))
+    own = float(capacitance[-1])
+    at_read = float(np.exp(np.interp(np.log(read), np.log(frequency), np.log(capacitance))))
+    gain = float(np.abs(o[0] / d[0]))
+    return {"dcfa_gain": gain, "c_va_f": own, "dcfa_attenuation": at_read / own}
+
+
+def read_sweep(path, names):
+    table = measure.read_table(path, first="frequency")
+    return measure.columns(table, ("frequency",) + names)
+
+
+def parameters(folder):
+    values = read_values(folder / "model_blocks.txt", BLOCK_VALUES)
+    for name in ("gm_loop_s", "r_frontend_ohm", "c_phi_s_track_f", "c_phi_s_hold_f"):
+        if values[name] <= 0:
+            raise measure.MeasureError(f"{name} is {values[name]:.4g}, not positive")
+
+    frequency, real, imaginary = read_sweep(folder / "model_loop.dat", ("loop_re", "loop_im"))
+    tau, zeta = loop_fit(frequency, real + 1j * imaginary)
+
+    frequency, *parts = read_sweep(folder / "model_dcfa.dat",
+                                   ("v_re", "v_im", "d_re", "d_im", "o_re", "o_im"))
+    dcfa = dcfa_terms(frequency, parts[0] + 1j * parts[1], parts[2] + 1j * parts[3],
+                      parts[4] + 1j * parts[5])
+
+    # each s1 leaves half its channel on va, and the channel follows x
+    channel = (values["c_phi_s_track_f"] - values["c_phi_s_hold_f"]) / 2
+    if channel <= 0:
+        raise measure.MeasureError("the phi_s line carries less in track than in hold")
+    x_track = values["x_track_v_per_a"] / MICRO
+
+    noise = noise_parameters(folder)
+    result = {
+        "r_x_p_ohm": values["r_x_p_ohm"],
+        "r_x_n_ohm": values["r_x_n_ohm"],
+        "swing_x_v_per_ua": values["x_read_v_per_a"] / MICRO - x_track,
+        "r_frontend_ohm": values["r_frontend_ohm"],
+        "swing_pin_v_per_ua": values["pin_track_v_per_a"] / MICRO,
+        "gm_loop_s": values["gm_loop_s"],
+        "tau_loop_s": tau,
+        "zeta_loop": zeta,
+        # the buffer's pole, 2 zeta / tau, limits how fast the loop moves across its range
+        "slew_ua_per_ns": CLASS_A_RANGE_UA * 2 * zeta / tau * 1e-9,
+        "q_s1_c_per_ua": channel / 4 * x_track,
+        "c_va_f": dcfa["c_va_f"],
+        "dcfa_attenuation": dcfa["dcfa_attenuation"],
+        "offset_ua": 0.0,
+        "noise_frozen_ua": noise["frozen"] * MICRO,
+        "noise_read_ua": noise["read"] * MICRO,
+    }
+    return result, dcfa["dcfa_gain"]
+
+
+def noise_parameters(folder):
+    constants = read_values(folder / "noise_gm.txt", ("gm_loop", "k_dip"))
+    terms = measure.noise_terms(measure.read_spectra(folder / "noise_track.dat"),
+                                measure.read_spectra(folder / "noise_hold.dat"),
+                                constants["gm_loop"])
+    frozen = [value for name, value in terms.items() if name.endswith("_frozen")]
+    read = [value for name, value in terms.items() if name.endswith("_read")]
+    if not frozen or not read:
+        raise measure.MeasureError("the noise bench gave no frozen or no read term")
+    return {"frozen": measure.rss(frozen), "read": measure.rss(read)}
+
+
+def gain_error(values):
+    # the model's own equation, in ua per ua, for the printout
+    x = values["swing_x_v_per_ua"] / 2 * (1 / values["r_x_p_ohm"] + 1 / values["r_x_n_ohm"])
+    frontend = -values["swing_pin_v_per_ua"] / values["r_frontend_ohm"]
+    s1 = values["gm_loop_s"] * values["q_s1_c_per_ua"] / (values["c_va_f"]
+                                                          * values["dcfa_attenuation"])
+    return {"x": x * MICRO, "frontend": frontend * MICRO, "s1": s1 * MICRO}
+
+
+# the model in icarus
+
+def model_parameters(source=MODEL_SOURCES[1]):
+    return set(re.findall(r"parameter\s+(?:real|integer)\s+(\w+)\s*=", source.read_text()))
+
+
+def write_parameters(path, values, seed=1):
+    # icarus skips a defparam of a name that the model lacks, so every name is checked here
+    known = model_parameters()
+    unknown = sorted(set(values) - known)
+    if unknown:
+        raise measure.MeasureError(f"the model has no parameter {' '.join(unknown)}")
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise measure.MeasureError(f"{' '.join(bad)} is not finite")
+    values = dict({"seed": seed}, **values)
+    lines = [f"defparam dut.{name} = {int(value) if name == 'seed' else float(value)!r};"
+             for name, value in values.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(folder, values, name, sine=False):
+    build = folder / name
+    build.mkdir(exist_ok=True)
+    write_parameters(build / "model_params.svh", values)
+    program = build / "isocash_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(build), "-o", str(program),
+                               *map(str, MODEL_SOURCES)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise measure.MeasureError(f"iverilog failed: {compiled.stderr.strip()}")
+    table = build / f"{name}.dat"
+    arguments = ["vvp", "-n", str(program), f"+table={table}"] + (["+sine"] if sine else [])
+    done = subprocess.run(arguments, capture_output=True, text=True)
+    (build / "vvp.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
+        raise measure.MeasureError(f"the model's run {name} failed; see {build / 'vvp.log'}")
+    return measure.read_table(table)
+
+
+# figures
+
+def levels(held, minimum=LEVELS):
+    mask = measure.settled_only(held, minimum)
+    return held.ideal_diff[mask], measure.held_error(held)[mask]
+
+
+def agreement(first, second, tolerance=LEVEL_TOLERANCE):
+    # largest gap between two pedestal curves, each with its own mean removed, level by level
+    (levels_a, errors_a), (levels_b, errors_b) = first, second
+    levels_a, errors_a = np.asarray(levels_a, float), np.asarray(errors_a, float)
+    levels_b, errors_b = np.asarray(levels_b, float), np.asarray(errors_b, float)
+    if levels_a.size == 0 or levels_a.shape != errors_a.shape or levels_b.shape != errors_b.shape:
+        raise measure.MeasureError("a pedestal curve is empty or its levels and errors differ in length")
+    if not all(np.all(np.isfinite(value)) for value in (levels_a, errors_a, levels_b, errors_b)):
+        raise measure.MeasureError("a pedestal curve is not finite")
+    order_a, order_b = np.argsort(levels_a), np.argsort(levels_b)
+    if levels_a.size != levels_b.size or np.any(
+            np.abs(levels_a[order_a] - levels_b[order_b]) > tolerance):
+        raise measure.MeasureError("the two pedestal curves are not taken at the same levels")
+    if np.any(np.diff(levels_a[order_a]) <= tolerance):
+        raise measure.MeasureError("a level appears twice in a pedestal curve")
+    gap = (errors_a[order_a] - errors_a.mean()) - (errors_b[order_b] - errors_b.mean())
+    return float(np.max(np.abs(gap)))
+
+
+def sndr(record, cycles=None):
+    # signal bin against every other bin but dc, for a coherent record without a window
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 1 or record.size < 16 or not np.all(np.isfinite(record)):
+        raise measure.MeasureError("the sine record is too short or not finite")
+    power = np.abs(np.fft.rfft(record)) ** 2
+    power[0] = 0.0
+    peak = int(np.argmax(power))
+    if cycles is not None and peak != cycles:
+        raise measure.MeasureError(f"the largest bin is {peak}, not the signal's {cycles}")
+    rest = float(power.sum() - power[peak])
+    if power[peak] <= 0:
+        raise measure.MeasureError("the sine record is constant")
+    # an exact sine has no other power at all, so clamp to keep the figure finite
+    return 10 * math.log10(power[peak] / max(rest, power[peak] * 1e-30))
+
+
+def figures(folder, vdd):
+    values, dcfa_gain = parameters(folder)
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{name} is not finite")
+
+    silent = dict(values, noise_frozen_ua=0.0, noise_read_ua=0.0)
+    model = measure.samples(run_model(folder, silent, "model_pedestal"))
+    model_curve = levels(model)
+    transistors = measure.samples(measure.read_table(folder / "pedestal.dat"), vdd)
+    transistor_curve = levels(transistors)
+
+    sine = measure.samples(run_model(folder, values, "model_sine", sine=True))
+    if len(sine) < SNDR_SAMPLES:
+        raise measure.MeasureError(f"the model's sine has {len(sine)} samples, {SNDR_SAMPLES} needed")
+    sndr_db = sndr(sine.held_diff[-SNDR_SAMPLES:], cycles=449)
+
+    terms = gain_error(values)
+    note("the model's pedestal runs without its noise, because the transistors' transient has none")
+    note("the model's offset is zero: no block bench measures one, and the agreement removes both offsets")
+    note(f"gain error terms in ppm: x {terms['x'] * 1e6:.4g}, front end {terms['frontend'] * 1e6:.4g}, "
+         f"s1 {terms['s1'] * 1e6:.4g}")
+    model_spread = float(np.ptp(model_curve[1]))
+    return [
+        ("agreement_ua", agreement(model_curve, transistor_curve) * MICRO),
+        ("sndr_db", sndr_db),
+        ("model_spread_ua", model_spread * MICRO),
+        ("spread_ua", float(np.ptp(transistor_curve[1])) * MICRO),
+        ("offset_ua", float(np.mean(transistor_curve[1])) * MICRO),
+        ("gain_error_ppm", sum(terms.values()) * 1e6),
+        ("r_x_p_mohm", values["r_x_p_ohm"] / 1e6),
+        ("r_x_n_mohm", values["r_x_n_ohm"] / 1e6),
+        ("swing_x_mv_per_ua", values["swing_x_v_per_ua"] * 1e3),
+        ("r_frontend_mohm", values["r_frontend_ohm"] / 1e6),
+        ("swing_pin_mv_per_ua", values["swing_pin_v_per_ua"] * 1e3),
+        ("gm_loop_ms", values["gm_loop_s"] * 1e3),
+        ("tau_loop_ns", values["tau_loop_s"] * 1e9),
+        ("zeta_loop", values["zeta_loop"]),
+        ("slew_ua_per_ns", values["slew_ua_per_ns"]),
+        ("dcfa_gain_db", 20 * math.log10(dcfa_gain)),
+        ("q_s1_ac_per_ua", values["q_s1_c_per_ua"] * 1e18),
+        ("c_va_pf", values["c_va_f"] * 1e12),
+        ("dcfa_attenuation", values["dcfa_attenuation"]),
+        ("noise_frozen_na", values["noise_frozen_ua"] * 1e3),
+        ("noise_read_na", values["noise_read_ua"] * 1e3),
+    ]
+
+
+def main(argv):
+    # with no folder this is the bench's command: it simulates every deck in the run folder
+    try:
+        if len(argv) > 2:
+            raise measure.MeasureError("usage: model.py [folder]")
+        if len(argv) == 2:
+            folder = Path(argv[1])
+        else:
+            names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+            missing = [name for name in names if not os.environ.get(name)]
+            if missing:
+                raise measure.MeasureError(f"{' '.join(missing)} not set and no folder given")
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                     BLOCK_DECKS + (PEDESTAL_DECK,))
+        if not folder.is_dir():
+            raise measure.MeasureError(f"no run folder {folder}")
+        results = figures(folder, supply())
+        for name, value in results:
+            if not math.isfinite(value):
+                raise measure.MeasureError(f"{name} is not finite")
+    except (measure.MeasureError, OSError, ValueError, np.linalg.LinAlgError) as error:
+        note(str(error))
+        return 1
+
+    for name, value in results:
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

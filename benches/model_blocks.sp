@@ -1,0 +1,170 @@
+isocash model_blocks: parameters of the behavioural model from static track and hold states
+
+* Switch gates are held at 0 or vdd by the bench: analysis states, not operating modes. As in
+* the noise bench, the blocks are joined here without the clock generator, a servo stands in
+* for the copier's cmfb in track, and va, vb, dip and din keep their track values through
+* 1 gohm bench resistors in hold. Every figure is taken at nets and sources, so the deck runs
+* on the extracted core as well, whose devices are renumbered.
+*
+* track: 1 a of differential current into the pins gives the loop transconductance from
+* v(va,vb), the pins' and x's own differential voltage, and the closed loop's response at the
+* gates of the memory pair (d3r - d3f).
+* hold: the held current's own x voltage, the resistance at x of each side from its
+* converter, and the dcfa loop driven by a differential current into va and vb.
+* both: the capacitance of the phi_s line, whose difference is the channel of s1.
+
+.include ../cells/isocash.spice
+.include interfaces.spice
+
+vdd vdd 0 {vdd}
+xcore inp inn outp outn dip din dop don
++ phi_az phi_s phi_t phi_h phi_d phi_c_b phi_r_b
++ vbp vbcm vcsref vdump vbtail vdd 0 csh_core
+xamp dip din dop don vcm_amp ibamp vdd 0 dcfa_amp
+xbias iref vbp vbcm vbtail vcsref vdump vcm_amp ibamp vdd 0 bias
+xref iref vdd 0 reference
+
+* switch gates, track state
+vaz phi_az 0 {vdd}
+vps phi_s 0 dc {vdd} ac 0
+vpt phi_t 0 {vdd}
+vph phi_h 0 0
+vpd phi_d 0 0
+vpc phi_c_b 0 {vdd}
+vpr phi_r_b 0 0
+
+* front ends at zero input
+vwp wp 0 0
+vwn wn 0 0
+xfep inp wp vdd 0 frontend
+xfen inn wn vdd 0 frontend
+* in hold the servo keeps its track current, because vcs then follows va and vb and a live
+* servo would load x by a few hundred kohm
+vservoon servoon 0 1
+vservokeep servokeep 0 0
+eerror error 0 value = {v(servoon)*1e3*(v(xcore.vcs) - v(vcsref)) + (1 - v(servoon))*v(servokeep)}
+gservop xcore.xf 0 error 0 1u
+gservon xcore.xr 0 error 0 1u
+
+* a third front end on a bench source, for its own resistance
+vfetest fetest 0 dc 1.2 ac 0
+xfetest fetest wzero vdd 0 frontend
+vwzero wzero 0 0
+
+* converters as in the column, with their sources reachable by the control
+vsensep sensep 0 dc 1.2 ac 0
+rsensep sensep meterp 200
+vmeterp meterp outp 0
+cinp outp 0 1p
+vsensen sensen 0 dc 1.2 ac 0
+rsensen sensen metern 200
+vmetern metern outn 0
+cinn outn 0 1p
+
+* dc paths of the hold state, open in track
+vkeepa keepa 0 0
+vkeepb keepb 0 0
+vkeepp keepp 0 0
+vkeepn keepn 0 0
+rkeepa xcore.va keepa 1g
+rkeepb xcore.vb keepb 1g
+rkeepp dip keepp 1g
+rkeepn din keepn 1g
+
+* differential drives, each switched on by the control
+iacip 0 inp dc 0 ac 0
+iacin 0 inn dc 0 ac 0 180
+iacp 0 xcore.va dc 0 ac 0
+iacn 0 xcore.vb dc 0 ac 0 180
+
+.control
+echo "the model's parameters of this bench come from static states with the switch gates held by the bench"
+set wr_singlescale
+set wr_vecnames
+let two_pi = 2*3.141592653589793
+
+* track state
+op
+let supply = v(vdd)
+set supply = "$&supply"
+alter vkeepa dc = v(xcore.va)
+alter vkeepb dc = v(xcore.vb)
+alter vkeepp dc = v(dip)
+alter vkeepn dc = v(din)
+alter vservokeep dc = v(error)
+let xcm = (v(xcore.xf) + v(xcore.xr))/2
+echo "track state, x common mode $&xcm, vcs $&v(xcore.vcs)"
+
+alter iacip acmag = 0.5
+alter iacin acmag = 0.5
+ac lin 1 1k 1k
+let gm_loop = 1/real(v(xcore.va) - v(xcore.vb))
+let pin_track = real(v(inp) - v(inn))
+let x_track = real(v(xcore.xf) - v(xcore.xr))
+echo "gm_loop_s $&gm_loop" > model_blocks.txt
+echo "pin_track_v_per_a $&pin_track" >> model_blocks.txt
+echo "x_track_v_per_a $&x_track" >> model_blocks.txt
+ac dec 20 100k 1g
+let loop_re = real(v(xcore.d3r) - v(xcore.d3f))
+let loop_im = imag(v(xcore.d3r) - v(xcore.d3f))
+wrdata model_loop.dat loop_re loop_im
+alter iacip acmag = 0
+alter iacin acmag = 0
+
+alter vfetest acmag = 1
+ac lin 1 1k 1k
+let r_frontend = -1/real(i(vfetest))
+echo "r_frontend_ohm $&r_frontend" >> model_blocks.txt
+alter vfetest acmag = 0
+
+alter vps acmag = 1
+ac lin 1 1meg 1meg
+let c_on = abs(imag(i(vps)))/(two_pi*1meg)
+echo "c_phi_s_track_f $&c_on" >> model_blocks.txt
+alter vps acmag = 0
+
+* hold state
+alter vservoon dc = 0
+alter vaz dc = 0
+alter vps dc = 0
+alter vpt dc = 0
+alter vph dc = $supply
+alter vpd dc = $supply
+op
+echo "hold state, va $&v(xcore.va), x $&v(xcore.xf), outp $&v(outp)"
+
+alter iacp acmag = 1
+alter iacn acmag = 1
+ac lin 1 1k 1k
+let x_read = real(v(xcore.xf) - v(xcore.xr))/real(i(vmeterp) - i(vmetern))
+echo "x_read_v_per_a $&x_read" >> model_blocks.txt
+ac dec 10 10k 100meg
+let v_re = real(v(xcore.va) - v(xcore.vb))
+let v_im = imag(v(xcore.va) - v(xcore.vb))
+let d_re = real(v(dip) - v(din))
+let d_im = imag(v(dip) - v(din))
+let o_re = real(v(dop) - v(don))
+let o_im = imag(v(dop) - v(don))
+wrdata model_dcfa.dat v_re v_im d_re d_im o_re o_im
+alter iacp acmag = 0
+alter iacn acmag = 0
+
+* resistance at x of each side, through its own converter
+alter vsensep acmag = 1
+ac lin 1 1k 1k
+let r_x_p = 1/real(i(vmeterp)/v(xcore.xf))
+echo "r_x_p_ohm $&r_x_p" >> model_blocks.txt
+alter vsensep acmag = 0
+alter vsensen acmag = 1
+ac lin 1 1k 1k
+let r_x_n = 1/real(i(vmetern)/v(xcore.xr))
+echo "r_x_n_ohm $&r_x_n" >> model_blocks.txt
+alter vsensen acmag = 0
+
+alter vps acmag = 1
+ac lin 1 1meg 1meg
+let c_off = abs(imag(i(vps)))/(two_pi*1meg)
+echo "c_phi_s_hold_f $&c_off" >> model_blocks.txt
+.endc
+
+.end

@@ -1,0 +1,225 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import model  # noqa: E402
+
+LEVELS = np.arange(-200e-6, 200.1e-6, 25e-6)
+CASES = ROOT / "tests" / "cases"
+
+
+# agreement of two pedestal curves
+
+def test_agreement_removes_each_offset_and_gain_counts():
+    transistors = 0.3e-6 + 1e-4 * LEVELS
+    model_curve = -1.0e-6 + 1e-4 * LEVELS
+    assert model.agreement((LEVELS, model_curve), (LEVELS, transistors)) == pytest.approx(0, abs=1e-15)
+
+    # a gain error of 1e-4 against none: +-20 na at the ends after the mean is removed
+    assert model.agreement((LEVELS, 0 * LEVELS), (LEVELS, transistors)) == pytest.approx(20e-9)
+
+
+def test_agreement_picks_the_largest_gap_in_both_orders():
+    bump = np.zeros(LEVELS.size)
+    bump[3], bump[12] = 30e-9, -50e-9
+    gap = bump - bump.mean()
+    expected = float(np.max(np.abs(gap)))
+    assert expected == pytest.approx(50e-9 + bump.mean())
+    assert model.agreement((LEVELS, bump), (LEVELS, 0 * bump)) == pytest.approx(expected)
+    assert model.agreement((LEVELS, 0 * bump), (LEVELS, bump)) == pytest.approx(expected)
+
+    swapped = bump[::-1].copy()
+    assert model.agreement((LEVELS, swapped), (LEVELS, 0 * bump)) == pytest.approx(expected)
+
+
+def test_agreement_pairs_levels_by_value_not_by_order():
+    curve = 1e-4 * LEVELS
+    shuffled = np.random.default_rng(3).permutation(LEVELS.size)
+    assert model.agreement((LEVELS[shuffled], curve[shuffled]), (LEVELS, curve)) == pytest.approx(
+        0, abs=1e-15)
+
+
+@pytest.mark.parametrize("other", [
+    (LEVELS[:-1], np.zeros(LEVELS.size - 1)),
+    (LEVELS + 1e-6, np.zeros(LEVELS.size)),
+    (np.zeros(0), np.zeros(0)),
+    (LEVELS, np.full(LEVELS.size, np.nan)),
+    (LEVELS, np.zeros(LEVELS.size - 1)),
+])
+def test_agreement_rejects_curves_that_do_not_pair(other):
+    with pytest.raises(measure.MeasureError):
+        model.agreement((LEVELS, np.zeros(LEVELS.size)), other)
+
+
+# sndr of a coherent record
+
+def tone(cycles, amplitude, length=4096, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * cycles * np.arange(length) / length + phase)
+
+
+def test_sndr_of_a_sine_with_one_spur():
+    signal = tone(449, 160.0)
+    assert model.sndr(signal + tone(3 * 449 % 4096, 1.6), cycles=449) == pytest.approx(40.0, abs=1e-6)
+    assert model.sndr(signal + tone(17, 3.2), cycles=449) == pytest.approx(20 * math.log10(50), abs=1e-6)
+
+
+def test_sndr_of_a_sine_with_white_noise():
+    noise = np.random.default_rng(5).normal(0, 0.113, 4096)
+    expected = 10 * math.log10((160.0 ** 2 / 2) / np.mean((noise - noise.mean()) ** 2))
+    assert model.sndr(tone(449, 160.0) + noise, cycles=449) == pytest.approx(expected, abs=0.1)
+    assert 60 < expected < 61
+
+
+def test_sndr_ignores_dc_and_clamps_an_exact_sine():
+    assert model.sndr(tone(449, 160.0) + 5.0, cycles=449) > 250
+
+
+@pytest.mark.parametrize("record", [np.zeros(4096), np.full(4096, np.nan), np.ones(8)])
+def test_sndr_rejects_bad_records(record):
+    with pytest.raises(measure.MeasureError):
+        model.sndr(record)
+
+
+def test_sndr_rejects_a_signal_in_the_wrong_bin():
+    with pytest.raises(measure.MeasureError):
+        model.sndr(tone(448, 160.0), cycles=449)
+
+
+# parameters from the block benches
+
+def second_order(frequency, tau, zeta, scale=-3.0):
+    s = 2j * np.pi * frequency
+    return scale / (1 + 2 * zeta * tau * s + (tau * s) ** 2)
+
+
+def test_loop_fit_recovers_a_known_loop():
+    frequency = np.geomspace(1e5, 1e9, 81)
+    tau, zeta = model.loop_fit(frequency, second_order(frequency, 4e-9, 0.75))
+    assert tau == pytest.approx(4e-9, rel=1e-3)
+    assert zeta == pytest.approx(0.75, rel=1e-3)
+    tau, zeta = model.loop_fit(frequency, second_order(frequency, 8e-9, 0.4))
+    assert (tau, zeta) == pytest.approx((8e-9, 0.4), rel=1e-3)
+
+
+def test_loop_fit_rejects_an_undamped_or_flat_response():
+    frequency = np.geomspace(1e5, 1e9, 81)
+    s = 2j * np.pi * frequency
+    with pytest.raises(measure.MeasureError):
+        model.loop_fit(frequency, 1 / (1 - 2e-9 * s + (4e-9 * s) ** 2))
+    with pytest.raises(measure.MeasureError):
+        model.loop_fit(frequency[:3], np.ones(3))
+
+
+def dcfa_sweep(own, gain, pole):
+    # va carries own alone where the amplifier is out, and (1 + gain) times own below its pole
+    frequency = np.geomspace(1e4, 1e8, 41)
+    capacitance = own * (1 + gain / (1 + 1j * frequency / pole))
+    v = 1 / (2j * np.pi * frequency * capacitance)
+    d = 0.9 * v
+    o = gain * 50 * d / (1 + 1j * frequency / pole)
+    return frequency, v, d, o
+
+
+def test_dcfa_terms_of_a_known_sweep():
+    frequency, v, d, o = dcfa_sweep(1e-12, 1000.0, 1e3)
+    terms = model.dcfa_terms(frequency, v, d, o)
+    read = 1 / (2 * np.pi * measure.SAMPLE_TO_READ)
+    expected = abs(1 + 1000.0 / (1 + 1j * read / 1e3))
+    assert terms["dcfa_attenuation"] == pytest.approx(expected, rel=0.01)
+    assert terms["c_va_f"] == pytest.approx(1e-12 * abs(1 + 1000 / (1 + 1j * 1e5)), rel=1e-6)
+    assert terms["dcfa_gain"] == pytest.approx(50000 / abs(1 + 10j), rel=1e-6)
+
+
+def test_dcfa_terms_reject_a_sweep_that_misses_the_read():
+    frequency, v, d, o = dcfa_sweep(1e-12, 1000.0, 1e3)
+    with pytest.raises(measure.MeasureError):
+        model.dcfa_terms(frequency[:10], v[:10], d[:10], o[:10])
+
+
+def test_gain_error_terms_of_known_parameters():
+    values = {"swing_x_v_per_ua": -1.2e-3, "r_x_p_ohm": 100e6, "r_x_n_ohm": 300e6,
+              "swing_pin_v_per_ua": 1.5e-3, "r_frontend_ohm": 10e6, "gm_loop_s": 1e-3,
+              "q_s1_c_per_ua": 1e-18, "c_va_f": 1e-12, "dcfa_attenuation": 100.0}
+    terms = model.gain_error(values)
+    assert terms["x"] == pytest.approx(-1.2e-3 / 2 * (1 / 100e6 + 1 / 300e6) * 1e6)
+    assert terms["frontend"] == pytest.approx(-1.5e-4)
+    assert terms["s1"] == pytest.approx(1e-5)
+
+
+# the bench's inputs
+
+def write_noise(folder, density=1e-9):
+    # flat spectra of one copier and one amplifier device, in place of the noise bench's output
+    frequency = np.geomspace(1, 1e9, 181)
+    names = ["frequency", "onoise_spectrum", "onoise_xcore.x1", "onoise_xamp.x2"]
+    rows = np.column_stack([frequency, np.full(frequency.size, density * math.sqrt(2)),
+                            np.full(frequency.size, density), np.full(frequency.size, density)])
+    for name in ("noise_track.dat", "noise_hold.dat"):
+        with open(folder / name, "w") as handle:
+            handle.write(" " + " ".join(names) + "\n")
+            for row in rows:
+                handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+    (folder / "noise_gm.txt").write_text("gm_loop 0.001\nk_dip 1.08\n")
+
+
+def copy_case(tmp_path, name):
+    # the block bench's output of the extracted core at tt, with synthetic noise spectra
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for path in (CASES / name).iterdir():
+        (folder / path.name).write_bytes(path.read_bytes())
+    write_noise(folder)
+    return folder
+
+
+def test_parameters_of_a_recorded_block_run(tmp_path):
+    values, gain = model.parameters(copy_case(tmp_path, "model_blocks"))
+    assert values["gm_loop_s"] == pytest.approx(1.08903e-3)
+    assert values["swing_pin_v_per_ua"] == pytest.approx(1207.41e-6)
+    assert values["swing_x_v_per_ua"] == pytest.approx((-486.693 - 918.25) * 1e-6)
+    assert 1e-9 < values["tau_loop_s"] < 20e-9 and 0.3 < values["zeta_loop"] < 2
+    assert gain > 100
+
+    # both flat densities of 1 nv per root hz, frozen with the cds weight up to 1 ghz
+    frequency = np.geomspace(1, 1e9, 181)
+    frozen = measure.psd_rms(frequency, 1e-18 * measure.cds_weight(frequency)) * 1e-3
+    assert values["noise_frozen_ua"] == pytest.approx(math.sqrt(2) * frozen * 1e6, rel=1e-6)
+    assert values["noise_read_ua"] > 0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "gm_loop_s -0.001\n",
+    "gm_loop_s 1e-3\ngm_loop_s 1e-3\n",
+    "gm_loop_s 1e-3 extra\n",
+    "gm_loop_s nan\n",
+])
+def test_parameters_reject_missing_and_garbled_values(tmp_path, text):
+    folder = copy_case(tmp_path, "model_blocks")
+    original = (folder / "model_blocks.txt").read_text().splitlines()
+    kept = [line for line in original if not line.startswith("gm_loop_s")]
+    (folder / "model_blocks.txt").write_text("\n".join(kept) + "\n" + text)
+    with pytest.raises((measure.MeasureError, ValueError)):
+        model.parameters(folder)
+
+
+def test_parameters_reject_a_missing_sweep(tmp_path):
+    folder = copy_case(tmp_path, "model_blocks")
+    (folder / "model_dcfa.dat").unlink()
+    with pytest.raises(OSError):
+        model.parameters(folder)
+
+
+def test_bench_fails_without_its_folder(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["model.py"]) == 1
+    assert model.main(["model.py", str(tmp_path / "none")]) == 1
+    assert model.main(["model.py", str(tmp_path)]) == 1
