@@ -9,7 +9,7 @@ clkgen_parts := cells/clkgen.spice
 
 .PHONY: all netlists layout extracted picture rules test signoff check pending plots clean
 .PHONY: loop-probe review review-n1 review-cmfb review-step review-headroom review-reset review-noise crossings
-.PHONY: gain-terms
+.PHONY: gain-terms model
 all: netlists layout extracted
 
 BENCH_PARTS := $(addprefix $(BUILD)/benches/,csh_core_probe.spice clock_wires.spice core_devices.spice)
@@ -169,3 +169,7 @@ plots:
 
 clean:
 	rm -rf $(BUILD)/cells $(BUILD)/layout
+
+# the behavioural model against its own transistor pedestal at every corner
+model: netlists
+	$(SIM) model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out $(BUILD)/signoff/model
