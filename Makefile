@@ -10,6 +10,8 @@ clkgen_parts := cells/clkgen.spice
 .PHONY: all netlists layout extracted picture rules test signoff check pending plots clean
 .PHONY: loop-probe review review-n1 review-cmfb review-step review-headroom review-reset review-noise crossings
 .PHONY: gain-terms datasheet
+
+.PHONY: gain-terms model
 all: netlists layout extracted
 
 BENCH_PARTS := $(addprefix $(BUILD)/benches/,csh_core_probe.spice clock_wires.spice core_devices.spice)
@@ -214,3 +216,7 @@ review-supply: netlists
 
 review-release: netlists
 	$(SIM) release --corner tt,ss_hot,ff_cold --at release=1001n -j 2 --out $(BUILD)/signoff/release
+
+# the behavioural model against its own transistor pedestal at every corner
+model: netlists
+	$(SIM) model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out $(BUILD)/signoff/model
