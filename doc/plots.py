@@ -94,6 +94,26 @@ def spectrum(path, output, cycles=7, length=64):
     figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from a signoff run"})
 
 
+def model(runs, output):
+    # each curve with its own mean removed, as the agreement figure takes them
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for index, (corner, folder) in enumerate(runs):
+        colour = f"C{index}"
+        for path, style, label in ((folder / "pedestal.dat", "-o", "transistors"),
+                                   (folder / "model_pedestal" / "model_pedestal.dat", "--s", "model")):
+            held = measure.samples(measure.read_table(path))
+            keep = measure.settled(held)
+            error = (held.held_diff - held.ideal_diff)[keep]
+            axes.plot(held.ideal_diff[keep] * UA, (error - error.mean()) * UA, style, color=colour,
+                      markersize=3, linewidth=0.8, label=f"{corner}, {label}")
+    axes.set_xlabel("differential input (uA)")
+    axes.set_ylabel("held error less its mean (uA)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from a signoff run"})
+
+
 def main(argv):
     # plots.py RUN_FOLDER OUTPUT_FOLDER, where RUN_FOLDER is build/signoff/isocash/spec
     spec, out = Path(argv[1]), Path(argv[2])
@@ -104,6 +124,7 @@ def main(argv):
     function(spec / "function" / "tt" / "function.dat", out / "function_tt.png")
     step(spec / "step" / "ss_hot" / "step.dat", out / "step_ss_hot.png")
     spectrum(spec / "thd" / "ss_hot" / "thd.dat", out / "thd_ss_hot.png")
+    model([(corner, spec / "model" / corner) for corner in corners], out / "model.png")
     return 0
 
 
