@@ -127,3 +127,15 @@ The first whole CI run with the split DCFA capacitors and the drawn core failed 
 | 4 | 1.0 pF, 12 um | 69.9, 70.4 | 69.8, 70.8 |
 
 Attempt 4 was kept. It reads 70.1 degrees at ss_hot and 68.2 at ss_cold, and at tt and ss_hot the function figure moved from 1.27 and 2.48 uA to 1.05 and 2.26 uA and the pedestal spread from 0.031 and 0.047 uA to 0.031 and 0.044 uA (signoff sim, extracted core, --samples 0). With Ccm about equal to the gate load, the P1 gates follow 0.62 to 0.67 of a step of VCS instead of 0.75 to 0.79 (make review-cmfb, extracted core).
+
+## Supply step scored against the level before it
+
+The first post script of the supply step asked the held values to return within 0.1 uA of their level before the step, and failed at tt and ss_hot. The output common mode moves by 1.4 to 2.1 uA/V of supply and keeps that shift while the supply stays 100 mV higher, so it never returns to the old level. The script now counts the samples until the values settle at their new level and prints the shift in uA/V beside it.
+
+## Behavioural model short of the transistors' gain error
+
+The model's pedestal slope is about half the transistors' at tt, ss_hot and ss_cold (-36 against about -71 ppm at tt) and a tenth of it at ff_cold, although model_agreement is met at every corner (0.009 to 0.012 uA against 0.05). The block bench takes every figure at nets and sources so that it runs on the extracted core, so it cannot split the resistance at X into its P and N devices: the outn side reads -11 Mohm at tt, because X couples to VA and VB through 6 to 7 fF of wiring and acts through the DCFA loop in hold. The S1 term assumes that half of each switch's channel lands on VA. Nothing has been changed, since dropping or scaling a term to meet the transistors' curve would fit the model to the figure that it is compared with.
+
+## Phases overlap when rst_n is asserted in hold
+
+Asserting rst_n while a hold runs forces the taps high at the same moment as the track signal, so phi_t rises about 17 ps before phi_h falls at tt and S3 and S2 conduct together for that time (`make logic-edges`, schematic with wire loads). The sample of that hold is dropped in any case. The datasheet tells the converter to ignore that period, and the logic is unchanged.
