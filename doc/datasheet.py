@@ -16,6 +16,12 @@ BENCH_SOURCES = {
     "logic": "RTL and model in Icarus",
     "flow": "stock flow in the kit's 1.2 V cells",
 }
+# the core's own row runs the extracted core with the three undrawn blocks beside it, which
+# signoff's values.csv labels schematic
+ROW_SOURCES = {
+    "core_step_settling": "extracted core (labelled schematic by signoff, see signoff/pending)",
+    "model_sndr": "model",
+}
 NETLIST_SOURCES = {
     "extracted": "extracted core",
     "configured": "extracted core",
@@ -102,6 +108,8 @@ def number(value):
 
 def source(row, records):
     bench = row["figure"].split(".")[0]
+    if row["name"] in ROW_SOURCES:
+        return ROW_SOURCES[row["name"]]
     if bench in BENCH_SOURCES:
         return BENCH_SOURCES[bench]
     kinds = {netlist for _, _, netlist in records}
@@ -122,7 +130,9 @@ def worst(row, values):
 def table_lines(configurations, run):
     lines = [
         f"Every figure below comes from {run}. The table is written by `doc/datasheet.py` "
-        "(`make datasheet`) from the run's `spec/values.csv` and `spec/table.md`.",
+        "(`make datasheet`) from the run's `spec/values.csv` and `spec/table.md`. The logic's and "
+        "the flow's rows run once, whatever the corner, and stand under tt. The flow times the 1.2 V "
+        "cells' own slow and fast libraries.",
         "",
         "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source | Status |",
         "|---|---|---|" + "---|" * len(CORNERS) + "---|---|",
@@ -139,7 +149,8 @@ def table_lines(configurations, run):
             if records:
                 by_corner = {}
                 for where, value, _ in records:
-                    corner = where.split("/")[0]
+                    # mismatch samples are named "tt sample 3"
+                    corner = where.split()[0] if where.strip() else ""
                     if corner not in cells:
                         raise DatasheetError(f"{row['name']}: unknown corner {where!r}")
                     by_corner.setdefault(corner, []).append(value)
@@ -153,7 +164,8 @@ def table_lines(configurations, run):
                 origin = source(row, records)
             else:
                 origin = "no figure"
-            name = about + (" (stretch)" if row.get("stretch") else "")
+            stretch = row.get("stretch") and "stretch" not in about.lower()
+            name = about + (" (stretch)" if stretch else "")
             lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | "
                          + " | ".join(cells[corner] for corner in CORNERS)
                          + f" | {origin} | {status[about]} |")

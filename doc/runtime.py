@@ -8,17 +8,20 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
 def seconds(folder):
-    # ngspice writes run.log from the moment its command line is written to run.log.cmd
-    start, end = folder / "run.log.cmd", folder / "run.log"
-    if not start.is_file() or not end.is_file():
-        raise SystemExit(f"runtime.py: {folder} has no run.log.cmd and run.log")
-    return end.stat().st_mtime - start.stat().st_mtime
+    # ngspice writes run.log from the moment its command line is written to run.log.cmd, and a
+    # command bench does the same with command.log
+    for name in ("run.log", "command.log"):
+        start, end = folder / f"{name}.cmd", folder / name
+        if start.is_file() and end.is_file():
+            return end.stat().st_mtime - start.stat().st_mtime
+    raise SystemExit(f"runtime.py: {folder} has no run.log or command.log with its .cmd")
 
 
 def collect(spec):
     times = defaultdict(dict)
     samples = defaultdict(list)
-    for folder in sorted(path.parent for path in spec.glob("*/*/run.log.cmd")):
+    folders = {path.parent for name in ("run.log.cmd", "command.log.cmd") for path in spec.glob(f"*/*/{name}")}
+    for folder in sorted(folders):
         bench, where = folder.parent.name, folder.name
         if "_sample_" in where:
             samples[bench].append(seconds(folder))

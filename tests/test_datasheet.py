@@ -94,7 +94,7 @@ def test_short_line_fails(cases):
 
 def test_unknown_netlist_fails(cases):
     path = cases / "main" / "values.csv"
-    path.write_text(path.read_text().replace("ss_cold,83.1,deg,extracted", "ss_cold,83.1,deg,nokit"))
+    path.write_text(path.read_text().replace("ss_cold,83.1,deg,configured", "ss_cold,83.1,deg,nokit"))
     with pytest.raises(datasheet.DatasheetError, match="unknown netlist"):
         datasheet.table_lines(configurations(cases), "run")
 
@@ -112,3 +112,9 @@ def test_document_without_markers_fails(cases):
     document.write_text("# Isocash\n")
     with pytest.raises(datasheet.DatasheetError, match="markers"):
         datasheet.rewrite(document, ["table"])
+
+
+def test_core_row_names_the_extracted_core(cases):
+    row = cells(datasheet.table_lines(configurations(cases), "run"), "Core step")
+    assert row[3] == "0.0006"
+    assert row[7].startswith("extracted core")

@@ -22,7 +22,7 @@ Isocash is a fully differential current sample-and-hold for the readout column o
 
 ## Results
 
-Every figure of the first table comes from one `bash .ci/run` on a clean clone (commit dd38af1, 18.6 minutes on 8 cores), simulated in ngspice 45 with the kit's PSP models. The rows of `signoff/isocash.toml` run on the extracted core (`make extracted`), with the amplifier, the bias and the clock generator as schematics with their estimated wire loads. None is from the behavioural model, which is not built yet. Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
+The datasheet (`doc/datasheet.md`) gives the ports, the timing, the reset rule, the operating range and every figure with its corner, limit, source and run. The table below summarises it. Every figure comes from one `bash .ci/run` on a clean clone (commit ab5d26c, 21.1 minutes on 8 cores), simulated in ngspice 45 with the kit's PSP models, in Icarus Verilog 13 and in the stock OpenROAD flow. The rows of `signoff/isocash.toml` run on the extracted core (`make extracted`), with the amplifier, the bias and the clock generator as schematics with their estimated wire loads. Both configurations end as signed off except for the row listed in `signoff/pending`, which CI prints: `signoff run signoff/isocash.toml` gave SIGNOFF PASS, and `signoff/isocash_core.toml` SIGNOFF OPEN for the one row that signoff misjudges (see Layout).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,11 +38,19 @@ Every figure of the first table comes from one `bash .ci/run` on a clean clone (
 | Start-up, eighth sample after release (uA) | 4 | 0.74 | 1.81 | 1.06 | 0.19 | extracted core | met |
 | Dynamic range, estimate from .noise (dB) | 62 |  | 63.16 |  |  | extracted core | met |
 | Power (mW) | 5.5 | 2.70 |  |  |  | extracted core | met |
+| Model against its own transistor pedestal (uA) | 0.05 | 0.012 | 0.010 | 0.012 | 0.011 | model and extracted core | met |
+| Model SNDR over 4096 samples (dB) | stretch | 60.5 | 61.1 | 61.2 | 59.9 | model | printed |
+| Clock logic bench, failed checks and unknown outputs | 0 | 0, 0 |  |  |  | RTL and model in Icarus | met |
+| Stock flow of the clock logic, violations | 0 | 0 |  |  |  | kit's 1.2 V cells | met |
+| Stock flow, setup and hold slack at the slow corner (ns) | 0 | 0.151, 0.395 |  |  |  | kit's 1.2 V cells | met |
+| Stock flow, setup and hold slack at the fast corner (ns) | 0 | 0.579, 0.106 |  |  |  | kit's 1.2 V cells | met |
 | Core alone, step error after 200 ns (uA) | 0.36 | 0.0006 | 0.0038 | 0.0003 | 0.0014 | extracted core | met, open in signoff (see Layout) |
+
+All four planted faults are caught in that run: the input switch that opens first (function_tt), the input switches drawn at a tenth of their width (pedestal_spread, 0.23 uA at tt and far beyond at the slow corners, a fault that also moves the model's pin swing from 1.21 to 3.96 mV/uA and its pedestal spread from 0.015 to 0.125 uA at tt, in a `signoff sim` of the model on a patched copy), phi_s falling before phi_az in the RTL (logic_bench), and the capacitor columns drawn too close (the rule script, in the core's configuration).
 
 The stretch rows stand at -67.0 dBc of THD at ss_hot (against -66 dBc, met) and 63.16 dB of dynamic range at ss_hot (against 68 dB, not met). The dynamic range is an estimate from .noise in two static states, because ngspice has no periodic noise analysis: what stays on VA at the opening of S4 is v(va,vb) - (1 + Cp/C1) v(dip,din) of the track state, and the read window's noise comes from the hold state.
 
-The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. Except for `make review-cmfb`, they ran before the last change of the design (Ccm of 1 pF and S5 of 12 um), which touches only the copier's common-mode loop. The main figures are:
+The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. Except for `make review-cmfb`, `make review-reset` and the datasheet's analyses, they ran before the last change of the design (Ccm of 1 pF and S5 of 12 um), which touches only the copier's common-mode loop. The main figures are:
 
 | Check | Figure | Source and run |
 |---|---|---|
@@ -52,10 +60,12 @@ The checks of the design review are recorded make targets, outside CI, and `doc/
 | P1 gates against VCS in track | 0.62 to 0.67 of VCS's step at the four corners | extracted core, `make review-cmfb` |
 | Step 177.9 and 157.9 ns before the sampling instant | 0.0090 and 0.0128 uA at ss_hot | extracted core, `make review-step` |
 | Recovery and removal of the toggle flip-flop | recovery 0.35, 0.475, 0.375 and 0.25 ns, removal 0, 0.025, 0 and 0 ns at tt, ss_hot, ss_cold and ff_cold | schematic with wire loads, `make review-reset` |
+| Edge comparison of the transistor clock generator with the RTL | no differing edge of 111 at tt, none at ss_hot, ss_cold and ff_cold | schematic with wire loads, `make logic-edges` |
+| Release of rst_n 1 ns after a rising edge of clk2x | first hold sampled at 1252 ns, worst level error 1.05, 2.26 and 0.22 uA at tt, ss_hot and ff_cold | extracted core, `make review-release` |
 | Pedestal spread on the schematic | 0.052, 0.073, 0.047 and 0.038 uA at tt, ss_hot, ss_cold and ff_cold | schematic without wire loads, `signoff sim ... pedestal --schematic --samples 0` |
 | Held noise by a seeded trrandom current against .noise | measured over predicted variance 0.942 with 2 ns steps and 0.953 with 20 ns steps at ss_hot, limit 30% | schematic, `make review-noise` |
 
-The six crossings of the specification's ranges are in `doc/crossings.md`. The pedestal error is a gain error, largest at ss_hot (`doc/pedestal.png`). The held outputs at tt follow half the differential input, common mode removed (`doc/function_tt.png`). Both plots are drawn by `doc/plots.py` from the run folders of the CI run named above, on the extracted core (`make plots`, which needs matplotlib).
+The six crossings of the specification's ranges are in `doc/crossings.md`, and the effect of DCFA against the reference paper's Table I and the supply rejection are in the datasheet (`make review-dcfa`, `make review-supply`). The pedestal error is a gain error, largest at ss_hot (`doc/pedestal.png`). The held outputs at tt follow half the differential input, common mode removed (`doc/function_tt.png`). These plots and those of the datasheet are drawn by `doc/plots.py` from the run folders of the CI run named above, on the extracted core (`make plots`, which needs matplotlib).
 
 ## Design notes
 
@@ -138,7 +148,7 @@ The toggle flip-flop divides clk2x (4 MHz) on its rising edge, so track and hold
 
 ## Use
 
-The tools are those of the machine image: ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 and the sign-off command `signoff`. The project needs `signoff` as its sign-off tool, and only a run whose last line is SIGNOFF PASS is signed off. Python packages are installed from `requirements.txt`.
+The tools are those of the machine image: ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3, Icarus Verilog, Yosys and OpenROAD with the stock OpenROAD flow under `FLOW_HOME` (`/opt/orfs/flow` when unset), and the sign-off command `signoff`. The project needs `signoff` as its sign-off tool, and only a run whose last line is SIGNOFF PASS is signed off. Python packages are installed from `requirements.txt`.
 
 Run the tests of the measurement code:
 
@@ -148,8 +158,8 @@ Build the netlists, run the tests, then `signoff run` on each configuration in `
 
     make check
 
-While designing, one bench runs at one corner with `signoff sim signoff/isocash.toml BENCH --corner tt`. A bench that probes a device or a net that the extracted core no longer has runs with `--schematic`, which takes the blocks without their wire loads. The checks of the design review, the loop-gain probe, the gain terms and the crossings are make targets outside CI (`make review`, `make loop-probe`, `make gain-terms`, `make crossings`).
+While designing, one bench runs at one corner with `signoff sim signoff/isocash.toml BENCH --corner tt`. A bench that probes a device or a net that the extracted core no longer has runs with `--schematic`, which takes the blocks without their wire loads. The checks of the design review, the loop-gain probe, the gain terms and the crossings are make targets outside CI (`make review`, `make loop-probe`, `make gain-terms`, `make crossings`), and so are the datasheet's analyses (`make review-dcfa`, `make review-supply`, `make review-release`) and the edge comparison of the clock generator with its RTL (`make logic-edges`). `make model`, `make logic` and `make flow` run the model, the logic bench and the flow alone. After a whole run, `make datasheet RUN='...'` writes the datasheet's table of figures and `make plots` its plots.
 
 ## Repository
 
-`cells/` holds the blocks, `layout/` the layout script of the core, the merge of its extracted fingers, its picture script and the rule script, `benches/` the ngspice decks and their post scripts (`measure.py` holds the measurements), `signoff/` the configurations, the locked limits and the pending list, `tests/` the tests of the measurement code and the planted faults, and `doc/` the design review, the failure notes, the crossings, the run times and the plots.
+`cells/` holds the blocks, `model/` the behavioural model and its testbench, `rtl/` the clock logic, `tb/` its testbench and reset test around the model, `flow/` the stock flow's configuration, constraints and script, `layout/` the layout script of the core, the merge of its extracted fingers, its picture script and the rule script, `benches/` the ngspice decks and their post scripts (`measure.py` holds the measurements), `signoff/` the configurations, the locked limits and the pending list, `tests/` the tests of the measurement code and the planted faults, and `doc/` the datasheet, the design review, the failure notes, the crossings, the run times and the plots.

@@ -1,24 +1,31 @@
 # Run times
 
-Each figure is the time of one ngspice run, single-threaded, from the run folders of one whole `bash .ci/run` on a clean clone (commit dd38af1) on the 8-core machine. `doc/runtime.py` printed the table from those folders, as the time from ngspice's command line to the end of its log. `signoff/isocash.toml` ran with 8 jobs and `signoff/isocash_core.toml` beside it with 2, so up to ten runs shared the cores and the times are a little above CPU time. Loading the SG13G2 models takes under a second of each run.
+Each figure is the time of one run, single-threaded, from the run folders of one whole `bash .ci/run` on a clean clone (commit ab5d26c) on the 8-core machine. `doc/runtime.py` printed the table from those folders, as the time from a run's command line to the end of its log: ngspice's for the decks, the whole command for the model (its block benches, its transistor pedestal and Icarus), the logic bench and the flow. `signoff/isocash.toml` ran with 8 jobs and `signoff/isocash_core.toml` beside it with 2, so up to ten runs shared the cores and the times are a little above CPU time. Loading the SG13G2 models takes under a second of each run.
 
 | Configuration | Bench | tt | ss_hot | ss_cold | ff_cold | Mismatch samples |
 |---|---|---|---|---|---|---|
-| isocash | function | 96 s | 99 s | 129 s | 171 s |  |
-| isocash | loop_copier_cm | 51 s | 50 s | 64 s | 128 s |  |
-| isocash | loop_dcfa | 36 s | 37 s | 52 s | 103 s |  |
-| isocash | loop_dcfa_cm | 39 s | 39 s | 50 s | 97 s |  |
-| isocash | loop_sample | 51 s | 47 s | 59 s | 108 s |  |
-| isocash | noise |  | 5 s |  |  |  |
-| isocash | pedestal | 129 s | 131 s | 162 s | 213 s | 16 runs, 113 s mean, 1813 s in all |
-| isocash | power | 234 s |  |  |  |  |
-| isocash | startup | 114 s | 108 s | 146 s | 190 s |  |
-| isocash | step | 49 s | 47 s | 62 s | 107 s |  |
-| isocash | thd | 445 s | 428 s | 540 s | 598 s |  |
-| isocash_core | step | 63 s | 57 s | 82 s | 128 s |  |
-| isocash, fault input_opens_first | function | 73 s |  |  |  |  |
+| isocash | flow | 35 s |  |  |  |  |
+| isocash | function | 89 s | 81 s | 102 s | 161 s |  |
+| isocash | logic | 2 s |  |  |  |  |
+| isocash | loop_copier_cm | 45 s | 45 s | 58 s | 99 s |  |
+| isocash | loop_dcfa | 37 s | 35 s | 46 s | 89 s |  |
+| isocash | loop_dcfa_cm | 36 s | 36 s | 44 s | 89 s |  |
+| isocash | loop_sample | 51 s | 49 s | 58 s | 100 s |  |
+| isocash | model | 120 s | 116 s | 154 s | 186 s |  |
+| isocash | noise |  | 3 s |  |  |  |
+| isocash | pedestal | 126 s | 126 s | 156 s | 199 s | 16 runs, 104 s mean, 1670 s in all |
+| isocash | power | 203 s |  |  |  |  |
+| isocash | startup | 91 s | 89 s | 113 s | 164 s |  |
+| isocash | step | 43 s | 43 s | 56 s | 106 s |  |
+| isocash | thd | 387 s | 365 s | 470 s | 512 s |  |
+| isocash_core | step | 64 s | 53 s | 66 s | 112 s |  |
+| isocash, fault input_opens_first | function | 66 s |  |  |  |  |
+| isocash, fault narrow_input_switch | pedestal | 101 s | 99 s | 127 s | 146 s |  |
+| isocash, fault sample_before_autozero | logic | 2 s |  |  |  |  |
 
-Sum of the simulation times: 123.8 minutes. That whole `bash .ci/run` took 18.6 minutes of wall time and 119 minutes of user CPU time (the shell's `time`), within the aim of 30 minutes on 8 cores. A second `bash .ci/run` on a clean clone of the next commit, which changed only documents, took 21.9 minutes of wall time and 140 minutes of user CPU time, with the same figures, so the wall time varies by about 3 minutes from run to run on this machine. Of its wall time, the main configuration's simulations took 16.6 minutes (the spec check) and its fault 1.3 minutes, while the core's configuration spent 23 s on DRC, LVS and extraction, 3.3 minutes on its four step runs and 2 s on the rule script's fault beside it. The tests of the measurement code, the layout, the extraction and the rule script ran before them, in the first 41 s. The mismatch runs of the pedestal (30 minutes of CPU) and the THD bench (34 minutes) are still the longest items, and the model's runs and its fault come next.
+Sum of the simulation times: 128.6 minutes.
+
+That whole `bash .ci/run` took 21.1 minutes of wall time and 125 minutes of user CPU time (the shell's `time`), within the aim of 30 minutes on 8 cores. Of the main configuration's wall time, its spec check took 15.2 minutes and its three faults 4.2 minutes, most of it the planted narrow input switch, whose build draws and extracts the core again before the pedestal reruns at four corners. The core's configuration spent 24 s on DRC, LVS and extraction and 3.1 minutes on its four step runs beside it. Earlier whole runs of the same benches varied by about 3 minutes of wall time from run to run on this machine. The mismatch runs of the pedestal (28 minutes of CPU) and the THD bench (29 minutes) are still the longest items, and the model (10 minutes) comes next.
 
 ## Changes for the CI time
 

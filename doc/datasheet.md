@@ -1,0 +1,199 @@
+# Isocash datasheet
+
+Isocash is a fully differential current sample-and-hold for the readout column of an infrared detector chip, on IHP SG13G2 with 3.3 V sg13_hv MOS and cap_cmim capacitors. It samples a differential current of ±200 uA at 2 MS/s from the detector's front end and returns the held current to the column converter during the hold phase. The held differential value is free of most of the sampling switches' charge, because a differential clock feedthrough attenuation (DCFA) amplifier holds the difference of the buffer inputs while those switches open (Wu, Chen and Cho, "Precise CMOS Current Sample/Hold Circuits Using Differential Clock Feedthrough Attenuation Techniques", Sections II and III). The only supply is VDD, and the bias is derived from one 10 uA reference current.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | current in | Differential input from the front end, positive into the pin. Full scale is ±200 uA differential, that is ±100 uA on each side. The pins sit near 1.2 V. The input's common mode does not reach the output |
+| outp, outn | current in | Held output to the converter, positive into the pin. During hold each pin carries ±i_d/2 of the input sampled last. The converter must hold each pin near 1.2 V |
+| clk2x | in | 4 MHz clock, 0 to VDD, any duty cycle. Track and hold each last one period of clk2x |
+| rst_n | in | Asynchronous reset, active low. See Reset |
+| iref | current in | 10 uA reference current, sourced from VDD into the pin |
+| vdd, vss | supply | 3.0 to 3.6 V |
+
+## Operation and timing
+
+A toggle flip-flop divides clk2x by two. Track starts and ends at rising edges of clk2x, so track and hold are each 250 ns at 4 MHz whatever the duty cycle. The phases are gate functions of the track signal and the taps of a delay line, so their order is the same at every corner and only the gaps move.
+
+| Phase | Switches | High in | Order |
+|---|---|---|---|
+| phi_az | S4A, S4B (DCFA auto-zero) | track | falls first, rises last |
+| phi_s | S1A, S1B (sampling) | track | falls after phi_az |
+| phi_t | S3A, S3B (input) | track | falls after phi_s |
+| phi_c | S5 (Ccm to VCS) | track, not in reset | with phi_t |
+| phi_d | input dump to vdump | hold and reset | rises just before phi_t falls, so the front end's pin is never left open |
+| phi_h | S2A, S2B (output) | hold | rises after phi_t falls, falls first |
+| phi_r | S6 (P1 gates to vbcm), Ccm refresh | hold and reset | a copy of phi_h with its own driver |
+
+The sampling instant is the opening of S4, where phi_az falls, about 2 ns after the rising edge of clk2x that ends track at tt (the benches' samples fall at 1252 ns and every 500 ns after it). The held value is valid in the last 100 ns of hold, which must end before phi_h leaves 90% of VDD at the next rising edge of clk2x. The converter's read window is therefore the 100 ns before that rising edge, less the phase delay.
+
+The gaps below were measured on the clock generator with its switch and wire loads (`clock_gaps`, schematic with wire loads, `signoff sim signoff/isocash.toml clock_gaps` at the four corners). A gap runs from the falling phase crossing 10% of VDD to the next phase leaving its rail.
+
+| Gap (ns) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| phi_az to phi_s | 5.14 | 7.33 | 4.70 | 3.45 |
+| phi_s to phi_t | 2.84 | 4.08 | 2.56 | 1.88 |
+| phi_t to phi_h | 2.84 | 4.08 | 2.57 | 1.87 |
+| phi_h to phi_t | 7.48 | 10.84 | 6.74 | 4.85 |
+| Slowest phase edge, 10% to 90% | 0.53 | 0.74 | 0.59 | 0.41 |
+
+## Reset
+
+rst_n is an asynchronous reset. While it is low the circuit is held in track with the refresh closed (phi_r high with phi_t), a static state in which every node has a DC path, so the circuit biases itself. rst_n may be released at any phase of clk2x except within the toggle flip-flop's recovery and removal window about a rising edge of clk2x. The first hold then starts at the next rising edge of clk2x, and the held values are valid from the second hold on. There is no reset synchroniser, because its latency would move the first hold by a clock period and the column's sequencer would have to know it.
+
+| Corner | Recovery (ns) | Removal (ns) |
+|---|---|---|
+| tt | 0.35 | 0 |
+| ss_hot | 0.475 | 0.025 |
+| ss_cold | 0.375 | 0 |
+| ff_cold | 0.25 | 0 |
+
+Recovery is the least time from the release of rst_n to the next rising edge of clk2x for that edge to start the first hold. Removal is the least time from a rising edge to the release for that edge to be ignored. A release within the window may start the first hold at either edge. The figures come from `make review-reset` (`reset_window`, the clock generator as a schematic with its switch and wire loads, release swept in steps of 25 ps). A transistor run of the whole circuit with the release 1 ns after a rising edge of clk2x (`make review-release`, extracted core) sampled its first hold at 1252 ns, as the release at the falling edge does, and every level was within 1.05, 2.26 and 0.22 uA of its input at tt, ss_hot and ff_cold (limit 4 uA).
+
+Asserting rst_n during hold ends the hold at once and drops its sample. Because reset forces the taps high together with the track signal, phi_t rises about 17 ps before phi_h falls at tt, so S3 and S2 overlap briefly (`make logic-edges`, rst_n asserted at 1800 ns). The converter should ignore that period.
+
+## Operating range
+
+| Quantity | Range |
+|---|---|
+| Supply VDD | 3.0 to 3.6 V |
+| Temperature | -40 to 85 C |
+| Differential input | ±200 uA full scale |
+| Input pins | front end of 10 Mohm and 2 pF or more, compliance to within 0.3 V of either supply |
+| Output pins | converter input near 1.2 V, through up to 200 ohm and 1 pF |
+| Clock | clk2x at 4 MHz, 0 to VDD, edges of 1 ns through 100 ohm in the benches |
+| Reference | 10 uA into iref |
+
+## Supply current
+
+The whole circuit takes 2.70 mW from a 3.3 V supply at tt, that is 0.82 mA, with the 10 uA reference included and the THD bench's input (`power`, whole circuit on the extracted core, mean over two input periods). Of this, the bias and the DCFA amplifier take 323 uA at tt (`bias_op`, schematic with wire loads, recorded in `doc/crossings.md`). The copier's J sources carry 2 x 160 uA and the buffer's tail 160 uA by design, and the rest goes to the dump node and the clock generator.
+
+## Figures
+
+Each row holds at every corner named in it: tt (typical, 3.3 V, 27 C), ss_hot (slow, 3.0 V, 85 C, worst-case passives), ss_cold (slow, 3.0 V, -40 C, worst-case passives) and ff_cold (fast, 3.6 V, -40 C, best-case passives). Rows from transistors run the whole circuit in ngspice, with the drawn core extracted and the amplifier, the bias and the clock generator as schematics with their estimated wire loads. The mismatch row runs 16 fixed seeds at tt. The dynamic range is an estimate from .noise in static states, because ngspice has no periodic noise analysis.
+
+<!-- figures: generated by doc/datasheet.py (make datasheet) -->
+Every figure below comes from one `bash .ci/run` on a clean clone of commit ab5d26c (21.1 minutes on 8 cores), in ngspice 45, Icarus Verilog 13 and the stock OpenROAD flow. The table is written by `doc/datasheet.py` (`make datasheet`) from the run's `spec/values.csv` and `spec/table.md`. The logic's and the flow's rows run once, whatever the corner, and stand under tt. The flow times the 1.2 V cells' own slow and fast libraries.
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Worst held error over DC levels and a common-mode step, whole circuit, typical | ≤ 4 | uA | 1.05 |  |  |  | extracted core | met |
+| Worst held error over DC levels and a common-mode step, whole circuit | ≤ 4 | uA | 1.05 | 2.26 | 1.36 | 0.22 | extracted core | met |
+| Pedestal spread over 17 DC levels, before trim (extracted core) | ≤ 0.2 | uA | 0.031 | 0.044 | 0.027 | 0.016 | extracted core | met |
+| Worst seed's pedestal spread, fixed-seed mismatch, typical | ≤ 0.4 | uA | 0.055 (worst of 16) |  |  |  | extracted core | met |
+| Held error 200 ns after a -180 to +180 uA step (extracted core) | ≤ 0.36 | uA | 0.00064 | 0.0038 | 0.00029 | 0.0014 | extracted core | met |
+| THD, coherent sine at 0.8 of full scale, 7 cycles in 64 samples | ≤ -60 | dBc | -70.95 | -67.02 | -70.92 | -74.14 | extracted core | met |
+| THD stretch goal | ≤ -66 | dBc | -70.95 | -67.02 | -70.92 | -74.14 | extracted core | met (stretch) |
+| Phase margin of the sample-phase loop (differential mode) | ≥ 50 | deg | 82.83 | 79.26 | 83.13 | 81.79 | extracted core | met |
+| Phase margin of the DCFA loop in hold (differential mode) | ≥ 50 | deg | 73.71 | 74.73 | 74.20 | 72.41 | extracted core | met |
+| Phase margin of the DCFA amplifier's common-mode feedback | ≥ 50 | deg | 70.77 | 72.48 | 71.34 | 67.95 | extracted core | met |
+| Phase margin of the copier's common-mode feedback in sample | ≥ 50 | deg | 69.94 | 70.07 | 68.19 | 70.44 | extracted core | met |
+| Held error of the eighth sample after the supply ramp, whole circuit | ≤ 4 | uA | 0.74 | 1.81 | 1.06 | 0.19 | extracted core | met |
+| Dynamic range, estimate from .noise with the sampled kT/C | ≥ 62 | dB |  | 63.16 |  |  | extracted core | met |
+| Dynamic range stretch goal | ≥ 68 | dB |  | 63.16 |  |  | extracted core | missed (stretch) |
+| Supply power, whole circuit, from a transient | ≤ 5.5 | mW | 2.7 |  |  |  | extracted core | met |
+| Largest gap between the model's and the transistors' pedestal curves | ≤ 0.05 | uA | 0.012 | 0.0099 | 0.012 | 0.011 | model, against its own transistor pedestal on the extracted core | met |
+| Model SNDR over a 4096-sample record (stretch) | printed | dB | 60.52 | 61.15 | 61.15 | 59.94 | model | measured (stretch) |
+| Failed checks of the clock logic's bench around the model | ≤ 0 |  | 0 |  |  |  | RTL and model in Icarus | met |
+| Unknown outputs after reset | ≤ 0 |  | 0 |  |  |  | RTL and model in Icarus | met |
+| Routing, DRC and antenna violations of the clock logic's flow | ≤ 0 |  | 0 |  |  |  | stock flow in the kit's 1.2 V cells | met |
+| Setup slack at the slow corner, 5% derate | ≥ 0 | ns | 0.15 |  |  |  | stock flow in the kit's 1.2 V cells | met |
+| Hold slack at the slow corner, 5% derate | ≥ 0 | ns | 0.4 |  |  |  | stock flow in the kit's 1.2 V cells | met |
+| Setup slack at the fast corner, 5% derate | ≥ 0 | ns | 0.58 |  |  |  | stock flow in the kit's 1.2 V cells | met |
+| Hold slack at the fast corner, 5% derate | ≥ 0 | ns | 0.11 |  |  |  | stock flow in the kit's 1.2 V cells | met |
+| Step from -180 to +180 uA, error of the held value 200 ns after the step, extracted core, every corner | ≤ 0.36 | uA | 0.00064 | 0.0038 | 0.00029 | 0.0014 | extracted core (labelled schematic by signoff, see signoff/pending) | met on the schematic |
+<!-- end of figures -->
+
+## Clock feedthrough attenuation
+
+The effect of DCFA is measured by running the pedestal levels twice: once as built, and once with the core's phi_az port tied to VDD, so that S4A and S4B stay closed through hold and the amplifier only holds the far plates of C1 to C4 at its auto-zero level. The second run is an analysis state, not an operating mode. The figure is the signal-dependent error over the 17 levels from -200 to +200 uA, with the offset removed, given as plus or minus half the spread (`make review-dcfa`, whole circuit on the extracted core).
+
+| Corner | DCFA working (uA) | S4 held closed (uA) | Attenuation |
+|---|---|---|---|
+| tt | ±0.015 | ±0.369 | 24 |
+| ss_hot | ±0.022 | ±0.340 | 16 |
+| ss_cold | ±0.014 | ±0.345 | 25 |
+| ff_cold | ±0.008 | ±0.408 | 52 |
+
+Wu, Chen and Cho give ±0.23 uA with DCFA and ±4.5 uA without it for the same circuit over -550 to 550 uA (Table I), an attenuation of about 20. With DCFA working, what remains here is mostly the linear gain error of the front end's 10 Mohm, so the attenuation of the switch charge alone is larger than the ratio shows.
+
+## Supply rejection
+
+VDD steps by +100 mV in 10 ns in the middle of a track and returns 5 us later, with a constant input (`make review-supply`, whole circuit on the extracted core, inputs of +100 and 0 uA). The held differential error and the output common mode, (I_outp + I_outn)/2, are compared in the samples before and after each step. The figures at +100 uA are below, and those at 0 uA are nearly the same.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| Held differential error, steady shift (uA/V) | -0.027 | -0.034 |
+| Held differential error, largest deviation (uA) | ±0.40 | ±0.31 |
+| Output common mode, steady shift (uA/V) | +1.36 | +2.06 |
+| Output common mode, largest deviation (uA) | -1.49 and +1.67 | -2.65 and +2.92 |
+| Samples until settled at the new level | 1 | 1 (differential), 2 (common mode) |
+
+The held differential error returns within one sample. The common mode of the output settles at a level 0.14 to 0.21 uA away while the supply is 100 mV higher.
+
+## Behavioural model
+
+`model/isocash.sv` is a real-number SystemVerilog model of the whole IP for Icarus Verilog, with the same phases as inputs and the pin currents as real ports in uA. While phi_s is high the sample loop follows the differential input as a second-order system with its time constant and damping and a slew limit. At the opening of S4 the held value is that loop current times one plus the gain error, plus the offset and a seeded frozen noise, and the read window adds its own noise. Each output carries half the held value during hold, so the input's common mode does not reach it. The gain error is the sum of three terms:
+
+| Term | Equation |
+|---|---|
+| resistance at X in hold | swing_x_v_per_ua / 2 x (1 / r_x_p_ohm + 1 / r_x_n_ohm) |
+| front end | -swing_pin_v_per_ua / r_frontend_ohm |
+| charge of S1 after DCFA | gm_loop_s x q_s1_c_per_ua / (c_va_f x dcfa_attenuation) |
+
+The `model` bench measures every parameter at the same corner in static track and hold states of the whole circuit (`benches/model_blocks.sp`, with the extracted core) and in the noise bench, runs the model over the 17 pedestal levels and over a coherent sine of 4096 samples (449 cycles at 0.8 of full scale), and runs its own transistor pedestal. No parameter is fitted to that pedestal. The offset is zero, because no block bench measures one, and both curves have their own offset removed before they are compared. The slew limit is the loop's second pole times the copier's class-A range, not a measurement.
+
+The parameters and figures below come from the `model` bench of the run named under Figures (block benches and transistor pedestal on the extracted core, model in Icarus).
+
+| Parameter or figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| r_x_p_ohm, outp side (Mohm) | 206 | 281 | 280 | 169 |
+| r_x_n_ohm, outn side (Mohm) | -11.0 | -14.0 | -10.8 | -8.3 |
+| swing_x_v_per_ua (mV/uA) | -1.40 | -1.76 | -1.33 | -1.16 |
+| swing_pin_v_per_ua (mV/uA) | 1.21 | 1.62 | 1.15 | 0.95 |
+| gm_loop_s (mS) | 1.09 | 0.95 | 1.21 | 1.28 |
+| tau_loop_s (ns), zeta_loop | 2.20, 1.38 | 3.79, 1.21 | 2.07, 1.47 | 1.85, 1.16 |
+| DCFA amplifier's gain (dB) | 80.5 | 78.6 | 80.3 | 82.4 |
+| dcfa_attenuation at the read | 83 | 77 | 86 | 84 |
+| noise_frozen_ua, noise_read_ua (nA rms) | 98.7, 37.8 | 90.3, 39.0 | 91.3, 36.2 | 107.2, 35.5 |
+| Gain error (ppm) | -36 | -80 | -35 | -4 |
+| Model's pedestal spread (uA) | 0.015 | 0.032 | 0.014 | 0.0014 |
+| Transistors' pedestal spread (uA) | 0.031 | 0.044 | 0.027 | 0.016 |
+| model.agreement_ua | 0.012 | 0.010 | 0.012 | 0.011 |
+| model.sndr_db | 60.5 | 61.1 | 61.2 | 59.9 |
+
+The outn side's resistance at X reads negative, because X couples to VA and VB through 6 to 7 fF of wiring in the drawn core and acts through the DCFA loop in hold. The bench takes every figure at nets and sources, so it cannot separate that coupling from the N devices.
+
+The model's pedestal curve is nearly straight, while the transistors' bends at the ends of the range, and its slope is about half the transistors' at tt, ss_hot and ss_cold and a tenth at ff_cold. The agreement stays within 0.05 uA because the whole spread is small. The model serves the long records that CI cannot afford in ngspice (SNDR over 4096 samples); it does not predict the pedestal spread to better than a factor of two. The SNDR is set by the frozen and read noise of the noise bench, because the model's distortion is nil.
+
+## Clock logic
+
+The clock generator's logic is also written in synthesisable SystemVerilog (`rtl/clkgen.sv`): the toggle flip-flop with its asynchronous reset and the phase gates, with the delay line's taps as inputs. A testbench in Icarus Verilog (`tb/`) drives the behavioural model with it, checks the order and gaps of the phases, the first hold after releases of rst_n at seven phases of clk2x, and the held values, and a reset test fails on any unknown output (rows logic_bench and logic_reset). The transistor clock generator implements the same gates. `make logic-edges` compares its phase edges with those of the RTL fed by the transistors' clk2x, rst_n and taps, and found no difference over 111 edges at tt and none at ss_hot, ss_cold and ff_cold (schematic with wire loads).
+
+The kit's stock OpenROAD flow takes the RTL to a routed layout in the kit's 1.2 V standard cells, at their slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, with the tap inputs timed between the earliest and latest arrivals of the transistor delay line (`flow`, rows flow_violations and the four slack rows). This shows that the logic is synthesisable and closes timing in the kit's cells. It says nothing about the IP's own clock generator, which is built of 3.3 V gates and is judged by its transistor benches and by the edge comparison.
+
+## Plots
+
+Each plot is drawn by `doc/plots.py` (`make plots`) from the run folders of the run named under Figures, and the layout picture by `layout/picture.py` (`make picture`) from the drawn core.
+
+![Pedestal](pedestal.png)
+
+The held error less its mean over the 17 levels, at each corner, whole circuit on the extracted core (`pedestal`). The shaded band is the specification's 0.2 uA of spread.
+
+![Step](step_ss_hot.png)
+
+The -180 to +180 uA step at ss_hot, the slowest corner, whole circuit on the extracted core (`step`). The output is cut to the signal range, because each pin charges through S2 as a hold starts, in a spike of several hundred uA that ends long before the read window.
+
+![THD](thd_ss_hot.png)
+
+The spectrum of the 64 held values of the 0.8 full-scale sine at ss_hot, the worst corner for THD, whole circuit on the extracted core (`thd`). Harmonics 2 to 9 are labelled where they fold into the record.
+
+![Model](model.png)
+
+The model's pedestal curve against its own transistor pedestal at each corner, each with its own mean removed (`model`, extracted core).
+
+![Layout](layout.png)
+
+The drawn core, 129.6 x 199.8 um: transistors in three bands below the capacitor array of C1 to C4, CA, CB and Ccm.
