@@ -61,8 +61,8 @@ Asserting rst_n during hold ends the hold at once and drops its sample. Because 
 | Supply VDD | 3.0 to 3.6 V |
 | Temperature | -40 to 85 C |
 | Differential input | ±200 uA full scale |
-| Input pins | front end of 10 Mohm and 2 pF or more, compliance to within 0.3 V of either supply |
-| Output pins | converter input near 1.2 V, through up to 200 ohm and 1 pF |
+| Input pins | front end of 10 Mohm and 2 pF as benched, whose compliance ends 0.3 V beyond either supply. A lower resistance adds to the gain error, and more capacitance slows the sample loop |
+| Output pins | converter input at 1.2 V through 200 ohm and 1 pF, as benched |
 | Clock | clk2x at 4 MHz, 0 to VDD, edges of 1 ns through 100 ohm in the benches |
 | Reference | 10 uA into iref |
 
@@ -166,7 +166,7 @@ The parameters and figures below come from the `model` bench of the run named un
 
 The outn side's resistance at X reads negative, because X couples to VA and VB through 6 to 7 fF of wiring in the drawn core and acts through the DCFA loop in hold. The bench takes every figure at nets and sources, so it cannot separate that coupling from the N devices.
 
-The model's pedestal curve is nearly straight, while the transistors' bends at the ends of the range, and its slope is about half the transistors' at tt, ss_hot and ss_cold and a tenth at ff_cold. The agreement stays within 0.05 uA because the whole spread is small. The model serves the long records that CI cannot afford in ngspice (SNDR over 4096 samples); it does not predict the pedestal spread to better than a factor of two. The SNDR is set by the frozen and read noise of the noise bench, because the model's distortion is nil.
+The model's pedestal curve is nearly straight, while the transistors' bends at the ends of the range, and its slope is about half the transistors' at tt, ss_hot and ss_cold and a tenth at ff_cold. The agreement stays within 0.05 uA because the whole spread is small. The model serves the long records that CI cannot afford in ngspice (SNDR over 4096 samples). It does not predict the pedestal spread itself, which it puts at about half the transistors' figure at three corners and a tenth at ff_cold. The SNDR is set by the frozen and read noise of the noise bench, because the model's distortion is nil.
 
 ## Clock logic
 
