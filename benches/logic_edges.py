@@ -14,7 +14,7 @@ ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 
 import measure  # noqa: E402
-from noise_check import simulate  # noqa: E402
+from noise_check import finite, run_folder  # noqa: E402
 from post import supply  # noqa: E402
 
 DECK = "logic_edges.sp"
@@ -252,25 +252,9 @@ def check(folder, vdd, run=run_rtl):
 
 
 def main(argv):
-    # with no folder this is the bench's command: it simulates the deck in the run folder
     try:
-        if len(argv) > 2:
-            raise measure.MeasureError("usage: logic_edges.py [folder]")
-        if len(argv) == 2:
-            folder = Path(argv[1])
-        else:
-            names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-            missing = [name for name in names if not os.environ.get(name)]
-            if missing:
-                raise measure.MeasureError(f"{' '.join(missing)} not set and no folder given")
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], (DECK,))
-        if not folder.is_dir():
-            raise measure.MeasureError(f"no run folder {folder}")
-        figures = check(folder.resolve(), supply())
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise measure.MeasureError(f"{name} is not finite")
+        folder = run_folder(argv, "logic_edges.py", (DECK,))
+        figures = finite(check(folder.resolve(), supply()))
     except (measure.MeasureError, OSError, ValueError) as error:
         note(str(error))
         return 1

@@ -14,7 +14,7 @@ ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 
 import measure  # noqa: E402
-from noise_check import simulate  # noqa: E402
+from noise_check import finite, run_folder  # noqa: E402
 from noise_terms import read_values  # noqa: E402
 from post import supply  # noqa: E402
 
@@ -287,26 +287,9 @@ def figures(folder, vdd):
 
 
 def main(argv):
-    # with no folder this is the bench's command: it simulates every deck in the run folder
     try:
-        if len(argv) > 2:
-            raise measure.MeasureError("usage: model.py [folder]")
-        if len(argv) == 2:
-            folder = Path(argv[1])
-        else:
-            names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-            missing = [name for name in names if not os.environ.get(name)]
-            if missing:
-                raise measure.MeasureError(f"{' '.join(missing)} not set and no folder given")
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                     BLOCK_DECKS + (PEDESTAL_DECK,))
-        if not folder.is_dir():
-            raise measure.MeasureError(f"no run folder {folder}")
-        results = figures(folder, supply())
-        for name, value in results:
-            if not math.isfinite(value):
-                raise measure.MeasureError(f"{name} is not finite")
+        folder = run_folder(argv, "model.py", BLOCK_DECKS + (PEDESTAL_DECK,))
+        results = finite(figures(folder, supply()))
     except (measure.MeasureError, OSError, ValueError, np.linalg.LinAlgError) as error:
         note(str(error))
         return 1

@@ -65,6 +65,32 @@ def simulate(folder, header, netlist, decks=DECKS):
             note(f"an operating point of {name} converged only by ngspice's transient fallback")
 
 
+def run_folder(argv, script, decks=DECKS):
+    # with a folder the figures are read again from it; with none this is the bench's command,
+    # which simulates its decks in signoff's run folder
+    if len(argv) > 2:
+        raise measure.MeasureError(f"usage: {script} [folder]")
+    if len(argv) == 2:
+        folder = Path(argv[1])
+    else:
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise measure.MeasureError(f"{' '.join(missing)} not set and no folder given")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], decks)
+    if not folder.is_dir():
+        raise measure.MeasureError(f"no run folder {folder}")
+    return folder
+
+
+def finite(figures):
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{name} is not finite")
+    return figures
+
+
 # prediction
 
 def source_psd(frequency, sigma, step):
@@ -194,25 +220,9 @@ def check(folder, vdd=None):
 
 
 def main(argv):
-    # with no folder this is the bench's command: it simulates both decks in the run folder
     try:
-        if len(argv) > 2:
-            raise measure.MeasureError("usage: noise_check.py [folder]")
-        if len(argv) == 2:
-            folder = Path(argv[1])
-        else:
-            names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-            missing = [name for name in names if not os.environ.get(name)]
-            if missing:
-                raise measure.MeasureError(f"{' '.join(missing)} not set and no folder given")
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        if not folder.is_dir():
-            raise measure.MeasureError(f"no run folder {folder}")
-        figures = check(folder, supply())
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise measure.MeasureError(f"{name} is not finite")
+        folder = run_folder(argv, "noise_check.py")
+        figures = finite(check(folder, supply()))
     except (measure.MeasureError, OSError, ValueError) as error:
         note(str(error))
         return 1
