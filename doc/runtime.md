@@ -25,7 +25,7 @@ Each figure is the time of one run, single-threaded, from the run folders of one
 
 Sum of the simulation times: 128.6 minutes.
 
-That whole `bash .ci/run` took 21.1 minutes of wall time and 125 minutes of user CPU time (the shell's `time`), within the aim of 30 minutes on 8 cores. Of the main configuration's wall time, its spec check took 15.2 minutes and its three faults 4.2 minutes, most of it the planted narrow input switch, whose build draws and extracts the core again before the pedestal reruns at four corners. The core's configuration spent 24 s on DRC, LVS and extraction and 3.1 minutes on its four step runs beside it. Earlier whole runs of the same benches varied by about 3 minutes of wall time from run to run on this machine. The mismatch runs of the pedestal (28 minutes of CPU) and the THD bench (29 minutes) are still the longest items, and the model (10 minutes) comes next.
+That whole `bash .ci/run` took 21.1 minutes of wall time and 125 minutes of user CPU time (the shell's `time`), within the aim of 30 minutes on 8 cores. Of the main configuration's wall time, its spec check took 15.2 minutes and its three faults 4.2 minutes, most of it the planted narrow input switch, whose build draws and extracts the core again before the pedestal reruns at four corners. The core's configuration spent 24 s on DRC, LVS and extraction and 3.1 minutes on its four step runs beside it. A second `bash .ci/run` on a clean clone of commit 7a85a39, which changed the datasheet's generator, the run-time script and the command benches' shared entry but no circuit or bench, with neither FLOW_HOME nor TERM in its environment, took 23.0 minutes of wall time and 137 minutes of user CPU time and printed the same figures to every digit of `spec/values.csv`. Whole runs of the same benches have varied by about 3 minutes of wall time from run to run on this machine. The mismatch runs of the pedestal (28 minutes of CPU) and the THD bench (29 minutes) are still the longest items, and the model (10 minutes) comes next.
 
 ## Changes for the CI time
 
