@@ -38,13 +38,12 @@ def pedestal(path, vdd):
 
 def dcfa(path, vdd):
     samples = held(path, vdd)
-    mask = measure.settled_only(samples, 17)
-    error = measure.held_error(samples)[mask]
-    for level, value in zip(samples.ideal_diff[mask], error):
+    spread, offset = measure.pedestal(samples)
+    mask = measure.settled(samples)
+    for level, value in zip(samples.ideal_diff[mask], measure.held_error(samples)[mask]):
         note(f"{level * MICRO:+8.2f} uA held with {value * MICRO:+.4f} uA of error")
-    spread = float(error.max() - error.min())
     return [("spread_ua", spread * MICRO), ("peak_ua", spread / 2 * MICRO),
-            ("offset_ua", float(error.mean()) * MICRO)]
+            ("offset_ua", offset * MICRO)]
 
 
 def release(path, vdd):

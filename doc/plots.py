@@ -15,14 +15,18 @@ import measure  # noqa: E402
 UA = 1e6
 
 
+def pedestal_curve(path):
+    # the settled held errors less their mean, against the differential input, in ua
+    held = measure.samples(measure.read_table(path))
+    keep = measure.settled(held)
+    error = (held.held_diff - held.ideal_diff)[keep]
+    return held.ideal_diff[keep] * UA, (error - error.mean()) * UA
+
+
 def pedestal(runs, output):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner, path in runs:
-        held = measure.samples(measure.read_table(path))
-        keep = measure.settled(held)
-        error = (held.held_diff - held.ideal_diff)[keep]
-        axes.plot(held.ideal_diff[keep] * UA, (error - error.mean()) * UA, marker="o", markersize=3,
-                  label=corner)
+        axes.plot(*pedestal_curve(path), marker="o", markersize=3, label=corner)
     axes.axhspan(-0.1, 0.1, color="0.9", label="0.2 uA spread")
     axes.set_xlabel("differential input (uA)")
     axes.set_ylabel("held error less its mean (uA)")
@@ -101,11 +105,8 @@ def model(runs, output):
         colour = f"C{index}"
         for path, style, label in ((folder / "pedestal.dat", "-o", "transistors"),
                                    (folder / "model_pedestal" / "model_pedestal.dat", "--s", "model")):
-            held = measure.samples(measure.read_table(path))
-            keep = measure.settled(held)
-            error = (held.held_diff - held.ideal_diff)[keep]
-            axes.plot(held.ideal_diff[keep] * UA, (error - error.mean()) * UA, style, color=colour,
-                      markersize=3, linewidth=0.8, label=f"{corner}, {label}")
+            axes.plot(*pedestal_curve(path), style, color=colour, markersize=3, linewidth=0.8,
+                      label=f"{corner}, {label}")
     axes.set_xlabel("differential input (uA)")
     axes.set_ylabel("held error less its mean (uA)")
     axes.grid(True, linewidth=0.3)
