@@ -96,15 +96,14 @@ test:
 # every configuration in signoff/, whole; the limits files are included by them
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# the configurations run side by side, each into its own log, which is printed when both are done.
-# the analog one holds four short runs, so it takes two cores and the rest go to the whole circuit
+# the configurations run side by side, each into its own log, which are printed when all are done.
+# each analog one holds four runs of one bench, so it takes one core and the rest go to the whole circuit
 CORES := $(shell nproc)
-JOBS_isocash_core := 2
 
 signoff: netlists layout extracted
 	@status=0; pids=; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in isocash_core) jobs=$(JOBS_isocash_core) ;; *) jobs=$(CORES) ;; esac; \
+	  case $$name in isocash) jobs=$(CORES) ;; *) jobs=1 ;; esac; \
 	  signoff run -j $$jobs $$config > $(BUILD)/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
