@@ -24,3 +24,11 @@ iout vdd pin 10u
 rout pin vss 10meg
 cout pin vss 1p
 .ends reference
+
+* reference current that ramps with vdd, as the front end does in start-up, so the bias
+* starts from no current at all
+.subckt reference_ramp pin vdd vss
+bout vdd pin i = 10u*v(vdd, vss)/{vdd}
+rout pin vss 10meg
+cout pin vss 1p
+.ends reference_ramp

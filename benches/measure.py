@@ -1124,14 +1124,47 @@ def device_spectra(spectra):
     return devices
 
 
-def group_noise(frequency, devices, weight=None):
+def gate_devices(netlist, cell, gate):
+    # transistors drawn flat in a subcircuit, by the net on their gate, for an extracted
+    # netlist whose devices have lost their schematic names
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    names, inside, found = [], False, False
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] == cell
+            found = found or inside
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith(("x", "m")) and len(words) > 5 and "mos" in words[5]:
+            if words[2] == gate:
+                names.append(words[0])
+    if not found:
+        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    return names
+
+
+def noise_group(device, switch_keys=()):
+    if any(key in device for key in switch_keys):
+        return "s4"
+    return next((name for name, keys in NOISE_GROUPS if any(key in device for key in keys)), "frontend")
+
+
+def group_noise(frequency, devices, weight=None, switch_keys=()):
     # rms of each group, from the squared spectral densities; a group that no device name
-    # matches is left out, as s4 is in an extracted core, whose devices are renumbered
+    # matches is left out. weight is one array for every group, or a function of the group
     power = {}
     for device, density in devices.items():
-        group = next((name for name, keys in NOISE_GROUPS if any(key in device for key in keys)),
-                     "frontend")
-        psd = density ** 2 if weight is None else density ** 2 * weight
+        group = noise_group(device, switch_keys)
+        share = weight(group) if callable(weight) else weight
+        psd = density ** 2 if share is None else density ** 2 * share
         power[group] = power.get(group, 0.0) + psd_rms(frequency, psd) ** 2
     order = [name for name, _ in NOISE_GROUPS] + ["frontend"]
     return {name: math.sqrt(power[name]) for name in order if name in power}
@@ -1145,12 +1178,22 @@ def cds_weight(frequency, delay=SAMPLE_TO_READ):
     return np.where(frequency < 0.5 / delay, 2 * np.sin(np.pi * frequency * delay) ** 2, 1.0)
 
 
-def noise_terms(track, hold, gm_loop):
+# groups that are the same devices in track and in hold, so that their slow noise cancels
+# between the sampling instant and the read. the front end and s4 have no counterpart in hold
+CDS_GROUPS = ("amp", "copier", "bias")
+
+
+def noise_terms(track, hold, gm_loop, switch_keys=()):
     if not (math.isfinite(gm_loop) and gm_loop > 0):
         raise MeasureError(f"loop transconductance {gm_loop} is not positive")
-    frozen = group_noise(track["frequency"], device_spectra(track), cds_weight(track["frequency"]))
+
+    def weight(frequency, extra=1.0):
+        cds = cds_weight(frequency)
+        return lambda group: (cds if group in CDS_GROUPS else 1.0) * extra
+
+    frozen = group_noise(track["frequency"], device_spectra(track), weight(track["frequency"]), switch_keys)
     read = group_noise(hold["frequency"], device_spectra(hold),
-                       cds_weight(hold["frequency"]) * read_window_weight(hold["frequency"]))
+                       weight(hold["frequency"], read_window_weight(hold["frequency"])), switch_keys)
     terms = {f"{name}_frozen": value * gm_loop for name, value in frozen.items()}
     terms.update({f"{name}_read": value for name, value in read.items() if name != "s4"})
     return terms

@@ -25,13 +25,13 @@ def main(argv):
         state = read_values(folder / "noise_state.txt", STATE)
         terms = measure.noise_terms(measure.read_spectra(folder / "noise_track.dat"),
                                     measure.read_spectra(folder / "noise_hold.dat"),
-                                    constants["gm_loop"])
+                                    constants["gm_loop"], switch_keys())
+        if "s4_frozen" not in terms:
+            raise measure.MeasureError("no device of s4 was found, so its noise would take the "
+                                       "copier's weight")
     except (measure.MeasureError, OSError, ValueError) as error:
         print(f"noise_terms: {error}", file=sys.stderr)
         return 1
-    if "s4_frozen" not in terms:
-        print("noise_terms: no device is named as s4, as in an extracted core, so its noise is "
-              "counted in copier_frozen", file=sys.stderr)
     with open(folder / "noise.dat", "w") as handle:
         for name, value in terms.items():
             handle.write(f"{name} {value * 1e9:.6g}\n")
@@ -42,6 +42,15 @@ def main(argv):
         for name in STATE:
             print(f"{name} = {state[name]:.7g}")
     return status
+
+
+def switch_keys():
+    # an extracted core names s4 by number, so its devices are found by the gate net phi_az
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        return ()
+    names = measure.gate_devices(Path(netlist).read_text(), "csh_core", "phi_az")
+    return tuple(f"xcore.{name}." for name in names)
 
 
 def read_values(path, names):

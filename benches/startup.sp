@@ -8,7 +8,7 @@ isocash startup: supply and front end ramp up with clk2x running
 * final, at 6125 ns, so holds start at 6250 ns and the eighth sample is the one at 9750 ns
 vdd vdd 0 pwl(0 0 5u {vdd})
 xdut inp inn outp outn clk2x rst_n iref vdd 0 isocash
-xref iref vdd 0 reference
+xref iref vdd 0 reference_ramp
 
 vclk clk_unit 0 pulse(0 1 0 1n 1n 124n 250n)
 bclk clk_src 0 v = v(clk_unit)*v(vdd)

@@ -1,4 +1,5 @@
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -113,15 +114,18 @@ def test_negative_or_missing_gm_fails():
             measure.noise_terms(table, table, gm)
 
 
-def run_script(folder):
+def run_script(folder, netlist=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_NETLIST"}
+    if netlist is not None:
+        environment["SIGNOFF_NETLIST"] = str(netlist)
     return subprocess.run([sys.executable, str(ROOT / "benches" / "noise_terms.py"), str(folder)],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True, timeout=60, env=environment)
 
 
 def make_folder(folder, gm_text="gm_loop 0.001\nk_dip 1.07",
-                state_text="xcm_v 1.29\nvcs_v 2.18\npg_v 1.98"):
+                state_text="xcm_v 1.29\nvcs_v 2.18\npg_v 1.98", switch="n.xcore.xswitches.xs4a.nsg13_hv_nmos"):
     density = rc_density(FREQUENCY, 1e3, 1e-12)
-    columns = spectra(FREQUENCY, {"n.xcore.xcopier.xn1f.nsg13_hv_nmos": density})
+    columns = spectra(FREQUENCY, {"n.xcore.xcopier.xn1f.nsg13_hv_nmos": density, switch: 1e-3 * density})
     write_spectra(folder / "noise_track.dat", FREQUENCY, columns)
     write_spectra(folder / "noise_hold.dat", FREQUENCY, columns)
     (folder / "noise_gm.txt").write_text(gm_text + "\n")
@@ -168,3 +172,57 @@ def test_script_fails_on_bad_input(tmp_path, damage):
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert " = " not in done.stdout
+
+
+# slow noise, a 1 khz rc: the sampling instant and the read 200 ns later see the same value
+SLOW = rc_density(FREQUENCY, 1e9, 1.6e-13)
+
+
+def test_slow_noise_cancels_only_for_devices_present_in_hold():
+    table = spectra(FREQUENCY, {"n.xcore.xcopier.xn1f.nsg13_hv_nmos": SLOW,
+                                "n.xcore.xswitches.xs4a.nsg13_hv_nmos": 0.5 * SLOW,
+                                "r.xfep.rout": 0.25 * SLOW})
+    table["frequency"] = FREQUENCY
+    whole = measure.psd_rms(FREQUENCY, SLOW ** 2)
+    terms = measure.noise_terms(table, table, 1.0)
+    assert terms["copier_frozen"] < 0.1 * whole
+    assert terms["s4_frozen"] == pytest.approx(0.5 * whole, rel=0.01)
+    assert terms["frontend_frozen"] == pytest.approx(0.25 * whole, rel=0.01)
+    assert "s4_read" not in terms
+
+
+def test_switch_found_by_its_gate_net_in_a_flat_netlist():
+    netlist = """* extracted
+.subckt other a b
+X1 a phi_az b vss sg13_hv_nmos w=1u l=1u
+.ends
+.subckt csh_core dip din dop don phi_az vss
+X41 dop phi_az din vss sg13_hv_nmos w=2e-06 l=0.45u
+X7 don phi_s
++ dip vss sg13_hv_nmos w=2e-06 l=0.45u
+X67 don phi_az
++ dip vss sg13_hv_nmos w=2e-06 l=0.45u
+X5 dip phi_az cap_cmim l=1u w=1u
+.ends
+"""
+    assert measure.gate_devices(netlist, "csh_core", "phi_az") == ["x41", "x67"]
+    assert measure.gate_devices(netlist, "csh_core", "phi_s") == ["x7"]
+    with pytest.raises(measure.MeasureError):
+        measure.gate_devices(netlist, "dcfa_amp", "phi_az")
+    # an extracted switch takes the s4 group, a device of another gate stays in the copier
+    devices = {"n.xcore.x41.nsg13_hv_nmos": SLOW, "n.xcore.x7.nsg13_hv_nmos": SLOW}
+    groups = measure.group_noise(FREQUENCY, devices, switch_keys=("xcore.x41.",))
+    assert set(groups) == {"s4", "copier"}
+
+
+def test_script_takes_s4_from_the_netlist(tmp_path):
+    make_folder(tmp_path, switch="n.xcore.x41.nsg13_hv_nmos")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt csh_core dip din phi_az vss\nX41 dip phi_az din vss sg13_hv_nmos w=2u l=0.45u\n.ends\n")
+    done = run_script(tmp_path, netlist)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(figures["s4_frozen_na"]) == pytest.approx(1e-3 * 1e-3 * math.sqrt(KT / 1e-12) * 1e9, rel=0.02)
+    # without the netlist the numbered switch has no group of its own, which fails
+    assert run_script(tmp_path).returncode != 0
+    assert run_script(tmp_path, tmp_path / "missing.spice").returncode != 0
