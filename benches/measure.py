@@ -318,6 +318,24 @@ def pedestal(held, minimum=17):
     return float(np.max(error) - np.min(error)), float(np.mean(error))
 
 
+def common_mode_rejection(held, minimum=9):
+    # the change of the differential held error as the input common mode moves, at each
+    # differential level; the worst level and its change
+    mask = settled_only(held, minimum)
+    error = held_error(held)[mask]
+    differential = held.ideal_diff[mask]
+    common = (held.ideal_p + held.ideal_n)[mask] / 2
+    changes = {}
+    for key in np.unique(np.round(differential / SETTLE_TOLERANCE)):
+        inside = np.round(differential / SETTLE_TOLERANCE) == key
+        if np.unique(np.round(common[inside] / SETTLE_TOLERANCE)).size < 2:
+            raise MeasureError(f"{differential[inside][0] / 1e-6:+.3f} uA differential is held at one "
+                               f"common mode only")
+        changes[float(differential[inside][0])] = float(np.max(error[inside]) - np.min(error[inside]))
+    worst = max(changes, key=changes.get)
+    return changes[worst], worst, changes
+
+
 @dataclass(frozen=True)
 class Step:
     start: float

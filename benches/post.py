@@ -36,6 +36,21 @@ def pedestal(path, vdd):
     return [("spread_ua", spread * MICRO), ("offset_ua", offset * MICRO)]
 
 
+def cm_rejection(path, vdd):
+    table = measure.read_table(path)
+    samples = held(path, vdd)
+    change, worst, changes = measure.common_mode_rejection(samples)
+    for level, value in changes.items():
+        note(f"{level * MICRO:+8.2f} uA differential: held error moves by {value * MICRO:.4f} uA "
+             f"over the common mode")
+    time, vinp, vinn, vdump = measure.columns(table, ("time", "vinp", "vinn", "vdump"))
+    after = time >= samples.instants[0]
+    pins = np.concatenate((vinp[after], vinn[after]))
+    return [("error_ua", change * MICRO), ("worst_diff_ua", worst * MICRO),
+            ("vpin_min", pins.min()), ("vpin_max", pins.max()),
+            ("vdump_min", vdump[after].min()), ("vdump_max", vdump[after].max())]
+
+
 def dcfa(path, vdd):
     samples = held(path, vdd)
     spread, offset = measure.pedestal(samples)
@@ -236,6 +251,7 @@ BENCHES = {
     "headroom": headroom,
     "clock_gaps": clock_gaps,
     "dcfa": dcfa,
+    "cm_rejection": cm_rejection,
     "release": release,
     "supply_step": supply_step,
     "bias_op": bias_op,

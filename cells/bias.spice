@@ -19,8 +19,9 @@ xnm5 vgp iref vss vss sg13_hv_nmos w=4u l=2u
 * pmos master and sources
 xpm pm pm vdd vdd sg13_hv_pmos w=8u l=2u
 xpo1 nnc pm vdd vdd sg13_hv_pmos w=8u l=2u
-xpo3a vxref pm vdd vdd sg13_hv_pmos w=8u l=2u
-xpo3b vxref pm vdd vdd sg13_hv_pmos w=8u l=2u
+xpo3 vxref pm vdd vdd sg13_hv_pmos w=8u l=2u
+* source of the push side's replica, whose 10 ua also ends in vxref
+xpo7 vgn pm vdd vdd sg13_hv_pmos w=8u l=2u
 xpo4 vcsref pm vdd vdd sg13_hv_pmos w=8u l=2u
 xpo5 ibamp pm vdd vdd sg13_hv_pmos w=8u l=2u
 xpo6 vcm_amp pm vdd vdd sg13_hv_pmos w=8u l=2u
@@ -37,18 +38,17 @@ xp3cas vbtail vbp p3rep vdd sg13_hv_pmos w=5u l=2u
 * j source cascode gate, sets about 0.7 v across p1
 xpbp vbp vbp vdd vdd sg13_hv_pmos w=0.6u l=2u
 
-* x reference, 10 ua of the 20 ua, the rest runs through the follower's replica
+* x reference, 10 ua of the 20 ua, the rest runs through the pull side's replica
 xxref vxref vxref vss vss sg13_hv_nmos w=1.2u l=2u
 xsfrep vxref vgp vgp vxref sg13_hv_pmos w=20u l=0.5u ng=2
+* replica of the push side, its 10 ua flows into vxref from its own source
+xnfrep vgn vgn vxref vss sg13_hv_nmos w=8u l=0.5u
 
-* dump follower, pmos so that it sinks without limit and x cannot latch high in reset
-* 5 x the replica at 50 ua, weak inversion keeps its rise small when it sinks j
+* dump, a push-pull pair of followers at 5 x their replicas, 50 ua through both at rest.
+* the pmos side sinks without limit, so x cannot latch high in reset, and the nmos side
+* sources the pins' current when the input common mode is negative
 xsf vss vgp vdump vdump sg13_hv_pmos w=100u l=0.5u ng=10
-xpd1 vdump pm vdd vdd sg13_hv_pmos w=8u l=2u
-xpd2 vdump pm vdd vdd sg13_hv_pmos w=8u l=2u
-xpd3 vdump pm vdd vdd sg13_hv_pmos w=8u l=2u
-xpd4 vdump pm vdd vdd sg13_hv_pmos w=8u l=2u
-xpd5 vdump pm vdd vdd sg13_hv_pmos w=8u l=2u
+xnf vdd vgn vdump vss sg13_hv_nmos w=40u l=0.5u ng=4
 
 * vcs reference, p4 and n3 replicas at 1/8
 xp4rep n3rep vxref vcsref vcsref sg13_hv_pmos w=10u l=1u

@@ -28,10 +28,18 @@ BANDS = [
     [("centroid", ["xn1f", "xn1r", "xn3r", "xn3f"]), ("centroid", ["xp4f", "xp4r"])],
 ]
 
-# capacitor array above the bands: rows from the bottom up, each given as its left half, which is
-# mirrored into the right half; the side capacitor fills one column at each end
+# capacitor array above the bands: rows from the bottom up, each given as its left half. the
+# right half is the left one mirrored with f and r exchanged, so the side capacitor, one column at
+# each end, sits beside c1 on the left and c2 on the right and couples equally to dip and din
 CAP_ROWS = [["xc1", "xc2", "xc4", "xc3"], ["xca", "xcb", "xcb", "xca"]]
+CAP_PARTNER = {"xc1": "xc2", "xc2": "xc1", "xc3": "xc4", "xc4": "xc3", "xca": "xcb", "xcb": "xca"}
 CAP_SIDE = "xccm"
+
+# tracks of the channel under the array, from the bottom up. dip and din sit in the middle
+# with va and vb, then dop and don, mirrored about them, and the common-mode nets pg and cmt
+# lie beyond vss, because a track that runs beside only one of dip and din puts the input's
+# common mode into the held value
+CHANNEL_ORDER = ["pg", "cmt", "vss", "dop", "va", "dip", "din", "vb", "don"]
 
 SUPPLIES = ["vss", "vdd"]
 
@@ -340,7 +348,7 @@ def draw(devices, ports):
                     router.connect(("gate", index), slot["gate"], slot["x"] + (gates[0][0] + gates[-1][1]) // 2)
 
     # capacitor array, x first
-    row_names = [row + row[::-1] for row in CAP_ROWS]
+    row_names = [row + [CAP_PARTNER[name] for name in row[::-1]] for row in CAP_ROWS]
     columns = len(row_names[0])
     if any(len(r) != columns for r in row_names):
         fail("capacitor rows differ in length")
@@ -484,7 +492,10 @@ def draw(devices, ports):
         y = top_tie + TIE + BAND_GAP
 
     # channel under the capacitors
-    channel_slot, channel_count = pack(router, "channel")
+    channel_nets = router.nets_in("channel")
+    if sorted(channel_nets) != sorted(CHANNEL_ORDER):
+        fail(f"the channel holds {', '.join(channel_nets)}, its order names {', '.join(CHANNEL_ORDER)}")
+    channel_slot, channel_count = {net: k for k, net in enumerate(CHANNEL_ORDER)}, len(CHANNEL_ORDER)
     channel_y = {net: y + TRACK // 2 + k * PITCH for net, k in channel_slot.items()}
     for net, ty in channel_y.items():
         draw_track(core, router.tracks[("channel", net)]["xs"], ty)
