@@ -1,30 +1,32 @@
 .subckt bias iref vbp vbcm vbtail vcsref vdump vcm_amp ibamp vdd vss
 
+* mirrors in two fingers each, so that every ratio is drawn as a common-centroid group
+
 * reference diode, one stage so the pin stays near 0.9 v
-xnref iref iref vss vss sg13_hv_nmos w=4u l=2u
+xnref iref iref vss vss sg13_hv_nmos w=4u l=2u ng=2
 
 * master sink, left without a cascode so that the bias has no zero-current state
-xnm0 pm iref vss vss sg13_hv_nmos w=4u l=2u
+xnm0 pm iref vss vss sg13_hv_nmos w=4u l=2u ng=2
 
 * nmos sinks, cascoded
-xnm1 nm1 iref vss vss sg13_hv_nmos w=4u l=2u
-xnm1c vbcm nnc nm1 vss sg13_hv_nmos w=4u l=1u
-xnm2 nm2 iref vss vss sg13_hv_nmos w=4u l=2u
-xnm2c vbtail nnc nm2 vss sg13_hv_nmos w=4u l=1u
-xnm3 nm3 iref vss vss sg13_hv_nmos w=4u l=2u
-xnm3c vbp nnc nm3 vss sg13_hv_nmos w=4u l=1u
+xnm1 nm1 iref vss vss sg13_hv_nmos w=4u l=2u ng=2
+xnm1c vbcm nnc nm1 vss sg13_hv_nmos w=4u l=1u ng=2
+xnm2 nm2 iref vss vss sg13_hv_nmos w=4u l=2u ng=2
+xnm2c vbtail nnc nm2 vss sg13_hv_nmos w=4u l=1u ng=2
+xnm3 nm3 iref vss vss sg13_hv_nmos w=4u l=2u ng=2
+xnm3c vbp nnc nm3 vss sg13_hv_nmos w=4u l=1u ng=2
 * sink of the dump follower's replica
-xnm5 vgp iref vss vss sg13_hv_nmos w=4u l=2u
+xnm5 vgp iref vss vss sg13_hv_nmos w=4u l=2u ng=2
 
 * pmos master and sources
-xpm pm pm vdd vdd sg13_hv_pmos w=8u l=2u
-xpo1 nnc pm vdd vdd sg13_hv_pmos w=8u l=2u
-xpo3 vxref pm vdd vdd sg13_hv_pmos w=8u l=2u
+xpm pm pm vdd vdd sg13_hv_pmos w=8u l=2u ng=2
+xpo1 nnc pm vdd vdd sg13_hv_pmos w=8u l=2u ng=2
+xpo3 vxref pm vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 * source of the push side's replica, whose 10 ua also ends in vxref
-xpo7 vgn pm vdd vdd sg13_hv_pmos w=8u l=2u
-xpo4 vcsref pm vdd vdd sg13_hv_pmos w=8u l=2u
-xpo5 ibamp pm vdd vdd sg13_hv_pmos w=8u l=2u
-xpo6 vcm_amp pm vdd vdd sg13_hv_pmos w=8u l=2u
+xpo7 vgn pm vdd vdd sg13_hv_pmos w=8u l=2u ng=2
+xpo4 vcsref pm vdd vdd sg13_hv_pmos w=8u l=2u ng=2
+xpo5 ibamp pm vdd vdd sg13_hv_pmos w=8u l=2u ng=2
+xpo6 vcm_amp pm vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 
 * cascode gate of the sinks, quarter width for one vdsat of headroom
 xnnc nnc nnc vss vss sg13_hv_nmos w=1u l=2u

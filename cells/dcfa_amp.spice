@@ -35,13 +35,13 @@ xm17 boost_p vbp vdd vdd sg13_hv_pmos w=0.8u l=1.5u ; 0.5 uA, 1/10 of bias diode
 xm18 boost_n vbp vdd vdd sg13_hv_pmos w=0.8u l=1.5u ; 0.5 uA, 1/10 of bias diode
 
 * common-mode feedback
-xmc1 cms1 vbp vdd vdd sg13_hv_pmos w=32u l=1.5u ; 20 uA tail, the sense nodes' poles sit well above the cm crossover
-xmc2 cms2 vbp vdd vdd sg13_hv_pmos w=32u l=1.5u ; 20 uA tail, as xmc1
+xmc1 cms1 vbp vdd vdd sg13_hv_pmos w=32u l=1.5u ng=4 ; 20 uA tail, the sense nodes' poles sit well above the cm crossover
+xmc2 cms2 vbp vdd vdd sg13_hv_pmos w=32u l=1.5u ng=4 ; 20 uA tail, as xmc1
 xmc3 cmx dop cms1 cms1 sg13_hv_pmos w=10u l=1u ng=2 ; sense pair
 xmc4 vcmfb vcm_amp cms1 cms1 sg13_hv_pmos w=10u l=1u ng=2 ; sense pair
 xmc5 cmx don cms2 cms2 sg13_hv_pmos w=10u l=1u ng=2 ; sense pair
 xmc6 vcmfb vcm_amp cms2 cms2 sg13_hv_pmos w=10u l=1u ng=2 ; sense pair
-xmc7 vcmfb vcmfb vss vss sg13_hv_nmos w=13.6u l=2u ; sinks at 0.88x, low ratio keeps the cm crossover near 13 mhz
-xmc8 cmx cmx vss vss sg13_hv_nmos w=13.6u l=2u ; balances sense pair vds
+xmc7 vcmfb vcmfb vss vss sg13_hv_nmos w=13.6u l=2u ng=2 ; sinks at 0.88x, low ratio keeps the cm crossover near 13 mhz
+xmc8 cmx cmx vss vss sg13_hv_nmos w=13.6u l=2u ng=2 ; balances sense pair vds
 
 .ends dcfa_amp
