@@ -28,32 +28,43 @@ $(BUILD)/cells/%.spice: $$($$*_parts) cells/%.wires
 	grep -q '^cw_' $@.tmp
 	mv $@.tmp $@
 
-# the drawn core; the kit's PCells come from its own python folder
+# the drawn blocks, one script each on the shared drawing module; the kit's PCells come from its
+# own python folder
 PYTHON_EXE ?= python3
-layout: $(BUILD)/layout/csh_core.gds
+DRAWN := csh_core dcfa_amp bias clkgen
+GDS := $(DRAWN:%=$(BUILD)/layout/%.gds)
+PEX := $(DRAWN:%=$(BUILD)/layout/%.pex.spice)
 
-$(BUILD)/layout/csh_core.gds: layout/csh_core.py $(csh_core_parts)
-	$(PYTHON_EXE) layout/csh_core.py $@ cells
+layout: $(GDS)
+
+$(BUILD)/layout/%.gds: layout/%.py layout/block.py $$($$*_parts)
+	$(PYTHON_EXE) layout/$*.py $@ cells
 
 # magic's extraction, through signoff, with the fingers of each device merged into one instance.
-# signoff extract refuses a configuration whose own extraction is still missing, so it reads a
-# copy without that key
-extracted: $(BUILD)/layout/csh_core.pex.spice
+# signoff extract refuses a configuration whose own extractions are still missing, so it reads a
+# copy without those keys, one copy for each block so that they may run side by side
+extracted: $(PEX)
 
-$(BUILD)/layout/csh_core.pex.spice: $(BUILD)/layout/csh_core.gds layout/merge_fingers.py signoff/isocash_core.toml
+$(BUILD)/layout/%.pex.spice: $(BUILD)/layout/%.gds layout/merge_fingers.py signoff/isocash_core.toml | $(GDS)
 	@mkdir -p $(@D)
-	grep -v '^extracted = ' signoff/isocash_core.toml > $(BUILD)/layout/magic.toml
-	signoff extract $(BUILD)/layout/magic.toml csh_core
-	python3 layout/merge_fingers.py $(BUILD)/extracted/csh_core.spice $@
+	grep -v '^extracted = ' signoff/isocash_core.toml > $(BUILD)/layout/magic_$*.toml
+	signoff extract $(BUILD)/layout/magic_$*.toml $*
+	python3 layout/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
-# doc/layout.png, committed, drawn from the GDS by layout/picture.py
-picture: $(BUILD)/layout/csh_core.gds
-	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/layout.png \
-	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+# doc/layout_BLOCK.png, committed, drawn from each GDS by layout/picture.py
+picture: $(GDS)
+	@for block in $(DRAWN); do \
+	  klayout -zz -r layout/picture.py -rd gds=$(BUILD)/layout/$$block.gds -rd png=doc/layout_$$block.png \
+	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp || exit 1; done
 
-# the project's own measurement of LU.b and the wide-metal spacing on the core
-rules: $(BUILD)/layout/csh_core.gds
-	python3 layout/rules.py $<
+# the project's own measurement of LU.b and the wide-metal spacing on every drawn block
+rules: $(GDS)
+	@for gds in $(GDS); do python3 layout/rules.py $$gds || exit 1; done
+
+# the mirrored couplings to dip and din and to va and vb in the extracted core (README, layout)
+.PHONY: coupling
+coupling: $(BUILD)/layout/csh_core.pex.spice
+	python3 layout/coupling.py $<
 
 # the core with the switches cut off x, for the loop-gain probe between x and s1. its parts
 # come along, because a deck that does not instantiate csh_core is not given them

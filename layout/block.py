@@ -35,6 +35,12 @@ class Plan:
     # tracks of the channel under the array from the bottom up, or packed when empty
     channel_order: list = field(default_factory=list)
     supplies: list = field(default_factory=lambda: ["vss", "vdd"])
+    # devices of nested subcircuits are named by their path (xoaz/xnya) where the same name
+    # appears in more than one subcircuit
+    full_names: bool = False
+    # groups of ports whose columns must leave the bottom edge in this order, left to right,
+    # each group's ports in any order among themselves
+    port_groups: list = field(default_factory=list)
 
 
 PLAN = None
@@ -143,6 +149,8 @@ def flatten(subckts, name, nets, prefix, devices):
         if model in subckts:
             flatten(subckts, model, pins, prefix + instance + "/", devices)
         elif model in MODELS:
+            if PLAN.full_names:
+                instance = prefix + instance
             if instance in devices:
                 fail(f"{instance}: the name is used twice")
             kind = MODELS[model]
@@ -559,7 +567,18 @@ def draw(devices, ports):
         core.box("Metal3.pin", x - SUPPLY_COLUMN // 2, bottom - 200, x + SUPPLY_COLUMN // 2, bottom + 400)
         core.label("Metal3.text", x, bottom, net)
 
+    check_port_order(router.columns)
     return core, (left, bottom, right, array_top)
+
+
+def check_port_order(columns):
+    missing = [net for group in PLAN.port_groups for net in group if net not in columns]
+    if missing:
+        fail("the port order names nets without a column: " + ", ".join(missing))
+    spans = [(min(columns[n] for n in group), max(columns[n] for n in group), group) for group in PLAN.port_groups]
+    for (_, end, group), (start, _, after) in zip(spans, spans[1:]):
+        if end >= start:
+            fail(f"ports {', '.join(group)} do not all leave left of {', '.join(after)}")
 
 
 def pack(router, region):
