@@ -230,3 +230,9 @@ review-release: netlists
 # the behavioural model against its own transistor pedestal at every corner
 model: netlists
 	$(SIM) model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out $(BUILD)/signoff/model
+
+# one changed value of the front end's resistance, which is a parameter of the model: its
+# block bench measures it, and the model's and the transistors' slopes are printed side by side
+.PHONY: model-frontend
+model-frontend: netlists
+	$(SIM) model --corner tt --at frontend_r=1meg --out $(BUILD)/signoff/model_frontend

@@ -1,3 +1,8 @@
+* the front end's output resistance and the converter's voltage, which a run can move with
+* signoff sim --at frontend_r=... or converter_v=...
+.param frontend_r = 10meg
+.param converter_v = 1.2
+
 * front end, one side: 1 v on wave is 1 ua into the pin
 * its output stage has a compliance of 0.3 v beyond either supply, outside which the current
 * folds back smoothly. the kit's antenna diodes first clamped the pin and stalled ngspice's
@@ -6,13 +11,13 @@
 bsig vss pin i = 1u*v(wave)*(v(wave) > 0
 + ? 0.5*(1 + tanh((v(vdd) + 0.3 - v(pin))/0.05))
 + : 0.5*(1 + tanh((v(pin) - v(vss) + 0.3)/0.05)))
-rout pin vss 10meg
+rout pin vss {frontend_r}
 cout pin vss 2p
 .ends frontend
 
 * column converter input, one side
 .subckt converter pin vss
-vsense sense vss 1.2
+vsense sense vss {converter_v}
 rsense sense meter 200
 vmeter meter pin 0
 cin pin vss 1p

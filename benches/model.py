@@ -23,7 +23,7 @@ BLOCK_DECKS = ("model_blocks.sp", "noise.sp")
 PEDESTAL_DECK = "pedestal.sp"
 MODEL_SOURCES = (ROOT / "model" / "isocash_tb.sv", ROOT / "model" / "isocash.sv")
 BLOCK_VALUES = ("gm_loop_s", "pin_track_v_per_a", "x_track_v_per_a", "r_frontend_ohm",
-                "c_phi_s_track_f", "x_read_v_per_a", "r_x_p_ohm", "r_x_n_ohm", "c_phi_s_hold_f")
+                "c_phi_s_track_f", "x_read_v_per_a", "r_x_ohm", "c_phi_s_hold_f")
 LEVELS = 17
 SNDR_SAMPLES = 4096
 # the held level that the loop's own slew moves between, the copier's class-A range 2J
@@ -114,8 +114,7 @@ def parameters(folder):
 
     noise = noise_parameters(folder)
     result = {
-        "r_x_p_ohm": values["r_x_p_ohm"],
-        "r_x_n_ohm": values["r_x_n_ohm"],
+        "r_x_ohm": values["r_x_ohm"],
         "swing_x_v_per_ua": values["x_read_v_per_a"] / MICRO - x_track,
         "r_frontend_ohm": values["r_frontend_ohm"],
         "swing_pin_v_per_ua": values["pin_track_v_per_a"] / MICRO,
@@ -148,7 +147,7 @@ def noise_parameters(folder):
 
 def gain_error(values):
     # the model's own equation, in ua per ua, for the printout
-    x = values["swing_x_v_per_ua"] / 2 * (1 / values["r_x_p_ohm"] + 1 / values["r_x_n_ohm"])
+    x = values["swing_x_v_per_ua"] / values["r_x_ohm"]
     frontend = -values["swing_pin_v_per_ua"] / values["r_frontend_ohm"]
     s1 = values["gm_loop_s"] * values["q_s1_c_per_ua"] / (values["c_va_f"]
                                                           * values["dcfa_attenuation"])
@@ -221,6 +220,37 @@ def agreement(first, second, tolerance=LEVEL_TOLERANCE):
     return float(np.max(np.abs(gap)))
 
 
+def straight_line_gain(curve):
+    # slope of the least-squares line through a pedestal curve, in ua of error per ua of input
+    levels_, errors = (np.asarray(value, dtype=float) for value in curve)
+    if levels_.ndim != 1 or levels_.size < 3 or levels_.shape != errors.shape:
+        raise measure.MeasureError("a pedestal curve needs 3 levels or more, each with its error")
+    if not (np.all(np.isfinite(levels_)) and np.all(np.isfinite(errors))):
+        raise measure.MeasureError("a pedestal curve is not finite")
+    if np.ptp(levels_) <= LEVEL_TOLERANCE:
+        raise measure.MeasureError("a pedestal curve has a single level")
+    return float(np.polyfit(levels_, errors, 1)[0])
+
+
+def gain_ratio(model_gain, transistor_gain):
+    # the model's straight-line gain error over the transistors'; a transistor slope that is
+    # nil or not finite leaves nothing to compare with
+    if not (math.isfinite(model_gain) and math.isfinite(transistor_gain)):
+        raise measure.MeasureError("a straight-line gain error is not finite")
+    if transistor_gain == 0:
+        raise measure.MeasureError("the transistors' straight-line gain error is zero")
+    return model_gain / transistor_gain
+
+
+def static_curve(path):
+    # the block bench's static transfer: held current against the level, both in ua
+    table = measure.read_table(path, first="level_ua")
+    level, held = measure.columns(table, ("level_ua", "held_ua"))
+    if level.size != LEVELS:
+        raise measure.MeasureError(f"the static transfer has {level.size} levels, {LEVELS} needed")
+    return level / MICRO, (held - level) / MICRO
+
+
 def sndr(record, cycles=None):
     # signal bin against every other bin but dc, for a coherent record without a window
     record = np.asarray(record, dtype=float)
@@ -261,15 +291,21 @@ def figures(folder, vdd):
     note(f"gain error terms in ppm: x {terms['x'] * 1e6:.4g}, front end {terms['frontend'] * 1e6:.4g}, "
          f"s1 {terms['s1'] * 1e6:.4g}")
     model_spread = float(np.ptp(model_curve[1]))
+    model_gain = straight_line_gain(model_curve)
+    transistor_gain = straight_line_gain(transistor_curve)
+    static_gain = straight_line_gain(static_curve(folder / "model_static.txt"))
     return [
         ("agreement_ua", agreement(model_curve, transistor_curve) * MICRO),
+        ("gain_ratio", gain_ratio(model_gain, transistor_gain)),
+        ("model_gain_ppm", model_gain * 1e6),
+        ("transistor_gain_ppm", transistor_gain * 1e6),
+        ("static_gain_ppm", static_gain * 1e6),
         ("sndr_db", sndr_db),
         ("model_spread_ua", model_spread * MICRO),
         ("spread_ua", float(np.ptp(transistor_curve[1])) * MICRO),
         ("offset_ua", float(np.mean(transistor_curve[1])) * MICRO),
         ("gain_error_ppm", sum(terms.values()) * 1e6),
-        ("r_x_p_mohm", values["r_x_p_ohm"] / 1e6),
-        ("r_x_n_mohm", values["r_x_n_ohm"] / 1e6),
+        ("r_x_mohm", values["r_x_ohm"] / 1e6),
         ("swing_x_mv_per_ua", values["swing_x_v_per_ua"] * 1e3),
         ("r_frontend_mohm", values["r_frontend_ohm"] / 1e6),
         ("swing_pin_mv_per_ua", values["swing_pin_v_per_ua"] * 1e3),

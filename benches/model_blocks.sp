@@ -9,8 +9,8 @@ isocash model_blocks: parameters of the behavioural model from static track and 
 * track: 1 a of differential current into the pins gives the loop transconductance from
 * v(va,vb), the pins' and x's own differential voltage, and the closed loop's response at the
 * gates of the memory pair (d3r - d3f).
-* hold: the held current's own x voltage, the resistance at x of each side from its
-* converter, and the dcfa loop driven by a differential current into va and vb.
+* hold: the held current's own x voltage, the static resistance at x from both converters
+* together, and the dcfa loop driven by a differential current into va and vb.
 * both: the capacitance of the phi_s line, whose difference is the channel of s1.
 
 .include ../cells/isocash.spice
@@ -52,11 +52,11 @@ xfetest fetest wzero vdd 0 frontend
 vwzero wzero 0 0
 
 * converters as in the column, with their sources reachable by the control
-vsensep sensep 0 dc 1.2 ac 0
+vsensep sensep 0 dc {converter_v} ac 0
 rsensep sensep meterp 200
 vmeterp meterp outp 0
 cinp outp 0 1p
-vsensen sensen 0 dc 1.2 ac 0
+vsensen sensen 0 dc {converter_v} ac 0
 rsensen sensen metern 200
 vmetern metern outn 0
 cinn outn 0 1p
@@ -74,6 +74,10 @@ rkeepn din keepn 1g
 * differential drives, each switched on by the control
 iacip 0 inp dc 0 ac 0
 iacin 0 inn dc 0 ac 0 180
+* a dc differential input of v(sweep) ua, for the track state across full scale
+vsweep sweep 0 0
+gsweepp 0 inp sweep 0 0.5u
+gsweepn inn 0 sweep 0 0.5u
 iacp 0 xcore.va dc 0 ac 0
 iacn 0 xcore.vb dc 0 ac 0 180
 
@@ -94,6 +98,49 @@ alter vkeepn dc = v(din)
 alter vservokeep dc = v(error)
 let xcm = (v(xcore.xf) + v(xcore.xr))/2
 echo "track state, x common mode $&xcm, vcs $&v(xcore.vcs)"
+
+* static transfer: at each of the pedestal's 17 levels the track state's operating point, then
+* the hold state's with va, vb, dip and din kept at their track values. it holds the front end's
+* loss and the currents that x's move from track to hold takes, at full size, but no charge of
+* a switch and no settling
+echo "level_ua held_ua" > model_static.txt
+foreach level -200 -175 -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150 175 200
+  alter vsweep dc = $level
+  alter vservoon dc = 1
+  alter vaz dc = $supply
+  alter vps dc = $supply
+  alter vpt dc = $supply
+  alter vph dc = 0
+  alter vpd dc = 0
+  op
+  alter vkeepa dc = v(xcore.va)
+  alter vkeepb dc = v(xcore.vb)
+  alter vkeepp dc = v(dip)
+  alter vkeepn dc = v(din)
+  alter vservokeep dc = v(error)
+  alter vservoon dc = 0
+  alter vaz dc = 0
+  alter vps dc = 0
+  alter vpt dc = 0
+  alter vph dc = $supply
+  alter vpd dc = $supply
+  op
+  let held_ua = (i(vmeterp) - i(vmetern))*1e6
+  echo "$level $&held_ua" >> model_static.txt
+end
+alter vsweep dc = 0
+alter vservoon dc = 1
+alter vaz dc = $supply
+alter vps dc = $supply
+alter vpt dc = $supply
+alter vph dc = 0
+alter vpd dc = 0
+op
+alter vkeepa dc = v(xcore.va)
+alter vkeepb dc = v(xcore.vb)
+alter vkeepp dc = v(dip)
+alter vkeepn dc = v(din)
+alter vservokeep dc = v(error)
 
 alter iacip acmag = 0.5
 alter iacin acmag = 0.5
@@ -132,6 +179,8 @@ alter vph dc = $supply
 alter vpd dc = $supply
 op
 echo "hold state, va $&v(xcore.va), x $&v(xcore.xf), outp $&v(outp)"
+let sense_dc = v(sensep)
+set sense_dc = "$&sense_dc"
 
 alter iacp acmag = 1
 alter iacn acmag = 1
@@ -149,17 +198,31 @@ wrdata model_dcfa.dat v_re v_im d_re d_im o_re o_im
 alter iacp acmag = 0
 alter iacn acmag = 0
 
-* resistance at x of each side, through its own converter
-alter vsensep acmag = 1
-ac lin 1 1k 1k
-let r_x_p = 1/real(i(vmeterp)/v(xcore.xf))
-echo "r_x_p_ohm $&r_x_p" >> model_blocks.txt
-alter vsensep acmag = 0
-alter vsensen acmag = 1
-ac lin 1 1k 1k
-let r_x_n = 1/real(i(vmetern)/v(xcore.xr))
-echo "r_x_n_ohm $&r_x_n" >> model_blocks.txt
-alter vsensen acmag = 0
+* static resistance at x, from two operating points with both converters moved together by
+* 50 mv in opposite directions, so that what one side does to the other is in the figure.
+* va, vb, dip and din keep their track values through the bench resistors, as the held charge
+* keeps them; at 1 hz to 1 mhz the same drive reads about -20 mohm at tt, because x's wiring
+* couples to va and vb and the dcfa loop, and that path is not taken as a resistance
+* each operating point is a plot of its own, so the figures pass between them as variables
+let sense_up = $sense_dc + 0.025
+let sense_down = $sense_dc - 0.025
+set sense_up = "$&sense_up"
+set sense_down = "$&sense_down"
+alter vsensep dc = $sense_up
+alter vsensen dc = $sense_down
+op
+let x_up = v(xcore.xf) - v(xcore.xr)
+let i_up = i(vmeterp) - i(vmetern)
+set x_up = "$&x_up"
+set i_up = "$&i_up"
+alter vsensep dc = $sense_down
+alter vsensen dc = $sense_up
+op
+let r_x = ($x_up - (v(xcore.xf) - v(xcore.xr)))/($i_up - (i(vmeterp) - i(vmetern)))
+echo "r_x_ohm $&r_x" >> model_blocks.txt
+alter vsensep dc = $sense_dc
+alter vsensen dc = $sense_dc
+op
 
 alter vps acmag = 1
 ac lin 1 1meg 1meg

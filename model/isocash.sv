@@ -2,9 +2,8 @@
 
 // held current against the differential input at the opening of s4 (phi_az falling)
 module isocash #(
-    // resistance at x in hold, outp and outn side
-    parameter real r_x_p_ohm = 1.0e30,
-    parameter real r_x_n_ohm = 1.0e30,
+    // differential resistance at x in hold, both sides moved together
+    parameter real r_x_ohm = 1.0e30,
     // differential x from track to the read window, per ua of differential input
     parameter real swing_x_v_per_ua = 0.0,
     // front end's output resistance and the pins' differential voltage in track
@@ -40,7 +39,7 @@ module isocash #(
     localparam real micro = 1.0e-6;
 
     // held error terms, each in ua per ua of input
-    localparam real gain_x = swing_x_v_per_ua / 2.0 * (1.0 / r_x_p_ohm + 1.0 / r_x_n_ohm) / micro;
+    localparam real gain_x = swing_x_v_per_ua / r_x_ohm / micro;
     localparam real gain_frontend = -swing_pin_v_per_ua / r_frontend_ohm / micro;
     localparam real gain_s1 = gm_loop_s * q_s1_c_per_ua / (c_va_f * dcfa_attenuation) / micro;
     localparam real gain_error = gain_x + gain_frontend + gain_s1;

@@ -144,11 +144,11 @@ def test_dcfa_terms_reject_a_sweep_that_misses_the_read():
 
 
 def test_gain_error_terms_of_known_parameters():
-    values = {"swing_x_v_per_ua": -1.2e-3, "r_x_p_ohm": 100e6, "r_x_n_ohm": 300e6,
+    values = {"swing_x_v_per_ua": -1.2e-3, "r_x_ohm": 150e6,
               "swing_pin_v_per_ua": 1.5e-3, "r_frontend_ohm": 10e6, "gm_loop_s": 1e-3,
               "q_s1_c_per_ua": 1e-18, "c_va_f": 1e-12, "dcfa_attenuation": 100.0}
     terms = model.gain_error(values)
-    assert terms["x"] == pytest.approx(-1.2e-3 / 2 * (1 / 100e6 + 1 / 300e6) * 1e6)
+    assert terms["x"] == pytest.approx(-8e-6)
     assert terms["frontend"] == pytest.approx(-1.5e-4)
     assert terms["s1"] == pytest.approx(1e-5)
 
@@ -223,3 +223,34 @@ def test_bench_fails_without_its_folder(tmp_path, monkeypatch):
     assert model.main(["model.py"]) == 1
     assert model.main(["model.py", str(tmp_path / "none")]) == 1
     assert model.main(["model.py", str(tmp_path)]) == 1
+
+
+# straight-line gain error and the ratio of two of them
+
+def test_straight_line_gain_of_a_known_line_with_a_bend():
+    # a slope of -70 ppm with an offset and a symmetric bend that a straight line does not take
+    errors = -70e-6 * LEVELS + 3e-9 + 1e-12 * (LEVELS / 200e-6) ** 2
+    assert model.straight_line_gain((LEVELS, errors)) == pytest.approx(-70e-6, rel=1e-9)
+
+
+def test_gain_ratio_keeps_its_order_and_sign():
+    assert model.gain_ratio(-35e-6, -70e-6) == pytest.approx(0.5)
+    assert model.gain_ratio(-70e-6, -35e-6) == pytest.approx(2.0)
+    assert model.gain_ratio(35e-6, -70e-6) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("curve", [
+    (LEVELS[:2], np.zeros(2)),
+    (LEVELS, np.zeros(LEVELS.size - 1)),
+    (LEVELS, np.full(LEVELS.size, np.nan)),
+    (np.full(LEVELS.size, 1e-6), np.zeros(LEVELS.size)),
+])
+def test_straight_line_gain_rejects_a_garbled_curve(curve):
+    with pytest.raises(measure.MeasureError):
+        model.straight_line_gain(curve)
+
+
+@pytest.mark.parametrize("pair", [(1e-6, 0.0), (math.nan, 1e-6), (1e-6, math.inf)])
+def test_gain_ratio_rejects_what_it_cannot_divide(pair):
+    with pytest.raises(measure.MeasureError):
+        model.gain_ratio(*pair)

@@ -30,13 +30,13 @@ def test_ideal_parameters_hold_the_input_exactly(tmp_path):
 
 
 def test_resistance_at_x_gives_its_gain_error(tmp_path):
-    # -1 mv per ua across 1 mohm on each side: -1e-3 of the input, -0.2 ua at +200 ua
-    values = {"r_x_p_ohm": 1e6, "r_x_n_ohm": 1e6, "swing_x_v_per_ua": -1e-3}
+    # -1 mv per ua of differential x across 1 mohm: -1e-3 of the input, -0.2 ua at +200 ua
+    values = {"r_x_ohm": 1e6, "swing_x_v_per_ua": -1e-3}
     ideal, error = pedestal(tmp_path, values)
     assert error == pytest.approx(-1e-3 * ideal, abs=1e-7)
 
-    values["r_x_n_ohm"] = 1e30
-    ideal, error = pedestal(tmp_path, values, "one_side")
+    values["r_x_ohm"] = 2e6
+    ideal, error = pedestal(tmp_path, values, "twice")
     assert error == pytest.approx(-0.5e-3 * ideal, abs=1e-7)
 
 
@@ -88,8 +88,8 @@ def test_a_slow_loop_misses_a_level_that_changes_late(tmp_path):
     assert np.all(error[1:] < -0.1)
 
 
-@pytest.mark.parametrize("values", [{"r_x_q_ohm": 1e6}, {"r_x_p_ohm": math.nan},
-                                    {"r_x_p_ohm": math.inf}])
+@pytest.mark.parametrize("values", [{"r_x_q_ohm": 1e6}, {"r_x_ohm": math.nan},
+                                    {"r_x_ohm": math.inf}])
 def test_a_garbled_parameter_stops_the_model(tmp_path, values):
     with pytest.raises(measure.MeasureError):
         model.run_model(tmp_path, values, "garbled")
