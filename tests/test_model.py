@@ -181,9 +181,10 @@ def copy_case(tmp_path, name):
 
 def test_parameters_of_a_recorded_block_run(tmp_path):
     values, gain = model.parameters(copy_case(tmp_path, "model_blocks"))
-    assert values["gm_loop_s"] == pytest.approx(1.08903e-3)
-    assert values["swing_pin_v_per_ua"] == pytest.approx(1207.41e-6)
-    assert values["swing_x_v_per_ua"] == pytest.approx((-486.693 - 918.25) * 1e-6)
+    assert values["gm_loop_s"] == pytest.approx(1.0882e-3)
+    assert values["swing_pin_v_per_ua"] == pytest.approx(1208.55e-6)
+    assert values["swing_x_v_per_ua"] == pytest.approx((-486.601 - 918.953) * 1e-6)
+    assert values["r_x_ohm"] == pytest.approx(2.29421e8)
     assert 1e-9 < values["tau_loop_s"] < 20e-9 and 0.3 < values["zeta_loop"] < 2
     assert gain > 100
 
@@ -254,3 +255,33 @@ def test_straight_line_gain_rejects_a_garbled_curve(curve):
 def test_gain_ratio_rejects_what_it_cannot_divide(pair):
     with pytest.raises(measure.MeasureError):
         model.gain_ratio(*pair)
+
+
+# the static transfer of the block bench
+
+def test_static_curve_of_the_recorded_run(tmp_path):
+    folder = copy_case(tmp_path, "model_blocks")
+    level, error = model.static_curve(folder / "model_static.txt")
+    assert level.size == 17 and level[0] == pytest.approx(-200e-6) and level[-1] == pytest.approx(200e-6)
+    # the recorded front end and x terms give about -105 ppm, an error of +21 na at -200 ua
+    assert model.straight_line_gain((level, error)) == pytest.approx(-105e-6, abs=5e-6)
+
+
+def test_static_curve_known_answer(tmp_path):
+    levels = np.arange(-200, 201, 25)
+    (tmp_path / "static.txt").write_text("level_ua held_ua\n" + "".join(
+        f"{level} {level * (1 - 50e-6)}\n" for level in levels))
+    level, error = model.static_curve(tmp_path / "static.txt")
+    assert model.straight_line_gain((level, error)) == pytest.approx(-50e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "level_ua held_ua\n0 0\n25 25\n", "level_ua held_ua\n0 x\n"])
+def test_static_curve_rejects_a_short_or_garbled_file(tmp_path, text):
+    (tmp_path / "static.txt").write_text(text)
+    with pytest.raises((measure.MeasureError, ValueError)):
+        model.static_curve(tmp_path / "static.txt")
+
+
+def test_static_curve_fails_without_its_file(tmp_path):
+    with pytest.raises((measure.MeasureError, OSError)):
+        model.static_curve(tmp_path / "missing.txt")

@@ -1,1 +1,1 @@
-Output of benches/model_blocks.sp, written by `signoff sim signoff/isocash.toml model --corner tt` on the extracted core.
+Output of benches/model_blocks.sp (model_blocks.txt, model_static.txt, model_loop.dat, model_dcfa.dat), copied from the run folder of `signoff sim signoff/isocash.toml model --corner tt` with every leaf drawn and extracted.
