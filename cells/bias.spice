@@ -13,8 +13,9 @@ xnm1 nm1 iref vss vss sg13_hv_nmos w=4u l=2u ng=2
 xnm1c vbcm nnc nm1 vss sg13_hv_nmos w=4u l=1u ng=2
 xnm2 nm2 iref vss vss sg13_hv_nmos w=4u l=2u ng=2
 xnm2c vbtail nnc nm2 vss sg13_hv_nmos w=4u l=1u ng=2
-xnm3 nm3 iref vss vss sg13_hv_nmos w=4u l=2u ng=2
-xnm3c vbp nnc nm3 vss sg13_hv_nmos w=4u l=1u ng=2
+* 80 ua into the j source cascode gate, so that vbp recovers from the kick of x within the hold
+xnm3 nm3 iref vss vss sg13_hv_nmos w=32u l=2u ng=16
+xnm3c vbp nnc nm3 vss sg13_hv_nmos w=32u l=1u ng=16
 * sink of the dump follower's replica
 xnm5 vgp iref vss vss sg13_hv_nmos w=4u l=2u ng=2
 
@@ -37,8 +38,9 @@ xp2rep vbcm vbp p1rep vdd sg13_hv_pmos w=5u l=2u
 * tail replica, same structure on its own branch to keep switch kicks off vbtail
 xp3rep p3rep vbtail vdd vdd sg13_hv_pmos w=5u l=1u
 xp3cas vbtail vbp p3rep vdd sg13_hv_pmos w=5u l=2u
-* j source cascode gate, sets about 0.7 v across p1
-xpbp vbp vbp vdd vdd sg13_hv_pmos w=0.6u l=2u
+* j source cascode gate, sets about 0.7 v across p1; eight times the width at eight times the
+* current keeps vbp and lowers its resistance eightfold
+xpbp vbp vbp vdd vdd sg13_hv_pmos w=4.8u l=2u
 
 * x reference, 10 ua of the 20 ua, the rest runs through the pull side's replica
 xxref vxref vxref vss vss sg13_hv_nmos w=1.2u l=2u
@@ -63,5 +65,7 @@ xvcm vcm_amp vcm_amp vss vss sg13_hv_nmos w=1u l=4u
 xcdbcm vbcm vdd cap_cmim w=20u l=20u
 xcdtail vbtail vdd cap_cmim w=20u l=20u
 xcdcs vcsref vss cap_cmim w=20u l=20u
+* 1 pf on vbp, where x's free swing between s3 and s2 couples through the p2 gates
+xcdbp vbp vdd cap_cmim w=25.8u l=25.8u
 
 .ends bias

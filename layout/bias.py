@@ -24,7 +24,7 @@ PLAN = block.Plan(
          ("list", ["xp1rep", "xp2rep", "xpbp", "xp3cas", "xp3rep"])],
         [("list", ["xsfrep"]), ("list", ["xsf"]), ("list", ["xp4rep"])],
     ],
-    cap_rows=[["xcdbcm", "xcdtail", "xcdcs"]],
+    cap_rows=[["xcdbcm", "xcdtail", "xcdcs", "xcdbp"]],
 )
 
 if __name__ == "__main__":
