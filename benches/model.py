@@ -112,12 +112,17 @@ def parameters(folder):
         raise measure.MeasureError("the phi_s line carries less in track than in hold")
     x_track = values["x_track_v_per_a"] / MICRO
 
+    # the static transfer splits into the front end's loss, the pins' voltage over its
+    # resistance, and the copier's own error from track to hold, both sides at full size
+    level, error, pin = static_transfer(folder / "model_static.txt")
+    swing_pin = straight_line_gain((level, pin))
+    hold_gain = straight_line_gain((level, error + pin / values["r_frontend_ohm"]))
+
     noise = noise_parameters(folder)
     result = {
-        "r_x_ohm": values["r_x_ohm"],
-        "swing_x_v_per_ua": values["x_read_v_per_a"] / MICRO - x_track,
+        "hold_gain": hold_gain,
         "r_frontend_ohm": values["r_frontend_ohm"],
-        "swing_pin_v_per_ua": values["pin_track_v_per_a"] / MICRO,
+        "swing_pin_v_per_ua": swing_pin * 1e-6,
         "gm_loop_s": values["gm_loop_s"],
         "tau_loop_s": tau,
         "zeta_loop": zeta,
@@ -130,7 +135,12 @@ def parameters(folder):
         "noise_frozen_ua": noise["frozen"] * MICRO,
         "noise_read_ua": noise["read"] * MICRO,
     }
-    return result, dcfa["dcfa_gain"]
+    # printed beside the model's figures, not used by it: the small-signal resistance at x
+    # from two operating points and x's move from track to the read
+    diagnostics = {"r_x_ohm": values["r_x_ohm"],
+                   "swing_x_v_per_ua": values["x_read_v_per_a"] / MICRO - x_track,
+                   "static_gain": straight_line_gain((level, error))}
+    return result, dcfa["dcfa_gain"], diagnostics
 
 
 def noise_parameters(folder):
@@ -147,11 +157,11 @@ def noise_parameters(folder):
 
 def gain_error(values):
     # the model's own equation, in ua per ua, for the printout
-    x = values["swing_x_v_per_ua"] / values["r_x_ohm"]
+    hold = values["hold_gain"]
     frontend = -values["swing_pin_v_per_ua"] / values["r_frontend_ohm"]
     s1 = values["gm_loop_s"] * values["q_s1_c_per_ua"] / (values["c_va_f"]
                                                           * values["dcfa_attenuation"])
-    return {"x": x * MICRO, "frontend": frontend * MICRO, "s1": s1 * MICRO}
+    return {"hold": hold, "frontend": frontend * MICRO, "s1": s1 * MICRO}
 
 
 # the model in icarus
@@ -242,13 +252,14 @@ def gain_ratio(model_gain, transistor_gain):
     return model_gain / transistor_gain
 
 
-def static_curve(path):
-    # the block bench's static transfer: held current against the level, both in ua
+def static_transfer(path):
+    # the block bench's static transfer: levels and held errors in a, the pins' differential
+    # voltage in track in v
     table = measure.read_table(path, first="level_ua")
-    level, held = measure.columns(table, ("level_ua", "held_ua"))
+    level, held, pin = measure.columns(table, ("level_ua", "held_ua", "pin_v"))
     if level.size != LEVELS:
         raise measure.MeasureError(f"the static transfer has {level.size} levels, {LEVELS} needed")
-    return level / MICRO, (held - level) / MICRO
+    return level / MICRO, (held - level) / MICRO, pin
 
 
 def sndr(record, cycles=None):
@@ -269,7 +280,7 @@ def sndr(record, cycles=None):
 
 
 def figures(folder, vdd):
-    values, dcfa_gain = parameters(folder)
+    values, dcfa_gain, diagnostics = parameters(folder)
     for name, value in values.items():
         if not math.isfinite(value):
             raise measure.MeasureError(f"{name} is not finite")
@@ -288,25 +299,25 @@ def figures(folder, vdd):
     terms = gain_error(values)
     note("the model's pedestal runs without its noise, because the transistors' transient has none")
     note("the model's offset is zero: no block bench measures one, and the agreement removes both offsets")
-    note(f"gain error terms in ppm: x {terms['x'] * 1e6:.4g}, front end {terms['frontend'] * 1e6:.4g}, "
+    note(f"gain error terms in ppm: hold {terms['hold'] * 1e6:.4g}, front end {terms['frontend'] * 1e6:.4g}, "
          f"s1 {terms['s1'] * 1e6:.4g}")
     model_spread = float(np.ptp(model_curve[1]))
     model_gain = straight_line_gain(model_curve)
     transistor_gain = straight_line_gain(transistor_curve)
-    static_gain = straight_line_gain(static_curve(folder / "model_static.txt"))
     return [
         ("agreement_ua", agreement(model_curve, transistor_curve) * MICRO),
         ("gain_ratio", gain_ratio(model_gain, transistor_gain)),
         ("model_gain_ppm", model_gain * 1e6),
         ("transistor_gain_ppm", transistor_gain * 1e6),
-        ("static_gain_ppm", static_gain * 1e6),
+        ("static_gain_ppm", diagnostics["static_gain"] * 1e6),
         ("sndr_db", sndr_db),
         ("model_spread_ua", model_spread * MICRO),
         ("spread_ua", float(np.ptp(transistor_curve[1])) * MICRO),
         ("offset_ua", float(np.mean(transistor_curve[1])) * MICRO),
         ("gain_error_ppm", sum(terms.values()) * 1e6),
-        ("r_x_mohm", values["r_x_ohm"] / 1e6),
-        ("swing_x_mv_per_ua", values["swing_x_v_per_ua"] * 1e3),
+        ("hold_gain_ppm", values["hold_gain"] * 1e6),
+        ("r_x_mohm", diagnostics["r_x_ohm"] / 1e6),
+        ("swing_x_mv_per_ua", diagnostics["swing_x_v_per_ua"] * 1e3),
         ("r_frontend_mohm", values["r_frontend_ohm"] / 1e6),
         ("swing_pin_mv_per_ua", values["swing_pin_v_per_ua"] * 1e3),
         ("gm_loop_ms", values["gm_loop_s"] * 1e3),

@@ -99,11 +99,11 @@ alter vservokeep dc = v(error)
 let xcm = (v(xcore.xf) + v(xcore.xr))/2
 echo "track state, x common mode $&xcm, vcs $&v(xcore.vcs)"
 
-* static transfer: at each of the pedestal's 17 levels the track state's operating point, then
-* the hold state's with va, vb, dip and din kept at their track values. it holds the front end's
-* loss and the currents that x's move from track to hold takes, at full size, but no charge of
-* a switch and no settling
-echo "level_ua held_ua" > model_static.txt
+* static transfer: at each of the pedestal's 17 levels the track state's operating point, with
+* the pins' differential voltage, then the hold state's with va, vb, dip and din kept at their
+* track values. it holds the front end's loss and the currents that x's move from track to hold
+* takes, both sides at full size, but no charge of a switch and no settling
+echo "level_ua held_ua pin_v" > model_static.txt
 foreach level -200 -175 -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150 175 200
   alter vsweep dc = $level
   alter vservoon dc = 1
@@ -113,6 +113,8 @@ foreach level -200 -175 -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150 175 20
   alter vph dc = 0
   alter vpd dc = 0
   op
+  let pin_v = v(inp) - v(inn)
+  set pin_v = "$&pin_v"
   alter vkeepa dc = v(xcore.va)
   alter vkeepb dc = v(xcore.vb)
   alter vkeepp dc = v(dip)
@@ -126,7 +128,7 @@ foreach level -200 -175 -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150 175 20
   alter vpd dc = $supply
   op
   let held_ua = (i(vmeterp) - i(vmetern))*1e6
-  echo "$level $&held_ua" >> model_static.txt
+  echo "$level $&held_ua $pin_v" >> model_static.txt
 end
 alter vsweep dc = 0
 alter vservoon dc = 1

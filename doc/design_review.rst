@@ -127,3 +127,48 @@ The first whole circuit was read against the specification and the plan, as netl
      - medium
      - The datasheet says what the flow shows, the tap inputs are timed against clk2x with the delay line's extremes, and the transistor clock generator is compared edge by edge with the RTL.
      - ``flow`` (CI, rows flow_violations and the four slack rows) runs the stock flow on ``rtl/clkgen.sv`` with the taps timed between the earliest arrival at ff_cold and the latest at ss_hot, rounded outward. On a ``signoff sim`` of the flow: no violation, setup slack 0.151 and 0.579 ns and hold slack 0.395 and 0.106 ns at the slow and fast corners with a 5% derate, in the kit's 1.2 V cells. ``make logic-edges`` compares every phase edge of the transistor clock generator (schematic with wire loads) with the RTL fed by the transistors' clk2x, rst_n and taps: no difference over 111 edges at tt, and none at ss_hot, ss_cold and ff_cold, with the transistor edges 0.43 to 1.93 ns after the RTL's at tt.
+
+Review of the drawn core
+------------------------
+
+The first drawn core was read against the specification and the plan, as layout, extraction, netlists, benches and waveforms. Each case below was fixed in the design or the benches, and the figures come from ``signoff sim`` runs of single benches at single corners with all four blocks drawn and extracted, unless a row says otherwise. The whole CI run named in the README's Results gives the figures at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R21
+     - The input's common mode became a differential held error on the extracted core: +0.48 uA at zero differential input and +40 uA per side at tt, where the schematic gave nil. Ccm's column sat beside C1 only, so cmt coupled 12.4 fF to dip and 0.06 fF to din.
+     - high
+     - The capacitor array's right half is its left half mirrored with f and r exchanged, Ccm is split into a column at each end, and the channel under the array orders its tracks pg, cmt, vss, dop, va, dip, din, vb, don. cmt now couples 0.31 and 0.28 fF to dip and din, pg 2.53 and 2.30 fF (``make coupling``, the README's layout section lists the pairs). A remaining error that grew with the differential level times the common mode came from vbp, the P2 cascodes' gate: X floats for about 10 ns between S3 and S2, kicks vbp by up to 0.38 V, and vbp's 10 uA diode let it recover only by the read, through the tail replica's cascode into the buffer's tail. vbp is now fed with 80 uA and decoupled by 1 pF (three attempts in the failures list).
+     - Row cm_rejection (project's own, every corner, extracted, ``benches/cm_rejection.sp``): 0.011, 0.033, 0.0078 and 0.0067 uA at tt, ss_hot, ss_cold and ff_cold against 0.05 uA. Its measurement has known-answer tests (``tests/test_cm_rejection.py``).
+   * - R22
+     - vdump and the pins fell to -0.28 V in hold at -40 uA of common mode per side, because the dump's PMOS follower only sinks and five 10 uA sources fed vdump.
+     - high
+     - The dump is a push-pull pair of followers, an NMOS follower from VDD with its replica beside the PMOS one. The datasheet's operating range gives the input common-mode range, -40 to +40 uA per side.
+     - ``cm_rejection`` prints the pins' and vdump's extremes: pins 0.46 to 2.04 V and vdump 1.14 to 1.32 V at tt, 0.29 to 2.38 V and 1.20 to 1.42 V at ss_hot. function, startup and pedestal stay met (2.40, 2.04 and 0.087 uA at ss_hot).
+   * - R23
+     - The model's agreement row could not fail, since both curves lose their own mean, and the model's slope was half the transistors' at three corners and a tenth at ff_cold; r_x read -11 Mohm on one side.
+     - high
+     - The model bench prints model.gain_ratio, the model's straight-line gain error over the transistors', judged by the row model_gain_ratio. r_x is measured with both converters moved together in opposite directions, from two operating points. The front end's resistance (``frontend_r``) and the converter's voltage (``converter_v``) are bench parameters that the model's block bench measures with the transistors. No parameter is fitted to the transistors' pedestal.
+     - Row model_gain_ratio (0.75 to 1.25, every corner): 0.79 at ss_hot after the vbp change (``signoff sim`` of ``model``). ``make model-frontend`` runs the model and the transistors with the front end at 1 Mohm: -1191 ppm against -1266 ppm at tt.
+   * - R24
+     - The core's configuration was open on a row whose reason began 'tool:', though signoff holds a deck with undrawn blocks to the schematic, as its help says.
+     - medium
+     - The reason said that the blocks around the core were not drawn. dcfa_amp, bias and clkgen are now drawn, pass DRC and LVS, and every configuration takes all four leaves from their layouts and extractions.
+     - core_step_settling on the whole extracted circuit: 0.0040 uA at tt and 0.016 uA at ss_hot against 0.36 uA.
+   * - R25
+     - The start-up bench's 10 uA reference already flowed at VDD = 0, so the bias never started from a dead reference.
+     - medium
+     - The benches' ``reference_ramp`` scales its 10 uA with VDD, as the front end does.
+     - ``startup`` and bias_startup: 0.79 uA at tt and 2.04 uA at ss_hot against 4 uA.
+   * - R26
+     - The noise estimate gave the correlated-double-sampling weight to every device group, also to the front end and S4, whose noise has no counterpart in hold.
+     - medium
+     - Only the amplifier, the copier and the bias, the same devices in track and in hold, get the weight. An extracted core's S4 devices are found by their gate net, and the estimate fails when none is found.
+     - ``noise``: dynamic_range 63.12 dB at ss_hot against 62 dB (S4 27.9 nA, amplifier 49.0 nA, copier 71.1 nA frozen). Tests in ``tests/test_noise_terms.py``.

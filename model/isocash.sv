@@ -2,10 +2,9 @@
 
 // held current against the differential input at the opening of s4 (phi_az falling)
 module isocash #(
-    // differential resistance at x in hold, both sides moved together
-    parameter real r_x_ohm = 1.0e30,
-    // differential x from track to the read window, per ua of differential input
-    parameter real swing_x_v_per_ua = 0.0,
+    // the copier's own error from track to hold per ua of input, static, both sides at full
+    // size: the currents that x's move from track to hold takes through the resistance at x
+    parameter real hold_gain = 0.0,
     // front end's output resistance and the pins' differential voltage in track
     parameter real r_frontend_ohm = 1.0e30,
     parameter real swing_pin_v_per_ua = 0.0,
@@ -39,10 +38,10 @@ module isocash #(
     localparam real micro = 1.0e-6;
 
     // held error terms, each in ua per ua of input
-    localparam real gain_x = swing_x_v_per_ua / r_x_ohm / micro;
+    localparam real gain_hold = hold_gain;
     localparam real gain_frontend = -swing_pin_v_per_ua / r_frontend_ohm / micro;
     localparam real gain_s1 = gm_loop_s * q_s1_c_per_ua / (c_va_f * dcfa_attenuation) / micro;
-    localparam real gain_error = gain_x + gain_frontend + gain_s1;
+    localparam real gain_error = gain_hold + gain_frontend + gain_s1;
 
     localparam real omega_ns = 1.0e-9 / tau_loop_s;
 

@@ -144,11 +144,11 @@ def test_dcfa_terms_reject_a_sweep_that_misses_the_read():
 
 
 def test_gain_error_terms_of_known_parameters():
-    values = {"swing_x_v_per_ua": -1.2e-3, "r_x_ohm": 150e6,
+    values = {"hold_gain": -8e-6,
               "swing_pin_v_per_ua": 1.5e-3, "r_frontend_ohm": 10e6, "gm_loop_s": 1e-3,
               "q_s1_c_per_ua": 1e-18, "c_va_f": 1e-12, "dcfa_attenuation": 100.0}
     terms = model.gain_error(values)
-    assert terms["x"] == pytest.approx(-8e-6)
+    assert terms["hold"] == pytest.approx(-8e-6)
     assert terms["frontend"] == pytest.approx(-1.5e-4)
     assert terms["s1"] == pytest.approx(1e-5)
 
@@ -180,11 +180,13 @@ def copy_case(tmp_path, name):
 
 
 def test_parameters_of_a_recorded_block_run(tmp_path):
-    values, gain = model.parameters(copy_case(tmp_path, "model_blocks"))
-    assert values["gm_loop_s"] == pytest.approx(1.0882e-3)
-    assert values["swing_pin_v_per_ua"] == pytest.approx(1208.55e-6)
-    assert values["swing_x_v_per_ua"] == pytest.approx((-486.601 - 918.953) * 1e-6)
-    assert values["r_x_ohm"] == pytest.approx(2.29421e8)
+    values, gain, diagnostics = model.parameters(copy_case(tmp_path, "model_blocks"))
+    assert values["gm_loop_s"] == pytest.approx(1.0876e-3, rel=1e-3)
+    assert values["swing_pin_v_per_ua"] == pytest.approx(1.2703e-3, rel=1e-3)
+    assert diagnostics["swing_x_v_per_ua"] == pytest.approx(-1.4061e-3, rel=1e-3)
+    assert diagnostics["r_x_ohm"] == pytest.approx(2.4457e8, rel=1e-3)
+    assert values["hold_gain"] == pytest.approx(21.898e-6, rel=1e-3)
+    assert diagnostics["static_gain"] == pytest.approx(-105.14e-6, rel=1e-3)
     assert 1e-9 < values["tau_loop_s"] < 20e-9 and 0.3 < values["zeta_loop"] < 2
     assert gain > 100
 
@@ -259,29 +261,38 @@ def test_gain_ratio_rejects_what_it_cannot_divide(pair):
 
 # the static transfer of the block bench
 
-def test_static_curve_of_the_recorded_run(tmp_path):
-    folder = copy_case(tmp_path, "model_blocks")
-    level, error = model.static_curve(folder / "model_static.txt")
-    assert level.size == 17 and level[0] == pytest.approx(-200e-6) and level[-1] == pytest.approx(200e-6)
-    # the recorded front end and x terms give about -105 ppm, an error of +21 na at -200 ua
-    assert model.straight_line_gain((level, error)) == pytest.approx(-105e-6, abs=5e-6)
-
-
-def test_static_curve_known_answer(tmp_path):
+def write_static(path, gain, pin_v_per_ua):
     levels = np.arange(-200, 201, 25)
-    (tmp_path / "static.txt").write_text("level_ua held_ua\n" + "".join(
-        f"{level} {level * (1 - 50e-6)}\n" for level in levels))
-    level, error = model.static_curve(tmp_path / "static.txt")
+    path.write_text("level_ua held_ua pin_v\n" + "".join(
+        f"{level} {level * (1 + gain)} {level * pin_v_per_ua}\n" for level in levels))
+
+
+def test_static_transfer_known_answer(tmp_path):
+    write_static(tmp_path / "static.txt", -50e-6, 1.5e-3)
+    level, error, pin = model.static_transfer(tmp_path / "static.txt")
     assert model.straight_line_gain((level, error)) == pytest.approx(-50e-6, rel=1e-6)
+    assert model.straight_line_gain((level, pin)) == pytest.approx(1.5e3, rel=1e-9)
 
 
-@pytest.mark.parametrize("text", ["", "level_ua held_ua\n0 0\n25 25\n", "level_ua held_ua\n0 x\n"])
-def test_static_curve_rejects_a_short_or_garbled_file(tmp_path, text):
+@pytest.mark.parametrize("text", ["", "level_ua held_ua pin_v\n0 0 0\n25 25 0.03\n",
+                                  "level_ua held_ua pin_v\n0 x 0\n", "level_ua held_ua\n0 0\n"])
+def test_static_transfer_rejects_a_short_or_garbled_file(tmp_path, text):
     (tmp_path / "static.txt").write_text(text)
     with pytest.raises((measure.MeasureError, ValueError)):
-        model.static_curve(tmp_path / "static.txt")
+        model.static_transfer(tmp_path / "static.txt")
 
 
-def test_static_curve_fails_without_its_file(tmp_path):
+def test_static_transfer_fails_without_its_file(tmp_path):
     with pytest.raises((measure.MeasureError, OSError)):
-        model.static_curve(tmp_path / "missing.txt")
+        model.static_transfer(tmp_path / "missing.txt")
+
+
+def test_hold_gain_removes_the_front_end_loss(tmp_path):
+    # a front end of 10 mohm and pins at 1.5 mv per ua lose 150 ppm; a copier error of -20 ppm
+    # on top of it must come out as the hold gain alone
+    folder = copy_case(tmp_path, "model_blocks")
+    write_static(folder / "model_static.txt", -170e-6, 1.5e-3)
+    values, _, diagnostics = model.parameters(folder)
+    assert values["hold_gain"] == pytest.approx(-20e-6, abs=1e-9)
+    assert values["swing_pin_v_per_ua"] == pytest.approx(1.5e-3, rel=1e-9)
+    assert diagnostics["static_gain"] == pytest.approx(-170e-6, rel=1e-6)

@@ -29,15 +29,13 @@ def test_ideal_parameters_hold_the_input_exactly(tmp_path):
     assert np.max(np.abs(error)) < 1e-9
 
 
-def test_resistance_at_x_gives_its_gain_error(tmp_path):
-    # -1 mv per ua of differential x across 1 mohm: -1e-3 of the input, -0.2 ua at +200 ua
-    values = {"r_x_ohm": 1e6, "swing_x_v_per_ua": -1e-3}
-    ideal, error = pedestal(tmp_path, values)
+def test_hold_gain_gives_its_gain_error(tmp_path):
+    # -1e-3 of the input, -0.2 ua at +200 ua, and the sign follows
+    ideal, error = pedestal(tmp_path, {"hold_gain": -1e-3})
     assert error == pytest.approx(-1e-3 * ideal, abs=1e-7)
 
-    values["r_x_ohm"] = 2e6
-    ideal, error = pedestal(tmp_path, values, "twice")
-    assert error == pytest.approx(-0.5e-3 * ideal, abs=1e-7)
+    ideal, error = pedestal(tmp_path, {"hold_gain": 0.5e-3}, "positive")
+    assert error == pytest.approx(0.5e-3 * ideal, abs=1e-7)
 
 
 def test_front_end_and_s1_terms_have_their_signs(tmp_path):
@@ -88,8 +86,8 @@ def test_a_slow_loop_misses_a_level_that_changes_late(tmp_path):
     assert np.all(error[1:] < -0.1)
 
 
-@pytest.mark.parametrize("values", [{"r_x_q_ohm": 1e6}, {"r_x_ohm": math.nan},
-                                    {"r_x_ohm": math.inf}])
+@pytest.mark.parametrize("values", [{"r_x_q_ohm": 1e6}, {"hold_gain": math.nan},
+                                    {"hold_gain": math.inf}])
 def test_a_garbled_parameter_stops_the_model(tmp_path, values):
     with pytest.raises(measure.MeasureError):
         model.run_model(tmp_path, values, "garbled")

@@ -134,8 +134,36 @@ The first post script of the supply step asked the held values to return within 
 
 ## Behavioural model short of the transistors' gain error
 
-The model's pedestal slope is about half the transistors' at tt, ss_hot and ss_cold (-36 against about -71 ppm at tt) and a tenth of it at ff_cold, although model_agreement is met at every corner (0.009 to 0.012 uA against 0.05). The block bench takes every figure at nets and sources so that it runs on the extracted core, so it cannot split the resistance at X into its P and N devices: the outn side reads -11 Mohm at tt, because X couples to VA and VB through 6 to 7 fF of wiring and acts through the DCFA loop in hold. The S1 term assumes that half of each switch's channel lands on VA. Nothing has been changed, since dropping or scaling a term to meet the transistors' curve would fit the model to the figure that it is compared with.
+The model's pedestal slope was about half the transistors' at tt, ss_hot and ss_cold and a tenth of it at ff_cold, although model_agreement was met at every corner, because that row removes both curves' offsets and a model without a pedestal scores at most the transistors' spread. The model bench now prints model.gain_ratio, the model's straight-line gain error over the transistors', judged by the row model_gain_ratio (0.75 to 1.25 at every corner). No parameter is fitted to the transistors' pedestal. Attempts, each a `signoff sim` of the model bench at one corner with every leaf drawn and extracted:
+
+| Attempt | Change | gain_ratio at tt, ss_hot, ss_cold, ff_cold |
+|---|---|---|
+| 1 | r_x from both converters moved together in opposite directions, at 1 kHz | 0.24 at tt: r_x reads -20 Mohm, so the x term is +70 ppm |
+| 2 | r_x from two operating points, both converters moved by 25 mV in opposite directions | 0.86, 0.61, 1.18, 1.21; after vbp was made stiffer (cm_rejection, attempt 3) 1.12, 0.79, 1.41, 1.42 |
+| 3 | the block bench's static transfer at the pedestal's 17 levels: the front end's term from the straight line of the pins' voltage, and the copier's own track-to-hold error in place of the x term | 0.89, 0.77, 1.10, 1.00 |
+
+Attempt 3 stands. With the front end's resistance at 1 Gohm (`signoff sim` of the pedestal bench, `--at frontend_r=1g`, tt, before the vbp change) the transistors' slope was +3.9 ppm, so the front end's 10 Mohm gave nearly all of it. The small-signal resistance at x reads +245 Mohm from two operating points and about -20 Mohm from 1 Hz to 1 MHz at tt, also with x driven directly and S2 open, because x's wiring couples to VA and VB (5.8 and 7.0 fF crossed, against 2.2 and 0.5 fF) and acts through the DCFA loop; the transistors' transient does not show that term, which is not understood, and the model does not use it. The make target `model-frontend` runs the model and the transistors with the front end at 1 Mohm.
 
 ## Phases overlap when rst_n is asserted in hold
 
 Asserting rst_n while a hold runs forces the taps high at the same moment as the track signal, so phi_t rises about 17 ps before phi_h falls at tt and S3 and S2 conduct together for that time (`make logic-edges`, schematic with wire loads). The sample of that hold is dropped in any case. The datasheet tells the converter to ignore that period, and the logic is unchanged.
+
+## Dump that only sank
+
+At -40 uA of common mode per side vdump and the pins fell to -0.28 V in hold at tt, because vdump was fed by five 10 uA sources and its PMOS follower only sinks. The dump is now a push-pull pair of followers: an NMOS follower (40/0.5) from VDD with its replica at 10 uA sources the pins, the PMOS follower sinks them, and each replica's 10 uA ends in the x reference. On the cm_rejection bench (whole circuit, every leaf extracted) the pins stay within 0.46 to 2.04 V and vdump within 1.14 to 1.32 V at tt, and 0.29 to 2.38 V and 1.20 to 1.42 V at ss_hot.
+
+## Input common mode coupled onto dip only
+
+On the first drawn core +40 uA of common mode per side gave +0.48 uA of differential held error at zero differential input and tt, where the schematic gave nil. Ccm sat in one column beside C1, so cmt coupled 12.4 fF to dip and 0.06 fF to din, and pg 4.7 and 0.14 fF, and charge on dip or din is not attenuated by DCFA. The capacitor array's right half is now its left half mirrored with f and r exchanged, Ccm is split into a column at each end, and the channel under the array holds its tracks in the order pg, cmt, vss, dop, va, dip, din, vb, don, so that the common-mode nets lie beyond vss. cmt now couples 0.31 and 0.28 fF to dip and din and pg 2.53 and 2.30 fF (`make coupling`), and the change at zero differential input is 0.0054 uA at tt.
+
+## Held error that moved with the differential level times the common mode
+
+After the array was mirrored, cm_rejection still read 0.055 uA at tt and 0.110 uA at ss_hot (the latter with the blocks around the core still schematics), almost all of it at +-180 uA differential, with opposite signs at +40 and -40 uA of common mode. The held differential current was still settling in the read window: at -180 uA and -40 uA of common mode at tt it read 203, 84 and 71 nA of error at 120, 200 and 230 ns after the sample. Between S3 opening and S2 closing X floats for about 10 ns with the input's current, up to 2.8 V on one side and down to 0.12 V on the other at ss_hot. The swing kicked vbp, the P2 cascodes' gate, by up to +0.38 V, and vbp, fed by a 0.6/2 um diode at 10 uA, recovered with a time constant of about 40 ns. vbp is also the cascode gate of the tail replica, so vbtail and with it the buffer's tail and the common mode of the N1 gates moved by tens of uV at the read, and the two N1 devices, at J - 90 and J + 90 uA, turned that into a differential error. The kick depends on the common mode, hence the product. Attempts, `signoff sim` of the cm_rejection bench with every leaf drawn and extracted:
+
+| Attempt | Change | tt (uA) | ss_hot (uA) |
+|---|---|---|---|
+| 1 | the array mirrored and the dump push-pull (above) | 0.055 | 0.110 (core extracted, other blocks schematic) |
+| 2 | vbp fed with 40 uA through a 2.4/2 um diode, and 1 pF from vbp to VDD | 0.024 | 0.080 |
+| 3 | vbp fed with 80 uA through a 4.8/2 um diode, with the 1 pF | 0.011 | 0.033 |
+
+Attempt 3 stands.
