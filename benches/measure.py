@@ -15,7 +15,7 @@ SHORTEST_LEVEL = 20e-9
 LATEST_STEP_SAMPLE = 200e-9
 FULL_SCALE_RMS = 200e-6 / math.sqrt(2)
 HELD_COLUMNS = ("time", "iop", "ion", "iip", "iin", "phaz", "phh")
-KICK_COLUMNS = ("time", "vdop", "vdon", "ikp", "ikn", "phaz")
+KICK_COLUMNS = ("time", "vdop", "vdon", "ikp", "ikn", "phaz", "phh")
 PROBE_COLUMNS = ("frequency", "vx_re", "vx_im", "vs_re", "vs_im", "ix_re", "ix_im")
 TERM_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -917,7 +917,7 @@ def loop_kick(table, vdd=None, delay=1e-9, guard=5e-9, before=10e-9, mode="diffe
     # the response of a two-pole loop to a charge kick at its output returns to its level
     # along one minus the step response of the closed loop, so the step fit applies with
     # the kick at the pulse's centroid
-    time, vdop, vdon, ikp, ikn, phaz = columns(table, KICK_COLUMNS)
+    time, vdop, vdon, ikp, ikn, phaz, phh = columns(table, KICK_COLUMNS)
     if mode == "differential":
         response, drive = vdop - vdon, ikp - ikn
     elif mode == "common":
@@ -937,8 +937,13 @@ def loop_kick(table, vdd=None, delay=1e-9, guard=5e-9, before=10e-9, mode="diffe
         raise MeasureError(f"the pulse comes {pulse.start - falls[-1]:.3e} s after the hold starts, "
                            f"{before:.1e} s needed")
 
+    # the fit ends where phi_h falls and S2 opens, before the track's switches move dop and don
+    hold_ends = crossings(time, phh, level(phh, vdd))
+    hold_ends = hold_ends[(hold_ends > pulse.end) & (hold_ends <= rises[0])]
+    if hold_ends.size == 0:
+        raise MeasureError(f"phi_h does not fall between the pulse at {pulse.start:.4e} s and the end of the hold")
     start = pulse.end + delay
-    stop = rises[0] - guard
+    stop = hold_ends[0] - guard
     if stop - start < 20 * delay:
         raise MeasureError(f"fit window of {stop - start:.3e} s is too short")
     baseline = window_mean(time, response, pulse.start - before, pulse.start)

@@ -155,8 +155,8 @@ The first drawn core was read against the specification and the plan, as layout,
    * - R23
      - The model's agreement row could not fail, since both curves lose their own mean, and the model's slope was half the transistors' at three corners and a tenth at ff_cold; r_x read -11 Mohm on one side.
      - high
-     - The model bench prints model.gain_ratio, the model's straight-line gain error over the transistors', judged by the row model_gain_ratio. r_x is measured with both converters moved together in opposite directions, from two operating points. The front end's resistance (``frontend_r``) and the converter's voltage (``converter_v``) are bench parameters that the model's block bench measures with the transistors. No parameter is fitted to the transistors' pedestal.
-     - Row model_gain_ratio (0.75 to 1.25, every corner): 0.79 at ss_hot after the vbp change (``signoff sim`` of ``model``). ``make model-frontend`` runs the model and the transistors with the front end at 1 Mohm: -1191 ppm against -1266 ppm at tt.
+     - The model bench prints model.gain_ratio, the model's straight-line gain error over the transistors', judged by the row model_gain_ratio. r_x is measured with both converters moved together in opposite directions, from two operating points, and printed; the model takes its front-end term from the pins' voltage and its copier term from a static transfer of track and hold at the pedestal's 17 levels, both sides at full size. The front end's resistance (``frontend_r``) and the converter's voltage (``converter_v``) are bench parameters that the model's block bench measures with the transistors. No parameter is fitted to the transistors' pedestal.
+     - Row model_gain_ratio (0.75 to 1.25, every corner): 0.89, 0.77, 1.10 and 1.00 at tt, ss_hot, ss_cold and ff_cold (``signoff sim`` of ``model``, one corner a run), after three recorded attempts (failures list). ``make model-frontend`` runs the model and the transistors with the front end at 1 Mohm: -1223 ppm against -1235 ppm at tt.
    * - R24
      - The core's configuration was open on a row whose reason began 'tool:', though signoff holds a deck with undrawn blocks to the schematic, as its help says.
      - medium

@@ -16,6 +16,7 @@ CROSSOVER = 2 * math.pi * 30e6
 LOAD = 1e-12
 KICK_AT = 60 * NS
 WIDTH = 0.4 * NS
+HOLD_EARLY = 40 * NS
 
 
 def two_pole_loop(margin, crossover=CROSSOVER):
@@ -42,7 +43,8 @@ def kick_response(time, start, width, charge, margin, load=LOAD):
 
 
 def kick(margin, mode="differential", charge=20 * FEMTO, kick_at=KICK_AT, width=WIDTH,
-         pulses=1, ripple=0.0, sign=1.0, settle=True, end=None, seed=4):
+         pulses=1, ripple=0.0, sign=1.0, settle=True, end=None, seed=4, after_hold=0.0,
+         hold_early=HOLD_EARLY):
     period = records.PERIOD
     falls = np.array([records.START, records.START + period])
     rises = falls + records.TRACK
@@ -66,8 +68,11 @@ def kick(margin, mode="differential", charge=20 * FEMTO, kick_at=KICK_AT, width=
     response += ripple * charge / LOAD * np.sign(np.sin(2 * np.pi * (time - starts[0]) / (20 * NS)))
     response = sign * response
 
-    # hold is the low phase of phi_az, which rises again at the end of the track
+    # hold is the low phase of phi_az, which rises again at the end of the track; phi_h is high
+    # within it and falls hold_early before phi_az rises, when the track's switches start to move
     phaz = VDD - edges(time, falls, rises)
+    phh = edges(time, falls + 10 * NS, rises - hold_early)
+    response += after_hold * charge / LOAD * (time > rises[0] - hold_early + 5 * NS)
     level = 1.53 + 0.4e-3 * np.sin(2 * np.pi * time / (700 * NS))
     if mode == "differential":
         vdop, vdon = level + 0.2e-3 + response / 2, level - 0.2e-3 - response / 2
@@ -75,7 +80,8 @@ def kick(margin, mode="differential", charge=20 * FEMTO, kick_at=KICK_AT, width=
     else:
         vdop, vdon = level + 0.2e-3 + response, level - 0.2e-3 + response
         ikp, ikn = drive, drive
-    return {"time": time, "vdop": vdop, "vdon": vdon, "ikp": ikp, "ikn": ikn, "phaz": phaz}
+    return {"time": time, "vdop": vdop, "vdon": vdon, "ikp": ikp, "ikn": ikn, "phaz": phaz,
+            "phh": phh}
 
 
 def test_response_model_has_its_margin():
@@ -139,7 +145,17 @@ def test_record_must_reach_the_end_of_hold(tmp_path):
     fails("loop_dcfa", write(tmp_path, kick(55.0, end=short)))
 
 
-@pytest.mark.parametrize("column", ["vdop", "vdon", "ikp", "ikn", "phaz"])
+def test_fit_ends_where_phi_h_falls(tmp_path):
+    # a jump of half the kick after phi_h falls, as the track's switches give, is left out; a
+    # window that ran to phi_az's rise would take it in and fail on its residual
+    assert figures("loop_dcfa", write(tmp_path, kick(55.0, after_hold=0.5)))["pm_deg"] == pytest.approx(55.0, abs=1.0)
+
+
+def test_phi_h_must_fall_in_the_hold(tmp_path):
+    assert "phi_h" in fails("loop_dcfa", write(tmp_path, kick(55.0, hold_early=-5 * NS)))
+
+
+@pytest.mark.parametrize("column", ["vdop", "vdon", "ikp", "ikn", "phaz", "phh"])
 def test_missing_column(tmp_path, column):
     assert column in fails("loop_dcfa", write(tmp_path, kick(55.0), drop=column))
 

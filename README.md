@@ -81,45 +81,91 @@ The sample loop's margin is measured on the clocked circuit. The `loop_sample` b
 |---|---|---|
 | csh_core | `cells/csh_core.spice` with `cells/copier.spice`, `cells/buffer.spice`, `cells/switches.spice` | copier, buffer, every switch, CA, CB, C1 to C4 and Ccm |
 | dcfa_amp | `cells/dcfa_amp.spice` | fully differential folded cascode with a continuous-time CMFB and a slew boost |
-| bias | `cells/bias.spice` | cascoded mirrors from the 10 uA reference, replicas for vbcm, vbtail and vcsref, the PMOS dump follower, vcm_amp and the amplifier's bias current |
+| bias | `cells/bias.spice` | cascoded mirrors from the 10 uA reference, replicas for vbcm, vbtail and vcsref, the push-pull dump followers, vcm_amp and the amplifier's bias current |
 | clkgen | `cells/clkgen.spice` | 3.3 V static CMOS gates: input buffers, toggle flip-flop with asynchronous reset, delay taps, phase gates and matched true and complement drivers |
 | isocash | `cells/isocash.spice` | the four blocks and the estimated wire loads between them, included by the benches |
 
-Each block has its estimated wire loads in `cells/NAME.wires`, which make inserts into the netlist that is simulated (`build/cells/NAME.spice`).
+Each block also has its estimated wire loads in `cells/NAME.wires`, from before it was drawn, which make inserts into `build/cells/NAME.spice`. Of those netlists only the core's is still used, by the loop probe's cut core and the headroom bench's device list. A schematic run (`signoff sim ... --schematic`) takes the plain netlists in `cells/`, and every row of the five configurations runs on the extracted layouts.
 
 ## Layout
 
-The core is drawn by `layout/csh_core.py` (`make layout`, which writes `build/layout/csh_core.gds`). The script reads every device and its size from the four netlists of csh_core, draws each transistor from the kit's nmosHV and pmosHV PCells and each capacitor from unit cmim PCells, and stops on a device that has no place in its placement table. `doc/layout.png` is drawn from the GDS by `layout/picture.py` (`make picture`).
+Every leaf block is drawn by its own script, `layout/csh_core.py`, `layout/dcfa_amp.py`, `layout/bias.py` and `layout/clkgen.py` (`make layout`, which writes `build/layout/NAME.gds`). Each script is a placement table on the shared drawing module `layout/block.py`, which reads every device and its size from the block's netlists in `cells/`, draws each transistor from the kit's nmosHV and pmosHV PCells and each capacitor from unit cmim PCells, and stops on a device that has no place in the table. The pictures are drawn from the GDS files by `layout/picture.py` (`make picture`).
 
-![csh_core](doc/layout.png)
+| csh_core | dcfa_amp | bias | clkgen |
+|---|---|---|---|
+| ![csh_core](doc/layout_csh_core.png) | ![dcfa_amp](doc/layout_dcfa_amp.png) | ![bias](doc/layout_bias.png) | ![clkgen](doc/layout_clkgen.png) |
 
-Transistors sit in three bands below the capacitor array. Each band holds segments of one well or one substrate strip, with a contacted tie along the bottom and the top of each segment and a dummy unit at each end, tied to the bulk. A device is split into units of one or two fingers of its own finger width (W/ng), and a common-centroid segment mirrors its units about the segment centre. Wiring runs on Metal2 tracks beside each band and Metal3 columns across the bands, one column for each net. The columns of f and r nets (X, VA and VB among them) are mirrored about the middle of their loads. Every port is a labelled Metal3 column end on the bottom edge, vdd and vss are two columns at each side.
+Transistors sit in bands. Each band holds segments of one well or one substrate strip, with a contacted tie along the bottom and the top of each segment and a dummy unit at each end, tied to the bulk. A device is split into units of one or two fingers of its own finger width (W/ng), and a common-centroid segment mirrors its units about the segment centre. Wiring runs on Metal2 tracks beside each band and Metal3 columns across the bands, one column for each net. The columns of f and r nets (X, VA and VB among them) and of a and b and p and n pairs are mirrored about the middle of their loads. Every port is a labelled Metal3 column end on the bottom edge, vdd and vss are two columns at each side. The four blocks are drawn and signed off one by one; the wires between them are the estimates in `cells/isocash.spice`.
 
-| Band, from the bottom | Segments |
-|---|---|
-| J sources and cascodes | P1f, P1r and P3 common-centroid; P2f and P2r common-centroid |
-| switches and N cascodes | S5, the Ccm refresh, S6 and the PA loads (vdd well); S1 to S4 and the dump switches, f left and r right; N2f, N2r, NAf and NAr common-centroid |
-| mirrors and buffer pair | N1f with N3r and N1r with N3f, one common-centroid segment; P4f and P4r common-centroid in their own well at vcs |
+| Block | Bands and segments, from the bottom | Capacitors |
+|---|---|---|
+| csh_core | P1f, P1r and P3, and P2f and P2r, common-centroid; S5, the Ccm refresh, S6 and the PA loads, S1 to S4 and the dump switches (f left, r right), and N2f, N2r, NAf and NAr common-centroid; N1f with N3r and N1r with N3f common-centroid, and P4f and P4r common-centroid in their own well at vcs | C1 to C4 in the lower row and CA, CB in the upper row, the right half the left one mirrored with f and r exchanged; Ccm in a column at each end |
+| dcfa_amp | input pair, tail, sinks and NMOS cascodes, each pair common-centroid; the bias diodes and slew-boost devices, and the CMFB sinks common-centroid; the fold sources, the PMOS cascodes and the CMFB tails common-centroid; the PMOS bias and boost devices, and the two CMFB sense pairs common-centroid in their wells at cms1 and cms2 | none |
+| bias | the NMOS sinks with the reference diode, and their cascodes, each one common-centroid group; the replicas and the dump's NMOS follower; the PMOS master with its sources common-centroid, and the J and tail replicas; the dump's PMOS follower and its replica | decoupling of vbcm, vbtail, vcsref and vbp, mirrored |
+| clkgen | the seven output drivers' NMOS, then their PMOS, in the core's order of its phase inputs (phi_az, phi_s, phi_t, phi_h, phi_d, phi_c, phi_r), the true and complement drivers of a phase side by side between the inverter and the pass gate that feed them; the delay taps and phase gates; the input buffers, the toggle flip-flop and the first taps | none |
 
-The capacitor array has eight columns of 10 um wide unit plates, mirrored about its centre. The lower row holds C1, C2, C4, C3 and their mirror (two units each), the upper row CA, CB, CB, CA and their mirror (four units each), so every capacitor's centroid is the array centre. Each column has one top plate net, VA or VB, on a TopMetal1 sheet over both rows. The bottom plates of CA and CB form one vss sheet on Metal5. Ccm is split into two units in a column at each end. Plates reach the wiring through a channel below the array, by TopMetal1 tabs and Metal5 to Metal3 stacks.
+The clock generator's script checks that each phase's pair of port columns leaves the bottom edge left of the next pair, in the core's order.
 
-These figures come from the `signoff run signoff/isocash_core.toml` of the CI run named under Results, on the extracted layout.
+These figures come from the CI run named under Results (`signoff run` of the four analog configurations), on the extracted layouts.
 
-| Item | Figure |
-|---|---|
-| Size | 129.6 x 199.8 um, 25,901 um2 (csh_core.area_um2) |
-| DRC, the kit's KLayout deck | no error |
-| LVS, Magic and netgen | 37 devices and 22 ports match |
-| Wiring capacitance, Magic | 1118 fF in all (csh_core.wiring_fF) |
-| Wiring capacitance of X (xf, xr) | 42.5 fF, 34.5 fF |
-| Wiring capacitance of VA, VB | 139.9 fF, 125.2 fF, of which 35.4 fF between them |
-| Step settling, core_step_settling | 0.0006 uA at tt, 0.0038 uA at ss_hot, 0.0003 uA at ss_cold, 0.0014 uA at ff_cold (limit 0.36 uA) |
+| Block | Size (um) | Area (um2) | Devices |
+|---|---|---|---|
+| csh_core | 129.6 x 199.8 | 25,901 | 37 |
+| dcfa_amp | 132.4 x 85.0 | 11,256 | 33 |
+| bias | 148.9 x 124.0 | 18,466 | 34 |
+| clkgen | 80.0 x 107.9 | 8,636 | 156 |
+| the four together | | 64,259 | |
 
-The step bench runs on the extracted core with the other three blocks as schematics, so signoff counts the row as met on the schematic only and fails it, which stands in `signoff/pending` with its figures. Magic extracts one MOS instance for each finger, 143 of them with the dummies, which slowed every bench to about twice its time on the schematic. `layout/merge_fingers.py` joins the parallel fingers of each device into one instance with its summed width and its finger count, and leaves out the dummies, whose terminals are all tied to the bulk. `make extracted` runs the extraction and the merge. The merged netlist holds the same 30 devices as the schematic and every wiring capacitor of the extraction, and the step at tt ran in 54 s on it against 109 s on Magic's netlist, with the same error of 0.0013 uA. VA carries about 15 fF more than VB, because its columns take the two outer edges of the array, beside Ccm, and the centre pair.
+Each block passes the kit's KLayout DRC deck with no error and matches its schematic in Magic and netgen. Magic extracts one MOS instance for each finger. `layout/merge_fingers.py` joins the parallel fingers of each device into one instance with its summed width and its finger count, and leaves out the dummies, whose terminals are all tied to the bulk (`make extracted` runs the extraction and the merge). The merged netlists hold the schematics' devices and every wiring capacitor of the extractions.
+
+### Couplings to the nodes that DCFA does not attenuate
+
+Charge on dip or din is not attenuated by DCFA, and VA and VB hold the sample, so a net that couples more to one side than to its mirror turns its swing into a differential held error. `layout/coupling.py` (`make coupling`) sums the extracted capacitors between each of these four nodes and every other net, and sets each against the mirror pair (f and r, p and n, and a and b exchanged). The table is its output on the extracted core, largest difference first; the common-mode nets cmt, pg and vcs couple nearly equally to both sides.
+
+| Node, net | Mirror node, net | First (fF) | Mirror (fF) | Difference (fF) |
+|---|---|---|---|---|
+| va, dop | vb, don | 4.80 | 7.67 | -2.87 |
+| va, xf | vb, xr | 2.17 | 0.50 | +1.67 |
+| va, xr | vb, xf | 5.81 | 7.00 | -1.19 |
+| dip, xcopier_n1r | din, xcopier_n1f | 0.11 | 1.29 | -1.18 |
+| dip, don | din, dop | 5.34 | 4.23 | +1.10 |
+| va, xcopier_n1f | vb, xcopier_n1r | 0.33 | 1.31 | -0.98 |
+| va, vss | vb, vss | 32.00 | 31.19 | +0.81 |
+| va, xcopier_n1r | vb, xcopier_n1f | 0.97 | 0.23 | +0.74 |
+| va, vcs | vb, vcs | 12.49 | 13.08 | -0.59 |
+| va, vdump | vb, vdump | 0.62 | 0.06 | +0.57 |
+| dip, vss | din, vss | 27.51 | 26.99 | +0.52 |
+| va, xcopier_g2f | vb, xcopier_g2r | 0.21 | 0.60 | -0.38 |
+| dip, d3r | din, d3f | 0.17 | 0.48 | -0.31 |
+| va, inp | vb, inn | 0.34 | 0.04 | +0.30 |
+| dip, xf | din, xr | 0.05 | 0.33 | -0.28 |
+| dip, vbtail | din, vbtail | 0.26 | 0.00 | +0.26 |
+| dip, xcopier_g2f | din, xcopier_g2r | 0.05 | 0.31 | -0.26 |
+| dip, pg | din, pg | 2.53 | 2.30 | +0.23 |
+| va, pg | vb, pg | 0.41 | 0.64 | -0.23 |
+| dip, d3f | din, d3r | 0.46 | 0.24 | +0.22 |
+| dip, outn | din, outp | 0.21 | 0.00 | +0.21 |
+| va, d3f | vb, d3r | 2.65 | 2.47 | +0.19 |
+| dip, xcopier_n1f | din, xcopier_n1r | 0.06 | 0.19 | -0.14 |
+| va, xcopier_g2r | vb, xcopier_g2f | 0.26 | 0.13 | +0.13 |
+| dip, va | din, vb | 21.39 | 21.29 | +0.10 |
+| va, dip | vb, din | 21.39 | 21.29 | +0.10 |
+| dip, outp | din, outn | 0.04 | 0.13 | -0.10 |
+| va, phi_s | vb, phi_s | 0.16 | 0.08 | +0.08 |
+| dip, xcopier_g2r | din, xcopier_g2f | 2.91 | 2.83 | +0.08 |
+| dip, vdd | din, vdd | 0.70 | 0.78 | -0.08 |
+| dip, dop | din, don | 0.91 | 0.88 | +0.04 |
+| dip, vcs | din, vcs | 0.17 | 0.19 | -0.03 |
+| dip, cmt | din, cmt | 0.31 | 0.28 | +0.03 |
+| va, d3r | vb, d3f | 0.24 | 0.22 | +0.03 |
+| dip, vb | din, va | 1.53 | 1.54 | -0.02 |
+| va, din | vb, dip | 1.54 | 1.53 | +0.02 |
+| va, don | vb, dop | 5.27 | 5.27 | -0.00 |
+| va, cmt | vb, cmt | 2.45 | 2.45 | +0.00 |
 
 ### Rule script
 
-`layout/rules.py` (`make rules`, run by `make check`) measures two of the kit's rules on the core's GDS, with the layer numbers read from the kit's `sg13g2.lyp`. It fails when it cannot read the GDS or the layer table, or when the table lacks a layer.
+`layout/rules.py` (`make rules`, run by `make check`) measures two of the kit's rules on each block's GDS, with the layer numbers read from the kit's `sg13g2.lyp`. It fails when it cannot read the GDS or the layer table, or when the table lacks a layer.
 
 | Rule | Measured as |
 |---|---|
@@ -128,7 +174,7 @@ The step bench runs on the extracted core with the other three blocks as schemat
 | M1.f to M5.f | 0.6 um beside a line wider than 10 um over a run above 10 um |
 | TM2.bR | 5 um beside TopMetal2 wider than 5 um over a run above 50 um |
 
-The kit's own LU.b check flags only an N+ area that lies wholly beyond 20 um, so the script is the stricter of the two. On the core it passes every rule, and the farthest N+ point lies 13.1 um from a tie. Its tests (`tests/test_rules.py`) draw small layouts with known answers, on both sides of each limit.
+The kit's own LU.b check flags only an N+ area that lies wholly beyond 20 um, so the script is the stricter of the two. It passes every rule on every block. Its tests (`tests/test_rules.py`) draw small layouts with known answers, on both sides of each limit.
 
 The planted layout fault (`tests/faults/narrow_cap_gap.patch`) draws the capacitor columns 1.6 um apart, which leaves 0.4 um between Metal5 bottom plates. The rule script reports M5.f, and so does the kit's deck.
 

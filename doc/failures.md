@@ -142,7 +142,7 @@ The model's pedestal slope was about half the transistors' at tt, ss_hot and ss_
 | 2 | r_x from two operating points, both converters moved by 25 mV in opposite directions | 0.86, 0.61, 1.18, 1.21; after vbp was made stiffer (cm_rejection, attempt 3) 1.12, 0.79, 1.41, 1.42 |
 | 3 | the block bench's static transfer at the pedestal's 17 levels: the front end's term from the straight line of the pins' voltage, and the copier's own track-to-hold error in place of the x term | 0.89, 0.77, 1.10, 1.00 |
 
-Attempt 3 stands. With the front end's resistance at 1 Gohm (`signoff sim` of the pedestal bench, `--at frontend_r=1g`, tt, before the vbp change) the transistors' slope was +3.9 ppm, so the front end's 10 Mohm gave nearly all of it. The small-signal resistance at x reads +245 Mohm from two operating points and about -20 Mohm from 1 Hz to 1 MHz at tt, also with x driven directly and S2 open, because x's wiring couples to VA and VB (5.8 and 7.0 fF crossed, against 2.2 and 0.5 fF) and acts through the DCFA loop; the transistors' transient does not show that term, which is not understood, and the model does not use it. The make target `model-frontend` runs the model and the transistors with the front end at 1 Mohm.
+Attempt 3 stands. With the front end's resistance at 1 Gohm (`signoff sim` of the pedestal bench, `--at frontend_r=1g`, tt, before the vbp change) the transistors' slope was +3.9 ppm, so the front end's 10 Mohm gave nearly all of it. The small-signal resistance at x reads +245 Mohm from two operating points and about -20 Mohm from 1 Hz to 1 MHz at tt, also with x driven directly and S2 open, because x's wiring couples to VA and VB (5.8 and 7.0 fF crossed, against 2.2 and 0.5 fF) and acts through the DCFA loop; the transistors' transient does not show that term, which is not understood, and the model does not use it. The make target `model-frontend` runs the model and the transistors with the front end at 1 Mohm: -1223 ppm against -1235 ppm at tt, a ratio of 0.99.
 
 ## Phases overlap when rst_n is asserted in hold
 
@@ -167,3 +167,7 @@ After the array was mirrored, cm_rejection still read 0.055 uA at tt and 0.110 u
 | 3 | vbp fed with 80 uA through a 4.8/2 um diode, with the 1 pF | 0.011 | 0.033 |
 
 Attempt 3 stands.
+
+## Kick benches cut off before the hold ended
+
+With the clock generator drawn and extracted, phi_az rises again at about 3073 ns at ss_hot, after the 3050 ns at which loop_dcfa and loop_dcfa_cm stopped, so their post scripts found no end of the hold and amp_dcfa_margin gave no value at ss_hot in the first whole CI run. With the record run to 3150 ns, the common-mode fit at ss_hot then took in the track's switching between phi_h's fall and phi_az's rise and failed on its residual (17.9% of the kick). The benches now write phi_h, and the fit ends 5 ns before phi_h falls, where S2 opens; a test puts a jump after phi_h's fall and fails on a window that runs to phi_az's rise. After the change loop_dcfa reads 71.1 and 71.0 degrees at tt and ss_hot and loop_dcfa_cm 68.9 and 66.8 degrees (`signoff sim`, every leaf extracted).
