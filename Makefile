@@ -178,7 +178,7 @@ crossings: netlists
 # the datasheet's table of figures, from the spec folders of a whole run, which RUN names
 datasheet:
 	@test -n "$(RUN)" || { echo "datasheet: name the run, make datasheet RUN='...'" >&2; exit 1; }
-	python3 doc/datasheet.py $(BUILD)/signoff/isocash/spec $(BUILD)/signoff/isocash_core/spec "$(RUN)"
+	python3 doc/datasheet.py $(BUILD)/signoff "$(RUN)"
 
 # the datasheet's plots, from the last whole run (needs matplotlib)
 plots:

@@ -35,7 +35,7 @@ def test_corners_land_in_their_columns(cases):
     row = cells(lines, "Pedestal spread")
     assert row[1:3] == ["≤ 0.2", "uA"]
     assert row[3:7] == ["0.031", "0.044", "0.027", "0.016"]
-    assert row[7:] == ["extracted core", "met"]
+    assert row[7:] == ["extracted layouts", "met"]
     assert "the test run" in lines[0]
 
 
@@ -117,4 +117,55 @@ def test_document_without_markers_fails(cases):
 def test_core_row_names_the_extracted_core(cases):
     row = cells(datasheet.table_lines(configurations(cases), "run"), "Core step")
     assert row[3] == "0.0006"
-    assert row[7].startswith("extracted core")
+    assert row[7].startswith("extracted layouts")
+
+
+def test_main_fails_on_a_run_folder_without_the_configurations(cases, tmp_path):
+    # an empty run folder has no values of any configuration: main fails and leaves the document
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    document = cases / "document.md"
+    before = document.read_text()
+    assert datasheet.main(["datasheet.py", str(runs), "run", str(document)]) == 1
+    assert document.read_text() == before
+
+
+def test_main_names_its_usage():
+    assert datasheet.main(["datasheet.py", "runs"]) == 2
+
+
+def write_model_logs(spec, drop=None, garble=None):
+    names = {name for _, names, _, _ in datasheet.MODEL_FIGURES for name in names}
+    for index, corner in enumerate(datasheet.CORNERS):
+        folder = spec / "model" / corner
+        folder.mkdir(parents=True)
+        lines = [f"{name} = {index + 0.5 + k}" for k, name in enumerate(sorted(names)) if name != drop]
+        if garble:
+            lines.append(f"{garble} = 1.2.3")
+        (folder / "command.log").write_text("model: a note\n" + "\n".join(lines) + "\n")
+
+
+def test_model_table_puts_each_corner_in_its_column(tmp_path):
+    write_model_logs(tmp_path)
+    lines = datasheet.model_lines(tmp_path)
+    row = cells(lines, "model.gain_ratio")
+    names = sorted({name for _, names, _, _ in datasheet.MODEL_FIGURES for name in names})
+    k = names.index("gain_ratio")
+    assert row[1:5] == [f"{index + 0.5 + k:.2f}" for index in range(4)]
+
+
+def test_model_table_fails_on_a_missing_figure(tmp_path):
+    write_model_logs(tmp_path, drop="transistor_gain_ppm")
+    with pytest.raises(datasheet.DatasheetError, match="transistor_gain_ppm"):
+        datasheet.model_lines(tmp_path)
+
+
+def test_model_table_fails_on_a_garbled_figure(tmp_path):
+    write_model_logs(tmp_path, garble="gain_ratio")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.model_lines(tmp_path)
+
+
+def test_model_table_fails_without_its_logs(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.model_lines(tmp_path)
