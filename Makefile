@@ -125,10 +125,13 @@ pending:
 	@echo "signoff/pending, the figures and parts not yet met or built:"
 	@cat signoff/pending
 
+# the tests run beside the sign-off, into their own log, which is printed when both are done
 check: netlists layout extracted
-	@status=0; $(MAKE) --no-print-directory test || status=1; \
+	@status=0; mkdir -p $(BUILD); \
+	$(MAKE) --no-print-directory test > $(BUILD)/test.log 2>&1 & tests=$$!; \
 	$(MAKE) --no-print-directory rules || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$tests || status=1; cat $(BUILD)/test.log; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
 
 # the held gain error split into its terms, and the resistance at x, on the schematic
