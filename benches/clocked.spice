@@ -7,6 +7,8 @@
 .include interfaces.spice
 
 * the supply and the front end ramp up in 200 ns, so the operating point is the unpowered one
+* and every deck's tran starts from it with uic: the operating-point search at the cold corners
+* fails gmin and source stepping and falls back to a transient op that took up to 100 s a run
 vdd vdd 0 pwl(0 0 200n {vdd})
 xdut inp inn outp outn clk2x rst_n iref vdd 0 isocash
 .include column.spice

@@ -11,7 +11,7 @@ vcm wc 0 pwl(0 0 1800n 0 1805n 40 2300n 40 2305n -40 3300n -40 3305n 0 3800n 0
 .control
 save v(xdut.phi_az) v(xdut.phi_h) v(wp) v(wn) v(inp) v(inn) v(xdut.vdump)
 + i(v.xcp.vmeter) i(v.xcn.vmeter)
-tran 0.5n 6.05u 0 2n
+tran 0.5n 6.05u 0 2n uic
 let iop = i(v.xcp.vmeter)
 let ion = i(v.xcn.vmeter)
 let iip = v(wp)*1e-6

@@ -10,7 +10,7 @@ vcm wc 0 pwl(0 0 2300n 0 2301n 20)
 .control
 save v(xdut.phi_az) v(wp) v(wn) v(xdut.xcore.vcs) v(xdut.xcore.pg) v(xdut.xcore.va) v(xdut.xcore.vb)
 + v(xdut.vcsref) v(xdut.vbcm)
-tran 0.5n 2.8u
+tran 0.5n 2.8u uic
 let iip = v(wp)*1e-6
 let iin = v(wn)*1e-6
 let phaz = v(xdut.phi_az)

@@ -9,6 +9,7 @@ isocash dcfa_off: the pedestal levels with the auto-zero switches S4A and S4B he
 .include ../build/benches/isocash_az_closed.spice
 .include interfaces.spice
 
+* the transient starts from the unpowered zero state (uic), as in clocked.spice
 vdd vdd 0 pwl(0 0 200n {vdd})
 xdut inp inn outp outn clk2x rst_n iref vdd 0 isocash_az_closed
 .include column.spice
@@ -22,7 +23,7 @@ vcm wc 0 0
 
 .control
 save v(xdut.phi_az) v(xdut.phi_h) v(wp) v(wn) i(v.xcp.vmeter) i(v.xcn.vmeter)
-tran 0.5n 10.05u 0 2n
+tran 0.5n 10.05u 0 2n uic
 let iop = i(v.xcp.vmeter)
 let ion = i(v.xcn.vmeter)
 let iip = v(wp)*1e-6

@@ -9,7 +9,7 @@ vcm wc 0 pwl(0 0 5800n 0 5805n 20)
 
 .control
 save v(xdut.phi_az) v(xdut.phi_h) v(wp) v(wn) i(v.xcp.vmeter) i(v.xcn.vmeter)
-tran 0.5n 7.05u 0 2n
+tran 0.5n 7.05u 0 2n uic
 let iop = i(v.xcp.vmeter)
 let ion = i(v.xcn.vmeter)
 let iip = v(wp)*1e-6

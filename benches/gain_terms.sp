@@ -17,7 +17,7 @@ save v(xdut.phi_az) v(xdut.phi_h) v(wp) v(wn) i(v.xcp.vmeter) i(v.xcn.vmeter)
 + @n.xdut.xcore.xswitches.xs3a.nsg13_hv_nmos[ids] @n.xdut.xcore.xswitches.xs3b.nsg13_hv_nmos[ids]
 + @n.xdut.xcore.xcopier.xp2f.nsg13_hv_pmos[ids] @n.xdut.xcore.xcopier.xp2r.nsg13_hv_pmos[ids]
 + @n.xdut.xcore.xcopier.xn2f.nsg13_hv_nmos[ids] @n.xdut.xcore.xcopier.xn2r.nsg13_hv_nmos[ids]
-tran 0.5n 4.05u
+tran 0.5n 4.05u uic
 let iop = i(v.xcp.vmeter)
 let ion = i(v.xcn.vmeter)
 let iip = v(wp)*1e-6

@@ -15,7 +15,7 @@ vcm wc 0 0
 .save v(xdut.phi_az) v(xdut.phi_h) v(wp) v(wn)
 
 .control
-tran 0.5n 10.05u
+tran 0.5n 10.05u uic
 set wr_singlescale
 set wr_vecnames
 wrdata headroom.dat all

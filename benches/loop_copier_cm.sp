@@ -8,7 +8,7 @@ vcm wc 0 pwl(0 0 3625n 0 3626n 2)
 
 .control
 save v(inp) v(inn) v(wp) v(wn) v(xdut.phi_az)
-tran 0.5n 3.8u
+tran 0.5n 3.8u uic
 let vinp = v(inp)
 let vinn = v(inn)
 let iip = v(wp)*1e-6

@@ -15,7 +15,7 @@ gkickn 0 xdut.don kick 0 1u
 
 .control
 save v(xdut.dop) v(xdut.don) v(kick) v(xdut.phi_az) v(xdut.phi_h)
-tran 0.5n 3.15u
+tran 0.5n 3.15u uic
 let vdop = v(xdut.dop)
 let vdon = v(xdut.don)
 let ikp = v(kick)*1e-6

@@ -12,7 +12,7 @@ vcm wc 0 0
 * by double injection gives 80
 .control
 save v(xdut.xcore.d3f) v(xdut.xcore.d3r) v(wp) v(wn) v(xdut.phi_az)
-tran 0.5n 3.8u
+tran 0.5n 3.8u uic
 let d3f = v(xdut.xcore.d3f)
 let d3r = v(xdut.xcore.d3r)
 let iip = v(wp)*1e-6

@@ -10,7 +10,7 @@ vcm wc 0 0
 .control
 save v(xdut.phi_az) v(xdut.phi_h) v(wp) v(wn) i(v.xcp.vmeter) i(v.xcn.vmeter)
 + @n.xdut.xcore.xcopier.xn1f.nsg13_hv_nmos[ids] @n.xdut.xcore.xcopier.xn1r.nsg13_hv_nmos[ids]
-tran 0.5n 3.05u
+tran 0.5n 3.05u uic
 let iop = i(v.xcp.vmeter)
 let ion = i(v.xcn.vmeter)
 let iip = v(wp)*1e-6

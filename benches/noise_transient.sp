@@ -29,7 +29,7 @@ binjectn 0 xdut.din i = -{noise_sigma}*v(random)*v(gate)
 echo "sigma $&noise_sigma" > noise_source.txt
 echo "step $&noise_step" >> noise_source.txt
 save v(xdut.phi_az) v(xdut.phi_h) v(wp) v(wn) i(v.xcp.vmeter) i(v.xcn.vmeter) v(random) v(gate)
-tran 0.5n 64.55u 0 2n
+tran 0.5n 64.55u 0 2n uic
 let iop = i(v.xcp.vmeter)
 let ion = i(v.xcn.vmeter)
 let iip = v(wp)*1e-6

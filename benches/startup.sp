@@ -5,7 +5,8 @@ isocash startup: supply and front end ramp up with clk2x running
 
 * vdd ramps in 5 us. clk2x and rst_n come from gates on the same supply, so their high
 * level follows it. rst_n is released at the first falling edge of clk2x 1 us after vdd is
-* final, at 6125 ns, so holds start at 6250 ns and the eighth sample is the one at 9750 ns
+* final, at 6125 ns, so holds start at 6250 ns and the eighth sample is the one at 9750 ns.
+* The transient starts from the unpowered zero state (uic), as in clocked.spice
 vdd vdd 0 pwl(0 0 5u {vdd})
 xdut inp inn outp outn clk2x rst_n iref vdd 0 isocash
 xref iref vdd 0 reference_ramp
@@ -27,7 +28,7 @@ xcn outn 0 converter
 
 .control
 save v(xdut.phi_az) v(xdut.phi_h) v(wp) v(wn) v(inp) v(inn) v(rst_n) i(v.xcp.vmeter) i(v.xcn.vmeter)
-tran 0.5n 10.05u
+tran 0.5n 10.05u uic
 let iop = i(v.xcp.vmeter)
 let ion = i(v.xcn.vmeter)
 let iip = v(wp)*1e-6

@@ -10,7 +10,7 @@ vcm wc 0 0
 
 .control
 save v(xdut.phi_az) v(xdut.phi_h) v(wp) v(wn) i(v.xcp.vmeter) i(v.xcn.vmeter)
-tran 0.5n 4.55u
+tran 0.5n 4.55u uic
 let iop = i(v.xcp.vmeter)
 let ion = i(v.xcn.vmeter)
 let iip = v(wp)*1e-6

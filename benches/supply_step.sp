@@ -7,6 +7,7 @@ isocash supply_step: a constant input while vdd steps by supply_step and back
 * clk2x and rst_n keep their swing of the nominal supply
 .param supply_step = 0.1
 .param input_ua = 100
+* the transient starts from the unpowered zero state (uic), as in clocked.spice
 vdd vdd 0 pwl(0 0 200n {vdd} 3600n {vdd} 3610n {vdd + supply_step} 8600n {vdd + supply_step}
 + 8610n {vdd})
 xdut inp inn outp outn clk2x rst_n iref vdd 0 isocash
@@ -19,7 +20,7 @@ vcm wc 0 0
 
 .control
 save v(xdut.phi_az) v(xdut.phi_h) v(wp) v(wn) i(v.xcp.vmeter) i(v.xcn.vmeter) v(vdd)
-tran 0.5n 13.55u 0 2n
+tran 0.5n 13.55u 0 2n uic
 let iop = i(v.xcp.vmeter)
 let ion = i(v.xcn.vmeter)
 let iip = v(wp)*1e-6

@@ -37,3 +37,4 @@ Each change was kept only where every figure at tt moved by less than 0.005 uA o
 | one period per level in the pedestal bench, with a sample settled when the input has not changed for 200 ns before its sampling instant | spread moved by 1.4e-6 uA | 250 to 136 s |
 | parallel fingers of the extracted core merged into one device each (`layout/merge_fingers.py`) | step error 0.0013 uA on both netlists | step on the extracted core 109 to 54 s |
 | both configurations side by side | none | the core's extraction, DRC, LVS and four step runs overlap the main configuration |
+| the transient of every deck whose supply ramps from 0 starts from that zero state (uic) in place of the operating-point search, which at ss_cold and ff_cold fails gmin and source stepping and falls back to ngspice's transient op; on the whole extracted circuit | the twelve benches of the rows at tt (pedestal with its 16 mismatch samples) moved by at most 3e-5 uA, 0.003 dB of THD and 0.001 degree | step at ff_cold 160 to 53 s and at ss_cold 112 to 73 s, two runs side by side; tt unchanged |
