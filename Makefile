@@ -108,13 +108,17 @@ test:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # the configurations run side by side, each into its own log, which are printed when all are done.
-# each analog one holds four runs of one bench, so it takes one core and the rest go to the whole circuit
+# each analog one holds four runs of one bench and signoff runs two of them at a time whatever -j says.
+# the whole circuit takes half as many jobs again as there are cores: after its rows signoff runs
+# its three planted faults side by side with a third of the jobs each; with 8 jobs, two each, the
+# fault that reruns the pedestal at four corners took 5 minutes while most cores stood idle
 CORES := $(shell nproc)
+JOBS := $(shell echo $$(( $(CORES) * 3 / 2 )))
 
 signoff: netlists layout extracted
 	@status=0; pids=; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in isocash) jobs=$(CORES) ;; *) jobs=1 ;; esac; \
+	  case $$name in isocash) jobs=$(JOBS) ;; *) jobs=1 ;; esac; \
 	  signoff run -j $$jobs $$config > $(BUILD)/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -46,6 +46,7 @@ ROW_SOURCES = {
 NETLIST_SOURCES = {
     "extracted": "extracted layouts",
     "configured": "extracted layouts",
+    "layout": "extracted layouts",
     "schematic": "schematic",
 }
 # each configuration's rows: the locked limits, and the project's own rows in the configuration

@@ -22,35 +22,40 @@ Isocash is a fully differential current sample-and-hold for the readout column o
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the ports, the timing, the reset rule, the operating range and every figure with its corner, limit, source and run. The table below summarises it. Every figure comes from one `bash .ci/run` on a clean clone (commit ab5d26c, 21.1 minutes on 8 cores), simulated in ngspice 45 with the kit's PSP models, in Icarus Verilog 13 and in the stock OpenROAD flow. The rows of `signoff/isocash.toml` run on the extracted core (`make extracted`), with the amplifier, the bias and the clock generator as schematics with their estimated wire loads. Both configurations end as signed off except for the row listed in `signoff/pending`, which CI prints: `signoff run signoff/isocash.toml` gave SIGNOFF PASS, and `signoff/isocash_core.toml` SIGNOFF OPEN for the one row that signoff misjudges (see Layout).
+The datasheet (`doc/datasheet.md`) gives the ports, the timing, the reset rule, the operating range and every figure with its corner, limit, source and run. The table below summarises it. Every figure comes from one `bash .ci/run` on a clean clone (commit 01ca531, CI_MINUTES minutes on 8 cores), simulated in ngspice 45 with the kit's PSP models, in Icarus Verilog 13 and in the stock OpenROAD flow. All four leaf blocks are drawn, and every row of the five configurations runs on their extracted layouts (`make extracted`) with the estimated wires between the blocks. `signoff run` gave SIGNOFF PASS for each of `signoff/isocash.toml`, `isocash_core.toml`, `isocash_amp.toml`, `isocash_bias.toml` and `isocash_clkgen.toml`; the one row on `signoff/pending`, which CI prints, is the stretch row dynamic_range_stretch.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Held error, DC levels and common-mode step (uA) | 4 | 1.05 | 2.26 | 1.36 | 0.22 | extracted core | met |
-| Pedestal spread, 17 levels (uA) | 0.2 | 0.031 | 0.044 | 0.027 | 0.016 | extracted core | met |
-| Pedestal spread, worst of 16 mismatch seeds (uA) | 0.4 | 0.055 |  |  |  | extracted core | met |
-| Step -180 to +180 uA, error after 200 ns (uA) | 0.36 | 0.0006 | 0.0038 | 0.0003 | 0.0014 | extracted core | met |
-| THD, 0.8 of full scale (dBc) | -60 | -71.0 | -67.0 | -70.9 | -74.1 | extracted core | met |
-| Phase margin, sample loop (deg) | 50 | 82.8 | 79.3 | 83.1 | 81.8 | extracted core | met |
-| Phase margin, copier common-mode loop (deg) | 50 | 69.9 | 70.1 | 68.2 | 70.4 | extracted core | met |
-| Phase margin, DCFA hold loop (deg) | 50 | 73.7 | 74.7 | 74.2 | 72.4 | extracted core | met |
-| Phase margin, amplifier common-mode loop (deg) | 50 | 70.8 | 72.5 | 71.3 | 68.0 | extracted core | met |
-| Start-up, eighth sample after release (uA) | 4 | 0.74 | 1.81 | 1.06 | 0.19 | extracted core | met |
-| Dynamic range, estimate from .noise (dB) | 62 |  | 63.16 |  |  | extracted core | met |
-| Power (mW) | 5.5 | 2.70 |  |  |  | extracted core | met |
-| Model against its own transistor pedestal (uA) | 0.05 | 0.012 | 0.010 | 0.012 | 0.011 | model and extracted core | met |
-| Model SNDR over 4096 samples (dB) | stretch | 60.5 | 61.1 | 61.2 | 59.9 | model | printed |
+| Held error, DC levels and common-mode step (uA) | 4 | 1.17 | 2.40 | 1.54 | 0.22 | extracted layouts | met |
+| Pedestal spread, 17 levels (uA) | 0.2 | 0.042 | 0.087 | 0.033 | 0.037 | extracted layouts | met |
+| Pedestal spread, worst of 16 mismatch seeds (uA) | 0.4 | 0.057 |  |  |  | extracted layouts | met |
+| Step -180 to +180 uA, error after 200 ns (uA) | 0.36 | 0.0041 | 0.024 | 0.0038 | 0.0025 | extracted layouts | met |
+| THD, 0.8 of full scale (dBc) | -60 | -70.9 | -67.1 | -70.8 | -74.0 | extracted layouts | met |
+| Phase margin, sample loop (deg) | 50 | 83.1 | 79.5 | 83.4 | 82.2 | extracted layouts | met |
+| Phase margin, copier common-mode loop (deg) | 50 | 67.7 | 62.0 | 67.3 | 70.2 | extracted layouts | met |
+| Phase margin, DCFA hold loop (deg) | 50 | 71.1 | 71.0 | 71.4 | 69.8 | extracted layouts | met |
+| Phase margin, amplifier common-mode loop (deg) | 50 | 68.9 | 66.8 | 69.8 | 66.3 | extracted layouts | met |
+| Start-up, eighth sample after release (uA) | 4 | 0.98 | 2.04 | 1.34 | 0.12 | extracted layouts | met |
+| Dynamic range, estimate from .noise (dB) | 62 |  | 63.12 |  |  | extracted layouts | met |
+| Power (mW) | 5.5 | 2.94 |  |  |  | extracted layouts | met |
+| Input common mode, change of the differential held error over -40 to +40 uA per side (uA), own row | 0.05 | 0.011 | 0.033 | 0.0078 | 0.0067 | extracted layouts | met |
+| Model against its own transistor pedestal (uA) | 0.05 | 0.013 | 0.019 | 0.0080 | 0.017 | model and extracted layouts | met |
+| Model's straight-line gain error over the transistors', own row | 0.75 to 1.25 | 0.89 | 0.77 | 1.10 | 1.00 | model and extracted layouts | met |
+| Model SNDR over 4096 samples (dB) | stretch | 60.5 | 61.1 | 61.1 | 59.9 | model | printed |
 | Clock logic bench, failed checks and unknown outputs | 0 | 0, 0 |  |  |  | RTL and model in Icarus | met |
 | Stock flow of the clock logic, violations | 0 | 0 |  |  |  | kit's 1.2 V cells | met |
 | Stock flow, setup and hold slack at the slow corner (ns) | 0 | 0.151, 0.395 |  |  |  | kit's 1.2 V cells | met |
 | Stock flow, setup and hold slack at the fast corner (ns) | 0 | 0.579, 0.106 |  |  |  | kit's 1.2 V cells | met |
-| Core alone, step error after 200 ns (uA) | 0.36 | 0.0006 | 0.0038 | 0.0003 | 0.0014 | extracted core | met, open in signoff (see Layout) |
+| Core's own configuration, step error after 200 ns (uA) | 0.36 | 0.0041 | 0.024 | 0.0038 | 0.0025 | extracted layouts | met |
+| Amplifier's own configuration, DCFA hold loop margin (deg) | 50 | 71.1 | 71.0 | 71.4 | 69.8 | extracted layouts | met |
+| Bias's own configuration, start-up (uA) | 4 | 0.98 | 2.04 | 1.34 | 0.12 | extracted layouts | met |
+| Clock generator's own configuration, function (uA) | 4 | 1.17 | 2.40 | 1.54 | 0.22 | extracted layouts | met |
 
-All four planted faults are caught in that run: the input switch that opens first (function_tt), the input switches drawn at a tenth of their width (pedestal_spread, 0.23 uA at tt and far beyond at the slow corners, a fault that also moves the model's pin swing from 1.21 to 3.96 mV/uA and its pedestal spread from 0.015 to 0.125 uA at tt, in a `signoff sim` of the model on a patched copy), phi_s falling before phi_az in the RTL (logic_bench), and the capacitor columns drawn too close (the rule script, in the core's configuration).
+All four planted faults are caught in that run: the input switch that opens first (function_tt, with the clock generator drawn and extracted again in the fault's copy), the input switches drawn at a tenth of their width (pedestal_spread), phi_s falling before phi_az in the RTL (logic_bench), and the capacitor columns drawn too close (the rule script, in the core's configuration).
 
-The stretch rows stand at -67.0 dBc of THD at ss_hot (against -66 dBc, met) and 63.16 dB of dynamic range at ss_hot (against 68 dB, not met). The dynamic range is an estimate from .noise in two static states, because ngspice has no periodic noise analysis: what stays on VA at the opening of S4 is v(va,vb) - (1 + Cp/C1) v(dip,din) of the track state, and the read window's noise comes from the hold state.
+The stretch rows stand at -67.1 dBc of THD at ss_hot (against -66 dBc, met) and 63.12 dB of dynamic range at ss_hot (against 68 dB, not met). The dynamic range is an estimate from .noise in two static states, because ngspice has no periodic noise analysis: what stays on VA at the opening of S4 is v(va,vb) - (1 + Cp/C1) v(dip,din) of the track state, and the read window's noise comes from the hold state.
 
-The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. Except for `make review-cmfb`, `make review-reset` and the datasheet's analyses, they ran before the last change of the design (Ccm of 1 pF and S5 of 12 um), which touches only the copier's common-mode loop. The main figures are:
+The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. The datasheet's analyses (`make review-dcfa`, `make review-supply`, `make review-release`) were run again with every block drawn and extracted. The others below ran on earlier states of the design: before the amplifier, the bias and the clock generator were drawn, before vbp was fed with 80 uA, and except for `make review-cmfb` and `make review-reset`, before Ccm of 1 pF and S5 of 12 um. The main figures are:
 
 | Check | Figure | Source and run |
 |---|---|---|
@@ -65,7 +70,7 @@ The checks of the design review are recorded make targets, outside CI, and `doc/
 | Pedestal spread on the schematic | 0.052, 0.073, 0.047 and 0.038 uA at tt, ss_hot, ss_cold and ff_cold | schematic without wire loads, `signoff sim ... pedestal --schematic --samples 0` |
 | Held noise by a seeded trrandom current against .noise | measured over predicted variance 0.942 with 2 ns steps and 0.953 with 20 ns steps at ss_hot, limit 30% | schematic, `make review-noise` |
 
-The six crossings of the specification's ranges are in `doc/crossings.md`, and the effect of DCFA against the reference paper's Table I and the supply rejection are in the datasheet (`make review-dcfa`, `make review-supply`). The pedestal error is a gain error, largest at ss_hot (`doc/pedestal.png`). The held outputs at tt follow half the differential input, common mode removed (`doc/function_tt.png`). These plots and those of the datasheet are drawn by `doc/plots.py` from the run folders of the CI run named above, on the extracted core (`make plots`, which needs matplotlib).
+The six crossings of the specification's ranges are in `doc/crossings.md`, and the effect of DCFA against the reference paper's Table I and the supply rejection are in the datasheet (`make review-dcfa`, `make review-supply`). The pedestal error is a gain error, largest at ss_hot (`doc/pedestal.png`). The held outputs at tt follow half the differential input, common mode removed (`doc/function_tt.png`). These plots and those of the datasheet are drawn by `doc/plots.py` from the run folders of the CI run named above, on the extracted layouts (`make plots`, which needs matplotlib).
 
 ## Design notes
 

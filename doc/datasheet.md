@@ -69,7 +69,7 @@ Asserting rst_n during hold ends the hold at once and drops its sample. Because 
 
 ## Supply current
 
-The whole circuit takes 2.70 mW from a 3.3 V supply at tt, that is 0.82 mA, with the 10 uA reference included and the THD bench's input (`power`, whole circuit on the extracted core, mean over two input periods). Of this, the bias and the DCFA amplifier take 323 uA at tt (`bias_op`, schematic with wire loads, recorded in `doc/crossings.md`). The copier's J sources carry 2 x 160 uA and the buffer's tail 160 uA by design, and the rest goes to the dump node and the clock generator.
+The whole circuit takes 2.94 mW from a 3.3 V supply at tt, that is 0.89 mA, with the 10 uA reference included and the THD bench's input (`power`, whole circuit on the extracted layouts, mean over two input periods, in the CI run named under Figures). The bias and the DCFA amplifier took 323 uA at tt before vbp was fed with 80 uA in place of 10 uA (`bias_op`, schematic with wire loads, recorded in `doc/crossings.md`); the J sources' cascode gate now adds 70 uA to that. The copier's J sources carry 2 x 160 uA and the buffer's tail 160 uA by design, and the rest goes to the dump node and the clock generator.
 
 ## Figures
 
@@ -155,7 +155,7 @@ The model's straight-line gain error is held within 0.75 to 1.25 of the transist
 
 ## Clock logic
 
-The clock generator's logic is also written in synthesisable SystemVerilog (`rtl/clkgen.sv`): the toggle flip-flop with its asynchronous reset and the phase gates, with the delay line's taps as inputs. A testbench in Icarus Verilog (`tb/`) drives the behavioural model with it, checks the order and gaps of the phases, the first hold after releases of rst_n at seven phases of clk2x, and the held values, and a reset test fails on any unknown output (rows logic_bench and logic_reset). The transistor clock generator implements the same gates. `make logic-edges` compares its phase edges with those of the RTL fed by the transistors' clk2x, rst_n and taps, and found no difference over 111 edges at tt and none at ss_hot, ss_cold and ff_cold (schematic with wire loads).
+The clock generator's logic is also written in synthesisable SystemVerilog (`rtl/clkgen.sv`): the toggle flip-flop with its asynchronous reset and the phase gates, with the delay line's taps as inputs. A testbench in Icarus Verilog (`tb/`) drives the behavioural model with it, checks the order and gaps of the phases, the first hold after releases of rst_n at seven phases of clk2x, and the held values, and a reset test fails on any unknown output (rows logic_bench and logic_reset). The transistor clock generator implements the same gates. `make logic-edges` compares its phase edges with those of the RTL fed by the transistors' clk2x, rst_n and taps, and found no difference over 111 edges at tt and none at ss_hot, ss_cold and ff_cold (schematic with wire loads, run before the clock generator was drawn; not rerun on its extraction).
 
 The kit's stock OpenROAD flow takes the RTL to a routed layout in the kit's 1.2 V standard cells, at their slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, with the tap inputs timed between the earliest and latest arrivals of the transistor delay line (`flow`, rows flow_violations and the four slack rows). This shows that the logic is synthesisable and closes timing in the kit's cells. It says nothing about the IP's own clock generator, which is built of 3.3 V gates and is judged by its transistor benches and by the edge comparison.
 
@@ -165,19 +165,19 @@ Each plot is drawn by `doc/plots.py` (`make plots`) from the run folders of the 
 
 ![Pedestal](pedestal.png)
 
-The held error less its mean over the 17 levels, at each corner, whole circuit on the extracted core (`pedestal`). The shaded band is the specification's 0.2 uA of spread.
+The held error less its mean over the 17 levels, at each corner, whole circuit on the extracted layouts (`pedestal`). The shaded band is the specification's 0.2 uA of spread.
 
 ![Step](step_ss_hot.png)
 
-The -180 to +180 uA step at ss_hot, the slowest corner, whole circuit on the extracted core (`step`). The output is cut to the signal range, because each pin charges through S2 as a hold starts, in a spike of several hundred uA that ends long before the read window.
+The -180 to +180 uA step at ss_hot, the slowest corner, whole circuit on the extracted layouts (`step`). The output is cut to the signal range, because each pin charges through S2 as a hold starts, in a spike of several hundred uA that ends long before the read window.
 
 ![THD](thd_ss_hot.png)
 
-The spectrum of the 64 held values of the 0.8 full-scale sine at ss_hot, the worst corner for THD, whole circuit on the extracted core (`thd`). Harmonics 2 to 9 are labelled where they fold into the record.
+The spectrum of the 64 held values of the 0.8 full-scale sine at ss_hot, the worst corner for THD, whole circuit on the extracted layouts (`thd`). Harmonics 2 to 9 are labelled where they fold into the record.
 
 ![Model](model.png)
 
-The model's pedestal curve against its own transistor pedestal at each corner, each with its own mean removed (`model`, extracted core).
+The model's pedestal curve against its own transistor pedestal at each corner, each with its own mean removed (`model`, extracted layouts).
 
 | csh_core | dcfa_amp | bias | clkgen |
 |---|---|---|---|
