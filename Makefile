@@ -157,16 +157,16 @@ review: review-n1 review-cmfb review-step review-headroom review-reset review-no
 review-n1: netlists
 	$(SIM) n1_step --corner tt --schematic --out $(BUILD)/signoff/n1_step
 
-review-cmfb: netlists
+review-cmfb: netlists extracted
 	$(SIM) cmfb_follow --corner ss_cold,ff_cold,tt,ss_hot -j 2 --out $(BUILD)/signoff/cmfb_follow
 
-review-step: netlists
+review-step: netlists extracted
 	$(SIM) step_lead --corner ss_hot --at lead=180n,160n -j 2 --out $(BUILD)/signoff/step_lead
 
 review-headroom: netlists
 	$(SIM) headroom --corner ss_hot,ss_cold --schematic -j 2 --out $(BUILD)/signoff/headroom
 
-review-reset: netlists
+review-reset: netlists extracted
 	$(SIM) reset_window --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out $(BUILD)/signoff/reset_window
 
 # the seeded transient against the frozen noise estimate, at the corner of the dynamic range row,
@@ -178,7 +178,7 @@ review-noise: netlists
 # each block's shortest bench at the crossings of the ranges, outside the locked corners
 CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs,sf,fs
 
-crossings: netlists
+crossings: netlists extracted
 	signoff sim benches/crossings.toml step loop_dcfa loop_dcfa_cm bias_op clock_gaps \
 	  --corner $(CROSSINGS) -j 2 --out $(BUILD)/signoff/crossings
 
@@ -204,11 +204,11 @@ logic:
 flow:
 	$(SIM) flow -j 1 --out $(BUILD)/signoff/flow
 
-logic-edges: netlists
+logic-edges: netlists extracted
 	$(SIM) logic_edges --corner tt --out $(BUILD)/signoff/logic_edges
 
 # analysis runs for the datasheet, outside CI; each run leaves its figures in its folder
-.PHONY: review-dcfa review-supply review-release
+.PHONY: review-dcfa review-supply review-release review-gaps
 
 # the whole circuit with the core's phi_az port tied to vdd, so S4A and S4B stay closed. the
 # clock generator and its phi_az net are left as they are
@@ -225,21 +225,25 @@ $(BUILD)/benches/isocash_az_closed.spice: cells/isocash.spice
 
 DCFA_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 
-review-dcfa: netlists $(BUILD)/benches/isocash_az_closed.spice
+review-dcfa: netlists extracted $(BUILD)/benches/isocash_az_closed.spice
 	$(SIM) dcfa_on dcfa_off --corner $(DCFA_CORNERS) --samples 0 -j 2 --out $(BUILD)/signoff/dcfa
 
-review-supply: netlists
+review-supply: netlists extracted
 	$(SIM) supply_step --corner tt,ss_hot --at input_ua=100,0 -j 2 --out $(BUILD)/signoff/supply_step
 
-review-release: netlists
+review-release: netlists extracted
 	$(SIM) release --corner tt,ss_hot,ff_cold --at release=1001n -j 2 --out $(BUILD)/signoff/release
 
+# the gaps between the phases, the drawn clock generator with the core's switches as its loads
+review-gaps: netlists extracted
+	$(SIM) clock_gaps --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out $(BUILD)/signoff/clock_gaps
+
 # the behavioural model against its own transistor pedestal at every corner
-model: netlists
+model: netlists extracted
 	$(SIM) model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out $(BUILD)/signoff/model
 
 # one changed value of the front end's resistance, which is a parameter of the model: its
 # block bench measures it, and the model's and the transistors' slopes are printed side by side
 .PHONY: model-frontend
-model-frontend: netlists
+model-frontend: netlists extracted
 	$(SIM) model --corner tt --at frontend_r=1meg --out $(BUILD)/signoff/model_frontend

@@ -146,27 +146,27 @@ The first drawn core was read against the specification and the plan, as layout,
      - The input's common mode became a differential held error on the extracted core: +0.48 uA at zero differential input and +40 uA per side at tt, where the schematic gave nil. Ccm's column sat beside C1 only, so cmt coupled 12.4 fF to dip and 0.06 fF to din.
      - high
      - The capacitor array's right half is its left half mirrored with f and r exchanged, Ccm is split into a column at each end, and the channel under the array orders its tracks pg, cmt, vss, dop, va, dip, din, vb, don. cmt now couples 0.31 and 0.28 fF to dip and din, pg 2.53 and 2.30 fF (``make coupling``, the README's layout section lists the pairs). A remaining error that grew with the differential level times the common mode came from vbp, the P2 cascodes' gate: X floats for about 10 ns between S3 and S2, kicks vbp by up to 0.38 V, and vbp's 10 uA diode let it recover only by the read, through the tail replica's cascode into the buffer's tail. vbp is now fed with 80 uA and decoupled by 1 pF (three attempts in the failures list).
-     - Row cm_rejection (project's own, every corner, extracted, ``benches/cm_rejection.sp``): 0.011, 0.033, 0.0078 and 0.0067 uA at tt, ss_hot, ss_cold and ff_cold against 0.05 uA. Its measurement has known-answer tests (``tests/test_cm_rejection.py``).
+     - Row cm_rejection (project's own, every corner, extracted, ``benches/cm_rejection.sp``), in the clean-clone CI run of commit 37ec2cb: 0.011, 0.032, 0.0078 and 0.0067 uA at tt, ss_hot, ss_cold and ff_cold against 0.05 uA. Its measurement has known-answer tests (``tests/test_cm_rejection.py``).
    * - R22
      - vdump and the pins fell to -0.28 V in hold at -40 uA of common mode per side, because the dump's PMOS follower only sinks and five 10 uA sources fed vdump.
      - high
      - The dump is a push-pull pair of followers, an NMOS follower from VDD with its replica beside the PMOS one. The datasheet's operating range gives the input common-mode range, -40 to +40 uA per side.
-     - ``cm_rejection`` prints the pins' and vdump's extremes: pins 0.46 to 2.04 V and vdump 1.14 to 1.32 V at tt, 0.29 to 2.38 V and 1.20 to 1.42 V at ss_hot. function, startup and pedestal stay met (2.40, 2.04 and 0.087 uA at ss_hot).
+     - ``cm_rejection`` prints the pins' and vdump's extremes in the CI run of commit 37ec2cb: pins 0.47 to 2.04 V and vdump 1.14 to 1.32 V at tt, 0.29 to 2.38 V and 1.20 to 1.42 V at ss_hot. function, startup and pedestal stay met (2.40, 2.03 and 0.088 uA at ss_hot in the CI run of commit 37ec2cb).
    * - R23
      - The model's agreement row could not fail, since both curves lose their own mean, and the model's slope was half the transistors' at three corners and a tenth at ff_cold; r_x read -11 Mohm on one side.
      - high
      - The model bench prints model.gain_ratio, the model's straight-line gain error over the transistors', judged by the row model_gain_ratio. r_x is measured with both converters moved together in opposite directions, from two operating points, and printed; the model takes its front-end term from the pins' voltage and its copier term from a static transfer of track and hold at the pedestal's 17 levels, both sides at full size. The front end's resistance (``frontend_r``) and the converter's voltage (``converter_v``) are bench parameters that the model's block bench measures with the transistors. No parameter is fitted to the transistors' pedestal.
-     - Row model_gain_ratio (0.75 to 1.25, every corner): 0.89, 0.77, 1.10 and 1.00 at tt, ss_hot, ss_cold and ff_cold (``signoff sim`` of ``model``, one corner a run), after three recorded attempts (failures list). ``make model-frontend`` runs the model and the transistors with the front end at 1 Mohm: -1223 ppm against -1235 ppm at tt.
+     - Row model_gain_ratio (0.75 to 1.25, every corner): 0.88, 0.76, 1.07 and 0.99 at tt, ss_hot, ss_cold and ff_cold in the clean-clone CI run of commit 37ec2cb, after three recorded attempts (failures list). ``make model-frontend`` runs the model and the transistors with the front end at 1 Mohm: -1223 ppm against -1235 ppm at tt.
    * - R24
      - The core's configuration was open on a row whose reason began 'tool:', though signoff holds a deck with undrawn blocks to the schematic, as its help says.
      - medium
      - The reason said that the blocks around the core were not drawn. dcfa_amp, bias and clkgen are now drawn, pass DRC and LVS, and every configuration takes all four leaves from their layouts and extractions.
-     - core_step_settling on the whole extracted circuit: 0.0040 uA at tt and 0.016 uA at ss_hot against 0.36 uA.
+     - core_step_settling on the whole extracted circuit, in the clean-clone CI run of commit 37ec2cb: 0.0042 uA at tt, 0.023 uA at ss_hot, 0.0039 uA at ss_cold and 0.0024 uA at ff_cold against 0.36 uA; ``signoff/isocash_core.toml`` ended SIGNOFF PASS.
    * - R25
      - The start-up bench's 10 uA reference already flowed at VDD = 0, so the bias never started from a dead reference.
      - medium
      - The benches' ``reference_ramp`` scales its 10 uA with VDD, as the front end does.
-     - ``startup`` and bias_startup: 0.79 uA at tt and 2.04 uA at ss_hot against 4 uA.
+     - ``startup`` and bias_startup, in the clean-clone CI run of commit 37ec2cb: 0.98 uA at tt and 2.03 uA at ss_hot against 4 uA.
    * - R26
      - The noise estimate gave the correlated-double-sampling weight to every device group, also to the front end and S4, whose noise has no counterpart in hold.
      - medium

@@ -22,34 +22,34 @@ Isocash is a fully differential current sample-and-hold for the readout column o
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the ports, the timing, the reset rule, the operating range and every figure with its corner, limit, source and run. The table below summarises it. Every figure comes from one `bash .ci/run` on a clean clone (commit 01ca531, CI_MINUTES minutes on 8 cores), simulated in ngspice 45 with the kit's PSP models, in Icarus Verilog 13 and in the stock OpenROAD flow. All four leaf blocks are drawn, and every row of the five configurations runs on their extracted layouts (`make extracted`) with the estimated wires between the blocks. `signoff run` gave SIGNOFF PASS for each of `signoff/isocash.toml`, `isocash_core.toml`, `isocash_amp.toml`, `isocash_bias.toml` and `isocash_clkgen.toml`; the one row on `signoff/pending`, which CI prints, is the stretch row dynamic_range_stretch.
+The datasheet (`doc/datasheet.md`) gives the ports, the timing, the reset rule, the operating range and every figure with its corner, limit, source and run. The table below summarises it. Every figure comes from one `bash .ci/run` on a clean clone (commit 37ec2cb, 24.4 minutes and 175 minutes of CPU on 8 cores), simulated in ngspice 45 with the kit's PSP models, in Icarus Verilog 13 and in the stock OpenROAD flow. All four leaf blocks are drawn, and every row of the five configurations runs on their extracted layouts (`make extracted`) with the estimated wires between the blocks. `signoff run` gave SIGNOFF PASS for each of `signoff/isocash.toml`, `isocash_core.toml`, `isocash_amp.toml`, `isocash_bias.toml` and `isocash_clkgen.toml`; the one row on `signoff/pending`, which CI prints, is the stretch row dynamic_range_stretch.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Held error, DC levels and common-mode step (uA) | 4 | 1.17 | 2.40 | 1.54 | 0.22 | extracted layouts | met |
-| Pedestal spread, 17 levels (uA) | 0.2 | 0.042 | 0.087 | 0.033 | 0.037 | extracted layouts | met |
-| Pedestal spread, worst of 16 mismatch seeds (uA) | 0.4 | 0.057 |  |  |  | extracted layouts | met |
-| Step -180 to +180 uA, error after 200 ns (uA) | 0.36 | 0.0041 | 0.024 | 0.0038 | 0.0025 | extracted layouts | met |
+| Held error, DC levels and common-mode step (uA) | 4 | 1.17 | 2.40 | 1.53 | 0.22 | extracted layouts | met |
+| Pedestal spread, 17 levels (uA) | 0.2 | 0.043 | 0.088 | 0.034 | 0.037 | extracted layouts | met |
+| Pedestal spread, worst of 16 mismatch seeds (uA) | 0.4 | 0.058 |  |  |  | extracted layouts | met |
+| Step -180 to +180 uA, error after 200 ns (uA) | 0.36 | 0.0042 | 0.023 | 0.0039 | 0.0024 | extracted layouts | met |
 | THD, 0.8 of full scale (dBc) | -60 | -70.9 | -67.1 | -70.8 | -74.0 | extracted layouts | met |
-| Phase margin, sample loop (deg) | 50 | 83.1 | 79.5 | 83.4 | 82.2 | extracted layouts | met |
+| Phase margin, sample loop (deg) | 50 | 83.2 | 79.5 | 83.4 | 82.2 | extracted layouts | met |
 | Phase margin, copier common-mode loop (deg) | 50 | 67.7 | 62.0 | 67.3 | 70.2 | extracted layouts | met |
-| Phase margin, DCFA hold loop (deg) | 50 | 71.1 | 71.0 | 71.4 | 69.8 | extracted layouts | met |
-| Phase margin, amplifier common-mode loop (deg) | 50 | 68.9 | 66.8 | 69.8 | 66.3 | extracted layouts | met |
-| Start-up, eighth sample after release (uA) | 4 | 0.98 | 2.04 | 1.34 | 0.12 | extracted layouts | met |
+| Phase margin, DCFA hold loop (deg) | 50 | 71.1 | 70.9 | 71.4 | 69.7 | extracted layouts | met |
+| Phase margin, amplifier common-mode loop (deg) | 50 | 68.9 | 67.0 | 69.8 | 66.3 | extracted layouts | met |
+| Start-up, eighth sample after release (uA) | 4 | 0.98 | 2.03 | 1.34 | 0.12 | extracted layouts | met |
 | Dynamic range, estimate from .noise (dB) | 62 |  | 63.12 |  |  | extracted layouts | met |
 | Power (mW) | 5.5 | 2.94 |  |  |  | extracted layouts | met |
-| Input common mode, change of the differential held error over -40 to +40 uA per side (uA), own row | 0.05 | 0.011 | 0.033 | 0.0078 | 0.0067 | extracted layouts | met |
-| Model against its own transistor pedestal (uA) | 0.05 | 0.013 | 0.019 | 0.0080 | 0.017 | model and extracted layouts | met |
-| Model's straight-line gain error over the transistors', own row | 0.75 to 1.25 | 0.89 | 0.77 | 1.10 | 1.00 | model and extracted layouts | met |
+| Input common mode, change of the differential held error over -40 to +40 uA per side (uA), own row | 0.05 | 0.011 | 0.032 | 0.0078 | 0.0067 | extracted layouts | met |
+| Model against its own transistor pedestal (uA) | 0.05 | 0.014 | 0.019 | 0.0085 | 0.017 | model and extracted layouts | met |
+| Model's straight-line gain error over the transistors', own row | 0.75 to 1.25 | 0.88 | 0.76 | 1.07 | 0.99 | model and extracted layouts | met |
 | Model SNDR over 4096 samples (dB) | stretch | 60.5 | 61.1 | 61.1 | 59.9 | model | printed |
 | Clock logic bench, failed checks and unknown outputs | 0 | 0, 0 |  |  |  | RTL and model in Icarus | met |
 | Stock flow of the clock logic, violations | 0 | 0 |  |  |  | kit's 1.2 V cells | met |
 | Stock flow, setup and hold slack at the slow corner (ns) | 0 | 0.151, 0.395 |  |  |  | kit's 1.2 V cells | met |
 | Stock flow, setup and hold slack at the fast corner (ns) | 0 | 0.579, 0.106 |  |  |  | kit's 1.2 V cells | met |
-| Core's own configuration, step error after 200 ns (uA) | 0.36 | 0.0041 | 0.024 | 0.0038 | 0.0025 | extracted layouts | met |
-| Amplifier's own configuration, DCFA hold loop margin (deg) | 50 | 71.1 | 71.0 | 71.4 | 69.8 | extracted layouts | met |
-| Bias's own configuration, start-up (uA) | 4 | 0.98 | 2.04 | 1.34 | 0.12 | extracted layouts | met |
-| Clock generator's own configuration, function (uA) | 4 | 1.17 | 2.40 | 1.54 | 0.22 | extracted layouts | met |
+| Core's own configuration, step error after 200 ns (uA) | 0.36 | 0.0042 | 0.023 | 0.0039 | 0.0024 | extracted layouts | met |
+| Amplifier's own configuration, DCFA hold loop margin (deg) | 50 | 71.1 | 70.9 | 71.4 | 69.7 | extracted layouts | met |
+| Bias's own configuration, start-up (uA) | 4 | 0.98 | 2.03 | 1.34 | 0.12 | extracted layouts | met |
+| Clock generator's own configuration, function (uA) | 4 | 1.17 | 2.40 | 1.53 | 0.22 | extracted layouts | met |
 
 All four planted faults are caught in that run: the input switch that opens first (function_tt, with the clock generator drawn and extracted again in the fault's copy), the input switches drawn at a tenth of their width (pedestal_spread), phi_s falling before phi_az in the RTL (logic_bench), and the capacitor columns drawn too close (the rule script, in the core's configuration).
 
