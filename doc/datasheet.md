@@ -27,17 +27,19 @@ A toggle flip-flop divides clk2x by two. Track starts and ends at rising edges o
 | phi_h | S2A, S2B (output) | hold | rises after phi_t falls, falls first |
 | phi_r | S6 (P1 gates to vbcm), Ccm refresh | hold and reset | a copy of phi_h with its own driver |
 
-The sampling instant is the opening of S4, where phi_az falls, about 2 ns after the rising edge of clk2x that ends track at tt (the benches' samples fall at 1252 ns and every 500 ns after it). The held value is valid in the last 100 ns of hold, which must end before phi_h leaves 90% of VDD at the next rising edge of clk2x. The converter's read window is therefore the 100 ns before that rising edge, less the phase delay.
+The sampling instant is the opening of S4, where phi_az falls, 2.8 ns after the rising edge of clk2x that ends track at tt (2.2 ns at ff_cold to 3.7 ns at ss_hot; the benches' samples fall near 1253 ns and every 500 ns after it). phi_h rises 37 ns after the rising edge of clk2x that starts hold at tt (25 ns at ff_cold to 54 ns at ss_hot) and falls 3 ns after the edge that ends it. The held value is valid in the last 100 ns of hold, which must end before phi_h leaves 90% of VDD at the next rising edge of clk2x. The converter's read window is therefore the 100 ns before that rising edge, less the phase delay.
 
-The gaps below were measured on the clock generator with its switch and wire loads (`clock_gaps`, schematic with wire loads, `signoff sim signoff/isocash.toml clock_gaps` at the four corners). A gap runs from the falling phase crossing 10% of VDD to the next phase leaving its rail.
+The gaps below were measured on the drawn clock generator, from its extraction, with the core's switches (schematic with wire loads) as its loads (`make review-gaps`, `clock_gaps` at the four corners, on the circuit and benches of commit 37ec2cb). A gap runs from the falling phase crossing 10% of VDD to the next phase leaving its rail.
 
 | Gap (ns) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| phi_az to phi_s | 5.14 | 7.33 | 4.70 | 3.45 |
-| phi_s to phi_t | 2.84 | 4.08 | 2.56 | 1.88 |
-| phi_t to phi_h | 2.84 | 4.08 | 2.57 | 1.87 |
-| phi_h to phi_t | 7.48 | 10.84 | 6.74 | 4.85 |
-| Slowest phase edge, 10% to 90% | 0.53 | 0.74 | 0.59 | 0.41 |
+| phi_az to phi_s | 14.50 | 21.23 | 13.91 | 9.52 |
+| phi_s to phi_t | 6.71 | 9.86 | 6.36 | 4.37 |
+| phi_t to phi_h | 11.86 | 17.55 | 11.33 | 7.64 |
+| phi_h to phi_t | 20.37 | 30.15 | 19.21 | 13.10 |
+| Slowest phase edge, 10% to 90% | 0.47 | 0.63 | 0.49 | 0.35 |
+
+The delay taps are long-channel inverters whose delay is set by their load, and the drawn block's wiring adds 16 to 41 fF to each tap node, so these gaps are 2.5 to 4 times those of the schematic with its estimated wires (5.14, 2.84, 2.84 and 7.48 ns at tt). The order of the phases is the same at every corner. phi_d leaves its rail 0.27 to 0.55 ns before phi_t has fallen to 10% of VDD, and phi_t 0.27 to 0.47 ns before phi_d has, so the front end's pin is never left open.
 
 ## Reset
 
@@ -114,30 +116,30 @@ Every figure below comes from one `bash .ci/run` on a clean clone of commit 37ec
 
 ## Clock feedthrough attenuation
 
-The effect of DCFA is measured by running the pedestal levels twice: once as built, and once with the core's phi_az port tied to VDD, so that S4A and S4B stay closed through hold and the amplifier only holds the far plates of C1 to C4 at its auto-zero level. The second run is an analysis state, not an operating mode. The figure is the signal-dependent error over the 17 levels from -200 to +200 uA, with the offset removed, given as plus or minus half the spread (`make review-dcfa`, whole circuit on the extracted core).
+The effect of DCFA is measured by running the pedestal levels twice: once as built, and once with the core's phi_az port tied to VDD, so that S4A and S4B stay closed through hold and the amplifier only holds the far plates of C1 to C4 at its auto-zero level. The second run is an analysis state, not an operating mode. The figure is the signal-dependent error over the 17 levels from -200 to +200 uA, with the offset removed, given as plus or minus half the spread (`make review-dcfa`, whole circuit on the extracted layouts, run on the circuit and benches of commit 37ec2cb).
 
 | Corner | DCFA working (uA) | S4 held closed (uA) | Attenuation |
 |---|---|---|---|
-| tt | ±0.015 | ±0.369 | 24 |
-| ss_hot | ±0.022 | ±0.340 | 16 |
-| ss_cold | ±0.014 | ±0.345 | 25 |
-| ff_cold | ±0.008 | ±0.408 | 52 |
+| tt | ±0.021 | ±0.362 | 17 |
+| ss_hot | ±0.044 | ±0.322 | 7.3 |
+| ss_cold | ±0.017 | ±0.344 | 20 |
+| ff_cold | ±0.019 | ±0.402 | 22 |
 
-Wu, Chen and Cho give ±0.23 uA with DCFA and ±4.5 uA without it for the same circuit over -550 to 550 uA (Table I), an attenuation of about 20. With DCFA working, what remains here is mostly the linear gain error of the front end's 10 Mohm, so the attenuation of the switch charge alone is larger than the ratio shows.
+Wu, Chen and Cho give ±0.23 uA with DCFA and ±4.5 uA without it for the same circuit over -550 to 550 uA (Table I), an attenuation of about 20. With DCFA working, what remains here is mostly the linear gain error of the front end's 10 Mohm (the model's front-end term, under Behavioural model), largest at ss_hot, so the attenuation of the switch charge alone is larger than the ratio shows.
 
 ## Supply rejection
 
-VDD steps by +100 mV in 10 ns in the middle of a track and returns 5 us later, with a constant input (`make review-supply`, whole circuit on the extracted core, inputs of +100 and 0 uA). The held differential error and the output common mode, (I_outp + I_outn)/2, are compared in the samples before and after each step. The figures at +100 uA are below, and those at 0 uA are nearly the same.
+VDD steps by +100 mV in 10 ns in the middle of a track and returns 5 us later, with a constant input (`make review-supply`, whole circuit on the extracted layouts, inputs of +100 and 0 uA, run on the circuit and benches of commit 37ec2cb). The held differential error and the output common mode, (I_outp + I_outn)/2, are compared in the samples before and after each step. The figures at +100 uA are below, and those at 0 uA are nearly the same.
 
 | Figure | tt | ss_hot |
 |---|---|---|
-| Held differential error, steady shift (uA/V) | -0.027 | -0.034 |
-| Held differential error, largest deviation (uA) | ±0.40 | ±0.31 |
+| Held differential error, steady shift (uA/V) | +0.011 | +0.006 |
+| Held differential error, largest deviation (uA) | ±0.003 | ±0.007 |
 | Output common mode, steady shift (uA/V) | +1.36 | +2.06 |
-| Output common mode, largest deviation (uA) | -1.49 and +1.67 | -2.65 and +2.92 |
-| Samples until settled at the new level | 1 | 1 (differential), 2 (common mode) |
+| Output common mode, largest deviation (uA) | -2.17 and +2.43 | -4.11 and +4.50 |
+| Samples outside 0.1 uA of the new level | none (differential), 1 (common mode) | none (differential), 2 (common mode) |
 
-The held differential error returns within one sample. The common mode of the output settles at a level 0.14 to 0.21 uA away while the supply is 100 mV higher.
+No held differential sample leaves 0.1 uA of its level. The common mode of the output settles at a level 0.14 to 0.21 uA away while the supply is 100 mV higher. Before vbp was fed with 80 uA and decoupled by 1 pF to VDD, with only the core drawn, the held differential error deviated by ±0.40 uA at tt and ±0.31 uA at ss_hot.
 
 ## Behavioural model
 
