@@ -121,7 +121,7 @@ The first whole circuit was read against the specification and the plan, as netl
      - A reset synchroniser would shift the first hold by its latency, so the benches' fixed release would lose the first level of the pedestal and move the step's sample to 450 ns after the step.
      - high
      - No synchroniser. rst_n stays asynchronous, and its release may fall at any phase outside the flip-flop's recovery and removal window.
-     - The logic bench (``logic``, CI, row logic_bench) releases rst_n at the falling edge of clk2x and 0.25, 1, 60, 200, 249 and 249.25 ns after a rising edge, with the tap delays of each corner, and checks that the first hold starts at the next rising edge and that the held values are right. The post scripts of ``function``, ``pedestal`` and ``step`` fail when a level has no settled sample or when the step is sampled more than 200 ns after it starts. A transistor run of the whole circuit with rst_n released 1 ns after a rising edge of clk2x (``make review-release``, extracted core) samples its first hold at 1252 ns, as the release at 1125 ns does, with a worst level error of 1.05, 2.26 and 0.22 uA at tt, ss_hot and ff_cold against 4 uA. ``make review-reset`` gives a recovery of 0.35, 0.475, 0.375 and 0.25 ns and a removal of 0, 0.025, 0 and 0 ns at tt, ss_hot, ss_cold and ff_cold (schematic with wire loads).
+     - The logic bench (``logic``, CI, row logic_bench) releases rst_n at the falling edge of clk2x and 0.25, 1, 60, 200, 249 and 249.25 ns after a rising edge, with the tap delays of each corner, and checks that the first hold starts at the next rising edge and that the held values are right. The post scripts of ``function``, ``pedestal`` and ``step`` fail when a level has no settled sample or when the step is sampled more than 200 ns after it starts. A transistor run of the whole circuit with rst_n released 1 ns after a rising edge of clk2x (``make review-release``, every block drawn and extracted) samples its first hold at 1252.8, 1253.8 and 1252.2 ns at tt, ss_hot and ff_cold, as the release at 1125 ns does, with a worst level error of 1.17, 2.40 and 0.22 uA against 4 uA; the run at ff_cold needed ngspice's default chgtol (failures list). ``make review-reset`` gives a recovery of 0.35, 0.475, 0.375 and 0.25 ns and a removal of 0, 0.025, 0 and 0 ns at tt, ss_hot, ss_cold and ff_cold (schematic with wire loads).
    * - R20
      - The stock flow's platform has only the kit's 1.2 V standard cells, so its slack judges a 1.2 V implementation of the clock logic, and tap inputs are untimed unless constrained.
      - medium
@@ -156,7 +156,7 @@ The first drawn core was read against the specification and the plan, as layout,
      - The model's agreement row could not fail, since both curves lose their own mean, and the model's slope was half the transistors' at three corners and a tenth at ff_cold; r_x read -11 Mohm on one side.
      - high
      - The model bench prints model.gain_ratio, the model's straight-line gain error over the transistors', judged by the row model_gain_ratio. r_x is measured with both converters moved together in opposite directions, from two operating points, and printed; the model takes its front-end term from the pins' voltage and its copier term from a static transfer of track and hold at the pedestal's 17 levels, both sides at full size. The front end's resistance (``frontend_r``) and the converter's voltage (``converter_v``) are bench parameters that the model's block bench measures with the transistors. No parameter is fitted to the transistors' pedestal.
-     - Row model_gain_ratio (0.75 to 1.25, every corner): 0.88, 0.76, 1.07 and 0.99 at tt, ss_hot, ss_cold and ff_cold in the clean-clone CI run of commit 37ec2cb, after three recorded attempts (failures list). ``make model-frontend`` runs the model and the transistors with the front end at 1 Mohm: -1223 ppm against -1235 ppm at tt.
+     - Row model_gain_ratio (0.75 to 1.25, every corner): 0.88, 0.76, 1.07 and 0.99 at tt, ss_hot, ss_cold and ff_cold in the clean-clone CI run of commit 37ec2cb, after three recorded attempts (failures list). ``make model-frontend`` runs the model and the transistors with the front end at 1 Mohm: -1223 ppm against -1236 ppm at tt (every block extracted, commit 37ec2cb's circuit and benches).
    * - R24
      - The core's configuration was open on a row whose reason began 'tool:', though signoff holds a deck with undrawn blocks to the schematic, as its help says.
      - medium

@@ -66,7 +66,7 @@ The checks of the design review are recorded make targets, outside CI, and `doc/
 | Step 177.9 and 157.9 ns before the sampling instant | 0.0090 and 0.0128 uA at ss_hot | extracted core, `make review-step` |
 | Recovery and removal of the toggle flip-flop | recovery 0.35, 0.475, 0.375 and 0.25 ns, removal 0, 0.025, 0 and 0 ns at tt, ss_hot, ss_cold and ff_cold | schematic with wire loads, `make review-reset` |
 | Edge comparison of the transistor clock generator with the RTL | no differing edge of 111 at tt, none at ss_hot, ss_cold and ff_cold | schematic with wire loads, `make logic-edges` |
-| Release of rst_n 1 ns after a rising edge of clk2x | first hold sampled at 1252 ns, worst level error 1.05, 2.26 and 0.22 uA at tt, ss_hot and ff_cold | extracted core, `make review-release` |
+| Release of rst_n 1 ns after a rising edge of clk2x | first hold sampled at 1252.8, 1253.8 and 1252.2 ns, worst level error 1.17, 2.40 and 0.22 uA at tt, ss_hot and ff_cold (ff_cold with the default chgtol) | extracted layouts, `make review-release` |
 | Pedestal spread on the schematic | 0.052, 0.073, 0.047 and 0.038 uA at tt, ss_hot, ss_cold and ff_cold | schematic without wire loads, `signoff sim ... pedestal --schematic --samples 0` |
 | Held noise by a seeded trrandom current against .noise | measured over predicted variance 0.942 with 2 ns steps and 0.953 with 20 ns steps at ss_hot, limit 30% | schematic, `make review-noise` |
 

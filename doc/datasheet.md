@@ -39,7 +39,7 @@ The gaps below were measured on the drawn clock generator, from its extraction, 
 | phi_h to phi_t | 20.37 | 30.15 | 19.21 | 13.10 |
 | Slowest phase edge, 10% to 90% | 0.47 | 0.63 | 0.49 | 0.35 |
 
-The delay taps are long-channel inverters whose delay is set by their load, and the drawn block's wiring adds 16 to 41 fF to each tap node, so these gaps are 2.5 to 4 times those of the schematic with its estimated wires (5.14, 2.84, 2.84 and 7.48 ns at tt). The order of the phases is the same at every corner. phi_d leaves its rail 0.27 to 0.55 ns before phi_t has fallen to 10% of VDD, and phi_t 0.27 to 0.47 ns before phi_d has, so the front end's pin is never left open.
+The delay taps are long-channel inverters whose delay is set by their load, and the drawn block's wiring gives the taps' inner nodes 17 to 33 fF and their outputs 16 to 41 fF, where the estimated wires gave none and 10 fF, so these gaps are 2.5 to 4 times those of the schematic with its estimated wires (5.14, 2.84, 2.84 and 7.48 ns at tt). The order of the phases is the same at every corner. phi_d leaves its rail 0.27 to 0.55 ns before phi_t has fallen to 10% of VDD, and phi_t 0.27 to 0.47 ns before phi_d has, so the front end's pin is never left open.
 
 ## Reset
 
@@ -52,7 +52,7 @@ rst_n is an asynchronous reset. While it is low the circuit is held in track wit
 | ss_cold | 0.375 | 0 |
 | ff_cold | 0.25 | 0 |
 
-Recovery is the least time from the release of rst_n to the next rising edge of clk2x for that edge to start the first hold. Removal is the least time from a rising edge to the release for that edge to be ignored. A release within the window may start the first hold at either edge. The figures come from `make review-reset` (`reset_window`, the clock generator as a schematic with its switch and wire loads, release swept in steps of 25 ps). A transistor run of the whole circuit with the release 1 ns after a rising edge of clk2x (`make review-release`, extracted core) sampled its first hold at 1252 ns, as the release at the falling edge does, and every level was within 1.05, 2.26 and 0.22 uA of its input at tt, ss_hot and ff_cold (limit 4 uA).
+Recovery is the least time from the release of rst_n to the next rising edge of clk2x for that edge to start the first hold. Removal is the least time from a rising edge to the release for that edge to be ignored. A release within the window may start the first hold at either edge. The figures come from `make review-reset` (`reset_window`, the clock generator as a schematic with its switch and wire loads, release swept in steps of 25 ps). A transistor run of the whole circuit with the release 1 ns after a rising edge of clk2x (`make review-release`, every block drawn and extracted, on the circuit and benches of commit 37ec2cb) sampled its first hold at 1252.8, 1253.8 and 1252.2 ns at tt, ss_hot and ff_cold, as the release at the falling edge does, and every level was within 1.17, 2.40 and 0.22 uA of its input (limit 4 uA). The run at ff_cold stopped on too small a time step with the configuration's chgtol of 1e-13 C and was run with ngspice's default chgtol (Design failures, "Time step that collapses at d3r").
 
 Asserting rst_n during hold ends the hold at once and drops its sample. Because reset forces the taps high together with the track signal, phi_t rises about 17 ps before phi_h falls at tt, so S3 and S2 overlap briefly (`make logic-edges`, rst_n asserted at 1800 ns). The converter should ignore that period.
 

@@ -171,3 +171,11 @@ Attempt 3 stands.
 ## Kick benches cut off before the hold ended
 
 With the clock generator drawn and extracted, phi_az rises again at about 3073 ns at ss_hot, after the 3050 ns at which loop_dcfa and loop_dcfa_cm stopped, so their post scripts found no end of the hold and amp_dcfa_margin gave no value at ss_hot in the first whole CI run. With the record run to 3150 ns, the common-mode fit at ss_hot then took in the track's switching between phi_h's fall and phi_az's rise and failed on its residual (17.9% of the kick). The benches now write phi_h, and the fit ends 5 ns before phi_h falls, where S2 opens; a test puts a jump after phi_h's fall and fails on a window that runs to phi_az's rise. After the change loop_dcfa reads 71.1 and 71.0 degrees at tt and ss_hot and loop_dcfa_cm 68.9 and 66.8 degrees (`signoff sim`, every leaf extracted).
+
+## Clock gaps that grew with the drawn delay taps
+
+With the clock generator drawn and extracted, the gaps between its phases are 2.5 to 4 times those of its schematic with the estimated wires: phi_az to phi_s 14.5 ns against 5.1 ns at tt, phi_t to phi_h 11.9 ns against 2.8 ns, and phi_h rises 37 ns into hold at tt and 54 ns at ss_hot (`make review-gaps`, the extracted clock generator with the core's switches as loads). Cause: each delay tap is a long-channel inverter (0.3/5 um NMOS) whose delay is set by its load, and the drawn block's wiring gives the slow stages' inner nodes 17 to 33 fF, where the estimated wires (`cells/clkgen.wires`) gave them none, and the tap outputs 16 to 41 fF against 10 fF. The order of the phases holds at every corner and every row is met with these gaps, but X floats for the longer phi_t to phi_h gap and the hold loses up to 54 ns before the read window. Not fixed yet: the taps' channels are to be shortened, or their wiring drawn shorter, so that the drawn gaps return to the schematic's; the datasheet gives the drawn gaps.
+
+## Time step that collapses at d3r
+
+With ngspice's chgtol raised from 1e-14 C, some runs stop on too small a time step with d3r, the buffer's diode node that drives the gate of N1f, named as the trouble node. With 1e-13 C the release analysis at ff_cold (`make review-release`, release 1001 ns) stopped at 2022.6 ns, and with 5e-14 C a whole CI run lost one run each of pedestal_mismatch (tt, seed 14, at 1272.8 ns), thd (ff_cold, at 25759.8 ns) and cm_rejection (tt, at 4772.8 ns). The tt failures fall 22.8 ns after the clk2x edge that starts a hold, between phi_s and phi_t falling, with d3r at 0.95 V and moving smoothly in the record up to the stop. The same decks ran with 1e-14 C, and the release analysis ran with 3e-14 and 5e-14 C and with 1e-13 C without uic. Raising itl4 to 100 did not help, so the step is refused by its truncation error, not by Newton's iterations. Cause not found; a charge of the PSP model that is not smooth at that bias would behave so. The CI run at 1e-13 C ran every row at every corner and every fault to the end, and ngspice repeats a run exactly, so that state stands; chgtol is 1e-13 C for the CI time (Run times), and the release analysis at ff_cold was run with the default chgtol. A deck that stops fails its row, so a change that trips this shows in CI.

@@ -44,6 +44,7 @@ Each change was kept only where every figure at tt moved by less than 0.005 uA o
 | parallel fingers of the extracted core merged into one device each (`layout/merge_fingers.py`) | step error 0.0013 uA on both netlists | step on the extracted core 109 to 54 s |
 | both configurations side by side | none | the core's extraction, DRC, LVS and four step runs overlap the main configuration |
 | the transient of every deck whose supply ramps from 0 starts from that zero state (uic) in place of the operating-point search, which at ss_cold and ff_cold fails gmin and source stepping and falls back to ngspice's transient op; on the whole extracted circuit | the twelve benches of the rows at tt (pedestal with its 16 mismatch samples) moved by at most 3e-5 uA, 0.003 dB of THD and 0.001 degree | step at ff_cold 160 to 53 s and at ss_cold 112 to 73 s, two runs side by side; tt unchanged |
-| ngspice's chgtol, the floor of charge in the time step's truncation error, from 1e-14 to 1e-13 C in the five configurations' [spice] options; on the whole extracted circuit | the twelve benches of the rows at tt (pedestal with its 16 mismatch samples) moved by at most 5.0e-4 uA, 0.0006 dB of THD, 0.018 degree of margin and 0.001 mW; the model's gain ratio by 0.009; THD at ss_hot by 0.002 dB | step at tt 79 to 46 s, six runs side by side; the twelve benches at tt 94 to 63 minutes of user CPU in all, with up to 24 and 8 runs side by side; a whole CI run 32.7 to 24.4 minutes with the change below. Not kept: the release analysis at ff_cold (`make review-release`) stopped at 2.02 us on too small a time step at the gate of the memory pair, where 1e-14, 3e-14 and 5e-14 C ran it to the end. chgtol of 1e-12 C moved the function row by 0.0068 uA. The KLU solver saved 3 to 12% but cannot run .noise |
-| chgtol of 5e-14 C in place of 1e-13 C | see the whole run's figures above | step at tt 79, 63 and 58 s and the pedestal at ss_cold 177, 127 and 107 s at 1e-14, 5e-14 and 1e-13 C, six runs side by side |
+| ngspice's chgtol, the floor of charge in the time step's truncation error, from 1e-14 to 1e-13 C in the five configurations' [spice] options; on the whole extracted circuit | the twelve benches of the rows at tt (pedestal with its 16 mismatch samples) moved by at most 5.0e-4 uA, 0.0006 dB of THD, 0.018 degree of margin and 0.001 mW; the model's gain ratio by 0.009; THD at ss_hot by 0.002 dB | step at tt 79 to 46 s, six runs side by side; the twelve benches at tt 94 to 63 minutes of user CPU in all, with up to 24 and 8 runs side by side; a whole CI run 32.7 to 24.4 minutes with the change below. The release analysis at ff_cold (`make review-release`) stopped at 2.02 us on too small a time step at d3r, where 1e-14, 3e-14 and 5e-14 C ran it to the end (Design failures). chgtol of 1e-12 C moved the function row by 0.0068 uA. The KLU solver saved 3 to 12% but cannot run .noise |
+| chgtol of 5e-14 C in place of 1e-13 C, tried after the release analysis stopped at 1e-13 C | a whole CI run stopped three runs on too small a time step at d3r (pedestal_mismatch seed 14, thd at ff_cold, cm_rejection at tt; Design failures), so 1e-13 C, whose whole run had ended every run, was restored | step at tt 79, 63 and 58 s and the pedestal at ss_cold 177, 127 and 107 s at 1e-14, 5e-14 and 1e-13 C, six runs side by side; the whole run 24.8 minutes and 181 minutes of CPU |
+| tmax of 5 or 10 ns in place of 2 ns, at the default chgtol | step at tt moved by 1.3e-5 uA | step at tt 83, 87 and 85 s at 2, 5 and 10 ns: the steps are set by the truncation error at the edges, not by tmax. Not kept |
 | the whole circuit's configuration with 12 jobs on 8 cores in place of 8 | none | its three planted faults run side by side with 4 jobs each in place of 2 |
