@@ -22,7 +22,7 @@ Isocash is a fully differential current sample-and-hold for the readout column o
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the ports, the timing, the reset rule, the operating range and every figure with its corner, limit, source and run. The table below summarises it. Every figure comes from one `bash .ci/run` on a clean clone (commit 37ec2cb, 24.4 minutes and 175 minutes of CPU on 8 cores), simulated in ngspice 45 with the kit's PSP models, in Icarus Verilog 13 and in the stock OpenROAD flow. All four leaf blocks are drawn, and every row of the five configurations runs on their extracted layouts (`make extracted`) with the estimated wires between the blocks. `signoff run` gave SIGNOFF PASS for each of `signoff/isocash.toml`, `isocash_core.toml`, `isocash_amp.toml`, `isocash_bias.toml` and `isocash_clkgen.toml`; the one row on `signoff/pending`, which CI prints, is the stretch row dynamic_range_stretch.
+The datasheet (`doc/datasheet.md`) gives the ports, the timing, the reset rule, the operating range and every figure with its corner, limit, source and run. The table below summarises it. Every figure comes from one `bash .ci/run` on a clean clone (commit c1cfcf0, 23.3 minutes and 171 minutes of CPU on 8 cores), simulated in ngspice 45 with the kit's PSP models, in Icarus Verilog 13 and in the stock OpenROAD flow. All four leaf blocks are drawn, and every row of the five configurations runs on their extracted layouts (`make extracted`) with the estimated wires between the blocks. `signoff run` gave SIGNOFF PASS for each of `signoff/isocash.toml`, `isocash_core.toml`, `isocash_amp.toml`, `isocash_bias.toml` and `isocash_clkgen.toml`; the one row on `signoff/pending`, which CI prints, is the stretch row dynamic_range_stretch.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ All four planted faults are caught in that run: the input switch that opens firs
 
 The stretch rows stand at -67.1 dBc of THD at ss_hot (against -66 dBc, met) and 63.12 dB of dynamic range at ss_hot (against 68 dB, not met). The dynamic range is an estimate from .noise in two static states, because ngspice has no periodic noise analysis: what stays on VA at the opening of S4 is v(va,vb) - (1 + Cp/C1) v(dip,din) of the track state, and the read window's noise comes from the hold state.
 
-The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. The datasheet's analyses (`make review-dcfa`, `make review-supply`, `make review-release`) were run again with every block drawn and extracted. The others below ran on earlier states of the design: before the amplifier, the bias and the clock generator were drawn, before vbp was fed with 80 uA, and except for `make review-cmfb` and `make review-reset`, before Ccm of 1 pF and S5 of 12 um. The main figures are:
+The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. The datasheet's analyses (`make review-dcfa`, `make review-supply`, `make review-release`, and `make review-gaps` for the gaps between the phases) were run again with every block drawn and extracted. The others below ran on earlier states of the design: before the amplifier, the bias and the clock generator were drawn, before vbp was fed with 80 uA, and except for `make review-cmfb` and `make review-reset`, before Ccm of 1 pF and S5 of 12 um. The main figures are:
 
 | Check | Figure | Source and run |
 |---|---|---|

@@ -1,37 +1,37 @@
 # Run times
 
-Each figure is the wall time of one run from the run folders of one whole `bash .ci/run` on a clean clone of commit 37ec2cb on the 8-core machine, with every leaf block drawn and extracted. `doc/runtime.py` printed the table from those folders, as the time from a run's command line to the end of its log: ngspice's for the decks, the whole command for the model (its block benches, its transistor pedestal and Icarus), the logic bench and the flow. `signoff/isocash.toml` ran with 12 jobs, each of the four analog configurations beside it with two runs at a time, and the tests beside them, so up to 21 processes shared the 8 cores in the first 6 minutes and 14 or more until the last analog configuration ended 20 minutes into the run, and each run's time is about twice its CPU time. Loading the SG13G2 models takes under a second of each run.
+Each figure is the wall time of one run from the run folders of one whole `bash .ci/run` on a clean clone of commit c1cfcf0 on the 8-core machine, with every leaf block drawn and extracted. `doc/runtime.py` printed the table from those folders, as the time from a run's command line to the end of its log: ngspice's for the decks, the whole command for the model (its block benches, its transistor pedestal and Icarus), the logic bench and the flow. `signoff/isocash.toml` ran with 12 jobs, each of the four analog configurations beside it with two runs at a time, and the tests beside them, so up to 21 processes shared the 8 cores in the first 7 minutes and 14 or more until the last analog configuration ended 19 minutes into the run, and each run's time is about twice its CPU time. Loading the SG13G2 models takes under a second of each run.
 
 | Configuration | Bench | tt | ss_hot | ss_cold | ff_cold | Mismatch samples |
 |---|---|---|---|---|---|---|
-| isocash | cm_rejection | 122 s | 105 s | 86 s | 92 s |  |
-| isocash | flow | 104 s |  |  |  |  |
-| isocash | function | 189 s | 184 s | 193 s | 200 s |  |
-| isocash | logic | 5 s |  |  |  |  |
-| isocash | loop_copier_cm | 113 s | 103 s | 105 s | 114 s |  |
-| isocash | loop_dcfa | 104 s | 76 s | 99 s | 112 s |  |
-| isocash | loop_dcfa_cm | 103 s | 87 s | 78 s | 96 s |  |
-| isocash | loop_sample | 113 s | 110 s | 133 s | 131 s |  |
-| isocash | model | 326 s | 297 s | 326 s | 252 s |  |
-| isocash | noise |  | 9 s |  |  |  |
-| isocash | pedestal | 286 s | 267 s | 274 s | 295 s | 16 runs, 283 s mean, 4523 s in all |
-| isocash | power | 407 s |  |  |  |  |
-| isocash | startup | 238 s | 229 s | 246 s | 241 s |  |
-| isocash | step | 119 s | 126 s | 121 s | 126 s |  |
-| isocash | thd | 709 s | 683 s | 719 s | 744 s |  |
-| isocash_core | step | 257 s | 133 s | 241 s | 252 s |  |
-| isocash_amp | loop_dcfa | 229 s | 115 s | 228 s | 232 s |  |
-| isocash_bias | startup | 327 s | 635 s | 553 s | 504 s |  |
-| isocash_clkgen | function | 197 s | 383 s | 192 s | 166 s |  |
-| isocash, fault input_opens_first | function | 76 s |  |  |  |  |
-| isocash, fault narrow_input_switch | pedestal | 115 s | 116 s | 108 s | 118 s |  |
-| isocash, fault sample_before_autozero | logic | 3 s |  |  |  |  |
+| isocash | cm_rejection | 99 s | 94 s | 69 s | 68 s |  |
+| isocash | flow | 92 s |  |  |  |  |
+| isocash | function | 230 s | 214 s | 234 s | 237 s |  |
+| isocash | logic | 4 s |  |  |  |  |
+| isocash | loop_copier_cm | 112 s | 118 s | 113 s | 116 s |  |
+| isocash | loop_dcfa | 85 s | 88 s | 81 s | 92 s |  |
+| isocash | loop_dcfa_cm | 90 s | 113 s | 126 s | 80 s |  |
+| isocash | loop_sample | 109 s | 111 s | 95 s | 132 s |  |
+| isocash | model | 280 s | 256 s | 280 s | 230 s |  |
+| isocash | noise |  | 8 s |  |  |  |
+| isocash | pedestal | 325 s | 313 s | 320 s | 349 s | 16 runs, 298 s mean, 4770 s in all |
+| isocash | power | 345 s |  |  |  |  |
+| isocash | startup | 206 s | 230 s | 201 s | 197 s |  |
+| isocash | step | 104 s | 108 s | 103 s | 105 s |  |
+| isocash | thd | 668 s | 635 s | 621 s | 657 s |  |
+| isocash_core | step | 146 s | 273 s | 254 s | 251 s |  |
+| isocash_amp | loop_dcfa | 169 s | 295 s | 264 s | 246 s |  |
+| isocash_bias | startup | 362 s | 628 s | 430 s | 233 s |  |
+| isocash_clkgen | function | 432 s | 225 s | 327 s | 170 s |  |
+| isocash, fault input_opens_first | function | 59 s |  |  |  |  |
+| isocash, fault narrow_input_switch | pedestal | 99 s | 91 s | 93 s | 98 s |  |
+| isocash, fault sample_before_autozero | logic | 2 s |  |  |  |  |
 
-Sum of the simulation times: 328.4 minutes.
+Sum of the simulation times: 324.3 minutes.
 
-That whole `bash .ci/run` took 24.4 minutes of wall time and 175 minutes of user CPU time (the shell's `time`), within the aims of 30 minutes on 8 cores and 200 CPU minutes. Of the main configuration's wall time, its spec check took 21.9 minutes and its three faults 2.2 minutes, most of it the planted narrow input switch, whose build draws and extracts the core again before the pedestal reruns at four corners. The four analog configurations each spent under a minute on DRC, LVS and extraction and 9 to 20 minutes on their four runs, two at a time, and were done 20 minutes into the run. The tests took 6.2 minutes beside them. The mismatch runs of the pedestal (75 minutes of wall time in all), the THD bench (48 minutes) and the runs of the four analog configurations (77 minutes) are the largest items.
+That whole `bash .ci/run` took 23.3 minutes of wall time and 171 minutes of user CPU time (the shell's `time`), within the aims of 30 minutes on 8 cores and 200 CPU minutes. Of the main configuration's wall time, its spec check took 21.2 minutes and its three faults 1.8 minutes, most of it the planted narrow input switch, whose build draws and extracts the core again before the pedestal reruns at four corners. The four analog configurations each spent under a minute on DRC, LVS and extraction and 10 to 19 minutes on their four runs, two at a time. The tests took 6.7 minutes beside them. The mismatch runs of the pedestal (80 minutes of wall time in all), the runs of the four analog configurations (78 minutes) and the THD bench (43 minutes) are the largest items. An earlier clean-clone run of commit 37ec2cb, with the same circuit, benches and options, took 24.4 minutes and 175 CPU minutes and printed the same figures to every digit of each configuration's `spec/values.csv`.
 
-The run before it, on a clean clone of commit ceae8ed with the same circuit and benches but ngspice's default chgtol and 8 jobs for the whole circuit, took 32.7 minutes of wall time and 221 minutes of user CPU time, past the aim: its spec check took 27.4 minutes and its faults 5.1 minutes, two runs at a time. Its figures and those of commit 37ec2cb differ at every corner by at most 0.0014 uA in the held-error rows, 0.033 dB of THD, 0.14 degree of phase margin, 0.001 mW and 0.034 in the model's gain ratio. Whole runs of the same benches have varied by about 3 minutes of wall time from run to run on this machine.
+The run of commit ceae8ed, with the same circuit and benches but ngspice's default chgtol and 8 jobs for the whole circuit, took 32.7 minutes of wall time and 221 minutes of user CPU time, past both aims: its spec check took 27.4 minutes and its faults 5.1 minutes, two runs at a time. Its figures and those of commit c1cfcf0 differ at every corner by at most 0.0014 uA in the held-error rows, 0.033 dB of THD, 0.14 degree of phase margin, 0.001 mW and 0.034 in the model's gain ratio. Whole runs of the same benches have varied by about 3 minutes of wall time from run to run on this machine.
 
 ## Changes for the CI time
 
