@@ -17,9 +17,9 @@ isocash loop_probe: loop gain of the sample loop, double injection between x and
 vdd vdd 0 {vdd}
 xcore sf sr inp inn outp outn dip din dop don
 + phi_az phi_s phi_t phi_h phi_d phi_c_b phi_r_b
-+ vbp vbcm vcsref vdump vbtail vdd 0 csh_core_probe
++ vbp vbcm vcsref vdump ntail ncas vdd 0 csh_core_probe
 xamp dip din dop don vcm_amp ibamp vdd 0 dcfa_amp
-xbias iref vbp vbcm vbtail vcsref vdump vcm_amp ibamp vdd 0 bias
+xbias iref vbp vbcm ntail ncas vcsref vdump vcm_amp ibamp vdd 0 bias
 xref iref vdd 0 reference
 
 * wires between the blocks, as in the column
@@ -58,8 +58,8 @@ xcn outn 0 converter
 * transient that leaves the result on its capacitors
 .nodeset v(xcore.xf)=1.2 v(xcore.xr)=1.2 v(sf)=1.2 v(sr)=1.2 v(xcore.va)=1.2 v(xcore.vb)=1.2
 + v(xcore.vcs)=2.08 v(xcore.pg)=2.31 v(dip)=1.53 v(din)=1.53 v(dop)=1.53 v(don)=1.53
-+ v(vbcm)=2.31 v(vbtail)=2.31 v(vbp)=1.51 v(vcsref)=2.09 v(vdump)=1.2 v(vcm_amp)=1.52
-+ v(xbias.pm)=2.3 v(xbias.nnc)=1.23 v(xbias.vgp)=0.49 v(xbias.vxref)=1.2 v(iref)=0.92
++ v(vbcm)=2.31 v(ntail)=0.86 v(vbp)=1.51 v(vcsref)=2.09 v(vdump)=1.2 v(vcm_amp)=1.52
++ v(xbias.pm)=2.3 v(ncas)=1.9 v(xbias.vgp)=0.49 v(xbias.vxref)=1.2 v(iref)=0.92
 
 .control
 set wr_singlescale

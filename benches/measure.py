@@ -12,6 +12,7 @@ SETTLE_TOLERANCE = 1e-9
 QUIET_BEFORE_SAMPLE = 200e-9
 # an input plateau shorter than this is part of an edge, not a level
 SHORTEST_LEVEL = 20e-9
+PERIOD_GUARD = 250e-9
 LATEST_STEP_SAMPLE = 200e-9
 FULL_SCALE_RMS = 200e-6 / math.sqrt(2)
 HELD_COLUMNS = ("time", "iop", "ion", "iip", "iin", "phaz", "phh")
@@ -482,6 +483,68 @@ def supply_step(table, vdd=None):
         results.append((direction, edge, {name: supply_response(values, held, valid, edge, until)
                                           for name, values in quantities.items()}))
     return results
+
+
+# supply ripple
+
+RIPPLE_SCALE = 10e-3
+RIPPLE_SAMPLES = 4
+QUIET_SUPPLY = 1e-5
+
+
+@dataclass(frozen=True)
+class RippleResponse:
+    amplitude: float
+    changes: dict
+    worst: float
+    worst_level: float
+
+    @property
+    def per_volt(self):
+        return self.worst / self.amplitude
+
+    def scaled(self, ripple=RIPPLE_SCALE):
+        return self.per_volt * ripple
+
+
+def level_errors(held, mask):
+    # the settled held errors of each differential level, keyed by the level in steps of the
+    # settling tolerance
+    keys = np.round(held.ideal_diff / SETTLE_TOLERANCE)
+    error = held_error(held)
+    return {key: error[mask & (keys == key)] for key in np.unique(keys[mask])}
+
+
+def supply_ripple(clean, rippled, vdd=None, minimum_levels=3, minimum_samples=RIPPLE_SAMPLES):
+    # each level's held errors under ripple against the same level without it; the largest
+    # change, including any shift of the mean, against the ripple's amplitude over the samples
+    clean_held, held = samples(clean, vdd), samples(rippled, vdd)
+    clean_errors = level_errors(clean_held, settled(clean_held))
+    errors = level_errors(held, settled(held))
+    if len(errors) < minimum_levels:
+        raise MeasureError(f"{len(errors)} levels under ripple, {minimum_levels} needed")
+
+    changes = {}
+    for key, values in errors.items():
+        if values.size < minimum_samples:
+            raise MeasureError(f"{values.size} settled samples of {key * SETTLE_TOLERANCE * 1e6:+.3f} uA "
+                               f"under ripple, {minimum_samples} needed")
+        if key not in clean_errors:
+            raise MeasureError(f"no settled sample of {key * SETTLE_TOLERANCE * 1e6:+.3f} uA without ripple")
+        changes[float(key * SETTLE_TOLERANCE)] = values - float(np.mean(clean_errors[key]))
+
+    time, ripple = columns(rippled, ("time", "ripple"))
+    span = (time >= held.instants[settled(held)][0] - PERIOD_GUARD) & (time <= held.read_ends[-1])
+    amplitude = float(np.max(ripple[span]) - np.min(ripple[span])) / 2
+    if amplitude < 1e-3:
+        raise MeasureError(f"the ripple is {amplitude * 1e3:.3g} mV over the samples, no ripple")
+    quiet = columns(clean, ("ripple",))[0]
+    if np.max(np.abs(quiet)) > QUIET_SUPPLY:
+        raise MeasureError(f"the record without ripple has {np.max(np.abs(quiet)) * 1e3:.3g} mV on its supply")
+
+    level, worst = max(((level, float(np.max(np.abs(values)))) for level, values in changes.items()),
+                       key=lambda item: item[1])
+    return RippleResponse(amplitude, changes, worst, level)
 
 
 def harmonic_bin(harmonic, cycles, length):

@@ -29,9 +29,9 @@ isocash noise: static track and hold states, estimate of the held noise
 vdd vdd 0 {vdd}
 xcore inp inn outp outn dip din dop don
 + phi_az phi_s phi_t phi_h phi_d phi_c_b phi_r_b
-+ vbp vbcm vcsref vdump vbtail vdd 0 csh_core
++ vbp vbcm vcsref vdump ntail ncas vdd 0 csh_core
 xamp dip din dop don vcm_amp ibamp vdd 0 dcfa_amp
-xbias iref vbp vbcm vbtail vcsref vdump vcm_amp ibamp vdd 0 bias
+xbias iref vbp vbcm ntail ncas vcsref vdump vcm_amp ibamp vdd 0 bias
 xref iref vdd 0 reference
 
 * switch gates, track state

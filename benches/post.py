@@ -102,6 +102,18 @@ def supply_step(path, vdd):
     return figures
 
 
+def supply_ripple(path, vdd):
+    # the deck writes the record without ripple beside the one with it
+    clean = os.path.join(os.path.dirname(path) or ".", "supply_clean.dat")
+    response = measure.supply_ripple(measure.read_table(clean), measure.read_table(path), vdd)
+    for level, values in response.changes.items():
+        note(f"{level * MICRO:+8.2f} uA: held error moves by "
+             + " ".join(f"{value * MICRO:+.4f}" for value in values) + " uA")
+    note(f"ripple of {response.amplitude * 1e3:.2f} mV, scaled to {measure.RIPPLE_SCALE * 1e3:g} mV")
+    return [("error_ua", response.scaled() * MICRO), ("ua_per_v", response.per_volt * MICRO),
+            ("ripple_mv", response.amplitude * 1e3), ("worst_level_ua", response.worst_level * MICRO)]
+
+
 def step(path, vdd):
     table = measure.read_table(path)
     time, iip, iin = measure.columns(table, ("time", "iip", "iin"))
@@ -254,6 +266,7 @@ BENCHES = {
     "cm_rejection": cm_rejection,
     "release": release,
     "supply_step": supply_step,
+    "supply_ripple": supply_ripple,
     "bias_op": bias_op,
     "noise": noise,
 }

@@ -1,9 +1,9 @@
 .subckt csh_core inp inn outp outn dip din dop don
 + phi_az phi_s phi_t phi_h phi_d phi_c_b phi_r_b
-+ vbp vbcm vcsref vdump vbtail vdd vss
++ vbp vbcm vcsref vdump ntail ncas vdd vss
 
 xcopier xf xr d3f d3r pg vbp vbtail vdd vss csh_copier
-xbuffer va vb vcs d3f d3r vbtail vdd vss csh_buffer
+xbuffer va vb vcs d3f d3r vbtail ntail ncas vdd vss csh_buffer
 xswitches inp inn xf xr va vb outp outn dip din dop don vcs cmt pg vbcm vcsref vdump
 + phi_az phi_s phi_t phi_h phi_d phi_c_b phi_r_b vdd vss csh_switches
 

@@ -2,9 +2,9 @@
 
 xcore inp inn outp outn dip din dop don
 + phi_az phi_s phi_t phi_h phi_d phi_c_b phi_r_b
-+ vbp vbcm vcsref vdump vbtail vdd vss csh_core
++ vbp vbcm vcsref vdump ntail ncas vdd vss csh_core
 xamp dip din dop don vcm_amp ibamp vdd vss dcfa_amp
-xbias iref vbp vbcm vbtail vcsref vdump vcm_amp ibamp vdd vss bias
+xbias iref vbp vbcm ntail ncas vcsref vdump vcm_amp ibamp vdd vss bias
 xclk clk2x rst_n phi_az phi_az_b phi_s phi_s_b phi_t phi_t_b phi_h phi_h_b
 + phi_r phi_r_b phi_d phi_d_b phi_c phi_c_b vdd vss clkgen
 
@@ -22,7 +22,8 @@ cw_phi_c_b phi_c_b vss 30f
 cw_phi_r_b phi_r_b vss 40f
 cw_vbp vbp vss 50f
 cw_vbcm vbcm vss 50f
-cw_vbtail vbtail vss 50f
+cw_ntail ntail vss 50f
+cw_ncas ncas vss 50f
 cw_vcsref vcsref vss 50f
 cw_vdump vdump vss 60f
 cw_vcm_amp vcm_amp vss 30f

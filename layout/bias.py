@@ -18,13 +18,13 @@ PLAN = block.Plan(
     netlists=["bias.spice"],
     bands=[
         [("centroid", ["xnref", "xnm0", "xnm1", "xnm2", "xnm3", "xnm5"]),
-         ("centroid", ["xnm1c", "xnm2c", "xnm3c"])],
-        [("list", ["xnnc", "xxref", "xnfrep", "xn3rep", "xvcm"]), ("list", ["xnf"])],
-        [("centroid", ["xpm", "xpo1", "xpo3", "xpo7", "xpo4", "xpo5", "xpo6"]),
-         ("list", ["xp1rep", "xp2rep", "xpbp", "xp3cas", "xp3rep"])],
+         ("centroid", ["xnm1c", "xnm3c"])],
+        [("list", ["xnnc", "xnncas", "xxref", "xnfrep", "xn3rep", "xvcm"]), ("list", ["xnf"])],
+        [("centroid", ["xpm", "xpo1", "xpo3", "xpo7", "xpo4", "xpo5", "xpo6", "xpo8"]),
+         ("list", ["xp1rep", "xp2rep", "xpbp"])],
         [("list", ["xsfrep"]), ("list", ["xsf"]), ("list", ["xp4rep"])],
     ],
-    cap_rows=[["xcdbcm", "xcdtail", "xcdcs", "xcdbp"]],
+    cap_rows=[["xcdbcm", "xcdncas", "xcdcs", "xcdbp"]],
 )
 
 if __name__ == "__main__":

@@ -17,10 +17,10 @@ PLAN = block.Plan(
     top="csh_core",
     netlists=["copier.spice", "buffer.spice", "switches.spice", "csh_core.spice"],
     bands=[
-        [("centroid", ["xp1f", "xp1r", "xp3"]), ("centroid", ["xp2f", "xp2r"])],
+        [("centroid", ["xp1f", "xp1r", "xp3", "xp3rep"]), ("centroid", ["xp2f", "xp2r"])],
         [("list", ["xs5", "xsrf", "xs6", "xpaf", "xpar"]),
          ("list", ["xs4a", "xs2a", "xs3a", "xsda", "xs1a", "xs1b", "xsdb", "xs3b", "xs2b", "xs4b"]),
-         ("centroid", ["xn2f", "xn2r", "xnaf", "xnar"])],
+         ("centroid", ["xn2f", "xn2r", "xnaf", "xnar"]), ("list", ["xntc"])],
         [("centroid", ["xn1f", "xn1r", "xn3r", "xn3f"]), ("centroid", ["xp4f", "xp4r"])],
     ],
     cap_rows=[["xc1", "xc2", "xc4", "xc3"], ["xca", "xcb", "xcb", "xca"]],
