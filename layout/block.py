@@ -41,16 +41,22 @@ class Plan:
     # groups of ports whose columns must leave the bottom edge in this order, left to right,
     # each group's ports in any order among themselves
     port_groups: list = field(default_factory=list)
+    # groups of nets whose columns run side by side in this order, about the middle of their loads
+    # in the bands and apart from every other column. None leaves a pitch free, and a supply
+    # draws a shield column
+    bundles: list = field(default_factory=list)
 
 
 PLAN = None
 
 
 # geometry in nm, on the 5 nm grid
+GRID = 5
 UNIT_GAP = 600
 SEGMENT_GAP = 4000
 BAND_GAP = 3200
 PITCH = 700
+KEEP_OUT = 3
 TRACK = 360
 STUB = 280
 COLUMN = 360
@@ -66,8 +72,12 @@ def fail(message):
     sys.exit(f"{PLAN.top}.py: {message}")
 
 
+# GDS property under which each unit instance carries its device's name
+DEVICE_PROPERTY = 1
+
+
 def snap(value):
-    return int(round(value / 5.0)) * 5
+    return int(round(value / GRID)) * GRID
 
 
 def microns(nm):
@@ -229,8 +239,12 @@ class Core:
         boxes = [s.bbox() for s in cell.shapes(self.layer(name)).each() if not s.is_text()]
         return sorted(boxes, key=lambda b: (b.left, b.bottom))
 
-    def place(self, cell, x, y):
-        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+    def place(self, cell, x, y, device=None):
+        instance = db.CellInstArray(cell.cell_index(), db.Trans(x, y))
+        if device is None:
+            self.top.insert(instance)
+        else:
+            self.top.insert(instance, self.layout.properties_id({DEVICE_PROPERTY: device}))
 
 
 # transistor units
@@ -314,6 +328,7 @@ class Router:
         self.tracks = {}      # (region, net) -> {"y", "xs"}
         self.reserved = []    # x of fixed Metal3 drops
         self.columns = {}
+        self.shields = []     # (supply, x) of Metal3 columns beside a bundle
 
     def connect(self, region, net, x):
         self.tracks.setdefault((region, net), {"xs": []})["xs"].append(x)
@@ -393,31 +408,26 @@ def draw(devices, ports):
             sign = -1 if column_x[i] + CAP_WIDTH / 2 < 0 else 1
             x = snap(column_x[i] + CAP_WIDTH / 2 + sign * DROP_OFFSET)
             drops.append({"x": x, "net": devices[name]["pins"][1], "row": 0})
-        # the upper rows' bottom plates join in one sheet, reached under the two middle columns
-        if len(row_names) > 1:
-            upper_bottoms = {devices[name]["pins"][1] for row in row_names[1:] for name in row}
-            if len(upper_bottoms) != 1:
-                fail("the upper capacitor rows must share one bottom plate")
-            upper_bottom = upper_bottoms.pop()
-            middle = columns // 2
-            for i in (middle - 1, middle):
-                sign = 1 if i < middle else -1
-                drops.append({"x": snap(column_x[i] + CAP_WIDTH / 2 + sign * 2000), "net": upper_bottom, "row": 1})
         if not PLAN.cap_side:
             side_x = []
         else:
             side_top, side_bottom = devices[PLAN.cap_side]["pins"]
         for k, x in enumerate(side_x):
             sign = -1 if k == 0 else 1
-            drops.append({"x": snap(x + CAP_WIDTH / 2 + sign * DROP_OFFSET), "net": side_bottom, "row": "side"})
+            drops.append({"x": snap(x + CAP_WIDTH / 2 + sign * DROP_OFFSET), "net": side_bottom, "row": 0})
             router.connect("channel", side_top, snap(x + CAP_WIDTH / 2))
         for drop in drops:
-            router.connect("channel", drop["net"], drop["x"])
             router.reserved.append(drop["x"])
         for region in regions:
             router.reserved.append(region["tab"])
         for x in side_x:
             router.reserved.append(snap(x + CAP_WIDTH / 2))
+        runs = plate_runs(row_names, devices)
+        for line in gap_lines(runs, column_x, router.reserved):
+            drops.append(line)
+            router.reserved.append(line["x"])
+        for drop in drops:
+            router.connect("channel", drop["net"], drop["x"])
 
     # extents
     xs = [s["x0"] for b in bands for s in b] + (side_x[:1] or column_x[:1])
@@ -432,13 +442,16 @@ def draw(devices, ports):
     net_tracks = {}
     for (region, net), track in router.tracks.items():
         net_tracks.setdefault(net, []).append(region)
-    wanted = {}
+    wanted, band_mean = {}, {}
     for net, regions_of in net_tracks.items():
         if net in PLAN.supplies:
             continue
         if len(regions_of) > 1 or net in ports:
             xs_net = [x for r in regions_of for x in router.tracks[(r, net)]["xs"]]
             wanted[net] = sum(xs_net) / len(xs_net)
+            in_bands = [x for r in regions_of if r != "channel" for x in router.tracks[(r, net)]["xs"]]
+            if in_bands:
+                band_mean[net] = sum(in_bands) / len(in_bands)
     for net in ports:
         if net not in wanted and net not in PLAN.supplies and net not in net_tracks:
             fail(f"port {net} has no device")
@@ -447,14 +460,39 @@ def draw(devices, ports):
     def free(x):
         return all(abs(x - t) >= PITCH for t in taken)
 
+    # bundles run side by side in their own order, about the middle of their loads in the bands
+    # (the channel under the array is mirrored by itself and reaches any column between its ends),
+    # with no other column within KEEP_OUT pitches
+    for bundle in PLAN.bundles:
+        missing = [net for net in bundle if net and net not in wanted and net not in PLAN.supplies]
+        if missing:
+            fail("the bundle names nets without a column: " + ", ".join(missing))
+        loads = [band_mean.get(net, wanted[net]) for net in bundle if net in wanted]
+        axis = snap(sum(loads) / len(loads))
+        offsets = [(2 * k - len(bundle) + 1) * PITCH // 2 for k in range(len(bundle))]
+        shifts = sorted(range(-800, 801), key=lambda k: (abs(k), k))
+        shift = next(k * (PITCH // 2) for k in shifts if all(free(axis + k * (PITCH // 2) + d) for d in offsets))
+        for net, d in zip(bundle, offsets):
+            if net in PLAN.supplies:
+                router.shields.append((net, axis + shift + d))
+            elif net:
+                router.columns[net] = axis + shift + d
+        taken += [axis + shift + d for d in offsets]
+        taken += [axis + shift + offsets[end] + sign * k * PITCH for end, sign in ((0, -1), (-1, 1))
+                  for k in range(1, KEEP_OUT)]
+
     # pairs (xf and xr, va and vb, inp and inn) get columns mirrored about the middle of their loads
     partners = {}
     for net in wanted:
+        if net in router.columns:
+            continue
         for a, b in (("f", "r"), ("a", "b"), ("p", "n")):
             if net.endswith(a) and net[:-1] + b in wanted:
                 partners[net] = net[:-1] + b
     for net in sorted(partners):
         other = partners[net]
+        if other in router.columns:
+            continue
         axis = snap((wanted[net] + wanted[other]) / 2)
         sign = -1 if wanted[net] <= wanted[other] else 1
         spread = abs(wanted[net] - wanted[other]) / 2
@@ -507,16 +545,30 @@ def draw(devices, ports):
     array_top = y - BAND_GAP
     if PLAN.cap_rows:
         channel_nets = router.nets_in("channel")
-        if not PLAN.channel_order:
+        order = PLAN.channel_order
+        shields = []
+        if not order:
             channel_slot, channel_count = pack(router, "channel")
-        elif sorted(channel_nets) != sorted(PLAN.channel_order):
-            fail(f"the channel holds {', '.join(channel_nets)}, its order names {', '.join(PLAN.channel_order)}")
+        elif sorted(channel_nets) != sorted(set(order)) or any(
+                order.count(net) > (2 if net in PLAN.supplies else 1) for net in order):
+            fail(f"the channel holds {', '.join(channel_nets)}, its order names {', '.join(order)}")
         else:
-            channel_slot, channel_count = {net: k for k, net in enumerate(PLAN.channel_order)}, len(PLAN.channel_order)
+            # a supply named twice gets a second track, a shield over the full width
+            channel_slot = {}
+            for k, net in enumerate(order):
+                if net in channel_slot:
+                    shields.append((net, k))
+                else:
+                    channel_slot[net] = k
+            channel_count = len(order)
         channel_y = {net: y + TRACK // 2 + k * PITCH for net, k in channel_slot.items()}
         for net, ty in channel_y.items():
             draw_track(core, router.tracks[("channel", net)]["xs"], ty)
             (supply_points if net in PLAN.supplies else column_points).setdefault(net, []).append(ty)
+        for net, k in shields:
+            ty = y + TRACK // 2 + k * PITCH
+            draw_track(core, router.tracks[("channel", net)]["xs"], ty)
+            supply_points[net].append(ty)
         stack_y = y + channel_count * PITCH + 800
         row_y = [stack_y + 2600]
         for row in row_names[:-1]:
@@ -525,12 +577,14 @@ def draw(devices, ports):
         # capacitors
         for r, row in enumerate(row_names):
             for i, name in enumerate(row):
-                place_cap(core, CAP_WIDTH, heights[name], column_x[i], row_y[r])
+                place_cap(core, CAP_WIDTH, heights[name], column_x[i], row_y[r], name)
         for x in side_x:
-            place_cap(core, CAP_WIDTH, heights[PLAN.cap_side], x, row_y[0])
+            place_cap(core, CAP_WIDTH, heights[PLAN.cap_side], x, row_y[0], PLAN.cap_side)
         upper_top = max(row_y[r] + heights[n] for r in range(len(row_names)) for n in row_names[r])
-        if len(row_names) > 1:
-            core.box("Metal5.drawing", column_x[0] - 600, row_y[1] - 600, column_x[-1] + CAP_WIDTH + 600, upper_top + 600)
+        for run in runs:
+            top = row_y[run["row"]] + max(heights[n] for n in row_names[run["row"]][run["first"]:run["last"] + 1])
+            core.box("Metal5.drawing", column_x[run["first"]] - 600, row_y[run["row"]] - 600,
+                     column_x[run["last"]] + CAP_WIDTH + 600, top + 600)
         array_top = max([upper_top] + [row_y[0] + heights[PLAN.cap_side] for _ in side_x])
         for region in regions:
             core.box("TopMetal1.drawing", region["x0"] + 160, row_y[0] + 160, region["x1"] - 160, upper_top - 160)
@@ -542,8 +596,8 @@ def draw(devices, ports):
         for x in side_x:
             draw_tab(core, snap(x + CAP_WIDTH / 2), stack_y, row_y[0], channel_y[side_top])
         for drop in drops:
-            plate_y = row_y[1] - 300 if drop["row"] == 1 else row_y[0] - 300
-            draw_drop(core, drop["x"], plate_y, channel_y[drop["net"]])
+            plate_y = row_y[drop["row"]] - 300
+            draw_drop(core, drop["x"], plate_y, channel_y[drop["net"]], drop.get("plate_x", drop["x"]))
 
     # columns, ports on the bottom edge
     bottom = -2000
@@ -556,6 +610,11 @@ def draw(devices, ports):
         if net in ports:
             core.box("Metal3.pin", x - COLUMN // 2, low - 200, x + COLUMN // 2, low + 400)
             core.label("Metal3.text", x, low, net)
+    for net, x in router.shields:
+        ys = supply_points[net]
+        core.box("Metal3.drawing", x - COLUMN // 2, bottom - 200, x + COLUMN // 2, max(ys) + 200)
+        for ty in ys:
+            core.square("Via2.drawing", x, ty, VIA)
     for net in PLAN.supplies:
         ys = supply_points[net]
         for x in supply_x[net]:
@@ -569,6 +628,66 @@ def draw(devices, ports):
 
     check_port_order(router.columns)
     return core, (left, bottom, right, array_top)
+
+
+def plate_runs(row_names, devices):
+    # neighbouring plates of one bottom net in a row above the first, joined on Metal5
+    runs = []
+    for r, row in enumerate(row_names[1:], 1):
+        for i, name in enumerate(row):
+            net = devices[name]["pins"][1]
+            if runs and runs[-1]["row"] == r and runs[-1]["net"] == net:
+                runs[-1]["last"] = i
+            else:
+                runs.append({"row": r, "net": net, "first": i, "last": i})
+    return runs
+
+
+# metal3 lines up the gaps between columns to the bottom plates of the rows above the first. gap k
+# lies right of column k (-1 left of the array). a run of plates in the left half takes a free
+# gap inside it or at its ends, outer end first, and its mirror run takes the mirrored gap, so that
+# each line has the same plates beside it as its mirror
+def gap_lines(runs, column_x, reserved):
+    columns = len(column_x)
+    pitch = CAP_WIDTH + CAP_GAP
+
+    def gap_x(k):
+        return column_x[0] + k * pitch + CAP_WIDTH + CAP_GAP // 2
+
+    def mirror(k):
+        return columns - 2 - k
+
+    taken = {k for k in range(-1, columns) if any(abs(gap_x(k) - x) < PITCH for x in reserved)}
+    served, lines = set(), []
+
+    def attach(k, run):
+        if run["first"] <= k < run["last"]:
+            plate_x = gap_x(k)
+        elif k == run["first"] - 1:
+            plate_x = column_x[run["first"]] - 300
+        else:
+            plate_x = column_x[run["last"]] + CAP_WIDTH + 300
+        lines.append({"x": gap_x(k), "plate_x": plate_x, "net": run["net"], "row": run["row"]})
+
+    for run in runs:
+        key = (run["row"], run["first"])
+        if key in served:
+            continue
+        twin_first = columns - 1 - run["last"]
+        twin = next(t for t in runs if t["row"] == run["row"] and t["first"] == twin_first)
+        middle = sorted(range(run["first"], run["last"]), key=lambda k: abs(2 * k + 1 - run["first"] - run["last"]))
+        for k in middle + [run["first"] - 1, run["last"]]:
+            if k in taken or mirror(k) in taken or (k == mirror(k) and twin is not run):
+                continue
+            attach(k, run)
+            if k != mirror(k):
+                attach(mirror(k), twin)
+            taken |= {k, mirror(k)}
+            break
+        else:
+            fail(f"no free gap for the {run['net']} plates in capacitor row {run['row']}")
+        served |= {key, (twin["row"], twin["first"])}
+    return lines
 
 
 def check_port_order(columns):
@@ -624,7 +743,7 @@ def draw_segment(core, segment, base, active, tallest, sd_y, gate_y, top_tie):
     for slot in segment["slots"]:
         geometry = slot["geometry"]
         x, finger = slot["x"], geometry["finger"]
-        core.place(geometry["cell"], x, active)
+        core.place(geometry["cell"], x, active, slot["device"])
 
         # gate bar, contacts and pad above the fingers
         gates = [(x + a, x + b) for a, b in geometry["gates"]]
@@ -663,12 +782,12 @@ def draw_segment(core, segment, base, active, tallest, sd_y, gate_y, top_tie):
             core.square("Via1.drawing", sx, ty, VIA)
 
 
-def place_cap(core, width, height, x, y):
+def place_cap(core, width, height, x, y, device):
     cell = core.pcell("cmim", {"w": microns(width), "l": microns(height)})
     mim = core.shapes_of(cell, "MIM.drawing")[0]
     if mim.width() != width or mim.height() != height:
         fail(f"cmim {width}x{height} was drawn as {mim.width()}x{mim.height()}")
-    core.place(cell, x - mim.left, y - mim.bottom)
+    core.place(cell, x - mim.left, y - mim.bottom, device)
 
 
 def stack_down(core, x, y):
@@ -688,9 +807,12 @@ def draw_tab(core, x, stack_y, plate_y, track_y, half=820):
     core.square("Via2.drawing", x, track_y, VIA)
 
 
-def draw_drop(core, x, plate_y, track_y):
-    stack_down(core, x, plate_y)
+def draw_drop(core, x, plate_y, track_y, plate_x):
+    stack_down(core, plate_x, plate_y)
     core.box("Metal3.drawing", x - COLUMN // 2, track_y - 200, x + COLUMN // 2, plate_y + 200)
+    if plate_x != x:
+        core.box("Metal3.drawing", min(x, plate_x) - COLUMN // 2, plate_y - COLUMN // 2,
+                 max(x, plate_x) + COLUMN // 2, plate_y + COLUMN // 2)
     core.square("Via2.drawing", x, track_y, VIA)
 
 

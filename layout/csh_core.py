@@ -23,13 +23,14 @@ PLAN = block.Plan(
          ("centroid", ["xn2f", "xn2r", "xnaf", "xnar"])],
         [("centroid", ["xn1f", "xn1r", "xn3r", "xn3f"]), ("centroid", ["xp4f", "xp4r"])],
     ],
-    cap_rows=[["xc1", "xc2", "xc4", "xc3"], ["xca", "xcb", "xcb", "xca"]],
+    cap_rows=[["xc1", "xc2", "xc2", "xc1"], ["xc3", "xc4", "xc4", "xc3"], ["xca", "xcb", "xcb", "xca"]],
     cap_partner={"xc1": "xc2", "xc2": "xc1", "xc3": "xc4", "xc4": "xc3", "xca": "xcb", "xcb": "xca"},
     cap_side="xccm",
     # dip and din sit in the middle with va and vb, then dop and don, mirrored about them, and
     # the common-mode nets pg and cmt lie beyond vss, because a track that runs beside only one
     # of dip and din puts the input's common mode into the held value
-    channel_order=["pg", "cmt", "vss", "dop", "va", "dip", "din", "vb", "don"],
+    channel_order=["pg", "cmt", "vss", "dop", "va", "dip", "din", "vb", "don", "vss"],
+    bundles=[["vss", "dop", None, "dip", "din", None, "don", "vss"]],
 )
 
 if __name__ == "__main__":
