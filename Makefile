@@ -61,7 +61,14 @@ picture: $(GDS)
 rules: $(GDS)
 	@for gds in $(GDS); do python3 layout/rules.py $$gds || exit 1; done
 
-# the mirrored couplings to dip and din and to va and vb in the extracted core (README, layout)
+# the centroid of every matched group of each drawn block, from the device name on each unit
+.PHONY: centroids
+centroids: $(GDS)
+	@status=0; for block in $(DRAWN); do \
+	  python3 layout/centroids.py $$block $(BUILD)/layout/$$block.gds || status=1; done; exit $$status
+
+# the mirrored couplings to dip and din and to va and vb in the extracted core (README, layout),
+# and the totals of dip and din and of dop and don, which must lie within 1%
 .PHONY: coupling
 coupling: $(BUILD)/layout/csh_core.pex.spice
 	python3 layout/coupling.py $<
@@ -134,6 +141,8 @@ check: netlists layout extracted
 	@status=0; mkdir -p $(BUILD); \
 	$(MAKE) --no-print-directory test > $(BUILD)/test.log 2>&1 & tests=$$!; \
 	$(MAKE) --no-print-directory rules || status=1; \
+	$(MAKE) --no-print-directory centroids || status=1; \
+	$(MAKE) --no-print-directory coupling || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	wait $$tests || status=1; cat $(BUILD)/test.log; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status

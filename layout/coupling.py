@@ -1,5 +1,6 @@
 """Coupling capacitance of an extracted netlist between the nodes that DCFA does not attenuate
-(dip, din) or that hold the sample (va, vb) and every other net, summed over parallel capacitors.
+(dip, din) or that hold the sample (va, vb) and every other net, summed over parallel capacitors,
+and the total wiring capacitance of dip against din and of dop against don.
 
 usage: python3 layout/coupling.py EXTRACTED.spice [MIN_FF]
 """
@@ -8,6 +9,9 @@ import re
 import sys
 
 VICTIMS = (("dip", "din"), ("va", "vb"))
+BALANCED = (("dip", "din"), ("dop", "don"))
+# largest difference of a balanced pair's totals, against the smaller of the two
+LIMIT = 0.01
 SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
 
 
@@ -67,6 +71,27 @@ def imbalance(pairs, victims=VICTIMS, least=0.0):
     return rows
 
 
+def totals(pairs):
+    total = {}
+    for (first, second), value in pairs.items():
+        for net in {first, second}:
+            total[net] = total.get(net, 0.0) + value
+    return total
+
+
+def balance(pairs, nets=BALANCED, limit=LIMIT):
+    total = totals(pairs)
+    rows = []
+    for first, second in nets:
+        missing = [net for net in (first, second) if total.get(net, 0.0) <= 0.0]
+        if missing:
+            raise CouplingError("the netlist holds no wiring capacitor on " + ", ".join(missing))
+        a, b = total[first], total[second]
+        apart = abs(a - b) / min(a, b)
+        rows.append((first, second, a, b, apart, apart <= limit))
+    return rows
+
+
 def main(argv):
     if len(argv) not in (2, 3):
         sys.exit(__doc__.strip())
@@ -74,12 +99,20 @@ def main(argv):
         least = float(argv[2]) if len(argv) == 3 else 0.1
         with open(argv[1]) as handle:
             pairs = read_capacitors(handle.read())
+        balanced = balance(pairs)
     except (OSError, ValueError, CouplingError) as error:
         sys.exit(f"coupling.py: {error}")
     print("| Node, net | Mirror node, net | First (fF) | Mirror (fF) | Difference (fF) |")
     print("|---|---|---|---|---|")
     for first, net, second, mirror, a, b in sorted(imbalance(pairs, least=least), key=lambda row: -abs(row[4] - row[5])):
         print(f"| {first}, {net} | {second}, {mirror} | {a:.2f} | {b:.2f} | {a - b:+.2f} |")
+    print()
+    print("| Node | Mirror node | Total (fF) | Mirror total (fF) | Apart | Limit |")
+    print("|---|---|---|---|---|---|")
+    for first, second, a, b, apart, ok in balanced:
+        print(f"| {first} | {second} | {a:.2f} | {b:.2f} | {100 * apart:.2f}% | {100 * LIMIT:.0f}%, {'pass' if ok else 'FAIL'} |")
+    if not all(row[-1] for row in balanced):
+        sys.exit(1)
 
 if __name__ == "__main__":
     main(sys.argv)

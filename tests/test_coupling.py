@@ -59,12 +59,18 @@ def test_garbled_or_empty_netlist_fails(tmp_path, text):
     assert done.returncode != 0 and "coupling.py" in done.stderr
 
 
+# dop and don with equal totals; dip and din of NETLIST are 3.7 and 0.5 fF apart
+OUTPUTS = "C6 dop vss 40f\nC7 don vss 0.04p\n"
+
+
 def test_script_prints_the_largest_difference_first(tmp_path):
     path = tmp_path / "core.spice"
-    path.write_text(NETLIST)
+    path.write_text(NETLIST + OUTPUTS)
     done = subprocess.run([sys.executable, str(ROOT / "layout" / "coupling.py"), str(path), "0"],
                           capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
+    assert done.returncode == 1, done.stderr
+    assert "| dip | din | 3.70 | 0.50 | 640.00% | 1%, FAIL |" in done.stdout
+    assert "| dop | don | 40.00 | 40.00 | 0.00% | 1%, pass |" in done.stdout
     rows = [line for line in done.stdout.splitlines() if line.startswith("| d") or line.startswith("| v")]
     assert rows[0].startswith("| dip, cmt | din, cmt | 3.50 | 0.50 | +3.00 |")
     assert missing_file_fails(tmp_path)
@@ -74,3 +80,55 @@ def missing_file_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "layout" / "coupling.py"), str(tmp_path / "none.spice")],
                           capture_output=True, text=True)
     return done.returncode != 0
+
+
+def totals_netlist(dip, din, dop, don):
+    # each node's total split over two capacitors, one of them shared with its mirror
+    return (f"C0 dip din 10f\nC1 dip vss {dip - 10}f\nC2 din vss {din - 10}f\n"
+            f"C3 dop don 5f\nC4 dop va {dop - 5}f\nC5 don vb {don - 5}f\n")
+
+
+def test_totals_add_every_capacitor_of_a_net():
+    total = coupling.totals(coupling.read_capacitors(totals_netlist(80, 90, 40, 45)))
+    assert total["dip"] == pytest.approx(80.0) and total["din"] == pytest.approx(90.0)
+    assert total["dop"] == pytest.approx(40.0) and total["don"] == pytest.approx(45.0)
+    assert total["vss"] == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("values, verdicts", [
+    ((100, 101, 50, 50.5), (True, True)),
+    ((100, 101.2, 50, 50), (False, True)),
+    ((101.2, 100, 50, 50), (False, True)),
+    ((100, 100, 50, 50.7), (True, False)),
+    ((100, 100, 50.7, 50), (True, False)),
+    ((100, 200, 50, 25), (False, False)),
+])
+def test_balance_against_the_smaller_total_in_both_orders(values, verdicts):
+    rows = coupling.balance(coupling.read_capacitors(totals_netlist(*values)))
+    assert [(row[0], row[1]) for row in rows] == [("dip", "din"), ("dop", "don")]
+    assert tuple(row[-1] for row in rows) == verdicts
+    dip, din = values[:2]
+    assert rows[0][4] == pytest.approx(abs(dip - din) / min(dip, din))
+
+
+def test_balance_without_a_node_fails():
+    with pytest.raises(coupling.CouplingError, match="no wiring capacitor on dop, don"):
+        coupling.balance(coupling.read_capacitors("C0 dip vss 10f\nC1 din vss 10f\n"))
+
+
+@pytest.mark.parametrize("values, code", [((100, 100.5, 50, 50), 0), ((100, 100, 50, 52), 1), ((102, 100, 50, 50), 1)])
+def test_script_fails_on_unbalanced_totals(tmp_path, values, code):
+    path = tmp_path / "core.spice"
+    path.write_text(totals_netlist(*values))
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "coupling.py"), str(path)],
+                          capture_output=True, text=True)
+    assert done.returncode == code, done.stdout + done.stderr
+    assert "| dip | din |" in done.stdout
+
+
+def test_script_fails_without_the_outputs(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(NETLIST)
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "coupling.py"), str(path)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "dop, don" in done.stderr
