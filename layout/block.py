@@ -24,7 +24,9 @@ class Plan:
     netlists: list
     # bands of transistors from the bottom up, each a list of segments (one well or substrate
     # strip each). "centroid" segments interleave their devices about the segment centre,
-    # "list" segments keep the order given, left to right
+    # "list" segments keep the order given, left to right, and "mirror" segments do as well but
+    # exchange source and drain of each unit right of the middle, so that a right half that
+    # repeats the left one with partners exchanged is mirrored at its contacts too
     bands: list
     # capacitor rows above the bands from the bottom up, each given as its left half; the
     # right half is the left one mirrored, each device exchanged for its partner
@@ -302,11 +304,12 @@ def build_segment(core, devices, mode, names):
     else:
         order = [n for n in names for _ in range(units[n][2])]
     slots = []
-    for name in order:
+    for k, name in enumerate(order):
         finger, fingers, _ = units[name]
         drain, gate, source, _ = devices[name]["pins"]
+        nets = (drain, source) if mode == "mirror" and 2 * k >= len(order) else (source, drain)
         slots.append({"device": name, "geometry": unit_cell(core, kind, finger, devices[name]["l"], fingers),
-                      "nets": (source, drain), "gate": gate})
+                      "nets": nets, "gate": gate})
     # dummies repeat the end units, tied to the bulk
     for end in (0, -1):
         like = slots[end]["geometry"]

@@ -19,7 +19,7 @@ PLAN = block.Plan(
     bands=[
         [("centroid", ["xp1f", "xp1r", "xp3"]), ("centroid", ["xp2f", "xp2r"])],
         [("list", ["xs5", "xsrf", "xs6", "xpaf", "xpar"]),
-         ("list", ["xs4a", "xs2a", "xs3a", "xsda", "xs1a", "xs1b", "xsdb", "xs3b", "xs2b", "xs4b"]),
+         ("mirror", ["xs2a", "xs3a", "xsda", "xs1a", "xs4a", "xs4b", "xs1b", "xsdb", "xs3b", "xs2b"]),
          ("centroid", ["xn2f", "xn2r", "xnaf", "xnar"])],
         [("centroid", ["xn1f", "xn1r", "xn3r", "xn3f"]), ("centroid", ["xp4f", "xp4r"])],
     ],
