@@ -165,3 +165,38 @@ def test_channel_order_names_a_signal_once_and_a_supply_at_most_twice(tmp_path):
         assert (result.returncode == 0) == ok, result.stderr
         if not ok:
             assert "its order names" in result.stderr
+
+
+def strip_nets(mode):
+    # the switch segment of the core built alone: each contact strip's x against its net
+    sys.path.insert(0, os.path.join(ROOT, "layout"))
+    import block
+    import csh_core
+    import sg13g2_pycell_lib  # noqa: F401
+    block.PLAN = csh_core.PLAN
+    _, devices = block.read_devices(os.path.join(ROOT, "cells"))
+    names = next(names for band in csh_core.PLAN.bands for kind, names in band if "xs4a" in names)
+    segment = block.build_segment(block.Core(block.kit_layers()), devices, mode, names)
+    strips = {}
+    for slot in segment["slots"]:
+        if slot["device"]:
+            for k, x in enumerate(slot["geometry"]["strips"]):
+                strips[slot["x"] + x] = slot["nets"][k % 2]
+    return strips, segment["width"]
+
+
+def mirror_net(net, nets):
+    for a, b in (("f", "r"), ("a", "b"), ("p", "n")):
+        for this, that in ((a, b), (b, a)):
+            if net.endswith(this) and net[:-1] + that in nets:
+                return net[:-1] + that
+    return net
+
+
+@pytest.mark.parametrize("mode, mirrored", [("mirror", True), ("list", False)])
+def test_mirror_segment_mirrors_its_contacts(mode, mirrored):
+    strips, width = strip_nets(mode)
+    assert {"dip", "din", "xf", "xr", "va", "vb"} <= set(strips.values())
+    nets = set(strips.values())
+    matched = all(strips.get(width - x) == mirror_net(net, nets) for x, net in strips.items())
+    assert matched == mirrored

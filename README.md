@@ -100,11 +100,11 @@ Every leaf block is drawn by its own script, `layout/csh_core.py`, `layout/dcfa_
 |---|---|---|---|
 | ![csh_core](doc/layout_csh_core.png) | ![dcfa_amp](doc/layout_dcfa_amp.png) | ![bias](doc/layout_bias.png) | ![clkgen](doc/layout_clkgen.png) |
 
-Transistors sit in bands. Each band holds segments of one well or one substrate strip, with a contacted tie along the bottom and the top of each segment and a dummy unit at each end, tied to the bulk. A device is split into units of one or two fingers of its own finger width (W/ng), and a common-centroid segment mirrors its units about the segment centre. Wiring runs on Metal2 tracks beside each band and Metal3 columns across the bands, one column for each net. The columns of f and r nets (X, VA and VB among them) and of a and b and p and n pairs are mirrored about the middle of their loads. Every port is a labelled Metal3 column end on the bottom edge, vdd and vss are two columns at each side. The four blocks are drawn and signed off one by one; the wires between them are the estimates in `cells/isocash.spice`.
+Transistors sit in bands. Each band holds segments of one well or one substrate strip, with a contacted tie along the bottom and the top of each segment and a dummy unit at each end, tied to the bulk. A device is split into units of one or two fingers of its own finger width (W/ng), and a common-centroid segment mirrors its units about the segment centre. Wiring runs on Metal2 tracks beside each band and Metal3 columns across the bands, one column for each net. The columns of f and r nets (X, VA and VB among them) and of a and b and p and n pairs are mirrored about the middle of their loads. In the core dip, din, dop and don leave side by side between two vss columns, above S4A and S4B. Every port is a labelled Metal3 column end on the bottom edge, vdd and vss are two columns at each side. The four blocks are drawn and signed off one by one; the wires between them are the estimates in `cells/isocash.spice`.
 
 | Block | Bands and segments, from the bottom | Capacitors |
 |---|---|---|
-| csh_core | P1f, P1r and P3, and P2f and P2r, common-centroid; S5, the Ccm refresh, S6 and the PA loads, S1 to S4 and the dump switches (f left, r right), and N2f, N2r, NAf and NAr common-centroid; N1f with N3r and N1r with N3f common-centroid, and P4f and P4r common-centroid in their own well at vcs | C1 to C4 in the lower row and CA, CB in the upper row, the right half the left one mirrored with f and r exchanged; Ccm in a column at each end |
+| csh_core | P1f, P1r and P3, and P2f and P2r, common-centroid; S5, the Ccm refresh, S6 and the PA loads, S1 to S4 and the dump switches (f left, r right, S4 in the middle, mirrored at the contacts), and N2f, N2r, NAf and NAr common-centroid; N1f with N3r and N1r with N3f common-centroid, and P4f and P4r common-centroid in their own well at vcs | C1 and C2, C3 and C4, and CA and CB each in a row of their own from the bottom, ordered ABBA BAAB, so each pair is common-centroid in both axes; Ccm in a column at each end |
 | dcfa_amp | input pair, tail, sinks and NMOS cascodes, each pair common-centroid; the bias diodes and slew-boost devices, and the CMFB sinks common-centroid; the fold sources, the PMOS cascodes and the CMFB tails common-centroid; the PMOS bias and boost devices, and the two CMFB sense pairs common-centroid in their wells at cms1 and cms2 | none |
 | bias | the NMOS sinks with the reference diode, and their cascodes, each one common-centroid group; the replicas and the dump's NMOS follower; the PMOS master with its sources common-centroid, and the J and tail replicas; the dump's PMOS follower and its replica | decoupling of vbcm, vbtail, vcsref and vbp, mirrored |
 | clkgen | the seven output drivers' NMOS, then their PMOS, in the core's order of its phase inputs (phi_az, phi_s, phi_t, phi_h, phi_d, phi_c, phi_r), the true and complement drivers of a phase side by side between the inverter and the pass gate that feed them; the delay taps and phase gates; the input buffers, the toggle flip-flop and the first taps | none |

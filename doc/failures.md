@@ -179,3 +179,18 @@ With the clock generator drawn and extracted, the gaps between its phases are 2.
 ## Time step that collapses at d3r
 
 With ngspice's chgtol raised from 1e-14 C, some runs stop on too small a time step with d3r, the buffer's diode node that drives the gate of N1f, named as the trouble node. With 1e-13 C the release analysis at ff_cold (`make review-release`, release 1001 ns) stopped at 2022.6 ns, and with 5e-14 C a whole CI run lost one run each of pedestal_mismatch (tt, seed 14, at 1272.8 ns), thd (ff_cold, at 25759.8 ns) and cm_rejection (tt, at 4772.8 ns). The tt failures fall 22.8 ns after the clk2x edge that starts a hold, between phi_s and phi_t falling, with d3r at 0.95 V and moving smoothly in the record up to the stop. The same decks ran with 1e-14 C, and the release analysis ran with 3e-14 and 5e-14 C and with 1e-13 C without uic. Raising itl4 to 100 did not help, so the step is refused by its truncation error, not by Newton's iterations. Cause not found; a charge of the PSP model that is not smooth at that bias would behave so. The CI run at 1e-13 C ran every row at every corner and every fault to the end, and ngspice repeats a run exactly, so that state stands; chgtol is 1e-13 C for the CI time (Run times), and the release analysis at ff_cold was run with the default chgtol. A deck that stops fails its row, so a change that trips this shows in CI.
+
+## X coupled onto dip after the capacitor array was redrawn common-centroid
+
+C1 and C2, C3 and C4, and CA and CB now fill a row each in the order ABBA BAAB, so that each pair's centroids meet in both axes, and the bottom plates of the upper rows reach the channel by Metal3 lines up the gaps between the columns, mirrored about the axis. On the first such drawing the extracted totals were 97.98 fF on dip against 93.10 fF on din and 79.88 against 70.89 fF on dop and don (`make coupling`). The columns of dop and don had been placed about the mean of all their loads, so dop ran beside the columns of d3f, d3r and xf and don beside none, and only dop's channel track had a vss track beside it. dip, din, dop and don now leave as one bundle of columns about S4A and S4B, with a vss column at each side, a free pitch between the amplifier's outputs and inputs (side by side, dip and dop coupled 13.2 fF) and no other column within three pitches, and a second vss track runs over don.
+
+With the totals balanced, cm_rejection read 0.1045 uA at tt, against 0.011 uA before. A scratch copy of the deck that saved dip, din, VA, VB, xf and xr showed the held error at zero differential input at -0.034, -0.095 and -0.138 uA for -40, 0 and +40 uA of common mode, and VA - VB at the read at -0.031, -0.088 and -0.127 mV. In hold the amplifier keeps dip equal to din, so charge that lands on either shows up in VA - VB. The X nodes move between the sampling instant and the read by an amount that depends on the common mode (up to 2.7 V while X floats at -40 uA), and din's track in the switch band ran 8 um beside xr's, so xf and xr together coupled 1.75 fF to din and 0.12 fF to dip. With S4A and S4B moved to the middle of the switch band the error fell to 0.0197 uA. Scratch runs of that deck with some of the core's wiring capacitors removed found the rest: without the capacitors of dip and din to xf and xr (0.32 fF in all, 0.29 of it from xf to dip, where the drain strip of S1A faced the source strip of S4A) the error at zero differential input fell from 0.0197 to 0.0051 uA, while those to VA and VB, to the supplies, to dop and don and to pg, or from VA and VB to X, changed nothing. The unit cells put the source strip on the left, so the switch band was mirrored by device but not by contact. It is now a mirror segment, in which the units right of the middle take source and drain exchanged, and xf and xr couple 0.29 and 0.22 fF to dip and din.
+
+| Attempt | Change | dip, din (fF) | dop, don (fF) | cm_rejection (uA) | Pedestal spread (uA) |
+|---|---|---|---|---|---|
+| 1 | array in rows, columns placed as before | 97.98, 93.10 | 79.88, 70.89 | not run | not run |
+| 2 | shielded bundle of dip, din, dop and don, vss track over don | 101.86, 101.01 | 85.77, 85.75 | 0.1045 | 0.083 |
+| 3 | S4A and S4B in the middle of the switch band | 99.02, 98.27 | 83.46, 82.88 | 0.0197 | 0.040 |
+| 4 | switch band mirrored at its contacts | 99.10, 98.48 | 83.37, 82.94 | 0.0094 | 0.024 |
+
+The totals come from `make coupling` on the extracted core. The figures are `signoff sim` of the cm_rejection and pedestal benches (`--samples 0`) at tt, with every leaf drawn and extracted. Attempt 4 stands.
