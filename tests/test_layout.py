@@ -200,3 +200,18 @@ def test_mirror_segment_mirrors_its_contacts(mode, mirrored):
     nets = set(strips.values())
     matched = all(strips.get(width - x) == mirror_net(net, nets) for x, net in strips.items())
     assert matched == mirrored
+
+
+def test_planted_capacitor_gap_fault_applies_and_is_caught(tmp_path):
+    shutil.copytree(os.path.join(ROOT, "layout"), tmp_path / "layout")
+    patch = os.path.join(ROOT, "tests", "faults", "narrow_cap_gap.patch")
+    applied = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", patch], capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    out = tmp_path / "core.gds"
+    drawn = subprocess.run([sys.executable, str(tmp_path / "layout" / "csh_core.py"), str(out),
+                            os.path.join(ROOT, "cells")], capture_output=True, text=True)
+    assert drawn.returncode == 0, drawn.stderr
+    checked = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "rules.py"), str(out)],
+                             capture_output=True, text=True)
+    assert checked.returncode != 0
+    assert "M5.f: FAIL" in checked.stdout
