@@ -1,7 +1,8 @@
-* the front end's output resistance and the converter's voltage, which a run can move with
-* signoff sim --at frontend_r=... or converter_v=...
+* the front end's output resistance, the converter's voltage and its input capacitance, which a
+* run can move with signoff sim --at frontend_r=..., converter_v=... or converter_c=...
 .param frontend_r = 10meg
 .param converter_v = 1.2
+.param converter_c = 1p
 
 * front end, one side: 1 v on wave is 1 ua into the pin
 * its output stage has a compliance of 0.3 v beyond either supply, outside which the current
@@ -20,7 +21,7 @@ cout pin vss 2p
 vsense sense vss {converter_v}
 rsense sense meter 200
 vmeter meter pin 0
-cin pin vss 1p
+cin pin vss {converter_c}
 .ends converter
 
 * reference current from vdd
