@@ -43,10 +43,20 @@ def cm_rejection(path, vdd):
     for level, value in changes.items():
         note(f"{level * MICRO:+8.2f} uA differential: held error moves by {value * MICRO:.4f} uA "
              f"over the common mode")
+
+    # output common mode in hold
+    mask = measure.settled_only(samples, 9)
+    common_in = (samples.ideal_p + samples.ideal_n)[mask] / 2
+    common_out = (samples.held_p + samples.held_n)[mask] / 2
+    for level, inside, outside in zip(samples.ideal_diff[mask], common_in, common_out):
+        note(f"{level * MICRO:+8.2f} uA differential, {inside * MICRO:+6.2f} uA common mode in: "
+             f"{outside * MICRO:+.3f} uA common mode held")
+
     time, vinp, vinn, vdump = measure.columns(table, ("time", "vinp", "vinn", "vdump"))
     after = time >= samples.instants[0]
     pins = np.concatenate((vinp[after], vinn[after]))
     return [("error_ua", change * MICRO), ("worst_diff_ua", worst * MICRO),
+            ("out_cm_min_ua", common_out.min() * MICRO), ("out_cm_max_ua", common_out.max() * MICRO),
             ("vpin_min", pins.min()), ("vpin_max", pins.max()),
             ("vdump_min", vdump[after].min()), ("vdump_max", vdump[after].max())]
 

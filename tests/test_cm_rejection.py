@@ -16,18 +16,20 @@ from test_measure import fails, figures, write  # noqa: E402
 LEVELS = [(-180, 0), (-180, 40), (-180, -40), (0, -40), (0, 0), (0, 40), (180, 40), (180, 0), (180, -40)]
 
 
-def record(leak=None, levels=LEVELS, offset=0.4, pins=(1.15, 1.25)):
-    # leak gives, for each differential level, the held error in ua per ua of common mode
+def record(leak=None, levels=LEVELS, offset=0.4, pins=(1.15, 1.25), follow=0.0):
+    # leak gives, for each differential level, the held error in ua per ua of common mode;
+    # follow, the held common mode in ua per ua of input common mode about 3 ua
     leak = leak or {}
     ideal_p, ideal_n, held_p, held_n = [], [], [], []
     for diff, common in levels:
         held = diff + offset + leak.get(diff, 0.0) * common
+        out = 3.0 + follow * common
         for repeat in range(2):
             garbage = 5.0 if repeat == 0 else 0.0
             ideal_p.append((common + diff / 2) * UA)
             ideal_n.append((common - diff / 2) * UA)
-            held_p.append((3.0 + (held + garbage) / 2) * UA)
-            held_n.append((3.0 - (held + garbage) / 2) * UA)
+            held_p.append((out + 10 * garbage + (held + garbage) / 2) * UA)
+            held_n.append((out + 10 * garbage - (held + garbage) / 2) * UA)
     table = records.clocked(ideal_p, ideal_n, held_p, held_n)
     phase = np.sin(2 * np.pi * table["time"] / 500e-9)
     table["vinp"] = 1.2 + 0.05 * phase
@@ -68,6 +70,21 @@ def test_post_prints_change_and_pins(tmp_path):
     assert result["vpin_min"] == pytest.approx(1.15, abs=1e-3)
     assert result["vpin_max"] == pytest.approx(1.25, abs=1e-3)
     assert 1.15 < result["vdump_min"] < result["vdump_max"] <= 1.25 + 1e-9
+
+
+def test_post_prints_constant_output_common_mode(tmp_path):
+    result = figures("cm_rejection", write(tmp_path, record(), "cm_rejection.dat"))
+    assert result["out_cm_min_ua"] == pytest.approx(3.0, abs=1e-4)
+    assert result["out_cm_max_ua"] == pytest.approx(3.0, abs=1e-4)
+
+
+# the unsettled samples carry 50 ua more common mode, which must not reach the figures
+@pytest.mark.parametrize("follow, low, high", [(0.05, 1.0, 5.0), (-0.03, 1.8, 4.2)])
+def test_post_prints_output_common_mode_range(tmp_path, follow, low, high):
+    result = figures("cm_rejection", write(tmp_path, record(follow=follow), "cm_rejection.dat"))
+    assert result["out_cm_min_ua"] == pytest.approx(low, abs=1e-4)
+    assert result["out_cm_max_ua"] == pytest.approx(high, abs=1e-4)
+    assert result["error_ua"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_level_at_one_common_mode_fails(tmp_path):
