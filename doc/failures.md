@@ -179,3 +179,39 @@ With the clock generator drawn and extracted, the gaps between its phases are 2.
 ## Time step that collapses at d3r
 
 With ngspice's chgtol raised from 1e-14 C, some runs stop on too small a time step with d3r, the buffer's diode node that drives the gate of N1f, named as the trouble node. With 1e-13 C the release analysis at ff_cold (`make review-release`, release 1001 ns) stopped at 2022.6 ns, and with 5e-14 C a whole CI run lost one run each of pedestal_mismatch (tt, seed 14, at 1272.8 ns), thd (ff_cold, at 25759.8 ns) and cm_rejection (tt, at 4772.8 ns). The tt failures fall 22.8 ns after the clk2x edge that starts a hold, between phi_s and phi_t falling, with d3r at 0.95 V and moving smoothly in the record up to the stop. The same decks ran with 1e-14 C, and the release analysis ran with 3e-14 and 5e-14 C and with 1e-13 C without uic. Raising itl4 to 100 did not help, so the step is refused by its truncation error, not by Newton's iterations. Cause not found; a charge of the PSP model that is not smooth at that bias would behave so. The CI run at 1e-13 C ran every row at every corner and every fault to the end, and ngspice repeats a run exactly, so that state stands; chgtol is 1e-13 C for the CI time (Run times), and the release analysis at ff_cold was run with the default chgtol. A deck that stops fails its row, so a change that trips this shows in CI.
+
+## Input common mode through the mismatch of the J sources
+
+With the 16 fixed mismatch seeds at tt (`signoff sim signoff/isocash.toml cm_rejection --corner tt --samples 16 -j 2`, every leaf extracted) the held differential error moves by up to 0.934 uA over -40 to +40 uA of input common mode per side (seed 5), and the median of the 15 seeds that ran is 0.204 uA, against 0.2 uA for cm_rejection_mismatch and 0.011 uA without mismatch. Seed 9 stopped on too small a time step at 4272.4 ns, 22.4 ns after the clk2x edge that starts a hold, with phi_s fallen, phi_t still high and every saved node smooth up to the stop. That is the event of "Time step that collapses at d3r", so the row has no figure on this design. At ss_hot without mismatch the row cm_rejection reads 0.032 uA.
+
+The waveforms of a scratch copy of seed 5's run, with an ammeter in series with each J source, show the mechanism. In track the CMFB moves pg with the common mode, and S6 returns it to vbcm in hold, so each J source changes by about 40 uA between track and hold and the two changes differ by the sources' mismatch.
+
+| Common mode | pg in track | VCS in track | P1f, track and hold (uA) | P1r, track and hold (uA) | Difference of the changes (uA) |
+|---|---|---|---|---|---|
+| +40 uA | +54 mV | +83 mV | 109.05, 146.30 | 110.63, 148.33 | +0.452 |
+| -40 uA | -46 mV | -70 mV | 188.32, 146.11 | 190.82, 148.13 | -0.476 |
+
+Seed 5 was run again with one mismatch term of the hv PMOS at a negligible sigma, in a copy of the kit's mismatch file, so that every other draw stays in place. The kit draws each device's channel length with 3 nm of sigma whatever its width, so this term moves a source's current by 3 nm over L and falls only with a longer channel. At 1 um its sigma is 0.42% of the current between the two sources, twice that of the threshold term. Seeds 1 and 7 without the length term read 0.113 and 0.105 uA, against 0.845 and 0.336 uA.
+
+| Seed 5, scratch | cm_rejection (uA) |
+|---|---|
+| every term | 0.934 |
+| without the length and width terms | 0.182 |
+| without the threshold term | 0.790 |
+| without the current-factor term | 0.889 |
+
+Longer J sources were tried in scratch copies of the extracted runs at tt, with their sizes edited in the netlist and no new drawing, Ccm, S5, S6 and the refresh switch widened with the gate load, and the vbcm replica at the sources' length. Attempt 5 was drawn and extracted and run with `signoff sim` (tt with 16 seeds, ss_hot with `--samples 0`). Its extraction numbers the devices in another order, so its seeds fall on other devices than those of the scratch runs. Settling, loop margin and power were not run for the attempts, because each failed cm_rejection or gained too little first.
+
+| Attempt | P1 | Ccm (pF) | S5, S6 and refresh (um) | tt, no mismatch (uA) | Seed 5 (uA) | Other |
+|---|---|---|---|---|---|---|
+| 0 | 80/1 | 1 | 12, 4, 4 | 0.011 | 0.934 | ss_hot 0.032 |
+| 1 | 80/2 | 2 | 24, 8, 8 | 0.029 | 0.454 | |
+| 2 | 80/3 | 3 | 36, 12, 12 | 0.068 | 0.314 | vbcm held ideal 0.071, vbp and vbtail held ideal 0.047 |
+| 3 | 80/4 | 4.4 | 48, 16, 16 | 0.125 | 0.261 | |
+| 4 | 160/2 | 4 | 48, 12, 12 | 0.028 | 0.467 | ss_hot 0.086, with vbcm held ideal 0.068 |
+| 5 | 160/2, drawn | 4 | 48, 12, 12 | 0.040 | | 16 seeds: worst 0.498 (seed 10), median 0.105, seed 14 stopped on the time step at 3273.3 ns; ss_hot 0.110 |
+| 6 | 120/6 | 10 | 100, 24, 24 | 121 | | vbp and vbtail held ideal; at zero common mode P1 carries 110 to 118 uA against 149 uA, and the held output common mode reaches +29 uA |
+
+The copier's CMFB has no gain, so X's common mode moves by the input common mode over the J sources' transconductance times the divider of Ccm and the gate load. A longer source at the same width (attempts 1 to 3) moves X further, and the error without mismatch grows, most of it at -180 uA differential after the step from +40 to -40 uA of common mode. A longer source with the width to keep its transconductance (attempts 4 and 5) has four times the gate load, Ccm grows with it, and pg returns to vbcm more slowly in hold, because the replica of vbcm runs at 10 uA. The held output common mode then depends on the input common mode before it, -5.51 to -1.26 uA at tt and -6.54 to -1.85 uA at ss_hot against -1.33 to -0.66 and -2.71 to -1.49 uA on the design as it stands, and cm_rejection fails at ss_hot. With vbcm held ideal the ss_hot figure of attempt 4 falls only to 0.068 uA, so the slower return is one part of the added error. At 6 um (attempt 6) pg does not settle within a phase and the copier fails outright. The mismatch figure falls about as 1/L, so the row needs an estimated 6 um of channel at a transconductance near today's, which this CMFB cannot drive.
+
+Not fixed: the copier, its switches and Ccm are left as they were, and cm_rejection_mismatch is not met. A J pair long enough for the row needs a common-mode loop with gain, so that the pair may be narrow, and a refresh of its gates that does not rest on the 10 uA replica of vbcm.
