@@ -256,3 +256,24 @@ model: netlists extracted
 .PHONY: model-frontend
 model-frontend: netlists extracted
 	$(SIM) model --corner tt --at frontend_r=1meg --out $(BUILD)/signoff/model_frontend
+
+# the converter's input time constant, 200 ohm times its input capacitance, from 0.2 to 50 ns,
+# against the pedestal spread
+.PHONY: review-converter review-ripple
+CONVERTER_C ?= 1p,5p,25p,50p,75p,100p,250p
+
+review-converter: netlists extracted
+	$(SIM) pedestal --corner tt,ss_hot --samples 0 --at converter_c=$(CONVERTER_C) -j 2 \
+	  --out $(BUILD)/signoff/converter_load
+	python3 benches/sweep.py $(BUILD)/signoff/converter_load/spec/pedestal converter_c spread_ua offset_ua
+
+# the held error per volt of ripple on the ip's supply against the ripple's frequency, at tt; at
+# 100 khz the eight periods of a level would cover only 0.4 of the ripple's period, so that
+# point holds each level for 24
+RIPPLE_FREQ ?= 300k,1.37meg,3.3meg,10.3meg
+
+review-ripple: netlists extracted
+	$(SIM) supply_ripple --corner tt --at ripple_freq=$(RIPPLE_FREQ) -j 2 --out $(BUILD)/signoff/ripple_frequency
+	$(SIM) supply_ripple --corner tt --at ripple_freq=100k --at ripple_periods=24 --out $(BUILD)/signoff/ripple_low
+	python3 benches/sweep.py $(BUILD)/signoff/ripple_frequency/spec/supply_ripple ripple_freq ua_per_v error_ua
+	python3 benches/sweep.py $(BUILD)/signoff/ripple_low/spec/supply_ripple ripple_freq ua_per_v error_ua
