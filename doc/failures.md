@@ -230,3 +230,20 @@ Longer J sources were tried in scratch copies of the extracted runs at tt, with 
 The copier's CMFB has no gain, so X's common mode moves by the input common mode over the J sources' transconductance times the divider of Ccm and the gate load. A longer source at the same width (attempts 1 to 3) moves X further, and the error without mismatch grows, most of it at -180 uA differential after the step from +40 to -40 uA of common mode. A longer source with the width to keep its transconductance (attempts 4 and 5) has four times the gate load, Ccm grows with it, and pg returns to vbcm more slowly in hold, because the replica of vbcm runs at 10 uA. The held output common mode then depends on the input common mode before it, -5.51 to -1.26 uA at tt and -6.54 to -1.85 uA at ss_hot against -1.33 to -0.66 and -2.71 to -1.49 uA on the design as it stands, and cm_rejection fails at ss_hot. With vbcm held ideal the ss_hot figure of attempt 4 falls only to 0.068 uA, so the slower return is one part of the added error. At 6 um (attempt 6) pg does not settle within a phase and the copier fails outright. The mismatch figure falls about as 1/L, so the row needs an estimated 6 um of channel at a transconductance near today's, which this CMFB cannot drive.
 
 Not fixed: the copier, its switches and Ccm are left as they were, and cm_rejection_mismatch is not met. A J pair long enough for the row needs a common-mode loop with gain, so that the pair may be narrow, and a refresh of its gates that does not rest on the 10 uA replica of vbcm.
+
+## Held value that followed a ripple on the supply
+
+A sine ripple of 50 mV at 1.37 MHz on the IP's own supply pin, with the front end, the reference, the clock and the converter on a clean supply (`supply_ripple` bench), moved the held error by up to 0.79 uA at +-180 uA and by 0.07 uA at zero, 0.157 uA for 10 mV at tt on the design before this change (`signoff sim` of `supply_ripple`, every leaf extracted). The held error followed the buffer's tail current one for one: with a 0 V meter in series with P3 in a scratch copy of the run, the change of the held error between the sampling instant and the read matched the change of the tail current within 0.03 uA at +180 uA. The buffer's pair then splits a different tail at the held VA - VB, and N1 turns the change of the diode nodes' common mode into a differential error that grows with the level. The tail current moved because vbtail lagged the supply by 1.6% at 1.37 MHz. vbtail was a 10 uA diode in the bias block with about 150 fF of load referred to vss (the 50 fF wire estimate between the blocks, the bias block's own wiring beside vcsref and vss, and the sink's cascode), and a scratch run with P3's gate held ideally on its supply cut the change at +180 uA from 0.705 to 0.073 uA for 50 mV. The vcs swing across P3's output conductance is most of the rest. Tying CA and CB to vdd had not shown the path, because the held common mode of VA is set in track by the copier's common-mode loop, not by CA. Attempts (extracted, ripple of 50 mV scaled to 10 mV; from attempt 3 on with chgtol 1e-14 in a scratch copy of the configuration, because the clock generator's tap edge stopped some runs at 1e-13):
+
+| Attempt | Change | tt (uA) | ss_hot (uA) |
+|---|---|---|---|
+| 1 | the design before, tail replica 10 uA in the bias block | 0.157 | |
+| 2 | replica at 40 uA in the bias block (scratch copy of the extracted netlists) | 0.052 at +180 uA | |
+| 3 | replica at 40 uA in the core beside P3, fed by the bias block's sink through a cascode in the core, so that vbtail has no wire to the bias block | 0.054 | 0.066 |
+| 4 | replica at 80 uA with a narrow cascode | 0.114 | 0.139 |
+| 5 | as 3, with the sinks' cascode gate nnc at 40 uA | 0.052 | 0.063 |
+| 6 | as 3, with a cascode gate of its own for the J and tail sinks (ncas, 1.9 V at tt) | stopped on the time step | 0.058 |
+| 7 | 6 with the capacitor array drawn common-centroid (the level-independent part fell from 0.02 to 0.005 uA) | 0.038 | 0.047 |
+| 8 | 7 with P3 and its replica 160/2 and 40/2 | 0.036 | 0.044 |
+
+Attempt 4 made it worse because the narrow cascode left the sink 30 mV of drain voltage, so the sink's current followed its cascode gate, which carries the supply's ripple through the PMOS source that feeds it. In attempt 5 the sinks still sat at the edge of saturation (0.3 V of drain voltage, 10 to 40 uS of output conductance). The J and tail sinks now have their own cascode gate at 1.9 V (0.86 V of drain voltage at tt), both at one density so that the tail stays at 2J/k, while vbp's sink keeps nnc, because vbp falls to 0.6 V at ss_hot. Attempt 8 cost 27 um of core width for 0.003 uA and was not kept. Attempt 7 stands. An ac run of the bias block with the core's replica at ss_hot puts the remaining tail current at 3.9 uA/V at 1.37 MHz: about 2.5 uA/V from P3's output conductance against the held vcs, and about 1.2 uA/V from the sinks' gate lines (iref couples 7.2 fF to the PMOS master's gate pm in the bias block's wiring).
