@@ -181,7 +181,7 @@ Charge on dip or din is not attenuated by DCFA, and VA and VB hold the sample, s
 
 The kit's own LU.b check flags only an N+ area that lies wholly beyond 20 um, so the script is the stricter of the two. It passes every rule on every block. Its tests (`tests/test_rules.py`) draw small layouts with known answers, on both sides of each limit.
 
-The planted layout fault (`tests/faults/narrow_cap_gap.patch`) draws the capacitor columns 1.6 um apart, which leaves 0.4 um between Metal5 bottom plates. The rule script reports M5.f, and so does the kit's deck.
+The planted layout fault (`tests/faults/narrow_cap_gap.patch`) draws the capacitor columns 1.6 um apart, which leaves 0.4 um between Metal5 bottom plates. The rule script reports M5.f, and the kit's deck reports TM1.b, because the TopMetal1 tabs of neighbouring columns come closer than 1.64 um as well.
 
 ## Timing
 
