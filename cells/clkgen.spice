@@ -32,32 +32,46 @@ xn a gn y vss sg13_hv_nmos w=0.5u l=0.45u ; latch path, small
 xp a gp y vdd sg13_hv_pmos w=1u l=0.4u ; latch path, small
 .ends clkgen_tgate
 
-* long channels set the tap delay, the first tap is the longer one
-.subckt clkgen_slow1 a y vdd vss
-xn y a vss vss sg13_hv_nmos w=0.3u l=6.5u ; sets the az to s gap
-xp y a vdd vdd sg13_hv_pmos w=0.3u l=3.4u ; matched to n in delay
-.ends clkgen_slow1
+* slow stage, y follows a. the long device of each side, its gate on the rail, sets the edge of
+* s, and the switch that takes the input sits at the rail behind it, so the input's edge barely
+* reaches s. once s passes the threshold of xi, the keeper of the new side bypasses the long
+* device and s snaps to its rail and is held there. the old side's keeper is cut off by its
+* switch as soon as a moves, so it never fights the long device
+.subckt clkgen_delay a y vdd vss
+xns nl a vss vss sg13_hv_nmos w=1u l=0.45u ; with the keeper, holds s against its neighbours
+xnl s vdd nl vss sg13_hv_nmos w=0.3u l=1.1u ; sets the falling edge
+xnk s y nl vss sg13_hv_nmos w=1u l=0.45u ; keeper
+xps pl a vdd vdd sg13_hv_pmos w=2u l=0.4u ; with the keeper, holds s against its neighbours
+xpl s vss pl vdd sg13_hv_pmos w=0.3u l=0.45u ; sets the rising edge, matched to n
+xpk s y pl vdd sg13_hv_pmos w=2u l=0.4u ; keeper
+xi s y vdd vss clkgen_inv
+.ends clkgen_delay
 
-.subckt clkgen_slow a y vdd vss
-xn y a vss vss sg13_hv_nmos w=0.3u l=5u ; sets the tap delay
-xp y a vdd vdd sg13_hv_pmos w=0.3u l=2.4u ; matched to n in delay
-.ends clkgen_slow
+* the first tap's stage, twice as slow
+.subckt clkgen_delay1 a y vdd vss
+xns nl a vss vss sg13_hv_nmos w=1u l=0.45u ; with the keeper, holds s against its neighbours
+xnl s vdd nl vss sg13_hv_nmos w=0.3u l=2.2u ; sets the az to s gap
+xnk s y nl vss sg13_hv_nmos w=1u l=0.45u ; keeper
+xps pl a vdd vdd sg13_hv_pmos w=2u l=0.4u ; with the keeper, holds s against its neighbours
+xpl s vss pl vdd sg13_hv_pmos w=0.3u l=0.9u ; matched to n in delay
+xpk s y pl vdd sg13_hv_pmos w=2u l=0.4u ; keeper
+xi s y vdd vss clkgen_inv
+.ends clkgen_delay1
 
-* non-inverting tap, forced high by reset
-* the two slow stages sit back to back, so that every edge goes through one
-* slow pull-up and one slow pull-down and both directions get the same delay
+* non-inverting tap, forced high by reset. the inverter between the two slow stages sends every
+* edge through one slow pull-up and one slow pull-down, so both directions get the same delay
 .subckt clkgen_tap a rst_b y vdd vss
-xs1 a s1 vdd vss clkgen_slow
-xs2 s1 s2 vdd vss clkgen_slow
-xi1 s2 s3 vdd vss clkgen_inv
-xg s3 rst_b y vdd vss clkgen_nand2
+xs1 a k1 vdd vss clkgen_delay
+xi k1 k2 vdd vss clkgen_inv
+xs2 k2 k3 vdd vss clkgen_delay
+xg k3 rst_b y vdd vss clkgen_nand2
 .ends clkgen_tap
 
 .subckt clkgen_tap1 a rst_b y vdd vss
-xs1 a s1 vdd vss clkgen_slow1
-xs2 s1 s2 vdd vss clkgen_slow1
-xi1 s2 s3 vdd vss clkgen_inv
-xg s3 rst_b y vdd vss clkgen_nand2
+xs1 a k1 vdd vss clkgen_delay1
+xi k1 k2 vdd vss clkgen_inv
+xs2 k2 k3 vdd vss clkgen_delay1
+xg k3 rst_b y vdd vss clkgen_nand2
 .ends clkgen_tap1
 
 * output pair from one node, the always-on pass gate stands in for the
