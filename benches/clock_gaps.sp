@@ -40,16 +40,19 @@ vrst rst_src 0 pwl(0 0 1125n 0 1126n {vdd})
 rrst rst_src rst_n 100
 
 .control
-save v(phi_az) v(phi_s) v(phi_t) v(phi_h) v(phi_d)
+save v(phi_az) v(phi_s) v(phi_t) v(phi_h) v(phi_d) v(phi_c_b) v(phi_r_b) i(vdd)
 tran 0.1n 2.1u
 let phaz = v(phi_az)
 let phs = v(phi_s)
 let pht = v(phi_t)
 let phh = v(phi_h)
 let phd = v(phi_d)
+let phcb = v(phi_c_b)
+let phrb = v(phi_r_b)
+let isup = i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata clock_gaps.dat phaz phs pht phh phd
+wrdata clock_gaps.dat phaz phs pht phh phd phcb phrb isup
 .endc
 
 .end

@@ -579,7 +579,8 @@ def final_means(table, window=100e-9):
 
 # clock phases
 
-PHASE_COLUMNS = ("phaz", "phs", "pht", "phh", "phd")
+# phcb and phrb drive pmos switches (s5, the ccm refresh and s6), so they are low while on
+PHASE_COLUMNS = ("phaz", "phs", "pht", "phh", "phd", "phcb", "phrb")
 GAPS = (
     ("az_s", "phaz", "falling", "phs", "falling"),
     ("s_t", "phs", "falling", "pht", "falling"),
@@ -587,12 +588,20 @@ GAPS = (
     ("t_d", "pht", "falling", "phd", "rising"),
     ("h_t", "phh", "falling", "pht", "rising"),
     ("d_t", "phd", "falling", "pht", "rising"),
+    ("c_r", "phcb", "rising", "phrb", "falling"),
+    ("r_c", "phrb", "rising", "phcb", "falling"),
+)
+# the edges of each phase change in this order, at the start of a hold and at the start of a track
+ORDERS = (
+    (("phaz", "falling"), ("phs", "falling"), ("pht", "falling"), ("phh", "rising")),
+    (("phh", "falling"), ("pht", "rising"), ("phs", "rising"), ("phaz", "rising")),
 )
 
 
 def phase_gaps(table, vdd, start=0.0, reach=50e-9):
-    # a gap runs from the phase that falls crossing 10% of vdd to the next one leaving its
-    # rail (90% when it falls, 10% when it rises); the smallest of each kind after start
+    # a gap runs from the phase that turns its switch off reaching its far rail (10% of vdd when
+    # it falls, 90% when it rises) to the next one leaving its rail (90% when it falls, 10% when
+    # it rises); the smallest of each kind after start
     if vdd is None:
         raise MeasureError("the gaps need the supply voltage")
     time = columns(table, ("time",))[0]
@@ -603,20 +612,40 @@ def phase_gaps(table, vdd, start=0.0, reach=50e-9):
         found = crossings(time, phases[name], threshold, edge=edge)
         return found[found > start]
 
+    def partner(moments_after, moment, name, edge, first, first_edge):
+        found = moments_after[(moments_after > moment - reach) & (moments_after < moment + reach)]
+        if found.size != 1:
+            raise MeasureError(f"{name} has {found.size} {edge} edges near the "
+                               f"{first_edge} edge of {first} at {moment:.4e} s")
+        return found[0]
+
     gaps = {}
     for label, first, first_edge, second, second_edge in GAPS:
-        off = moments(first, first_edge, low)
+        off = moments(first, first_edge, low if first_edge == "falling" else high)
         leaving = moments(second, second_edge, high if second_edge == "falling" else low)
-        values = []
-        for moment in off:
-            later = leaving[(leaving > moment - reach) & (leaving < moment + reach)]
-            if later.size != 1:
-                raise MeasureError(f"{second} has {later.size} {second_edge} edges near the "
-                                   f"{first_edge} edge of {first} at {moment:.4e} s")
-            values.append(later[0] - moment)
+        values = [partner(leaving, moment, second, second_edge, first, first_edge) - moment
+                  for moment in off]
         if not values:
             raise MeasureError(f"no {first_edge} edge of {first} after {start:.4e} s")
         gaps[label] = float(min(values))
+
+    # the order at half the supply: each edge must come after the one before it in its list
+    order = {}
+    for sequence in ORDERS:
+        lead, lead_edge = sequence[0]
+        starts = moments(lead, lead_edge, 0.5 * vdd)
+        if not starts.size:
+            raise MeasureError(f"no {lead_edge} edge of {lead} after {start:.4e} s")
+        for moment in starts:
+            previous, previous_edge, before = lead, lead_edge, moment
+            for name, edge in sequence[1:]:
+                at = partner(moments(name, edge, 0.5 * vdd), moment, name, edge, lead, lead_edge)
+                if at <= before:
+                    raise MeasureError(f"{name} {edge} at {at:.4e} s does not follow {previous} "
+                                       f"{previous_edge} at {before:.4e} s")
+                label = f"{previous[2:]}_{name[2:]}"
+                order[label] = min(order.get(label, math.inf), float(at - before))
+                previous, previous_edge, before = name, edge, at
 
     edges = []
     for name, values in phases.items():
@@ -629,7 +658,16 @@ def phase_gaps(table, vdd, start=0.0, reach=50e-9):
                     edges.append(after[0] - moment)
     if not edges:
         raise MeasureError("no complete phase edge")
-    return gaps, float(max(edges))
+    return gaps, order, float(max(edges))
+
+
+def mean_supply(table, length=500e-9):
+    # the supply source's current over the last whole period of the record, as drawn current
+    time, current = columns(table, ("time", "isup"))
+    drawn = -window_mean(time, current, time[-1] - length, time[-1])
+    if drawn <= 0:
+        raise MeasureError(f"the supply delivers {drawn:.3e} A, so isup is not the source's current")
+    return drawn
 
 
 # headroom of the core's transistors

@@ -210,9 +210,11 @@ def headroom(path, vdd):
 
 def clock_gaps(path, vdd):
     # the first hold after the release of rst_n at 1125 ns starts at 1250 ns
-    gaps, edge = measure.phase_gaps(measure.read_table(path), vdd, start=1.2e-6)
-    return [(f"gap_{name}_ns", value * NANO) for name, value in gaps.items()] + [
-        ("edge_ns", edge * NANO)]
+    table = measure.read_table(path)
+    gaps, order, edge = measure.phase_gaps(table, vdd, start=1.2e-6)
+    return ([(f"gap_{name}_ns", value * NANO) for name, value in gaps.items()]
+            + [(f"order_{name}_ns", value * NANO) for name, value in order.items()]
+            + [("edge_ns", edge * NANO), ("supply_ua", measure.mean_supply(table) * MICRO)])
 
 
 def bias_op(path, vdd):

@@ -14,13 +14,13 @@ BENCHES = {
 }
 FIGURES = {"logic_tb": "failures", "reset_tb": "unknowns"}
 
-# mean delay of each tap in ns, both edges, from the logic_edges bench on the transistor
-# clock generator with its wire loads (schematic)
+# mean delay of each tap in ns, both edges, from the logic_edges bench on the drawn transistor
+# clock generator (extracted)
 TAPS = {
-    "tt": (5.438, 3.266, 3.301, 3.212),
-    "ss_hot": (7.747, 4.673, 4.724, 4.603),
-    "ss_cold": (5.018, 2.999, 3.038, 2.947),
-    "ff_cold": (3.657, 2.185, 2.208, 2.143),
+    "tt": (4.428, 2.251, 2.320, 1.869),
+    "ss_hot": (6.553, 3.253, 3.347, 2.694),
+    "ss_cold": (4.465, 2.389, 2.437, 1.966),
+    "ff_cold": (2.912, 1.561, 1.610, 1.298),
 }
 
 FIGURE = re.compile(r"^(failures|unknowns) = (\d+)$")
