@@ -247,3 +247,28 @@ model: netlists extracted
 .PHONY: model-frontend
 model-frontend: netlists extracted
 	$(SIM) model --corner tt --at frontend_r=1meg --out $(BUILD)/signoff/model_frontend
+
+# vbp, the p2 cascodes' gate, in the gap between phi_t falling and phi_h rising, whole extracted
+# circuit at -200 and +200 ua
+.PHONY: review-vbp review-chgtol
+review-vbp: netlists extracted
+	$(SIM) vbp_kick --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out $(BUILD)/signoff/vbp_kick
+
+# the decks that once stopped on too small a time step, and the pedestal, step and cm_rejection
+# at ss_hot, with ngspice's chgtol at each value below. each run takes a copy of the whole
+# circuit's configuration in build/ with only its options changed; every pedestal at tt runs
+# the 16 fixed mismatch seeds, since signoff sim cannot run one seed alone. the script prints
+# the figures side by side and fails on a stopped run or a steady figure that moved
+CHGTOLS := 1e-14 5e-14 1e-13
+
+review-chgtol: netlists extracted
+	@mkdir -p $(BUILD)/chgtol; for chgtol in $(CHGTOLS); do \
+	  config=$(BUILD)/chgtol/isocash_$$chgtol.toml; out=$(BUILD)/chgtol/$$chgtol; \
+	  sed 's/^options = "\(.*\)chgtol=[0-9.e+-]*\(.*\)"$$/options = "\1chgtol='$$chgtol'\2"/' \
+	    signoff/isocash.toml > $$config; \
+	  grep -q '^options = ".*chgtol='$$chgtol'"$$' $$config || { echo "review-chgtol: no chgtol in $$config" >&2; exit 1; }; \
+	  signoff sim $$config cm_rejection pedestal --corner tt -j 2 --out $$out/tt; \
+	  signoff sim $$config pedestal step cm_rejection --corner ss_hot --samples 0 -j 2 --out $$out/ss_hot; \
+	  signoff sim $$config thd --corner ff_cold -j 2 --out $$out/thd; \
+	  signoff sim $$config release --corner ff_cold --at release=1001n -j 2 --out $$out/release; \
+	done; python3 benches/chgtol_compare.py $(BUILD)/chgtol $(CHGTOLS)

@@ -670,6 +670,62 @@ def mean_supply(table, length=500e-9):
     return drawn
 
 
+# vbp while x floats
+
+VBP_COLUMNS = ("time", "iip", "iin", "phaz", "pht", "phh", "vbp")
+
+
+@dataclass(frozen=True)
+class VbpKick:
+    level: float
+    gap: float
+    peak: float
+    read: float
+
+
+def vbp_kick(table, vdd, start=0.0, reference=20e-9, window=READ_WINDOW, reach=100e-9):
+    # for each hold after start: vbp's largest move from its value at the end of the track
+    # (the mean over the reference time before phi_az falls), between phi_t reaching 10% of vdd
+    # and phi_h leaving 10%, and its mean move over the read window that ends where phi_h leaves
+    # 90% as it falls
+    if vdd is None:
+        raise MeasureError("the kick needs the supply voltage")
+    time, iip, iin, phaz, pht, phh, vbp = columns(table, VBP_COLUMNS)
+    low = 0.1 * vdd
+    instants = crossings(time, phaz, 0.5 * vdd)
+    instants = instants[instants > start]
+    if not instants.size:
+        raise MeasureError(f"phaz never falls after {start:.4e} s")
+    t_off = crossings(time, pht, low)
+    h_on = crossings(time, phh, low, edge="rising")
+    h_off = crossings(time, phh, READ_END_SHARE * vdd)
+
+    kicks = []
+    for instant in instants:
+        following = [moments[(moments > instant) & (moments < instant + reach)]
+                     for moments in (t_off, h_on)]
+        if any(found.size != 1 for found in following):
+            raise MeasureError(f"the hold at {instant:.4e} s has {following[0].size} falls of pht "
+                               f"and {following[1].size} rises of phh within {reach:.1e} s")
+        opened, closed = following[0][0], following[1][0]
+        if closed <= opened:
+            raise MeasureError(f"phh rises at {closed:.4e} s, before pht falls at {opened:.4e} s")
+        ends = h_off[h_off > closed]
+        if not ends.size or ends[0] - window < closed:
+            continue
+        before = window_mean(time, vbp, instant - reference, instant)
+        inside = (time > opened) & (time < closed)
+        values = np.concatenate(([np.interp(opened, time, vbp)], vbp[inside],
+                                 [np.interp(closed, time, vbp)])) - before
+        peak = float(values[np.argmax(np.abs(values))])
+        read = window_mean(time, vbp, ends[0] - window, ends[0]) - before
+        level = float(np.interp(instant, time, iip - iin))
+        kicks.append(VbpKick(level, closed - opened, peak, read))
+    if not kicks:
+        raise MeasureError("no hold with a read window after its gap")
+    return kicks
+
+
 # headroom of the core's transistors
 
 DEVICE = re.compile(r"@n\.xdut\.xcore\.(.+)\.nsg13_hv_[np]mos\[(vds|vdss)\]$")

@@ -217,6 +217,26 @@ def clock_gaps(path, vdd):
             + [("edge_ns", edge * NANO), ("supply_ua", measure.mean_supply(table) * MICRO)])
 
 
+def vbp_kick(path, vdd):
+    # the first hold after the release of rst_n at 1125 ns starts at 1250 ns and is skipped,
+    # since the circuit comes out of reset in it
+    kicks = measure.vbp_kick(measure.read_table(path), vdd, start=1.5e-6)
+    for kick in kicks:
+        note(f"{kick.level * MICRO:+8.2f} uA: gap {kick.gap * NANO:.2f} ns, vbp moves "
+             f"{kick.peak * 1e3:+.2f} mV in it and {kick.read * 1e3:+.3f} mV in the read window")
+    sides = {"minus": [k for k in kicks if k.level < 0], "plus": [k for k in kicks if k.level > 0]}
+    for name, group in sides.items():
+        if not group:
+            raise measure.MeasureError(f"no hold at a {name} differential level")
+    figures = [("gap_ns", max(k.gap for k in kicks) * NANO),
+               ("vbp_gap_mv", max(abs(k.peak) for k in kicks) * 1e3),
+               ("vbp_read_mv", max(abs(k.read) for k in kicks) * 1e3)]
+    for name, group in sides.items():
+        worst = max(group, key=lambda k: abs(k.peak))
+        figures.append((f"vbp_gap_{name}_mv", worst.peak * 1e3))
+    return figures
+
+
 def bias_op(path, vdd):
     values = measure.final_means(measure.read_table(path))
     if "supply" not in values:
@@ -257,6 +277,7 @@ BENCHES = {
     "release": release,
     "supply_step": supply_step,
     "bias_op": bias_op,
+    "vbp_kick": vbp_kick,
     "noise": noise,
 }
 
