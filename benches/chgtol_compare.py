@@ -6,19 +6,20 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 STOPPED = re.compile(r"timestep too small", re.IGNORECASE)
-# the runs, each as (label, group folder, bench, corner folder pattern, figure)
-RUNS = (
-    ("cm_rejection tt", "tt", "cm_rejection", "tt", "error_ua"),
-    ("pedestal tt", "tt", "pedestal", "tt", "spread_ua"),
-    ("pedestal tt seed 14", "tt", "pedestal", "tt_sample_14", "spread_ua"),
-    ("pedestal tt worst seed", "tt", "pedestal", "tt_sample_*", "spread_ua"),
-    ("thd ff_cold", "thd", "thd", "ff_cold", "thd_dbc"),
-    ("release ff_cold", "release", "release", "ff_cold_release*", "error_ua"),
-    ("pedestal ss_hot", "ss_hot", "pedestal", "ss_hot", "spread_ua"),
-    ("step ss_hot", "ss_hot", "step", "ss_hot", "error_ua"),
-    ("cm_rejection ss_hot", "ss_hot", "cm_rejection", "ss_hot", "error_ua"),
-)
 SAMPLES = 16
+# the runs, each as (label, group folder, bench, corner folder pattern, folders, figure); where a
+# pattern names the mismatch samples, the worst of them is taken
+RUNS = (
+    ("cm_rejection tt", "tt", "cm_rejection", "tt", 1, "error_ua"),
+    ("pedestal tt", "tt", "pedestal", "tt", 1, "spread_ua"),
+    ("pedestal tt seed 14", "tt", "pedestal", "tt_sample_14", 1, "spread_ua"),
+    ("pedestal tt worst seed", "tt", "pedestal", "tt_sample_*", SAMPLES, "spread_ua"),
+    ("thd ff_cold", "thd", "thd", "ff_cold", 1, "thd_dbc"),
+    ("release ff_cold", "release", "release", "ff_cold_release*", 1, "error_ua"),
+    ("pedestal ss_hot", "ss_hot", "pedestal", "ss_hot", 1, "spread_ua"),
+    ("step ss_hot", "ss_hot", "step", "ss_hot", 1, "error_ua"),
+    ("cm_rejection ss_hot", "ss_hot", "cm_rejection", "ss_hot", 1, "error_ua"),
+)
 # figures in ua that must not move with chgtol by more than this across the three runs
 STEADY = ("pedestal ss_hot", "step ss_hot", "cm_rejection ss_hot")
 TOLERANCE_UA = 0.002
@@ -48,15 +49,13 @@ def stopped(folder):
     return not path.exists() or bool(STOPPED.search(path.read_text(errors="replace")))
 
 
-def read_run(root, group, bench, pattern, figure):
-    # one value, or the worst (largest) of the samples that a pattern with * names; a missing
-    # or stopped run gives a problem instead
+def read_run(root, group, bench, pattern, count, figure):
+    # the largest value of the folders that the pattern names; a missing or stopped run gives
+    # a problem instead
     base = root / group / "spec" / bench
     folders = sorted(base.glob(pattern))
-    if "*" in pattern and len(folders) != SAMPLES:
-        return None, [f"{len(folders)} folders match {base / pattern}, {SAMPLES} expected"]
-    if not folders:
-        return None, [f"no run folder {base / pattern}"]
+    if len(folders) != count:
+        return None, [f"{len(folders)} folders match {base / pattern}, {count} expected"]
     values, problems = [], []
     for folder in folders:
         value = figures(folder).get(figure)
@@ -73,9 +72,9 @@ def read_run(root, group, bench, pattern, figure):
 
 def compare(root, chgtols):
     table, problems = {}, []
-    for label, group, bench, pattern, figure in RUNS:
+    for label, group, bench, pattern, count, figure in RUNS:
         for chgtol in chgtols:
-            value, found = read_run(root / chgtol, group, bench, pattern, figure)
+            value, found = read_run(root / chgtol, group, bench, pattern, count, figure)
             table[label, chgtol] = value
             problems += [f"{label}, chgtol {chgtol}: {text}" for text in found]
     for label in STEADY:
