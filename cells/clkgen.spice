@@ -39,22 +39,22 @@ xp a gp y vdd sg13_hv_pmos w=1u l=0.4u ; latch path, small
 * switch as soon as a moves, so it never fights the long device
 .subckt clkgen_delay a y vdd vss
 xns nl a vss vss sg13_hv_nmos w=1u l=0.45u ; with the keeper, holds s against its neighbours
-xnl s vdd nl vss sg13_hv_nmos w=0.3u l=1.1u ; sets the falling edge
-xnk s y nl vss sg13_hv_nmos w=1u l=0.45u ; keeper
+xnl s vdd nl vss sg13_hv_nmos w=0.3u l=1.4u ; sets the falling edge
+xnk s y nl vss sg13_hv_nmos w=0.5u l=0.45u ; keeper, weak: a strong one stopped ngspice at its snap
 xps pl a vdd vdd sg13_hv_pmos w=2u l=0.4u ; with the keeper, holds s against its neighbours
-xpl s vss pl vdd sg13_hv_pmos w=0.3u l=0.45u ; sets the rising edge, matched to n
-xpk s y pl vdd sg13_hv_pmos w=2u l=0.4u ; keeper
+xpl s vss pl vdd sg13_hv_pmos w=0.3u l=0.6u ; sets the rising edge, matched to n
+xpk s y pl vdd sg13_hv_pmos w=0.5u l=0.4u ; keeper, weak: a strong one stopped ngspice at its snap
 xi s y vdd vss clkgen_inv
 .ends clkgen_delay
 
 * the first tap's stage, twice as slow
 .subckt clkgen_delay1 a y vdd vss
 xns nl a vss vss sg13_hv_nmos w=1u l=0.45u ; with the keeper, holds s against its neighbours
-xnl s vdd nl vss sg13_hv_nmos w=0.3u l=2.2u ; sets the az to s gap
-xnk s y nl vss sg13_hv_nmos w=1u l=0.45u ; keeper
+xnl s vdd nl vss sg13_hv_nmos w=0.3u l=2.4u ; sets the az to s gap
+xnk s y nl vss sg13_hv_nmos w=0.5u l=0.45u ; keeper, weak: a strong one stopped ngspice at its snap
 xps pl a vdd vdd sg13_hv_pmos w=2u l=0.4u ; with the keeper, holds s against its neighbours
-xpl s vss pl vdd sg13_hv_pmos w=0.3u l=0.9u ; matched to n in delay
-xpk s y pl vdd sg13_hv_pmos w=2u l=0.4u ; keeper
+xpl s vss pl vdd sg13_hv_pmos w=0.3u l=1u ; matched to n in delay
+xpk s y pl vdd sg13_hv_pmos w=0.5u l=0.4u ; keeper, weak: a strong one stopped ngspice at its snap
 xi s y vdd vss clkgen_inv
 .ends clkgen_delay1
 
