@@ -17,10 +17,10 @@ FIGURES = {"logic_tb": "failures", "reset_tb": "unknowns"}
 # mean delay of each tap in ns, both edges, from the logic_edges bench on the drawn transistor
 # clock generator (extracted)
 TAPS = {
-    "tt": (4.428, 2.251, 2.320, 1.869),
-    "ss_hot": (6.553, 3.253, 3.347, 2.694),
-    "ss_cold": (4.465, 2.389, 2.437, 1.966),
-    "ff_cold": (2.912, 1.561, 1.610, 1.298),
+    "tt": (4.353, 2.274, 2.181, 1.880),
+    "ss_hot": (6.458, 3.311, 3.162, 2.733),
+    "ss_cold": (4.369, 2.373, 2.239, 1.945),
+    "ff_cold": (2.852, 1.546, 1.487, 1.282),
 }
 
 FIGURE = re.compile(r"^(failures|unknowns) = (\d+)$")
