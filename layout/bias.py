@@ -17,7 +17,9 @@ PLAN = block.Plan(
     top="bias",
     netlists=["bias.spice"],
     bands=[
-        [("centroid", ["xnref", "xnm0", "xnm1", "xnm2", "xnm3", "xnm5"]),
+        # the master sink stands apart, because its drain pm follows the supply and its track beside
+        # the sinks' gate line iref coupled 7.2 fF of supply ripple into every sink
+        [("list", ["xnm0"]), ("centroid", ["xnref", "xnm1", "xnm2", "xnm3", "xnm5"]),
          ("centroid", ["xnm1c", "xnm3c"])],
         [("list", ["xnnc", "xnncas", "xxref", "xnfrep", "xn3rep", "xvcm"]), ("list", ["xnf"])],
         [("centroid", ["xpm", "xpo1", "xpo3", "xpo7", "xpo4", "xpo5", "xpo6", "xpo8"]),

@@ -245,5 +245,6 @@ A sine ripple of 50 mV at 1.37 MHz on the IP's own supply pin, with the front en
 | 6 | as 3, with a cascode gate of its own for the J and tail sinks (ncas, 1.9 V at tt) | stopped on the time step | 0.058 |
 | 7 | 6 with the capacitor array drawn common-centroid (the level-independent part fell from 0.02 to 0.005 uA) | 0.038 | 0.047 |
 | 8 | 7 with P3 and its replica 160/2 and 40/2 | 0.036 | 0.044 |
+| 9 | 7 with the bias block's master sink apart from the sinks' gate line | 0.030 | 0.039 |
 
-Attempt 4 made it worse because the narrow cascode left the sink 30 mV of drain voltage, so the sink's current followed its cascode gate, which carries the supply's ripple through the PMOS source that feeds it. In attempt 5 the sinks still sat at the edge of saturation (0.3 V of drain voltage, 10 to 40 uS of output conductance). The J and tail sinks now have their own cascode gate at 1.9 V (0.86 V of drain voltage at tt), both at one density so that the tail stays at 2J/k, while vbp's sink keeps nnc, because vbp falls to 0.6 V at ss_hot. Attempt 8 cost 27 um of core width for 0.003 uA and was not kept. Attempt 7 stands. An ac run of the bias block with the core's replica at ss_hot puts the remaining tail current at 3.9 uA/V at 1.37 MHz: about 2.5 uA/V from P3's output conductance against the held vcs, and about 1.2 uA/V from the sinks' gate lines (iref couples 7.2 fF to the PMOS master's gate pm in the bias block's wiring).
+Attempt 4 made it worse because the narrow cascode left the sink 30 mV of drain voltage, so the sink's current followed its cascode gate, which carries the supply's ripple through the PMOS source that feeds it. In attempt 5 the sinks still sat at the edge of saturation (0.3 V of drain voltage, 10 to 40 uS of output conductance). The J and tail sinks now have their own cascode gate at 1.9 V (0.86 V of drain voltage at tt), both at one density so that the tail stays at 2J/k, while vbp's sink keeps nnc, because vbp falls to 0.6 V at ss_hot. Attempt 8 cost 27 um of core width for 0.003 uA and was not kept. In attempt 9 the bias block's master sink xnm0 left the sinks' common-centroid group for a segment of its own, so that its drain pm, which follows the supply, no longer runs beside iref (7.2 fF before, under 1.8 fF after): 0.030 uA at tt and 0.039 uA at ss_hot, with the clock generator of its own repair (`signoff sim` of `supply_ripple`, chgtol 1e-13). The bias block grew from 160.4 to 174.3 um in width. Attempt 9 stands. An ac run of the extracted bias block with the core's replica and tail at ss_hot and 1.37 MHz (a scratch deck with vcs held) put the tail current's change at 3.9 uA/V for attempt 7, about 2.5 uA/V of it from P3's output conductance against the held vcs and about 1.2 uA/V from the sinks' gate lines, and at 3.3 uA/V for attempt 9.
