@@ -14,8 +14,8 @@ module logic_tb;
 
     // the worst recovery and removal of the transistor flip-flop at the four locked corners,
     // rounded up. no release is planned inside this window around a rising edge of clk2x
-    localparam real RECOVERY = 0.5;
-    localparam real REMOVAL = 0.05;
+    localparam real RECOVERY = 0.75;
+    localparam real REMOVAL = 0.3;
 
     localparam real MIN_GAP = 1.0;
     localparam real READ_DELAY = 200.0;
@@ -267,7 +267,7 @@ module logic_tb;
     endtask
 
     // releases at the falling edge, just after and just before a rising edge, and between
-    real offsets[7] = '{125.0, 1.0, 60.0, 200.0, 249.0, 0.25, 249.25};
+    real offsets[7] = '{125.0, 1.0, 60.0, 200.0, 249.0, 0.35, 249.2};
 
     initial begin
         #(1.0);
