@@ -179,3 +179,46 @@ With the clock generator drawn and extracted, the gaps between its phases are 2.
 ## Time step that collapses at d3r
 
 With ngspice's chgtol raised from 1e-14 C, some runs stop on too small a time step with d3r, the buffer's diode node that drives the gate of N1f, named as the trouble node. With 1e-13 C the release analysis at ff_cold (`make review-release`, release 1001 ns) stopped at 2022.6 ns, and with 5e-14 C a whole CI run lost one run each of pedestal_mismatch (tt, seed 14, at 1272.8 ns), thd (ff_cold, at 25759.8 ns) and cm_rejection (tt, at 4772.8 ns). The tt failures fall 22.8 ns after the clk2x edge that starts a hold, between phi_s and phi_t falling, with d3r at 0.95 V and moving smoothly in the record up to the stop. The same decks ran with 1e-14 C, and the release analysis ran with 3e-14 and 5e-14 C and with 1e-13 C without uic. Raising itl4 to 100 did not help, so the step is refused by its truncation error, not by Newton's iterations. Cause not found; a charge of the PSP model that is not smooth at that bias would behave so. The CI run at 1e-13 C ran every row at every corner and every fault to the end, and ngspice repeats a run exactly, so that state stands; chgtol is 1e-13 C for the CI time (Run times), and the release analysis at ff_cold was run with the default chgtol. A deck that stops fails its row, so a change that trips this shows in CI.
+
+## Tap edge behind the time step that collapsed at d3r
+
+The stops on too small a time step named d3r only because it is the first node of the matrix after vdd; every one fell at an edge of a delay tap. In the drawn clock generator at tt (clock_gaps deck, extracted, a scratch copy that saved the tap nodes), the slow node of tap d2 (xclk.xd2_s2) rose from 3.30 to 3.50 V while the node ahead of it ramped up at about 0.6 V/ns, then fell at about 0.8 V/ns through the threshold of the minimum inverter behind it, 23 ns into the hold, where phi_t and phi_d switch. Each slow stage was one 0.3/5 um inverter, so its large gate coupled the slow input ramp into its output, which only the other long device held. The fall of d1 likewise pulled the first slow node of that tap to -0.13 V.
+
+A slow stage now has, on each side, a long device with its gate on its own rail at the output and the switch that takes the input behind it at the rail, so an input edge reaches the slow node only through the switch's channel. Once the slow node passes the threshold of the inverter that it drives, that inverter's output turns on a keeper beside the long device, so the node snaps to its rail and is held there. The old side's keeper is cut off by its own switch at the first move of the input, so nothing fights the long device. A tap is two such stages with an inverter between them, so that every edge passes one slow pull-up and one slow pull-down, and its reset gate. Attempts, each a scratch ngspice run with the tap nodes saved unless said otherwise:
+
+| Attempt | Tap | Result |
+|---|---|---|
+| 1 | long devices at the rails with their gates on the rails, short switches at the output, a six-transistor Schmitt inverter behind | the operating point of the clock generator's own benches failed (gmin and source stepping), schematic |
+| 2 | as 1 with the long devices' gates on the input | the long gates' charge reached the slow node through the switch: 4.1 V on a slow node of tap d1 at tt, schematic without internal wires |
+| 3 | long device at the output with its gate on the rail, switch behind it, a buffer with a weak latch behind | the drawn tap d4 had 37 to 45 fF on its slow nodes, its columns placed far from its devices, and its neighbours pushed a slow node 0.2 V above the supply, extracted |
+| 4 | a keeper on the slow node in place of the latch, switches 1 and 2 um wide, keepers 1 and 2 um wide, each tap a layout segment of its own | slow nodes within 71 mV of the rails at every corner, extracted; but whole-circuit runs at chgtol 1e-14 (review-chgtol, extracted) stopped on too small a time step at d3r in the pedestal's mismatch seeds 4 and 15 at tt (2005.5 and 3755.4 ns) and in thd at ff_cold (18753.8 ns), each 4 to 6 ns after the clock edge, as the second slow node of tap d1 passed its inverter's threshold and the keeper began to snap |
+| 5 | as 4 with keepers 0.5 um wide and the long devices lengthened to keep the gaps at ff_cold | kept; copies of the three stopped runs with only the keepers narrowed ran to the end (scratch, extracted). With the weaker keepers the neighbours' edges push a slow node of tap d1 up to 0.10 V above the supply at tt, and the edges of d3 and d4 push the tap lines d0 and d1, which run beside them with 5 fF each, 0.11 V beyond the rails (clock_gaps deck, extracted, scratch); no slow ramp follows either |
+
+The long devices are now 0.3/1.4 um (NMOS) and 0.3/0.6 um (PMOS), and 0.3/2.4 and 0.3/1 um in the first tap, where they were 0.3/5 and 0.3/2.4 um (0.3/6.5 and 0.3/3.4 um in the first tap). Each tap is a layout segment of its own, so the gaps between the segments leave room for its columns beside its devices, and the slow nodes carry 7 to 21 fF of wiring. The block has 204 devices and measures 99.1 x 101.6 um.
+
+## Clock gaps repaired on the drawn block
+
+With the taps above, the gaps of the drawn block meet their budgets at every corner (`make review-gaps`, clock_gaps, the extracted clock generator with the core's switches as loads). phi_t falls 9.3, 13.3, 9.6 and 6.5 ns into the hold at tt, ss_hot, ss_cold and ff_cold, where it fell 25.1, 36.3, 24.5 and 16.9 ns into it, and phi_h rises 11.1, 15.9, 11.5 and 7.7 ns into it, where it rose 36.9, 53.8, 35.8 and 24.5 ns into it. The figures in parentheses are those of the earlier drawn block.
+
+| Gap (ns) | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---|---|---|
+| phi_az to phi_s | 3.85 (14.50) | 5.78 (21.23) | 3.81 (13.91) | 2.47 (9.52) | at least 2 at ff_cold, at most 10 |
+| phi_s to phi_t | 1.89 (6.71) | 2.78 (9.86) | 1.95 (6.36) | 1.27 (4.37) | at least 1 |
+| phi_t to phi_h | 1.80 (11.86) | 2.62 (17.55) | 1.86 (11.33) | 1.20 (7.64) | 1 to about 3 |
+| phi_h to phi_t, into track | 6.22 (20.37) | 9.30 (30.15) | 6.40 (19.21) | 4.06 (13.10) | at least 1 |
+| phi_c_b to phi_r_b, into hold | 1.68 | 2.49 | 1.70 | 1.11 | at least 1 |
+| phi_r_b to phi_c_b, into track | 6.53 | 9.70 | 6.72 | 4.32 | at least 1 |
+
+The gaps of phi_c_b and phi_r_b, which drive PMOS switches, run from the rising one reaching 90% of VDD to the falling one leaving 90%. phi_t and the dump's phi_d still overlap by 0.16 to 0.31 ns into hold and by 0.35 to 0.63 ns into track, as intended. Into track, phi_t rises 2.10, 3.09, 2.14 and 1.40 ns before phi_s, and phi_s 1.93, 2.81, 2.01 and 1.30 ns before phi_az (half-supply crossings). The clock generator draws 13.7, 11.8, 11.5 and 15.9 uA over a period. The edge comparison with the RTL finds no differing edge of 111 at any of the four corners (logic_edges, extracted), and the RTL testbenches and the flow's tap arrivals take the new tap delays.
+
+## Recovery and removal window of the drawn flip-flop
+
+With the clock generator drawn and extracted, the window about a rising edge of clk2x in which a release of rst_n must not fall is wider than the schematic's: recovery 0.475, 0.725, 0.575 and 0.325 ns and removal 0.200, 0.275, 0.225 and 0.150 ns at tt, ss_hot, ss_cold and ff_cold (`make review-reset`, extracted), against at most 0.475 and 0.025 ns with the estimated wires. The flip-flop is unchanged; its drawn nets carry more than the estimates (rst_b 87 fF against 20 fF, ck and ck_b 17 and 22 fF against 10 fF), and the waveforms were not examined. The RTL testbench now plans no release within 0.75 ns before or 0.3 ns after an edge, and releases just outside that window. The benches release rst_n at a falling edge of clk2x, and the release analysis 1 ns after a rising one, both outside it.
+
+## vbp while X floats, and the pedestal at ss_hot
+
+Between phi_t falling and phi_h rising X floats with the input's current and kicks vbp, the P2 cascodes' gate, through the P1 drain. With the repaired clock generator that gap lasts 1.76, 2.58, 1.85 and 1.19 ns at tt, ss_hot, ss_cold and ff_cold, and vbp moves by at most 23.9, 59.6, 30.0 and 2.7 mV in it from its value at the end of the track, and by at most 0.10, 0.16, 0.08 and 0.04 mV in the mean over the read window (`make review-vbp`, vbp_kick bench, the whole circuit extracted, -200 and +200 uA; this run used one job). The pedestal spread at ss_hot is 0.0550 uA and at tt 0.0312 uA, and the worst of the 16 mismatch seeds at tt 0.0448 uA (pedestal bench, every leaf extracted, chgtol 1e-14, from `make review-chgtol`).
+
+## Planted clock fault with the new taps
+
+The planted fault that gives the auto-zero and input phases each other's taps was rewritten for the new netlist. The function figure at tt on the patched copy, with the clock generator drawn and extracted again, is 32.0 uA against 4 uA (`signoff sim` of the function bench), where it was 83.4 uA with the earlier taps: the slip lasts two of the shorter tap delays.
