@@ -222,3 +222,7 @@ Between phi_t falling and phi_h rising X floats with the input's current and kic
 ## Planted clock fault with the new taps
 
 The planted fault that gives the auto-zero and input phases each other's taps was rewritten for the new netlist. The function figure at tt on the patched copy, with the clock generator drawn and extracted again, is 32.0 uA against 4 uA (`signoff sim` of the function bench), where it was 83.4 uA with the earlier taps: the slip lasts two of the shorter tap delays.
+
+## Time step that still collapses at the first tap's snap
+
+`make review-chgtol` runs the decks that once stopped (cm_rejection and the pedestal's 16 mismatch seeds at tt, thd and the release analysis at ff_cold) and the pedestal, step and cm_rejection at ss_hot, each at chgtol 1e-14, 5e-14 and 1e-13 C, every leaf extracted. With the final clock generator every run at 1e-14 C ended, but at 5e-14 C the pedestal's seed 15 at tt stopped on too small a time step at d3r at 1255.36 ns. A scratch copy of that run that saved the tap nodes shows the same event as in attempt 4 above: 5.4 ns into the hold the second slow node of tap d1 falls through 1.5 V at about 1.3 V/ns, the output of its inverter has just started to rise, and the keeper begins to snap the node. Every stop seen with the new taps lies at that snap of tap d1, the slowest stage, whose ramp is the slowest that a minimum inverter sees. Not fixed: the inverter behind each slow node is the next suspect, with a larger or Schmitt input in its place, or a keeper that acts later and more weakly.
