@@ -225,4 +225,18 @@ The planted fault that gives the auto-zero and input phases each other's taps wa
 
 ## Time step that still collapses at the first tap's snap
 
-`make review-chgtol` runs the decks that once stopped (cm_rejection and the pedestal's 16 mismatch seeds at tt, thd and the release analysis at ff_cold) and the pedestal, step and cm_rejection at ss_hot, each at chgtol 1e-14, 5e-14 and 1e-13 C, every leaf extracted. With the final clock generator every run at 1e-14 C ended, but at 5e-14 C the pedestal's seed 15 at tt stopped on too small a time step at d3r at 1255.36 ns. A scratch copy of that run that saved the tap nodes shows the same event as in attempt 4 above: 5.4 ns into the hold the second slow node of tap d1 falls through 1.5 V at about 1.3 V/ns, the output of its inverter has just started to rise, and the keeper begins to snap the node. Every stop seen with the new taps lies at that snap of tap d1, the slowest stage, whose ramp is the slowest that a minimum inverter sees. Not fixed: the inverter behind each slow node is the next suspect, with a larger or Schmitt input in its place, or a keeper that acts later and more weakly.
+`make review-chgtol` runs the decks that once stopped (cm_rejection and the pedestal's 16 mismatch seeds at tt, thd and the release analysis at ff_cold) and the pedestal, step and cm_rejection at ss_hot, each at chgtol 1e-14, 5e-14 and 1e-13 C, every leaf extracted. With the final clock generator every run at 1e-14 C ended, but four runs stopped on too small a time step at d3r: at 5e-14 C the pedestal's seed 15 at tt (1255.36 ns) and thd at ff_cold (5125.79 ns, 0.8 ns after a falling edge of clk2x), at 1e-13 C the pedestal's seed 7 at tt (4505.07 ns) and thd at ff_cold (5253.70 ns). So the committed configuration, at 1e-13 C, now loses the rows thd and pedestal_mismatch. A scratch copy of that run that saved the tap nodes shows the same event as in attempt 4 above: 5.4 ns into the hold the second slow node of tap d1 falls through 1.5 V at about 1.3 V/ns, the output of its inverter has just started to rise, and the keeper begins to snap the node. The other stops fall at the same moment after the clock edge (5.1 ns into a track at tt, 3.7 ns into a hold at ff_cold), except the one of thd at 5e-14 C, which falls 0.8 ns after a falling edge of clk2x and was not examined. The snap of tap d1, the slowest stage, is driven by the slowest ramp that a minimum inverter sees. Not fixed: the inverter behind each slow node is the next suspect, with a larger or Schmitt input in its place, or a keeper that acts later and more weakly.
+
+| Run | 1e-14 C | 5e-14 C | 1e-13 C |
+|---|---|---|---|
+| cm_rejection at tt (uA) | 0.00696 | 0.00696 | 0.00694 |
+| pedestal at tt (uA) | 0.03121 | 0.03137 | 0.03150 |
+| pedestal at tt, seed 14 (uA) | 0.02906 | 0.02918 | 0.02935 |
+| pedestal at tt, worst of 16 seeds (uA) | 0.04482 | seed 15 stopped | seed 7 stopped |
+| thd at ff_cold (dBc) | -73.936 | stopped | stopped |
+| release at ff_cold, 1001 ns (uA) | 0.19250 | 0.19238 | 0.19198 |
+| pedestal at ss_hot (uA) | 0.05498 | 0.05566 | 0.05731 |
+| step at ss_hot (uA) | 0.01281 | 0.01288 | 0.01294 |
+| cm_rejection at ss_hot (uA) | 0.01417 | 0.01417 | 0.01416 |
+
+The pedestal at ss_hot also moves by 0.0023 uA across the three values, beyond the 0.002 uA that the comparison allows.
