@@ -23,7 +23,7 @@ BLOCK_DECKS = ("model_blocks.sp", "noise.sp")
 PEDESTAL_DECK = "pedestal.sp"
 MODEL_SOURCES = (ROOT / "model" / "isocash_tb.sv", ROOT / "model" / "isocash.sv")
 BLOCK_VALUES = ("gm_loop_s", "pin_track_v_per_a", "x_track_v_per_a", "r_frontend_ohm",
-                "c_phi_s_track_f", "x_read_v_per_a", "r_x_ohm", "c_phi_s_hold_f")
+                "c_phi_s_track_f", "x_coupling", "x_read_v_per_a", "r_x_ohm", "c_phi_s_hold_f")
 LEVELS = 17
 SNDR_SAMPLES = 4096
 # the held level that the loop's own slew moves between, the copier's class-A range 2J
@@ -70,7 +70,8 @@ def loop_fit(frequency, response, floor=0.6):
 def dcfa_terms(frequency, va_vb, dip_din, dop_don, read_delay=measure.SAMPLE_TO_READ):
     # a differential current of 1 a into va and out of vb. its admittance over j omega is the
     # capacitance that a charge on va meets: at the highest frequency the amplifier no longer
-    # answers, and at 1/(2 pi read_delay) it has acted for about the time to the read
+    # answers, and at the lowest it has settled. the hold loop settles within tens of ns, so a
+    # charge that lands at the sampling instant meets the low-frequency figure at the read
     frequency = np.asarray(frequency, dtype=float)
     v, d, o = (np.asarray(value, dtype=complex) for value in (va_vb, dip_din, dop_don))
     if frequency.size < 3 or np.any(np.diff(frequency) <= 0):
@@ -78,13 +79,13 @@ def dcfa_terms(frequency, va_vb, dip_din, dop_don, read_delay=measure.SAMPLE_TO_
     if np.any(v == 0) or np.any(d == 0):
         raise measure.MeasureError("va - vb or dip - din does not answer the drive")
     read = 1 / (2 * np.pi * read_delay)
-    if not frequency[0] < read < frequency[-1]:
-        raise measure.MeasureError(f"the dcfa sweep does not span {read:.3g} Hz")
+    if not frequency[0] < read / 10 < read < frequency[-1]:
+        raise measure.MeasureError(f"the dcfa sweep does not reach a decade below {read:.3g} Hz "
+                                   f"and above it")
     capacitance = np.abs(1 / (2j * np.pi * frequency * v))
     own = float(capacitance[-1])
-    at_read = float(np.exp(np.interp(np.log(read), np.log(frequency), np.log(capacitance))))
     gain = float(np.abs(o[0] / d[0]))
-    return {"dcfa_gain": gain, "c_va_f": own, "dcfa_attenuation": at_read / own}
+    return {"dcfa_gain": gain, "c_va_f": own, "dcfa_attenuation": float(capacitance[0]) / own}
 
 
 def read_sweep(path, names):
@@ -114,13 +115,16 @@ def parameters(folder):
 
     # the static transfer splits into the front end's loss, the pins' voltage over its
     # resistance, and the copier's own error from track to hold, both sides at full size
-    level, error, pin = static_transfer(folder / "model_static.txt")
+    static = static_transfer(folder / "model_static.txt")
+    level, error, pin = static["level"], static["error"], static["pin"]
     swing_pin = straight_line_gain((level, pin))
     hold_gain = straight_line_gain((level, error + pin / values["r_frontend_ohm"]))
+    x_gain = x_coupling_gain(static, values["x_coupling"])
 
     noise = noise_parameters(folder)
     result = {
         "hold_gain": hold_gain,
+        "x_coupling_gain": x_gain,
         "r_frontend_ohm": values["r_frontend_ohm"],
         "swing_pin_v_per_ua": swing_pin * 1e-6,
         "gm_loop_s": values["gm_loop_s"],
@@ -139,7 +143,8 @@ def parameters(folder):
     # from two operating points and x's move from track to the read
     diagnostics = {"r_x_ohm": values["r_x_ohm"],
                    "swing_x_v_per_ua": values["x_read_v_per_a"] / MICRO - x_track,
-                   "static_gain": straight_line_gain((level, error))}
+                   "static_gain": straight_line_gain((level, error)),
+                   "x_coupling": values["x_coupling"]}
     return result, dcfa["dcfa_gain"], diagnostics
 
 
@@ -155,13 +160,21 @@ def noise_parameters(folder):
     return {"frozen": measure.rss(frozen), "read": measure.rss(read)}
 
 
+def x_coupling_gain(static, coupling):
+    # x moves from track to the read by x_swing at each level, va - vb follows it by coupling,
+    # and the held current follows va - vb by that level's transconductance
+    change = static["gm_read"] * coupling * static["x_swing"]
+    return straight_line_gain((static["level"], change))
+
+
 def gain_error(values):
     # the model's own equation, in ua per ua, for the printout
     hold = values["hold_gain"]
     frontend = -values["swing_pin_v_per_ua"] / values["r_frontend_ohm"]
     s1 = values["gm_loop_s"] * values["q_s1_c_per_ua"] / (values["c_va_f"]
                                                           * values["dcfa_attenuation"])
-    return {"hold": hold, "frontend": frontend * MICRO, "s1": s1 * MICRO}
+    return {"hold": hold, "frontend": frontend * MICRO, "s1": s1 * MICRO,
+            "x": values["x_coupling_gain"]}
 
 
 # the model in icarus
@@ -253,13 +266,18 @@ def gain_ratio(model_gain, transistor_gain):
 
 
 def static_transfer(path):
-    # the block bench's static transfer: levels and held errors in a, the pins' differential
-    # voltage in track in v
+    # the block bench's static transfer at each level: the held error with va, vb, dip and din
+    # kept, the pins' differential voltage in track, x's move from track to hold and the held
+    # current's transconductance against va - vb in hold
     table = measure.read_table(path, first="level_ua")
-    level, held, pin = measure.columns(table, ("level_ua", "held_ua", "pin_v"))
+    level, error, pin, swing, gm = measure.columns(
+        table, ("level_ua", "error_na", "pin_v", "x_swing_v", "gm_read_s"))
     if level.size != LEVELS:
         raise measure.MeasureError(f"the static transfer has {level.size} levels, {LEVELS} needed")
-    return level / MICRO, (held - level) / MICRO, pin
+    if not np.all(gm > 0):
+        raise measure.MeasureError("the held current's transconductance is not positive at every level")
+    return {"level": level / MICRO, "error": error * 1e-9, "pin": pin, "x_swing": swing,
+            "gm_read": gm}
 
 
 def sndr(record, cycles=None):
@@ -300,7 +318,7 @@ def figures(folder, vdd):
     note("the model's pedestal runs without its noise, because the transistors' transient has none")
     note("the model's offset is zero: no block bench measures one, and the agreement removes both offsets")
     note(f"gain error terms in ppm: hold {terms['hold'] * 1e6:.4g}, front end {terms['frontend'] * 1e6:.4g}, "
-         f"s1 {terms['s1'] * 1e6:.4g}")
+         f"s1 {terms['s1'] * 1e6:.4g}, x coupling {terms['x'] * 1e6:.4g}")
     model_spread = float(np.ptp(model_curve[1]))
     model_gain = straight_line_gain(model_curve)
     transistor_gain = straight_line_gain(transistor_curve)
@@ -316,6 +334,8 @@ def figures(folder, vdd):
         ("offset_ua", float(np.mean(transistor_curve[1])) * MICRO),
         ("gain_error_ppm", sum(terms.values()) * 1e6),
         ("hold_gain_ppm", values["hold_gain"] * 1e6),
+        ("x_coupling_gain_ppm", values["x_coupling_gain"] * 1e6),
+        ("x_coupling_ppm", diagnostics["x_coupling"] * 1e6),
         ("r_x_mohm", diagnostics["r_x_ohm"] / 1e6),
         ("swing_x_mv_per_ua", diagnostics["swing_x_v_per_ua"] * 1e3),
         ("r_frontend_mohm", values["r_frontend_ohm"] / 1e6),

@@ -99,51 +99,6 @@ alter vservokeep dc = v(error)
 let xcm = (v(xcore.xf) + v(xcore.xr))/2
 echo "track state, x common mode $&xcm, vcs $&v(xcore.vcs)"
 
-* static transfer: at each of the pedestal's 17 levels the track state's operating point, with
-* the pins' differential voltage, then the hold state's with va, vb, dip and din kept at their
-* track values. it holds the front end's loss and the currents that x's move from track to hold
-* takes, both sides at full size, but no charge of a switch and no settling
-echo "level_ua held_ua pin_v" > model_static.txt
-foreach level -200 -175 -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150 175 200
-  alter vsweep dc = $level
-  alter vservoon dc = 1
-  alter vaz dc = $supply
-  alter vps dc = $supply
-  alter vpt dc = $supply
-  alter vph dc = 0
-  alter vpd dc = 0
-  op
-  let pin_v = v(inp) - v(inn)
-  set pin_v = "$&pin_v"
-  alter vkeepa dc = v(xcore.va)
-  alter vkeepb dc = v(xcore.vb)
-  alter vkeepp dc = v(dip)
-  alter vkeepn dc = v(din)
-  alter vservokeep dc = v(error)
-  alter vservoon dc = 0
-  alter vaz dc = 0
-  alter vps dc = 0
-  alter vpt dc = 0
-  alter vph dc = $supply
-  alter vpd dc = $supply
-  op
-  let held_ua = (i(vmeterp) - i(vmetern))*1e6
-  echo "$level $&held_ua $pin_v" >> model_static.txt
-end
-alter vsweep dc = 0
-alter vservoon dc = 1
-alter vaz dc = $supply
-alter vps dc = $supply
-alter vpt dc = $supply
-alter vph dc = 0
-alter vpd dc = 0
-op
-alter vkeepa dc = v(xcore.va)
-alter vkeepb dc = v(xcore.vb)
-alter vkeepp dc = v(dip)
-alter vkeepn dc = v(din)
-alter vservokeep dc = v(error)
-
 alter iacip acmag = 0.5
 alter iacin acmag = 0.5
 ac lin 1 1k 1k
@@ -183,6 +138,18 @@ op
 echo "hold state, va $&v(xcore.va), x $&v(xcore.xf), outp $&v(outp)"
 let sense_dc = v(sensep)
 set sense_dc = "$&sense_dc"
+
+* x's move from track to the read couples through the wiring onto dip and din, where dcfa does
+* not attenuate it: the amplifier holds dip - din, so va - vb takes that charge over c1. both
+* converters move x in opposite directions at a frequency where the amplifier holds dip - din
+alter vsensep acmag = 0.5
+alter vsensen acmag = 0.5
+alter vsensen acphase = 180
+ac lin 1 10k 10k
+let x_coupling = real((v(xcore.va) - v(xcore.vb))/(v(xcore.xf) - v(xcore.xr)))
+echo "x_coupling $&x_coupling" >> model_blocks.txt
+alter vsensep acmag = 0
+alter vsensen acmag = 0
 
 alter iacp acmag = 1
 alter iacn acmag = 1
@@ -230,6 +197,67 @@ alter vps acmag = 1
 ac lin 1 1meg 1meg
 let c_off = abs(imag(i(vps)))/(two_pi*1meg)
 echo "c_phi_s_hold_f $&c_off" >> model_blocks.txt
+alter vps acmag = 0
+
+* static transfer: at each of the pedestal's 17 levels the track state's operating point, with
+* the pins' differential voltage and x, then the hold state's with va, vb, dip and din kept at
+* their track values. it holds the front end's loss and the currents that x's move from track
+* to hold takes, both sides at full size, but no charge of a switch and no settling. two more
+* hold states with va - vb moved by 1 mv about its track value give the held current's
+* transconductance at that level
+* the held error is 1e-5 of the held current, so the newton tolerance is tightened here, at the
+* end of the deck, and the keeping resistors are lowered in hold: a few fa of leakage on va
+* across 1 gohm moved the straight line by about 10 ppm
+option reltol=1e-6
+echo "level_ua error_na pin_v x_swing_v gm_read_s" > model_static.txt
+foreach level -200 -175 -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150 175 200
+  alter vsweep dc = $level
+  alter vservoon dc = 1
+  alter vaz dc = $supply
+  alter vps dc = $supply
+  alter vpt dc = $supply
+  alter vph dc = 0
+  alter vpd dc = 0
+  alter rkeepa = 1g
+  alter rkeepb = 1g
+  alter rkeepp = 1g
+  alter rkeepn = 1g
+  op
+  let pin_v = v(inp) - v(inn)
+  let x_track = v(xcore.xf) - v(xcore.xr)
+  set pin_v = "$&pin_v"
+  set x_track = "$&x_track"
+  alter vkeepa dc = v(xcore.va)
+  alter vkeepb dc = v(xcore.vb)
+  alter vkeepp dc = v(dip)
+  alter vkeepn dc = v(din)
+  alter vservokeep dc = v(error)
+  alter vservoon dc = 0
+  alter vaz dc = 0
+  alter vps dc = 0
+  alter vpt dc = 0
+  alter vph dc = $supply
+  alter vpd dc = $supply
+  alter rkeepa = 1k
+  alter rkeepb = 1k
+  alter rkeepp = 1k
+  alter rkeepn = 1k
+  op
+  let error_na = (i(vmeterp) - i(vmetern))*1e9 - 1e3*($level)
+  let x_swing = v(xcore.xf) - v(xcore.xr) - $x_track
+  set error_na = "$&error_na"
+  set x_swing = "$&x_swing"
+  alter vkeepa dc = v(keepa) + 0.25e-3
+  alter vkeepb dc = v(keepb) - 0.25e-3
+  op
+  let up_na = (i(vmeterp) - i(vmetern))*1e9 - 1e3*($level)
+  set up_na = "$&up_na"
+  alter vkeepa dc = v(keepa) - 0.5e-3
+  alter vkeepb dc = v(keepb) + 0.5e-3
+  op
+  let gm_read = ($up_na - ((i(vmeterp) - i(vmetern))*1e9 - 1e3*($level)))*1e-6
+  echo "$level $error_na $pin_v $x_swing $&gm_read" >> model_static.txt
+end
 .endc
 
 .end

@@ -5,6 +5,9 @@ module isocash #(
     // the copier's own error from track to hold per ua of input, static, both sides at full
     // size: the currents that x's move from track to hold takes through the resistance at x
     parameter real hold_gain = 0.0,
+    // x's move from track to the read, coupled through the wiring onto dip and din, where dcfa
+    // does not attenuate it: the held current's change through va - vb per ua of input
+    parameter real x_coupling_gain = 0.0,
     // front end's output resistance and the pins' differential voltage in track
     parameter real r_frontend_ohm = 1.0e30,
     parameter real swing_pin_v_per_ua = 0.0,
@@ -41,7 +44,8 @@ module isocash #(
     localparam real gain_hold = hold_gain;
     localparam real gain_frontend = -swing_pin_v_per_ua / r_frontend_ohm / micro;
     localparam real gain_s1 = gm_loop_s * q_s1_c_per_ua / (c_va_f * dcfa_attenuation) / micro;
-    localparam real gain_error = gain_hold + gain_frontend + gain_s1;
+    localparam real gain_x = x_coupling_gain;
+    localparam real gain_error = gain_hold + gain_frontend + gain_s1 + gain_x;
 
     localparam real omega_ns = 1.0e-9 / tau_loop_s;
 

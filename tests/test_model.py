@@ -128,29 +128,38 @@ def dcfa_sweep(own, gain, pole):
 
 
 def test_dcfa_terms_of_a_known_sweep():
+    # the settled attenuation is the capacitance at 10 khz over the one at 100 mhz
     frequency, v, d, o = dcfa_sweep(1e-12, 1000.0, 1e3)
     terms = model.dcfa_terms(frequency, v, d, o)
-    read = 1 / (2 * np.pi * measure.SAMPLE_TO_READ)
-    expected = abs(1 + 1000.0 / (1 + 1j * read / 1e3))
-    assert terms["dcfa_attenuation"] == pytest.approx(expected, rel=0.01)
-    assert terms["c_va_f"] == pytest.approx(1e-12 * abs(1 + 1000 / (1 + 1j * 1e5)), rel=1e-6)
+    own = abs(1 + 1000 / (1 + 1j * 1e5))
+    assert terms["dcfa_attenuation"] == pytest.approx(abs(1 + 1000 / (1 + 10j)) / own, rel=1e-6)
+    assert terms["c_va_f"] == pytest.approx(1e-12 * own, rel=1e-6)
     assert terms["dcfa_gain"] == pytest.approx(50000 / abs(1 + 10j), rel=1e-6)
+
+    # ten times the amplifier's gain, ten times the attenuation where the amplifier answers
+    frequency, v, d, o = dcfa_sweep(1e-12, 10000.0, 1e3)
+    stronger = model.dcfa_terms(frequency, v, d, o)["dcfa_attenuation"]
+    assert stronger / terms["dcfa_attenuation"] == pytest.approx(10, rel=0.01)
 
 
 def test_dcfa_terms_reject_a_sweep_that_misses_the_read():
     frequency, v, d, o = dcfa_sweep(1e-12, 1000.0, 1e3)
     with pytest.raises(measure.MeasureError):
         model.dcfa_terms(frequency[:10], v[:10], d[:10], o[:10])
+    # from 0.1 mhz on it does not reach a decade below the read's 0.8 mhz
+    with pytest.raises(measure.MeasureError):
+        model.dcfa_terms(frequency[10:], v[10:], d[10:], o[10:])
 
 
 def test_gain_error_terms_of_known_parameters():
-    values = {"hold_gain": -8e-6,
+    values = {"hold_gain": -8e-6, "x_coupling_gain": 9e-5,
               "swing_pin_v_per_ua": 1.5e-3, "r_frontend_ohm": 10e6, "gm_loop_s": 1e-3,
               "q_s1_c_per_ua": 1e-18, "c_va_f": 1e-12, "dcfa_attenuation": 100.0}
     terms = model.gain_error(values)
     assert terms["hold"] == pytest.approx(-8e-6)
     assert terms["frontend"] == pytest.approx(-1.5e-4)
     assert terms["s1"] == pytest.approx(1e-5)
+    assert terms["x"] == pytest.approx(9e-5)
 
 
 # the bench's inputs
@@ -181,12 +190,15 @@ def copy_case(tmp_path, name):
 
 def test_parameters_of_a_recorded_block_run(tmp_path):
     values, gain, diagnostics = model.parameters(copy_case(tmp_path, "model_blocks"))
-    assert values["gm_loop_s"] == pytest.approx(1.0876e-3, rel=1e-3)
-    assert values["swing_pin_v_per_ua"] == pytest.approx(1.2703e-3, rel=1e-3)
-    assert diagnostics["swing_x_v_per_ua"] == pytest.approx(-1.4061e-3, rel=1e-3)
-    assert diagnostics["r_x_ohm"] == pytest.approx(2.4457e8, rel=1e-3)
-    assert values["hold_gain"] == pytest.approx(21.898e-6, rel=1e-3)
-    assert diagnostics["static_gain"] == pytest.approx(-105.14e-6, rel=1e-3)
+    assert values["gm_loop_s"] == pytest.approx(1.11895e-3, rel=1e-3)
+    assert values["swing_pin_v_per_ua"] == pytest.approx(1.2340e-3, rel=1e-3)
+    assert diagnostics["swing_x_v_per_ua"] == pytest.approx(-1.3803e-3, rel=1e-3)
+    assert diagnostics["r_x_ohm"] == pytest.approx(2.2771e8, rel=1e-3)
+    assert diagnostics["x_coupling"] == pytest.approx(-7.5342e-5, rel=1e-3)
+    assert values["hold_gain"] == pytest.approx(-5.007e-6, rel=1e-3)
+    assert values["x_coupling_gain"] == pytest.approx(102.24e-6, rel=1e-3)
+    assert diagnostics["static_gain"] == pytest.approx(-128.40e-6, rel=1e-3)
+    assert values["dcfa_attenuation"] == pytest.approx(1530.0, rel=1e-3)
     assert 1e-9 < values["tau_loop_s"] < 20e-9 and 0.3 < values["zeta_loop"] < 2
     assert gain > 100
 
@@ -208,6 +220,17 @@ def test_parameters_reject_missing_and_garbled_values(tmp_path, text):
     folder = copy_case(tmp_path, "model_blocks")
     original = (folder / "model_blocks.txt").read_text().splitlines()
     kept = [line for line in original if not line.startswith("gm_loop_s")]
+    (folder / "model_blocks.txt").write_text("\n".join(kept) + "\n" + text)
+    with pytest.raises((measure.MeasureError, ValueError)):
+        model.parameters(folder)
+
+
+@pytest.mark.parametrize("text", ["", "x_coupling nan\n", "x_coupling\n"])
+def test_parameters_reject_a_missing_or_garbled_coupling(tmp_path, text):
+    folder = copy_case(tmp_path, "model_blocks")
+    original = (folder / "model_blocks.txt").read_text().splitlines()
+    kept = [line for line in original if not line.startswith("x_coupling")]
+    assert len(kept) == len(original) - 1
     (folder / "model_blocks.txt").write_text("\n".join(kept) + "\n" + text)
     with pytest.raises((measure.MeasureError, ValueError)):
         model.parameters(folder)
@@ -261,24 +284,47 @@ def test_gain_ratio_rejects_what_it_cannot_divide(pair):
 
 # the static transfer of the block bench
 
-def write_static(path, gain, pin_v_per_ua):
-    levels = np.arange(-200, 201, 25)
-    path.write_text("level_ua held_ua pin_v\n" + "".join(
-        f"{level} {level * (1 + gain)} {level * pin_v_per_ua}\n" for level in levels))
+def write_static(path, gain, pin_v_per_ua, swing_v_per_ua=-1.4e-3, gm=lambda level: 1e-3):
+    levels = range(-200, 201, 25)
+    path.write_text("level_ua error_na pin_v x_swing_v gm_read_s\n" + "".join(
+        f"{level} {level * gain * 1e3!r} {level * pin_v_per_ua!r} {level * swing_v_per_ua!r} "
+        f"{float(gm(level))!r}\n" for level in levels))
 
 
 def test_static_transfer_known_answer(tmp_path):
     write_static(tmp_path / "static.txt", -50e-6, 1.5e-3)
-    level, error, pin = model.static_transfer(tmp_path / "static.txt")
-    assert model.straight_line_gain((level, error)) == pytest.approx(-50e-6, rel=1e-6)
-    assert model.straight_line_gain((level, pin)) == pytest.approx(1.5e3, rel=1e-9)
+    static = model.static_transfer(tmp_path / "static.txt")
+    assert model.straight_line_gain((static["level"], static["error"])) == pytest.approx(-50e-6, rel=1e-6)
+    assert model.straight_line_gain((static["level"], static["pin"])) == pytest.approx(1.5e3, rel=1e-9)
+    assert model.straight_line_gain((static["level"], static["x_swing"])) == pytest.approx(-1.4e3, rel=1e-9)
+    assert static["gm_read"] == pytest.approx(np.full(17, 1e-3))
 
 
-@pytest.mark.parametrize("text", ["", "level_ua held_ua pin_v\n0 0 0\n25 25 0.03\n",
-                                  "level_ua held_ua pin_v\n0 x 0\n", "level_ua held_ua\n0 0\n"])
+@pytest.mark.parametrize("text", [
+    "",
+    "level_ua error_na pin_v x_swing_v gm_read_s\n0 0 0 0 1e-3\n25 0 0.03 -0.03 1e-3\n",
+    "level_ua error_na pin_v x_swing_v gm_read_s\n0 x 0 0 1e-3\n",
+    "level_ua held_ua pin_v\n0 0 0\n",
+])
 def test_static_transfer_rejects_a_short_or_garbled_file(tmp_path, text):
     (tmp_path / "static.txt").write_text(text)
     with pytest.raises((measure.MeasureError, ValueError)):
+        model.static_transfer(tmp_path / "static.txt")
+
+
+def test_static_transfer_rejects_the_old_columns(tmp_path):
+    levels = np.arange(-200, 201, 25)
+    (tmp_path / "static.txt").write_text("level_ua held_ua pin_v\n" + "".join(
+        f"{level} {level} {level * 1e-3}\n" for level in levels))
+    with pytest.raises(measure.MeasureError):
+        model.static_transfer(tmp_path / "static.txt")
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-3, math.nan])
+def test_static_transfer_rejects_a_transconductance_that_is_not_positive(tmp_path, bad):
+    write_static(tmp_path / "static.txt", -50e-6, 1.5e-3,
+                 gm=lambda level: bad if level == 100 else 1e-3)
+    with pytest.raises(measure.MeasureError):
         model.static_transfer(tmp_path / "static.txt")
 
 
@@ -296,3 +342,40 @@ def test_hold_gain_removes_the_front_end_loss(tmp_path):
     assert values["hold_gain"] == pytest.approx(-20e-6, abs=1e-9)
     assert values["swing_pin_v_per_ua"] == pytest.approx(1.5e-3, rel=1e-9)
     assert diagnostics["static_gain"] == pytest.approx(-170e-6, rel=1e-6)
+
+
+# x's move coupled onto dip and din
+
+def test_x_coupling_gain_of_a_flat_transconductance(tmp_path):
+    # 1 ms, va - vb at -75 ppm of x and x moving by -1.4 mv per ua: +105 ppm
+    write_static(tmp_path / "static.txt", 0.0, 0.0)
+    static = model.static_transfer(tmp_path / "static.txt")
+    assert model.x_coupling_gain(static, -75e-6) == pytest.approx(105e-6, rel=1e-9)
+    assert model.x_coupling_gain(static, 75e-6) == pytest.approx(-105e-6, rel=1e-9)
+    assert model.x_coupling_gain(static, 0.0) == 0.0
+
+
+def test_x_coupling_gain_weighs_each_level_by_its_transconductance(tmp_path):
+    # gm falls to half at the ends; the straight line through gm(l) k s l over the 17 levels
+    # is k s times the mean of gm(l) l^2 over the mean of l^2
+    def gm(level):
+        return 1e-3 * (1 - 0.5 * (level / 200) ** 2)
+
+    write_static(tmp_path / "static.txt", 0.0, 0.0, gm=gm)
+    static = model.static_transfer(tmp_path / "static.txt")
+    levels = np.arange(-200, 201, 25)
+    weight = np.sum(np.array([gm(level) for level in levels]) * levels ** 2) / np.sum(levels ** 2)
+    expected = -75e-6 * -1.4e-3 * weight * 1e6
+    assert model.x_coupling_gain(static, -75e-6) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(105e-6 * 0.66406, rel=1e-4)
+
+
+def test_parameters_carry_the_x_coupling_gain(tmp_path):
+    folder = copy_case(tmp_path, "model_blocks")
+    write_static(folder / "model_static.txt", -170e-6, 1.5e-3, swing_v_per_ua=-2e-3, gm=lambda level: 0.5e-3)
+    text = (folder / "model_blocks.txt").read_text()
+    (folder / "model_blocks.txt").write_text(
+        "\n".join("x_coupling -1e-4" if line.startswith("x_coupling") else line
+                  for line in text.splitlines()) + "\n")
+    values, _, _ = model.parameters(folder)
+    assert values["x_coupling_gain"] == pytest.approx(100e-6, rel=1e-9)

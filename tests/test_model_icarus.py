@@ -38,6 +38,15 @@ def test_hold_gain_gives_its_gain_error(tmp_path):
     assert error == pytest.approx(0.5e-3 * ideal, abs=1e-7)
 
 
+def test_x_coupling_gain_adds_to_the_other_terms(tmp_path):
+    ideal, error = pedestal(tmp_path, {"x_coupling_gain": 1e-3})
+    assert error == pytest.approx(1e-3 * ideal, abs=1e-7)
+
+    values = {"x_coupling_gain": 1e-3, "hold_gain": -1.5e-3}
+    ideal, error = pedestal(tmp_path, values, "sum")
+    assert error == pytest.approx(-0.5e-3 * ideal, abs=1e-7)
+
+
 def test_front_end_and_s1_terms_have_their_signs(tmp_path):
     values = {"swing_pin_v_per_ua": 2e-3, "r_frontend_ohm": 10e6}
     ideal, error = pedestal(tmp_path, values, "frontend")
