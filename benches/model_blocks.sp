@@ -10,8 +10,10 @@ isocash model_blocks: parameters of the behavioural model from static track and 
 * v(va,vb), the pins' and x's own differential voltage, and the closed loop's response at the
 * gates of the memory pair (d3r - d3f).
 * hold: the held current's own x voltage, the static resistance at x from both converters
-* together, and the dcfa loop driven by a differential current into va and vb.
+* together, va - vb against x with the converters moved apart, and the dcfa loop driven by a
+* differential current into va and vb.
 * both: the capacitance of the phi_s line, whose difference is the channel of s1.
+* last, the static transfer at the pedestal's 17 levels.
 
 .include ../cells/isocash.spice
 .include interfaces.spice

@@ -247,3 +247,22 @@ A sine ripple of 50 mV at 1.37 MHz on the IP's own supply pin, with the front en
 | 8 | 7 with P3 and its replica 160/2 and 40/2 | 0.036 | 0.044 |
 
 Attempt 4 made it worse because the narrow cascode left the sink 30 mV of drain voltage, so the sink's current followed its cascode gate, which carries the supply's ripple through the PMOS source that feeds it. In attempt 5 the sinks still sat at the edge of saturation (0.3 V of drain voltage, 10 to 40 uS of output conductance). The J and tail sinks now have their own cascode gate at 1.9 V (0.86 V of drain voltage at tt), both at one density so that the tail stays at 2J/k, while vbp's sink keeps nnc, because vbp falls to 0.6 V at ss_hot. Attempt 8 cost 27 um of core width for 0.003 uA and was not kept. Attempt 7 stands. An ac run of the bias block with the core's replica at ss_hot puts the remaining tail current at 3.9 uA/V at 1.37 MHz: about 2.5 uA/V from P3's output conductance against the held vcs, and about 1.2 uA/V from the sinks' gate lines (iref couples 7.2 fF to the PMOS master's gate pm in the bias block's wiring).
+
+## Model short of the X nodes' coupling onto dip and din
+
+After the core was redrawn with the capacitor array common-centroid, the switch band mirrored at its contacts and S4 in the middle, the model's straight-line gain error no longer followed the transistors': gain_ratio read 2.20, 1.28, 2.06 and -3.39 at tt, ss_hot, ss_cold and ff_cold, with 0.906 at tt and ff_cold on the schematic. Scratch copies of the model bench's tt pedestal run, with va, vb, dip, din, dop, don, xf and xr saved, showed va - vb moving by +0.107 uV per uA of input between the end of track and the read on the extracted layouts and by 0.0001 uV per uA on the schematic, while dip - din returned to its track value on both. Between the same instants xf - xr moves by -1.43 mV per uA. The extracted core couples xf to dip by 0.29 fF and xr to din by 0.18 fF, with 0.03 fF crossed, so a differential swing of X pushes dip and din apart. DCFA does not attenuate charge on dip and din: the amplifier holds dip - din, and va - vb takes the charge over C1, about -7.5e-5 of X's swing. With those three capacitors removed from a scratch copy of the extracted netlist the transistors' slope fell from -29.8 to -134.4 ppm at tt and from -99.6 to -202.9 ppm at ss_hot. Balancing the 7.27 fF from va to xf against the 0.64 fF from vb to xr, which moves only the common mode of va and vb, changed the slope by +2.2 ppm at tt and +1.6 ppm at ss_hot, and the amplifier, bias and clock generator extracted around the schematic core gave -125.4 against -119.6 ppm at tt.
+
+Two of the model's own terms were wrong as well. The static transfer read -88.0 ppm on the extracted netlists and -127.8 ppm on the schematic at tt, although the two are the same circuit at DC but for the junction areas. The operating points converged only to ngspice's reltol of 1e-4, the held current was echoed to six digits, and a few fA of leakage on va across the 1 Gohm keeping resistors moved va - vb by 1.5 uV at 200 uA. In a scratch copy of the deck at reltol 1e-6 the two read -120.7 and -132.0 ppm. The S1 term took the DCFA attenuation at 1/(2 pi 200 ns), about 90, and gave +22 ppm at tt, while on the schematic the S1 kick of 0.5 mV at 200 uA is gone within 20 ns, because the hold loop settles and leaves a residue that is set by the amplifier's low-frequency gain.
+
+The block bench now moves X through both converters in opposite directions in hold at 10 kHz and reads x_coupling, the change of va - vb over that of xf - xr (-75.3 ppm at tt, 1.4e-12 on the schematic). Its static transfer runs at reltol 1e-6 at the end of the deck, keeps va, vb, dip and din through 1 kohm in hold, prints the held error in nA, and adds X's move from track to hold and the held current's transconductance against va - vb at each level (1.12 mS at zero and 0.86 mS at 200 uA at tt). The model's new parameter x_coupling_gain is the straight line through that transconductance times x_coupling times X's move, +102.2 ppm at tt against +104.6 ppm from the transistors with and without the three capacitors. The DCFA attenuation is the capacitance ratio at the sweep's lowest frequency, 10 kHz (1530 at tt), so the S1 term is 1.3 ppm. The static transfer reads -128.4 ppm at tt on both the extracted netlists and the schematic.
+
+| Corner | gain_ratio before | gain_ratio | model (ppm) | transistors (ppm) | static (ppm) | hold_gain (ppm) | x_coupling_gain (ppm) | model_agreement (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.20 | 0.834 | -24.9 | -29.8 | -128.4 | -5.0 | +102.2 | 0.0043 |
+| ss_hot | 1.28 | 0.772 | -76.9 | -99.6 | -179.0 | -11.1 | +101.1 | 0.0082 |
+| ss_cold | 2.06 | 0.798 | -24.3 | -30.5 | -124.1 | -5.7 | +98.6 | 0.0045 |
+| ff_cold | -3.39 | 1.003 | +11.5 | +11.4 | -99.9 | -3.1 | +109.7 | 0.0038 |
+
+The figures come from `signoff sim signoff/isocash.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2` with every leaf drawn and extracted, before and after the change. On the schematic (`--schematic`, with chgtol 1e-14 in a scratch copy of the configuration, because the schematic clock generator stops at 1e-13) the ratio is now 1.071 at tt and 1.088 at ff_cold. A scratch copy of the tt pedestal at reltol 1e-5 moved the transistors' slope by 1.2 ppm, and the pedestal at ss_hot read -101.5 ppm with its levels in the reverse order and -99.8 ppm with every level 10 us later, against -99.6 ppm, so neither the transient's tolerance nor a slow drift after the release stands behind the figures.
+
+Two terms are left out of the model, and they partly cancel, which is why ss_hot and ss_cold sit near the lower limit. In the extracted runs phi_h dips by about 14 mV about 0.5 ns before its fall, and at ss_hot and 200 uA the held current moves by about 0.3 uA in the last 1.2 ns of the read window and by 2.6 uA in its last 0.1 ns. The window's mean then carries -11.0, -35.6, -20.9 and -4.0 ppm at tt, ss_hot, ss_cold and ff_cold (the same runs with the window ended 3 ns earlier). The common mode of va and vb at the read lies 2.3 to 3.1 mV below that of track at ss_hot, from S1's charge and X's common-mode move through the wiring to va, and the tail turns that into +11.7 ppm (a scratch static hold with the transient's read values of va, vb, dip and din, ss_hot). Without the transistors' window term the ratio would be 1.32, 1.20, 2.5 and 0.75. Neither term was measured by a block bench, so neither is in the model.
