@@ -7,7 +7,7 @@ dcfa_amp_parts := cells/dcfa_amp.spice
 bias_parts := cells/bias.spice
 clkgen_parts := cells/clkgen.spice
 
-.PHONY: all netlists layout extracted picture rules test signoff check pending plots clean
+.PHONY: all netlists layout extracted picture rules test signoff check pending plots plots-sweeps clean
 .PHONY: loop-probe review review-n1 review-cmfb review-step review-headroom review-reset review-noise crossings
 .PHONY: gain-terms datasheet
 
@@ -199,6 +199,10 @@ datasheet:
 # the datasheet's plots, from the last whole run (needs matplotlib)
 plots:
 	python3 doc/plots.py $(BUILD)/signoff/isocash/spec doc
+
+# the supply-rejection and converter-load curves, after review-ripple and review-converter
+plots-sweeps:
+	python3 doc/plots.py --sweeps $(BUILD)/signoff doc
 
 clean:
 	rm -rf $(BUILD)/cells $(BUILD)/layout

@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+import sweep  # noqa: E402
 
 UA = 1e6
 
@@ -115,7 +116,50 @@ def model(runs, output):
     figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from a signoff run"})
 
 
+def supply_rejection(folders, output):
+    # one curve of the held error per volt of ripple, from the review-ripple folders
+    points = [row for folder in folders for row in sweep.rows(folder, "ripple_freq", ["ua_per_v"])]
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in sorted({row[0] for row in points}):
+        chosen = sorted((row[1], row[3][0]) for row in points if row[0] == corner)
+        axes.loglog(*zip(*chosen), "-o", markersize=4, label=corner)
+    axes.axhline(5, color="0.5", linestyle="--", linewidth=0.8, label="0.05 uA for 10 mV")
+    axes.set_xlabel("ripple frequency (Hz)")
+    axes.set_ylabel("held error per volt of ripple (uA/V)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from review-ripple runs"})
+
+
+def converter_load(folder, output, resistance=200.0):
+    # pedestal spread against the converter input's time constant, its sense resistor times cin
+    points = sweep.rows(folder, "converter_c", ["spread_ua"])
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in sorted({row[0] for row in points}):
+        chosen = sorted((row[1] * resistance * 1e9, row[3][0]) for row in points if row[0] == corner)
+        axes.loglog(*zip(*chosen), "-o", markersize=4, label=corner)
+    axes.axhline(0.1, color="0.5", linestyle="--", linewidth=0.8, label="0.1 uA")
+    axes.set_xlabel("converter input time constant (ns)")
+    axes.set_ylabel("pedestal spread (uA)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from a review-converter run"})
+
+
+def sweeps(argv):
+    # plots.py --sweeps BUILD_SIGNOFF OUTPUT_FOLDER, after make review-ripple and review-converter
+    runs, out = Path(argv[2]), Path(argv[3])
+    supply_rejection([runs / "ripple_low" / "spec" / "supply_ripple",
+                      runs / "ripple_frequency" / "spec" / "supply_ripple"], out / "supply_rejection.png")
+    converter_load(runs / "converter_load" / "spec" / "pedestal", out / "converter_load.png")
+    return 0
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "--sweeps":
+        return sweeps(argv)
     # plots.py RUN_FOLDER OUTPUT_FOLDER, where RUN_FOLDER is build/signoff/isocash/spec
     spec, out = Path(argv[1]), Path(argv[2])
     corners = sorted(path.parent.name for path in spec.glob("pedestal/*/pedestal.dat")

@@ -310,8 +310,6 @@ The planted fault that gives the auto-zero and input phases each other's taps wa
 
 The pedestal at ss_hot also moves by 0.0023 uA across the three values, beyond the 0.002 uA that the comparison allows.
 
-Attempt 4 made it worse because the narrow cascode left the sink 30 mV of drain voltage, so the sink's current followed its cascode gate, which carries the supply's ripple through the PMOS source that feeds it. In attempt 5 the sinks still sat at the edge of saturation (0.3 V of drain voltage, 10 to 40 uS of output conductance). The J and tail sinks now have their own cascode gate at 1.9 V (0.86 V of drain voltage at tt), both at one density so that the tail stays at 2J/k, while vbp's sink keeps nnc, because vbp falls to 0.6 V at ss_hot. Attempt 8 cost 27 um of core width for 0.003 uA and was not kept. Attempt 7 stands. An ac run of the bias block with the core's replica at ss_hot puts the remaining tail current at 3.9 uA/V at 1.37 MHz: about 2.5 uA/V from P3's output conductance against the held vcs, and about 1.2 uA/V from the sinks' gate lines (iref couples 7.2 fF to the PMOS master's gate pm in the bias block's wiring).
-
 ## Model short of the X nodes' coupling onto dip and din
 
 After the core was redrawn with the capacitor array common-centroid, the switch band mirrored at its contacts and S4 in the middle, the model's straight-line gain error no longer followed the transistors': gain_ratio read 2.20, 1.28, 2.06 and -3.39 at tt, ss_hot, ss_cold and ff_cold, with 0.906 at tt and ff_cold on the schematic. Scratch copies of the model bench's tt pedestal run, with va, vb, dip, din, dop, don, xf and xr saved, showed va - vb moving by +0.107 uV per uA of input between the end of track and the read on the extracted layouts and by 0.0001 uV per uA on the schematic, while dip - din returned to its track value on both. Between the same instants xf - xr moves by -1.43 mV per uA. The extracted core couples xf to dip by 0.29 fF and xr to din by 0.18 fF, with 0.03 fF crossed, so a differential swing of X pushes dip and din apart. DCFA does not attenuate charge on dip and din: the amplifier holds dip - din, and va - vb takes the charge over C1, about -7.5e-5 of X's swing. With those three capacitors removed from a scratch copy of the extracted netlist the transistors' slope fell from -29.8 to -134.4 ppm at tt and from -99.6 to -202.9 ppm at ss_hot. Balancing the 7.27 fF from va to xf against the 0.64 fF from vb to xr, which moves only the common mode of va and vb, changed the slope by +2.2 ppm at tt and +1.6 ppm at ss_hot, and the amplifier, bias and clock generator extracted around the schematic core gave -125.4 against -119.6 ppm at tt.
