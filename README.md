@@ -6,7 +6,7 @@ Isocash is a fully differential current sample-and-hold for the readout column o
  clk2x rst_n                                              iref (10 uA in)
     |    |                                                    |
  +--v----v--+ phi_az phi_s phi_t phi_h phi_r phi_d phi_c  +-----v-----+
- |  clkgen  |---------------------------+                 |   bias    | vbp vbcm vbtail vcsref
+ |  clkgen  |---------------------------+                 |   bias    | vbp vbcm ntail ncas vcsref
  +----------+                           |                 +-----+-----+ vdump vcm_amp ibamp
                                         v                       v
  inp ->--+---------------------------------------------------------------+->- outp
@@ -84,9 +84,9 @@ The sample loop's margin is measured on the clocked circuit. The `loop_sample` b
 
 | Block | File | Contents |
 |---|---|---|
-| csh_core | `cells/csh_core.spice` with `cells/copier.spice`, `cells/buffer.spice`, `cells/switches.spice` | copier, buffer, every switch, CA, CB, C1 to C4 and Ccm |
+| csh_core | `cells/csh_core.spice` with `cells/copier.spice`, `cells/buffer.spice`, `cells/switches.spice` | copier, buffer with its tail replica and cascode, every switch, CA, CB, C1 to C4 and Ccm |
 | dcfa_amp | `cells/dcfa_amp.spice` | fully differential folded cascode with a continuous-time CMFB and a slew boost |
-| bias | `cells/bias.spice` | cascoded mirrors from the 10 uA reference, replicas for vbcm, vbtail and vcsref, the push-pull dump followers, vcm_amp and the amplifier's bias current |
+| bias | `cells/bias.spice` | cascoded mirrors from the 10 uA reference, the buffer tail's sink (ntail) and the cascode gate of the J and tail sinks (ncas), replicas for vbcm and vcsref, the push-pull dump followers, vcm_amp and the amplifier's bias current |
 | clkgen | `cells/clkgen.spice` | 3.3 V static CMOS gates: input buffers, toggle flip-flop with asynchronous reset, delay taps, phase gates and matched true and complement drivers |
 | isocash | `cells/isocash.spice` | the four blocks and the estimated wire loads between them, included by the benches |
 
@@ -104,9 +104,9 @@ Transistors sit in bands. Each band holds segments of one well or one substrate 
 
 | Block | Bands and segments, from the bottom | Capacitors |
 |---|---|---|
-| csh_core | P1f, P1r and P3, and P2f and P2r, common-centroid; S5, the Ccm refresh, S6 and the PA loads, S1 to S4 and the dump switches (f left, r right, S4 in the middle, mirrored at the contacts), and N2f, N2r, NAf and NAr common-centroid; N1f with N3r and N1r with N3f common-centroid, and P4f and P4r common-centroid in their own well at vcs | C1 and C2, C3 and C4, and CA and CB each in a row of their own from the bottom, ordered ABBA BAAB, so each pair is common-centroid in both axes; Ccm in a column at each end |
+| csh_core | P1f, P1r, P3 and the tail replica, and P2f and P2r, common-centroid; S5, the Ccm refresh, S6 and the PA loads, S1 to S4 and the dump switches (f left, r right, S4 in the middle, mirrored at the contacts), and N2f, N2r, NAf and NAr common-centroid; N1f with N3r and N1r with N3f common-centroid, the tail replica's cascode, and P4f and P4r common-centroid in their own well at vcs | C1 and C2, C3 and C4, and CA and CB each in a row of their own from the bottom, ordered ABBA BAAB, so each pair is common-centroid in both axes; Ccm in a column at each end |
 | dcfa_amp | input pair, tail, sinks and NMOS cascodes, each pair common-centroid; the bias diodes and slew-boost devices, and the CMFB sinks common-centroid; the fold sources, the PMOS cascodes and the CMFB tails common-centroid; the PMOS bias and boost devices, and the two CMFB sense pairs common-centroid in their wells at cms1 and cms2 | none |
-| bias | the NMOS sinks with the reference diode, and their cascodes, each one common-centroid group; the replicas and the dump's NMOS follower; the PMOS master with its sources common-centroid, and the J and tail replicas; the dump's PMOS follower and its replica | decoupling of vbcm, vbtail, vcsref and vbp, mirrored |
+| bias | the master sink in a segment of its own, so that its drain, which follows the supply, runs apart from iref, then the NMOS sinks with the reference diode, and their cascodes, each one common-centroid group; the cascode gates, the replicas and the dump's NMOS follower; the PMOS master with its sources common-centroid, and the J source replicas; the dump's PMOS follower and its replica | decoupling of vbcm, ncas, vcsref and vbp |
 | clkgen | the seven output drivers' NMOS, then their PMOS, in the core's order of its phase inputs (phi_az, phi_s, phi_t, phi_h, phi_d, phi_c, phi_r), the true and complement drivers of a phase side by side between the inverter and the pass gate that feed them; the delay taps and phase gates; the input buffers, the toggle flip-flop and the first taps | none |
 
 The clock generator's script checks that each phase's pair of port columns leaves the bottom edge left of the next pair, in the core's order.
@@ -209,7 +209,7 @@ Build the netlists, run the tests, then `signoff run` on each configuration in `
 
     make check
 
-While designing, one bench runs at one corner with `signoff sim signoff/isocash.toml BENCH --corner tt`. A bench that probes a device or a net that the extracted core no longer has runs with `--schematic`, which takes the blocks without their wire loads. The checks of the design review, the loop-gain probe, the gain terms and the crossings are make targets outside CI (`make review`, `make loop-probe`, `make gain-terms`, `make crossings`), and so are the datasheet's analyses (`make review-dcfa`, `make review-supply`, `make review-release`) and the edge comparison of the clock generator with its RTL (`make logic-edges`). `make model`, `make logic` and `make flow` run the model, the logic bench and the flow alone. After a whole run, `make datasheet RUN='...'` writes the datasheet's table of figures and `make plots` its plots.
+While designing, one bench runs at one corner with `signoff sim signoff/isocash.toml BENCH --corner tt`. A bench that probes a device or a net that the extracted core no longer has runs with `--schematic`, which takes the blocks without their wire loads. The checks of the design review, the loop-gain probe, the gain terms and the crossings are make targets outside CI (`make review`, `make loop-probe`, `make gain-terms`, `make crossings`), and so are the datasheet's analyses (`make review-dcfa`, `make review-supply`, `make review-release`, `make review-ripple`, `make review-converter`), the clock generator's gaps and vbp in the gap before phi_h (`make review-gaps`, `make review-vbp`), the comparison of figures across three values of ngspice's chgtol (`make review-chgtol`) and the edge comparison of the clock generator with its RTL (`make logic-edges`). `make model`, `make logic` and `make flow` run the model, the logic bench and the flow alone. After a whole run, `make datasheet RUN='...'` writes the datasheet's table of figures and `make plots` its plots, and after `make review-ripple` and `make review-converter`, `make plots-sweeps` draws their curves.
 
 ## Repository
 
