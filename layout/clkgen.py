@@ -18,11 +18,9 @@ GATES = {
     "nand2": (["xna", "xnb"], ["xpa", "xpb"]),
     "nor2": (["xna", "xnb"], ["xpa", "xpb"]),
     "oai21": (["xna", "xnb", "xnc"], ["xpa", "xpb", "xpc"]),
-    # the slow stage's switches and long devices, its keeper and its inverter side by side
-    "tap": (["xs1/xns", "xs1/xnl", "xs1/xnk", "xs1/xi/xn", "xi/xn", "xs2/xns", "xs2/xnl", "xs2/xnk",
-             "xs2/xi/xn", "xg/xna", "xg/xnb"],
-            ["xs1/xps", "xs1/xpl", "xs1/xpk", "xs1/xi/xp", "xi/xp", "xs2/xps", "xs2/xpl", "xs2/xpk",
-             "xs2/xi/xp", "xg/xpa", "xg/xpb"]),
+    # the slow stages' switches, capacitors and inverters in the order of the signal
+    "tap": (["xs1/xn", "xs1/xcn", "xs1/xin", "xs2/xn", "xs2/xcn", "xs2/xin", "xi/xn", "xg/xna", "xg/xnb"],
+            ["xs1/xp", "xs1/xcp", "xs1/xip", "xs2/xp", "xs2/xcp", "xs2/xip", "xi/xp", "xg/xpa", "xg/xpb"]),
     # the driver pair of a phase: the inverter and the pass gate ahead of it on the outside, the
     # true and complement drivers side by side between them, so that they see the same neighbours
     "split": (["xpre/xn", "xnya", "xnyb", "xpn"], ["xpre/xp", "xpya", "xpyb", "xpp"]),
@@ -37,14 +35,11 @@ def devices(instances, kind):
 # an nmos band under its pmos band for the input buffers and the flip-flop, and one for the phase
 # logic. each tap is a segment of its own beside them, so that the gaps between segments leave
 # room for its columns next to its devices and its slow nodes keep short wires
-FRONT = [("xick", "inv"), ("xick2", "inv"), ("xirst", "inv"), ("xirst2", "inv"),
-         ("xtm1", "tgate"), ("xm2", "nor2"), ("xmf", "inv"), ("xtm2", "tgate"), ("xts1", "tgate"),
-         ("xs2", "nand2"), ("xsf", "inv"), ("xts2", "tgate"), ("xd0a", "inv"), ("xd0", "inv")]
+FRONT = [("xd0", "inv"), ("xd0a", "inv"), ("xick", "inv"), ("xick2", "inv"), ("xirst", "inv"),
+         ("xirst2", "inv"), ("xts2", "tgate"), ("xsf", "inv"), ("xs2", "nand2"), ("xts1", "tgate"),
+         ("xtm2", "tgate"), ("xmf", "inv"), ("xm2", "nor2"), ("xtm1", "tgate")]
 LOGIC = [("xlaz", "nand2"), ("xls", "nand2"), ("xlt", "inv"),
          ("xlh", "nor2"), ("xld", "nand2"), ("xlc", "nand2"), ("xlr", "oai21")]
-FRONT_TAPS = [("xd1", "tap"), ("xd2", "tap")]
-LOGIC_WEST = [("xd3", "tap")]
-LOGIC_EAST = [("xd4", "tap")]
 # the drivers in the order of the core's phase inputs, on the bottom edge next to their ports
 DRIVERS = [("xoaz", "split"), ("xos", "split"), ("xot", "split"), ("xoh", "split"),
            ("xod", "split"), ("xoc", "split"), ("xor", "split")]
@@ -57,16 +52,22 @@ def segment(instances, kind):
     return ("list", devices(instances, kind))
 
 
+# the first tap takes d0 from the flip-flop on its right, so its devices run backwards
+def tap(name, kind, backwards=False):
+    names = devices([(name, "tap")], kind)
+    return ("list", names[::-1] if backwards else names)
+
+
 PLAN = block.Plan(
     top="clkgen",
     netlists=["clkgen.spice"],
     bands=[
         [segment(DRIVERS, "n")],
         [segment(DRIVERS, "p")],
-        [segment(LOGIC_WEST, "n"), segment(LOGIC, "n"), segment(LOGIC_EAST, "n")],
-        [segment(LOGIC_WEST, "p"), segment(LOGIC, "p"), segment(LOGIC_EAST, "p")],
-        [segment(FRONT, "n"), segment(FRONT_TAPS[:1], "n"), segment(FRONT_TAPS[1:], "n")],
-        [segment(FRONT, "p"), segment(FRONT_TAPS[:1], "p"), segment(FRONT_TAPS[1:], "p")],
+        [tap("xd2", "n"), segment(LOGIC, "n"), tap("xd3", "n")],
+        [tap("xd2", "p"), segment(LOGIC, "p"), tap("xd3", "p")],
+        [tap("xd1", "n", True), segment(FRONT, "n"), tap("xd4", "n")],
+        [tap("xd1", "p", True), segment(FRONT, "p"), tap("xd4", "p")],
     ],
     full_names=True,
     port_groups=[PHASES[k:k + 2] for k in range(0, len(PHASES), 2)],
