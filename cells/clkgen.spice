@@ -62,7 +62,8 @@ xin y s vss vss sg13_hv_nmos w=1.5u l=0.45u ; as in the other taps
 xip y s vdd vdd sg13_hv_pmos w=3u l=0.4u ng=2
 .ends clkgen_delay1
 
-* the phase gate of phi_s, twice the logic nand, so that l_s holds against the driver lines beside it
+* the phase gates of phi_az and phi_s, twice the logic nand, so that l_az and l_s hold against the
+* driver lines beside them
 .subckt clkgen_pnand2 a b y vdd vss
 xna y a mid vss sg13_hv_nmos w=2u l=0.45u
 xnb mid b vss vss sg13_hv_nmos w=2u l=0.45u
@@ -128,7 +129,7 @@ xd3 d2 rst_b d3 vdd vss clkgen_tap
 xd4 d3 rst_b d4 vdd vss clkgen_tap
 
 * phase logic, the later input of each nand at its output
-xlaz d4 d0 l_az vdd vss clkgen_nand2
+xlaz d4 d0 l_az vdd vss clkgen_pnand2
 xls d3 d1 l_s vdd vss clkgen_pnand2
 xlt d2 l_t vdd vss clkgen_inv
 xlh d0 d3 l_h vdd vss clkgen_nor2
