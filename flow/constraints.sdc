@@ -1,16 +1,16 @@
 # times in ns after the rising edge of clk2x. the taps' arrivals are the earliest (ff_cold) and
 # latest (ss_hot) edges of the transistor delay line, from its logic_edges bench, rounded outward
 set clk_period 250.0
-set tap_early {d1 3.5 d2 5.0 d3 6.5 d4 8.0}
-set tap_late {d1 9.0 d2 12.5 d3 16.0 d4 19.0}
+set tap_early {d1 3.5 d2 5.5 d3 7.0 d4 9.0}
+set tap_late {d1 8.5 d2 12.5 d3 16.0 d4 20.0}
 
 # each phase must settle within a budget after the last tap that it reads. the budget is under
-# the shortest tap delay of the line (1.28 ns at ff_cold), so that the phases keep the order of
+# the shortest tap delay of the line (1.76 ns at ff_cold), so that the phases keep the order of
 # the taps. d0 only feeds the line and gets the transistor block's own delay from the clock to
-# d0 (2.12 ns at ss_hot), rounded up
+# d0 (2.89 ns at ss_hot), rounded up
 set budget 1.0
 set last_tap {phi_az d4 phi_s d3 phi_t d2 phi_h d3 phi_r d3 phi_d d2 phi_c d2}
-set settled [dict create d0 2.5]
+set settled [dict create d0 3.0]
 dict for {phase tap} $last_tap {
   foreach port [list $phase ${phase}_b] {
     dict set settled $port [expr {[dict get $tap_late $tap] + $budget}]

@@ -3,10 +3,10 @@
 // the transistor clock generator's delay line: each tap repeats its input after its own
 // delay, and reset forces every tap high at once
 module delay_line #(
-    parameter real TAP1 = 4.35,
-    parameter real TAP2 = 2.27,
-    parameter real TAP3 = 2.18,
-    parameter real TAP4 = 1.88
+    parameter real TAP1 = 3.52,
+    parameter real TAP2 = 2.58,
+    parameter real TAP3 = 2.58,
+    parameter real TAP4 = 2.47
 ) (
     input  logic d0,
     input  logic rst_n,

@@ -17,10 +17,10 @@ FIGURES = {"logic_tb": "failures", "reset_tb": "unknowns"}
 # mean delay of each tap in ns, both edges, from the logic_edges bench on the drawn transistor
 # clock generator (extracted)
 TAPS = {
-    "tt": (4.353, 2.274, 2.181, 1.880),
-    "ss_hot": (6.458, 3.311, 3.162, 2.733),
-    "ss_cold": (4.369, 2.373, 2.239, 1.945),
-    "ff_cold": (2.852, 1.546, 1.487, 1.282),
+    "tt": (3.518, 2.584, 2.576, 2.470),
+    "ss_hot": (5.010, 3.647, 3.638, 3.497),
+    "ss_cold": (3.603, 2.773, 2.763, 2.649),
+    "ff_cold": (2.462, 1.849, 1.841, 1.759),
 }
 
 FIGURE = re.compile(r"^(failures|unknowns) = (\d+)$")

@@ -4,10 +4,10 @@
 // runs on a 1 ps grid and this bench on 0.1 ps
 module logic_tb;
 
-    parameter real TAP1 = 4.35;
-    parameter real TAP2 = 2.27;
-    parameter real TAP3 = 2.18;
-    parameter real TAP4 = 1.88;
+    parameter real TAP1 = 3.52;
+    parameter real TAP2 = 2.58;
+    parameter real TAP3 = 2.58;
+    parameter real TAP4 = 2.47;
 
     localparam real PERIOD = 250.0;
     localparam real HIGH = 125.0;

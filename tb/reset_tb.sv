@@ -4,10 +4,10 @@
 // through the release, a second assertion in hold and its release
 module reset_tb;
 
-    parameter real TAP1 = 4.35;
-    parameter real TAP2 = 2.27;
-    parameter real TAP3 = 2.18;
-    parameter real TAP4 = 1.88;
+    parameter real TAP1 = 3.52;
+    parameter real TAP2 = 2.58;
+    parameter real TAP3 = 2.58;
+    parameter real TAP4 = 2.47;
 
     localparam real PERIOD = 250.0;
     localparam real HIGH = 125.0;
