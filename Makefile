@@ -264,7 +264,7 @@ model-frontend: netlists extracted
 # the converter's input time constant, 200 ohm times its input capacitance, from 0.2 to 50 ns,
 # against the pedestal spread
 .PHONY: review-converter review-ripple
-CONVERTER_C ?= 1p,5p,25p,50p,75p,100p,250p
+CONVERTER_C ?= 1p,5p,25p,50p,75p,100p,125p,150p,250p
 
 review-converter: netlists extracted
 	$(SIM) pedestal --corner tt,ss_hot --samples 0 --at converter_c=$(CONVERTER_C) -j 2 \

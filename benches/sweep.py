@@ -43,6 +43,8 @@ def rows(folder, parameter, names):
         corner, marker, value = run.name.partition(f"_{parameter}_")
         if not marker:
             raise SweepError(f"{run.name} is not a run of {parameter}")
+        # a run with further --at parameters names them after the swept one
+        value = value.partition("_")[0]
         log = run / "post.log"
         if not log.exists():
             raise SweepError(f"{run.name} has no post.log")

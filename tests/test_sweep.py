@@ -32,6 +32,16 @@ def test_rows_in_corner_and_value_order(tmp_path):
                      "| tt | 5p | 0.02 |", "| tt | 25p | 0.05 |"]
 
 
+def test_further_parameter_after_the_value(tmp_path):
+    folder = run_folder(tmp_path, {
+        "tt_ripple_freq_100k_ripple_periods_24.0": "ua_per_v = 0.3\n",
+        "tt_ripple_freq_1.37meg": "ua_per_v = 3\n",
+    })
+    result = sweep(folder, "ripple_freq", "ua_per_v")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[2:] == ["| tt | 100k | 0.3 |", "| tt | 1.37meg | 3 |"]
+
+
 def test_missing_figure_fails(tmp_path):
     folder = run_folder(tmp_path, {"tt_converter_c_1p": "offset_ua = 1\n"})
     result = sweep(folder, "converter_c", "spread_ua")
