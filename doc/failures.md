@@ -330,3 +330,61 @@ The block bench now moves X through both converters in opposite directions in ho
 The figures come from `signoff sim signoff/isocash.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2` with every leaf drawn and extracted, before and after the change. On the schematic (`--schematic`, with chgtol 1e-14 in a scratch copy of the configuration, because the schematic clock generator stops at 1e-13) the ratio is now 1.071 at tt and 1.088 at ff_cold. A scratch copy of the tt pedestal at reltol 1e-5 moved the transistors' slope by 1.2 ppm, and the pedestal at ss_hot read -101.5 ppm with its levels in the reverse order and -99.8 ppm with every level 10 us later, against -99.6 ppm, so neither the transient's tolerance nor a slow drift after the release stands behind the figures.
 
 Two terms are left out of the model, and they partly cancel, which is why ss_hot and ss_cold sit near the lower limit. In the extracted runs phi_h dips by about 14 mV about 0.5 ns before its fall, and at ss_hot and 200 uA the held current moves by about 0.3 uA in the last 1.2 ns of the read window and by 2.6 uA in its last 0.1 ns. The window's mean then carries -11.0, -35.6, -20.9 and -4.0 ppm at tt, ss_hot, ss_cold and ff_cold (the same runs with the window ended 3 ns earlier). The common mode of va and vb at the read lies 2.3 to 3.1 mV below that of track at ss_hot, from S1's charge and X's common-mode move through the wiring to va, and the tail turns that into +11.7 ppm (a scratch static hold with the transient's read values of va, vb, dip and din, ss_hot). Without the transistors' window term the ratio would be 1.32, 1.20, 2.5 and 0.75. Neither term was measured by a block bench, so neither is in the model.
+
+## Taps without keepers, after the keepers' snap stopped ngspice
+
+With every leaf extracted and chgtol at 1e-13 C, whole-circuit runs still stopped on too small a time step, with vcs or d3r named: loop_sample, loop_dcfa and function at ff_cold at 2503.5 and 2625.8 ns, thd at tt at 22505.1 ns, among others. A scratch copy of the thd run at ff_cold on that block, with every node saved and the record written at the stop, stopped at 17003.9 ns, 3.4 ns after a rising edge of clk2x. There the second slow node of tap d1 (xd1_xs2_s) rose through 1.68 V at 1.48 V/ns, its keeper's source node followed at 1.43 V/ns, and the output of its inverter (xd1_k3) had begun to fall at 1.15 V/ns. No node outside the tap moved faster than 0.61 V/ns. The keeper closes a loop with a gain above one around the slow node while that node passes the inverter's threshold, and the step was refused at the start of that snap.
+
+Each slow stage is now an RC delay with nothing fed back onto its node: a transmission gate with its gates on the rails, into two MOS capacitors (2/4 um, one to each rail) and the gate of a wide inverter (1.5 and 3 um). A tap is its two slow stages in series, an inverter and its reset gate, so every edge rises on one slow node and falls on the other. The slow nodes now move at 1.4 to 1.9 V/ns at tt and at most 2.7 V/ns at ff_cold, and the inverters after them at up to 15 V/ns. Without the keepers a slow node rests only on the switch's channel, so the capacitors are there to hold it against its neighbours' edges, with the switch shortened to keep the delay. Attempts, each on the drawn and extracted block in the clock_gaps deck at tt (a scratch copy that saved every node of the block) unless said otherwise:
+
+| Attempt | Tap | Result |
+|---|---|---|
+| 1 | long switches (0.3/3 and 0.3/1.2 um, 0.3/6 and 0.3/2.4 um in the first tap) straight into the wide inverter, no capacitor | every gap met at the four corners; loop_sample and thd at ff_cold ran to the end (82.19 deg, -75.61 dBc, `signoff sim`); but the second slow node of tap d2 reached 213 mV above vdd and 217 mV below vss, from 1.7 fF to d1 and 0.6 fF to the first slow node, and the first slow node of d1 125 mV below vss |
+| 2 | capacitors 2/2 um, switches 0.3/1 and 0.3/0.4 um; d0 and rst_b from an inverter four times the logic inverter | 155 mV on that node, whose column the redrawn block placed beside d1's (3.9 fF) |
+| 3 | each slow node's column in a bundle of its own in the layout script, with and without vss shield columns | the other columns were pushed past the bands onto the supply columns (LVS short) or out of the ports' order; not kept |
+| 4 | capacitors 2/4 um, switches 0.3/0.5 and 0.6/0.4 um (0.3/1 and 0.3/0.4 um in the first tap) | slow nodes within 60 mV and the tap lines within 45 mV of the rails, but the pass-gate node of phi_s's driver (xos_pb) 254 mV above vdd, its column beside phi_t_b's (2.0 fF) |
+| 5 | as 4, with each driver's input inverter and pass gate four times wider and the gates of l_az and l_s twice the logic nand | kept |
+
+About twenty other orders and orientations of the taps' devices and of the drivers' columns in the layout script moved the worst node of the block between 145 and 250 mV with no pattern, because each one moves most columns. The block has 188 devices and measures 102.4 x 109.6 um, where it had 204 devices and 99.1 x 101.6 um.
+
+With attempt 5 every gap meets its budget at every corner (`make review-gaps`, the extracted block with the core's switches as loads). The figures in parentheses are those of the block with keepers.
+
+| Gap (ns) | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---|---|---|
+| phi_az to phi_s | 3.28 (3.85) | 4.64 (5.78) | 3.28 (3.81) | 2.28 (2.47) | at least 2 at ff_cold, at most 10 |
+| phi_s to phi_t | 2.27 (1.89) | 3.23 (2.78) | 2.42 (1.95) | 1.60 (1.27) | at least 1 |
+| phi_t to phi_h | 2.00 (1.80) | 2.83 (2.62) | 2.14 (1.86) | 1.41 (1.20) | 1 to about 3 |
+| phi_h to phi_t, into track | 6.11 (6.22) | 8.86 (9.30) | 6.59 (6.40) | 4.21 (4.06) | at least 1 |
+| phi_c_b to phi_r_b, into hold | 2.19 (1.68) | 3.11 (2.49) | 2.34 (1.70) | 1.55 (1.11) | at least 1 |
+| phi_r_b to phi_c_b, into track | 6.22 (6.53) | 8.93 (9.70) | 6.66 (6.72) | 4.34 (4.32) | at least 1 |
+| Supply current (uA) | 22.7 (13.7) | 18.9 (11.8) | 18.0 (11.5) | 27.2 (15.9) | about 30 |
+
+The current grew with the wide inverters, which conduct while their slow inputs ramp, and with the drivers' wider inputs. The order of the phases holds at every corner. In the clock_gaps deck (scratch copies of the same runs that saved every node of the block) the slow nodes stay within 52 to 60 mV of the rails and the tap lines within 52 to 66 mV, where the block with keepers reached 101 and 112 mV at tt. Other nodes still pass a rail by more than 50 mV, 17 to 20 of them at each corner (24 at tt with keepers). The worst is the pass-gate node of phi_s's driver, 150 to 175 mV above vdd from phi_t_b's column beside it, then t (119 to 139 mV), l_s (112 to 130 mV), m1, rst and ck (up to 118 mV).
+
+| Corner | Slow nodes (mV) | d0 to d4 (mV) | Worst other node (mV) | Nodes beyond 50 mV |
+|---|---|---|---|---|
+| tt | 58 | 56 | 160, xos_pb | 20 |
+| ss_hot | 55 | 52 | 150, xos_pb | 17 |
+| ss_cold | 52 | 55 | 153, xos_pb | 19 |
+| ff_cold | 60 | 66 | 175, xos_pb | 19 |
+
+Every run below ended, on the drawn and extracted blocks at the committed chgtol of 1e-13 C (`signoff sim`, one bench and corner each). The figures of the block with keepers are from the CI run and the review-chgtol run named in the sections above.
+
+| Run | Taps without keepers | Taps with keepers |
+|---|---|---|
+| loop_sample, ff_cold | 82.20 deg | stopped at 2503.5 ns |
+| loop_dcfa, ff_cold | 71.39 deg | stopped at 2503.5 ns |
+| function, ff_cold | 1.502 uA | stopped at 2625.8 ns |
+| function, tt | 0.287 uA | not run |
+| thd, tt | -72.35 dBc | stopped at 22505.1 ns |
+| thd, ff_cold | -75.63 dBc | stopped at 5253.7 ns |
+| supply_ripple, tt, 300 kHz | 0.0081 uA | stopped in an earlier run |
+| release, ff_cold, 1001 ns | 1.502 uA, first hold sampled at 1252.2 ns | 0.192 uA |
+| cm_rejection, tt | 0.0112 uA | 0.0069 uA |
+| cm_rejection, 16 seeds, tt | worst 0.624 uA (seed 5), 12 seeds above 0.2 uA | a seed stopped |
+| pedestal, tt | 0.0109 uA | 0.0315 uA |
+| pedestal, 16 seeds, tt | worst 0.0166 uA (seed 10) | seed 7 stopped |
+
+The mismatch row of cm_rejection stays missed, as in "Input common mode through the mismatch of the J sources". The held error of function is an offset that hardly depends on the level: +1.39 to +1.50 uA at ff_cold and +0.09 to +0.29 uA at tt. It moved with the new phase edges and was not examined.
+
+The edge comparison with the RTL finds no differing edge of 111 at tt, ss_hot, ss_cold and ff_cold (logic_edges, extracted). The mean tap delays are now 3.52, 2.58, 2.58 and 2.47 ns at tt and 2.46, 1.85, 1.84 and 1.76 ns at ff_cold, and the RTL testbenches and the flow's tap arrivals take them. The flow's settling time of d0 is 3.0 ns, because d0 now follows the clock by up to 2.89 ns at ss_hot behind its wider inverter. The logic bench has no failed check and no unknown output, and the flow no violation, with the same slack. The toggle flip-flop's window about a rising edge of clk2x is now recovery 0.30, 0.42, 0.35 and 0.22 ns and removal -0.12, -0.17, -0.15 and -0.10 ns at tt, ss_hot, ss_cold and ff_cold (`make review-reset`), narrower than before because rst_b is driven harder. The planted fault that gives the auto-zero and input phases each other's taps was rewritten for the new phase gates, and the function figure at tt on the patched copy, drawn and extracted again, is 28.5 uA against 4 uA.
