@@ -374,17 +374,17 @@ Every run below ended, on the drawn and extracted blocks at the committed chgtol
 |---|---|---|
 | loop_sample, ff_cold | 82.20 deg | stopped at 2503.5 ns |
 | loop_dcfa, ff_cold | 71.39 deg | stopped at 2503.5 ns |
-| function, ff_cold | 1.502 uA | stopped at 2625.8 ns |
-| function, tt | 0.287 uA | not run |
+| function, ff_cold | 1.502 uA | stopped at 2625.8 ns; 1.507 uA at chgtol 1e-14 C |
+| function, tt | 0.287 uA | 0.290 uA at chgtol 1e-14 C |
 | thd, tt | -72.35 dBc | stopped at 22505.1 ns |
 | thd, ff_cold | -75.63 dBc | stopped at 5253.7 ns |
 | supply_ripple, tt, 300 kHz | 0.0081 uA | stopped in an earlier run |
-| release, ff_cold, 1001 ns | 1.502 uA, first hold sampled at 1252.2 ns | 0.192 uA |
-| cm_rejection, tt | 0.0112 uA | 0.0069 uA |
+| release, ff_cold, 1001 ns | 1.502 uA, first hold sampled at 1252.2 ns | 0.192 uA in the review-chgtol run |
+| cm_rejection, tt | 0.0112 uA | 0.0069 uA in the review-chgtol run |
 | cm_rejection, 16 seeds, tt | worst 0.624 uA (seed 5), 12 seeds above 0.2 uA | a seed stopped |
-| pedestal, tt | 0.0109 uA | 0.0315 uA |
+| pedestal, tt | 0.0109 uA | 0.0152 uA at chgtol 1e-14 C |
 | pedestal, 16 seeds, tt | worst 0.0166 uA (seed 10) | seed 7 stopped |
 
-The mismatch row of cm_rejection stays missed, as in "Input common mode through the mismatch of the J sources". The held error of function is an offset that hardly depends on the level: +1.39 to +1.50 uA at ff_cold and +0.09 to +0.29 uA at tt. It moved with the new phase edges and was not examined.
+The figures at chgtol 1e-14 C come from scratch copies of this block's runs with the clock generator with keepers, drawn and extracted from its own netlist, in place of the new one. The mismatch row of cm_rejection stays missed, as in "Input common mode through the mismatch of the J sources". The held error of function is now an offset that hardly depends on the level, +1.39 to +1.50 uA at ff_cold and +0.09 to +0.29 uA at tt, against 0.22 and 1.17 uA in the datasheet's run. The clock generator with keepers gives the same in the scratch copies, so the change came with the other blocks' changes since that run, not with the taps.
 
 The edge comparison with the RTL finds no differing edge of 111 at tt, ss_hot, ss_cold and ff_cold (logic_edges, extracted). The mean tap delays are now 3.52, 2.58, 2.58 and 2.47 ns at tt and 2.46, 1.85, 1.84 and 1.76 ns at ff_cold, and the RTL testbenches and the flow's tap arrivals take them. The flow's settling time of d0 is 3.0 ns, because d0 now follows the clock by up to 2.89 ns at ss_hot behind its wider inverter. The logic bench has no failed check and no unknown output, and the flow no violation, with the same slack. The toggle flip-flop's window about a rising edge of clk2x is now recovery 0.30, 0.42, 0.35 and 0.22 ns and removal -0.12, -0.17, -0.15 and -0.10 ns at tt, ss_hot, ss_cold and ff_cold (`make review-reset`), narrower than before because rst_b is driven harder. The planted fault that gives the auto-zero and input phases each other's taps was rewritten for the new phase gates, and the function figure at tt on the patched copy, drawn and extracted again, is 28.5 uA against 4 uA.
