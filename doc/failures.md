@@ -374,10 +374,13 @@ Every run below ended, on the drawn and extracted blocks at the committed chgtol
 |---|---|---|
 | loop_sample, ff_cold | 82.20 deg | stopped at 2503.5 ns |
 | loop_dcfa, ff_cold | 71.39 deg | stopped at 2503.5 ns |
+| loop_dcfa_cm, ff_cold | 67.16 deg | stopped at 2503.5 ns |
+| loop_copier_cm, ff_cold | 68.58 deg | stopped at 2503.5 ns |
 | function, ff_cold | 1.502 uA | stopped at 2625.8 ns; 1.507 uA at chgtol 1e-14 C |
 | function, tt | 0.287 uA | 0.290 uA at chgtol 1e-14 C |
 | thd, tt | -72.35 dBc | stopped at 22505.1 ns |
 | thd, ff_cold | -75.63 dBc | stopped at 5253.7 ns |
+| thd, ss_hot and ss_cold | -68.52 and -72.28 dBc | one of them stopped in the CI run |
 | supply_ripple, tt, 300 kHz | 0.0081 uA | stopped in an earlier run |
 | release, ff_cold, 1001 ns | 1.502 uA, first hold sampled at 1252.2 ns | 0.192 uA in the review-chgtol run |
 | cm_rejection, tt | 0.0112 uA | 0.0069 uA in the review-chgtol run |
