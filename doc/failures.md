@@ -380,7 +380,7 @@ Every run below ended, on the drawn and extracted blocks at the committed chgtol
 | function, tt | 0.287 uA | 0.290 uA at chgtol 1e-14 C |
 | thd, tt | -72.35 dBc | stopped at 22505.1 ns |
 | thd, ff_cold | -75.63 dBc | stopped at 5253.7 ns |
-| thd, ss_hot and ss_cold | -68.52 and -72.28 dBc | one of them stopped in the CI run |
+| thd, ss_hot and ss_cold | -68.52 and -72.28 dBc | not run |
 | supply_ripple, tt, 300 kHz | 0.0081 uA | stopped in an earlier run |
 | release, ff_cold, 1001 ns | 1.502 uA, first hold sampled at 1252.2 ns | 0.192 uA in the review-chgtol run |
 | cm_rejection, tt | 0.0112 uA | 0.0069 uA in the review-chgtol run |
