@@ -378,6 +378,7 @@ Every run below ended, on the drawn and extracted blocks at the committed chgtol
 | loop_copier_cm, ff_cold | 68.58 deg | stopped at 2503.5 ns |
 | function, ff_cold | 1.502 uA | stopped at 2625.8 ns; 1.507 uA at chgtol 1e-14 C |
 | function, tt | 0.287 uA | 0.290 uA at chgtol 1e-14 C |
+| function, ss_hot and ss_cold | 1.399 and 0.602 uA | not run |
 | thd, tt | -72.35 dBc | stopped at 22505.1 ns |
 | thd, ff_cold | -75.63 dBc | stopped at 5253.7 ns |
 | thd, ss_hot and ss_cold | -68.52 and -72.28 dBc | not run |
