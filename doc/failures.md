@@ -393,4 +393,4 @@ The figures at chgtol 1e-14 C come from scratch copies of this block's runs with
 
 The edge comparison with the RTL finds no differing edge of 111 at tt, ss_hot, ss_cold and ff_cold (logic_edges, extracted). The mean tap delays are now 3.52, 2.58, 2.58 and 2.47 ns at tt and 2.46, 1.85, 1.84 and 1.76 ns at ff_cold, and the RTL testbenches and the flow's tap arrivals take them. The flow's settling time of d0 is 3.0 ns, because d0 now follows the clock by up to 2.89 ns at ss_hot behind its wider inverter. The logic bench has no failed check and no unknown output, and the flow no violation, with the same slack. The toggle flip-flop's window about a rising edge of clk2x is now recovery 0.30, 0.42, 0.35 and 0.22 ns and removal -0.12, -0.17, -0.15 and -0.10 ns at tt, ss_hot, ss_cold and ff_cold (`make review-reset`), narrower than before because rst_b is driven harder. The planted fault that gives the auto-zero and input phases each other's taps was rewritten for the new phase gates, and the function figure at tt on the patched copy, drawn and extracted again, is 28.5 uA against 4 uA.
 
-`make review-chgtol` was started on the final block and stopped by hand after its first part, for want of time, so its comparison was not printed. At chgtol 1e-14 C the cm_rejection and pedestal runs at tt, with their 16 seeds each, all ended: cm_rejection 0.01120 uA (0.01117 uA at 1e-13 C), its seeds up to 0.6242 uA (seed 5), the pedestal 0.01174 uA (0.01094 uA) and its seeds up to 0.01743 uA (seed 10). The runs at ss_hot, thd and the release analysis at 1e-14 C, and every run at 5e-14 C, were not run.
+`make review-chgtol` was started on the final block and stopped after its first part, for want of time, so its comparison was not printed. At chgtol 1e-14 C the cm_rejection and pedestal runs at tt, with their 16 seeds each, all ended: cm_rejection 0.01120 uA (0.01117 uA at 1e-13 C), its seeds up to 0.6242 uA (seed 5), the pedestal 0.01174 uA (0.01094 uA) and its seeds up to 0.01743 uA (seed 10). The runs at ss_hot, thd and the release analysis at 1e-14 C, and every run at 5e-14 C, were not run.
