@@ -368,7 +368,7 @@ The current grew with the wide inverters, which conduct while their slow inputs 
 | ss_cold | 52 | 55 | 153, xos_pb | 19 |
 | ff_cold | 60 | 66 | 175, xos_pb | 19 |
 
-Every run below ended, on the drawn and extracted blocks at the committed chgtol of 1e-13 C (`signoff sim`, one bench and corner each). The figures of the block with keepers are from the CI run and the review-chgtol run named in the sections above.
+Every run below ended, on the drawn and extracted blocks at the committed chgtol of 1e-13 C (`signoff sim`). The figures of the block with keepers are from the CI run and the review-chgtol run named in the sections above.
 
 | Run | Taps without keepers | Taps with keepers |
 |---|---|---|
