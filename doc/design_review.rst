@@ -66,7 +66,7 @@ The plan of Isocash was reviewed before design work by readers who had only the 
      - Reset release can race clk2x, so hold starts one clk2x period early and the converter reads while S2 is open.
      - high
      - The toggle flip-flop toggles on the rising edge of clk2x, and the benches release rst_n at a falling edge of clk2x, 125 ns from either rising edge.
-     - Every clocked bench releases rst_n at the falling edge at 1125 ns. ``reset_window`` sweeps the release about a rising edge of clk2x: recovery 0.35, 0.475, 0.375 and 0.25 ns and removal 0, 0.025, 0 and 0 ns at tt, ss_hot, ss_cold and ff_cold (``make review-reset``, schematic with wire loads).
+     - Every clocked bench releases rst_n at the falling edge at 1125 ns. ``reset_window`` sweeps the release about a rising edge of clk2x in steps of 25 ps: recovery 0.30, 0.42, 0.35 and 0.22 ns and removal -0.12, -0.17, -0.15 and -0.10 ns at tt, ss_hot, ss_cold and ff_cold (``make review-reset``, the drawn and extracted clock generator of the last review below).
 
 Review of the first whole circuit
 ---------------------------------
@@ -121,7 +121,7 @@ The first whole circuit was read against the specification and the plan, as netl
      - A reset synchroniser would shift the first hold by its latency, so the benches' fixed release would lose the first level of the pedestal and move the step's sample to 450 ns after the step.
      - high
      - No synchroniser. rst_n stays asynchronous, and its release may fall at any phase outside the flip-flop's recovery and removal window.
-     - The logic bench (``logic``, CI, row logic_bench) releases rst_n at the falling edge of clk2x and 0.25, 1, 60, 200, 249 and 249.25 ns after a rising edge, with the tap delays of each corner, and checks that the first hold starts at the next rising edge and that the held values are right. The post scripts of ``function``, ``pedestal`` and ``step`` fail when a level has no settled sample or when the step is sampled more than 200 ns after it starts. A transistor run of the whole circuit with rst_n released 1 ns after a rising edge of clk2x (``make review-release``, every block drawn and extracted) samples its first hold at 1252.8, 1253.8 and 1252.2 ns at tt, ss_hot and ff_cold, as the release at 1125 ns does, with a worst level error of 1.17, 2.40 and 0.22 uA against 4 uA; the run at ff_cold needed ngspice's default chgtol (failures list). ``make review-reset`` gives a recovery of 0.35, 0.475, 0.375 and 0.25 ns and a removal of 0, 0.025, 0 and 0 ns at tt, ss_hot, ss_cold and ff_cold (schematic with wire loads).
+     - The logic bench (``logic``, CI, row logic_bench) releases rst_n at the falling edge of clk2x and 0.25, 1, 60, 200, 249 and 249.25 ns after a rising edge, with the tap delays of each corner, and checks that the first hold starts at the next rising edge and that the held values are right. The post scripts of ``function``, ``pedestal`` and ``step`` fail when a level has no settled sample or when the step is sampled more than 200 ns after it starts. A transistor run of the whole circuit with rst_n released 1 ns after a rising edge of clk2x (``make review-release``, every block drawn and extracted) sampled its first hold at 1252.8, 1253.8 and 1252.2 ns at tt, ss_hot and ff_cold, as the release at 1125 ns does, with a worst level error of 1.17, 2.40 and 0.22 uA against 4 uA, on the clock generator before the last review. With the clock generator of the last review the run at ff_cold samples its first hold at 1252.2 ns with a worst level error of 1.50 uA at the configuration's chgtol (``signoff sim`` of ``release`` with ``--at release=1001n``); tt and ss_hot were not run again. ``make review-reset`` gives a recovery of 0.30, 0.42, 0.35 and 0.22 ns and a removal of -0.12, -0.17, -0.15 and -0.10 ns at tt, ss_hot, ss_cold and ff_cold on that clock generator, drawn and extracted.
    * - R20
      - The stock flow's platform has only the kit's 1.2 V standard cells, so its slack judges a 1.2 V implementation of the clock logic, and tap inputs are untimed unless constrained.
      - medium
@@ -172,3 +172,48 @@ The first drawn core was read against the specification and the plan, as layout,
      - medium
      - Only the amplifier, the copier and the bias, the same devices in track and in hold, get the weight. An extracted core's S4 devices are found by their gate net, and the estimate fails when none is found.
      - ``noise``: dynamic_range 63.12 dB at ss_hot against 62 dB (S4 27.9 nA, amplifier 49.0 nA, copier 71.1 nA frozen). Tests in ``tests/test_noise_terms.py``.
+
+Review of the drawn IP
+----------------------
+
+The whole IP with every leaf drawn was read again, and new cases were run against it: ngspice's charge tolerance, the clock generator's gaps, the capacitor array's centroids, mismatch over the input's common-mode range, a ripple on the supply and a slower converter. Figures come from the clean-clone CI run named in the README's Results unless a row names another run, every leaf drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R32
+     - Runs stopped on too small a time step at a chgtol of 5e-14 or 1e-13 C, naming d3r or vcs, which ngspice names only because they come first in the matrix. Each stop lay at an edge of a delay tap: a slow node overshot the supply and then crossed the threshold of the minimum inverter behind it. Keepers behind the slow stages, tried first, moved the stops to the keeper's snap on tap d1, a loop with a gain above one around the slow node, and a CI run at 1e-13 C lost seven runs there.
+     - medium
+     - Each slow stage is a transmission gate with its gates on the rails into two MOS capacitors and a wide inverter, with nothing fed back onto the slow node, so no slow ramp reaches a minimum gate. The capacitors hold the slow nodes within 60 mV of the rails against their neighbours' edges, where the taps with keepers let them reach 101 mV. Some 17 to 20 other nodes of the block, the worst a driver's pass-gate node at up to 175 mV, still pass a rail by more than 50 mV through the wiring between columns (failures list).
+     - ``make review-chgtol`` runs cm_rejection and the pedestal with their 16 seeds at tt, thd and the release at ff_cold, and the pedestal, step and cm_rejection at ss_hot, at chgtol 1e-14, 5e-14 and 1e-13 C: {CHGTOL}. The loop benches, function and thd, which had stopped in CI, ran to the end at every corner in the CI run.
+   * - R33
+     - The drawn clock generator doubled the pedestal at ss_hot (0.088 uA): phi_h rose 18 ns after phi_t fell, X floated and kicked vbp, and vbp was also the gate of the tail replica's cascode, so the buffer's tail moved with the level.
+     - medium
+     - phi_h rises 1.4 to 2.8 ns after phi_t falls, and ``clock_gaps`` measures every gap and the order of every edge, phi_c_b and phi_r_b included, with known-answer tests. The tail's replica and its cascode sit in the core beside P3, with the cascode on ncas, a gate of the bias block that X does not reach.
+     - ``make review-gaps`` (extracted block with the core's switches as loads): phi_t to phi_h 2.00, 2.83, 2.14 and 1.41 ns at tt, ss_hot, ss_cold and ff_cold, and every other gap at least 1.41 ns. ``make review-vbp``: vbp moves by 16.6, 54.4, 24.5 and 5.1 mV in that gap and by at most 0.15 mV in the read window, against 176 mV before. Pedestal at ss_hot {PEDSS} uA. ``make logic-edges`` at the four corners: no differing edge of 111. ``make review-reset``: recovery 0.30 to 0.42 ns and removal -0.17 to -0.10 ns.
+   * - R34
+     - C1 and C2, and C3 and C4, were one column apart, so a linear gradient of the MIM capacitance mismatched each pair.
+     - medium
+     - Each pair has a row of its own ordered ABBA BAAB, common-centroid in both axes, with Ccm in a column at each end of the array.
+     - ``make centroids`` (in CI) computes every matched group's centroid from the drawn GDS and fails when its members lie more than one grid step apart: the 9 groups of the core, 10 of the amplifier and 3 of the bias block coincide. ``make coupling`` (in CI) compares the extracted totals: dip 99.25 fF and din 98.78 fF (0.48% apart), dop 83.52 fF and don 83.24 fF (0.34%), within 1%.
+   * - R40
+     - Mismatch let the input's common mode into the held value. pg moves with the common mode in track and returns to vbcm in hold, so the J sources' current mismatch turns the change into a differential error.
+     - high
+     - Not fixed. The kit draws a 3 nm channel-length mismatch whatever the width, so the J sources' current mismatch falls only with a longer channel, and the copier's common-mode loop, which has no gain, cannot drive a pair long enough. Six attempts are in the failures list.
+     - Row cm_rejection_mismatch (project's own, 16 fixed seeds at tt, at most 0.2 uA): {CMM}, on the pending list. Row cm_rejection without mismatch: {CMR}.
+   * - R41
+     - A converter input a hundred times slower than the bench's lost the pedestal's margin.
+     - medium
+     - The pin carries no current in track, so in each hold the converter's input capacitance charges to the held current with its own time constant, and the read sees the part still flowing into it, a gain error. The datasheet states the largest time constant, 20 ns.
+     - ``make review-converter`` (pedestal at tt and ss_hot, 1 pF to 250 pF behind 200 ohm): at ss_hot 0.010 to 0.013 uA up to 15 ns, 0.057 uA at 20 ns, 0.33 uA at 25 ns and 10.1 uA at 50 ns.
+   * - R42
+     - A ripple on the supply moved the held value in proportion to the level, because vbtail lagged the supply and the buffer's tail current followed it.
+     - high
+     - The tail's replica and cascode sit in the core beside P3, fed from the bias block through a sink whose own cascode gate ncas keeps it 0.86 V into saturation at tt, and the bias block's master sink is drawn apart from iref. Nine attempts are in the failures list.
+     - Row supply_ripple (project's own, 50 mV at 1.37 MHz scaled to 10 mV, at most 0.05 uA): {SR}. ``make review-ripple`` at tt: 0.28, 0.81, 3.0, 5.0 and 6.7 uA/V at 0.1, 0.3, 1.37, 3.3 and 10.3 MHz.

@@ -129,44 +129,47 @@ Charge on dip or din is not attenuated by DCFA, and VA and VB hold the sample, s
 
 | Node, net | Mirror node, net | First (fF) | Mirror (fF) | Difference (fF) |
 |---|---|---|---|---|
-| va, dop | vb, don | 4.80 | 7.67 | -2.87 |
-| va, xf | vb, xr | 2.17 | 0.50 | +1.67 |
-| va, xr | vb, xf | 5.81 | 7.00 | -1.19 |
-| dip, xcopier_n1r | din, xcopier_n1f | 0.11 | 1.29 | -1.18 |
-| dip, don | din, dop | 5.34 | 4.23 | +1.10 |
-| va, xcopier_n1f | vb, xcopier_n1r | 0.33 | 1.31 | -0.98 |
-| va, vss | vb, vss | 32.00 | 31.19 | +0.81 |
-| va, xcopier_n1r | vb, xcopier_n1f | 0.97 | 0.23 | +0.74 |
-| va, vcs | vb, vcs | 12.49 | 13.08 | -0.59 |
-| va, vdump | vb, vdump | 0.62 | 0.06 | +0.57 |
-| dip, vss | din, vss | 27.51 | 26.99 | +0.52 |
-| va, xcopier_g2f | vb, xcopier_g2r | 0.21 | 0.60 | -0.38 |
-| dip, d3r | din, d3f | 0.17 | 0.48 | -0.31 |
-| va, inp | vb, inn | 0.34 | 0.04 | +0.30 |
-| dip, xf | din, xr | 0.05 | 0.33 | -0.28 |
-| dip, vbtail | din, vbtail | 0.26 | 0.00 | +0.26 |
-| dip, xcopier_g2f | din, xcopier_g2r | 0.05 | 0.31 | -0.26 |
-| dip, pg | din, pg | 2.53 | 2.30 | +0.23 |
-| va, pg | vb, pg | 0.41 | 0.64 | -0.23 |
-| dip, d3f | din, d3r | 0.46 | 0.24 | +0.22 |
-| dip, outn | din, outp | 0.21 | 0.00 | +0.21 |
-| va, d3f | vb, d3r | 2.65 | 2.47 | +0.19 |
-| dip, xcopier_n1f | din, xcopier_n1r | 0.06 | 0.19 | -0.14 |
-| va, xcopier_g2r | vb, xcopier_g2f | 0.26 | 0.13 | +0.13 |
-| dip, va | din, vb | 21.39 | 21.29 | +0.10 |
-| va, dip | vb, din | 21.39 | 21.29 | +0.10 |
-| dip, outp | din, outn | 0.04 | 0.13 | -0.10 |
-| va, phi_s | vb, phi_s | 0.16 | 0.08 | +0.08 |
-| dip, xcopier_g2r | din, xcopier_g2f | 2.91 | 2.83 | +0.08 |
-| dip, vdd | din, vdd | 0.70 | 0.78 | -0.08 |
-| dip, dop | din, don | 0.91 | 0.88 | +0.04 |
-| dip, vcs | din, vcs | 0.17 | 0.19 | -0.03 |
-| dip, cmt | din, cmt | 0.31 | 0.28 | +0.03 |
-| va, d3r | vb, d3f | 0.24 | 0.22 | +0.03 |
-| dip, vb | din, va | 1.53 | 1.54 | -0.02 |
-| va, din | vb, dip | 1.54 | 1.53 | +0.02 |
-| va, don | vb, dop | 5.27 | 5.27 | -0.00 |
-| va, cmt | vb, cmt | 2.45 | 2.45 | +0.00 |
+| va, xf | vb, xr | 7.27 | 0.64 | +6.63 |
+| va, ncas | vb, ncas | 1.43 | 0.32 | +1.10 |
+| va, vss | vb, vss | 19.62 | 20.36 | -0.74 |
+| va, ntail | vb, ntail | 0.10 | 0.50 | -0.40 |
+| dip, va | din, vb | 22.14 | 21.76 | +0.38 |
+| va, dip | vb, din | 22.14 | 21.76 | +0.38 |
+| dip, dop | din, don | 5.96 | 6.33 | -0.37 |
+| va, xcopier_g2f | vb, xcopier_g2r | 0.16 | 0.50 | -0.34 |
+| va, inp | vb, inn | 0.38 | 0.71 | -0.33 |
+| va, pg | vb, pg | 0.37 | 0.66 | -0.29 |
+| va, vcs | vb, vcs | 12.48 | 12.77 | -0.29 |
+| dip, don | din, dop | 7.40 | 7.12 | +0.27 |
+| va, don | vb, dop | 7.36 | 7.12 | +0.23 |
+| va, xcopier_g2r | vb, xcopier_g2f | 0.56 | 0.36 | +0.20 |
+| va, xcopier_n1f | vb, xcopier_n1r | 0.22 | 0.41 | -0.18 |
+| va, xr | vb, xf | 0.22 | 0.39 | -0.17 |
+| va, d3f | vb, d3r | 2.59 | 2.46 | +0.12 |
+| va, dop | vb, don | 9.17 | 9.05 | +0.12 |
+| dip, vss | din, vss | 22.43 | 22.31 | +0.11 |
+| dip, xf | din, xr | 0.29 | 0.18 | +0.10 |
+| dip, d3r | din, d3f | 0.07 | 0.16 | -0.09 |
+| va, d3r | vb, d3f | 0.08 | 0.17 | -0.09 |
+| dip, vdd | din, vdd | 0.29 | 0.21 | +0.08 |
+| dip, vb | din, va | 1.88 | 1.82 | +0.06 |
+| va, din | vb, dip | 1.82 | 1.88 | -0.06 |
+| dip, d3f | din, d3r | 0.13 | 0.07 | +0.06 |
+| va, xcopier_n1r | vb, xcopier_n1f | 0.26 | 0.31 | -0.06 |
+| va, vbtail | vb, vbtail | 0.11 | 0.06 | +0.05 |
+| dip, vcs | din, vcs | 0.08 | 0.13 | -0.05 |
+| dip, vbtail | din, vbtail | 0.21 | 0.26 | -0.04 |
+| va, cmt | vb, cmt | 2.45 | 2.46 | -0.01 |
+| dip, phi_az | din, phi_az | 0.17 | 0.17 | -0.00 |
+| dip, cmt | din, cmt | 0.29 | 0.29 | +0.00 |
+| dip, pg | din, pg | 2.35 | 2.35 | +0.00 |
+
+| Node | Mirror node | Total (fF) | Mirror total (fF) | Apart | Limit |
+|---|---|---|---|---|---|
+| dip | din | 99.25 | 98.78 | 0.48% | 1%, pass |
+| dop | don | 83.52 | 83.24 | 0.34% | 1%, pass |
+
+The totals are checked in CI (`make coupling`, within 1%). The largest difference, va to xf against vb to xr, changed the held gain by about 2 ppm when balanced in a scratch copy of the extracted netlist (Design failures, "Model short of the X nodes' coupling onto dip and din").
 
 ### Rule script
 
@@ -185,7 +188,7 @@ The planted layout fault (`tests/faults/narrow_cap_gap.patch`) draws the capacit
 
 ## Timing
 
-The toggle flip-flop divides clk2x (4 MHz) on its rising edge, so track and hold last 250 ns each. rst_n is asynchronous and active low. Its release may fall at any phase of clk2x outside the toggle flip-flop's recovery and removal window about a rising edge (at most 0.475 ns before and 0.025 ns after it, `make review-reset`), and the first rising edge after the release starts the first hold. Samples are valid from the second hold on. The benches release it at the falling edge at 1125 ns, and their post scripts fail when a level has no settled sample or the step is sampled more than 200 ns after it starts, which is what a shifted first hold would do. The datasheet (`doc/datasheet.md`) gives the window at each corner. The converter must finish its read before phi_h starts to fall, because S2 starts to open at about 87% of that fall and the held current collapses in the last 0.4 ns. The benches take the held value as the mean over the 100 ns before phi_h leaves 90% of VDD. During reset the circuit tracks with the Ccm refresh closed, S5 open and the dump switches closed, so vdump sets the X nodes.
+The toggle flip-flop divides clk2x (4 MHz) on its rising edge, so track and hold last 250 ns each. rst_n is asynchronous and active low. Its release may fall at any phase of clk2x outside the toggle flip-flop's recovery and removal window, which lies between 0.42 ns and 0.10 ns before a rising edge at every corner (`make review-reset`), and the first rising edge after the release starts the first hold. Samples are valid from the second hold on. The benches release it at the falling edge at 1125 ns, and their post scripts fail when a level has no settled sample or the step is sampled more than 200 ns after it starts, which is what a shifted first hold would do. The datasheet (`doc/datasheet.md`) gives the window at each corner. The converter must finish its read before phi_h starts to fall, because S2 starts to open at about 87% of that fall and the held current collapses in the last 0.4 ns. The benches take the held value as the mean over the 100 ns before phi_h leaves 90% of VDD. During reset the circuit tracks with the Ccm refresh closed, S5 open and the dump switches closed, so vdump sets the X nodes.
 
 | Phase | Drives | High in |
 |---|---|---|

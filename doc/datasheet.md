@@ -27,19 +27,22 @@ A toggle flip-flop divides clk2x by two. Track starts and ends at rising edges o
 | phi_h | S2A, S2B (output) | hold | rises after phi_t falls, falls first |
 | phi_r | S6 (P1 gates to vbcm), Ccm refresh | hold and reset | a copy of phi_h with its own driver |
 
-The sampling instant is the opening of S4, where phi_az falls, 2.8 ns after the rising edge of clk2x that ends track at tt (2.2 ns at ff_cold to 3.7 ns at ss_hot; the benches' samples fall near 1253 ns and every 500 ns after it). phi_h rises 37 ns after the rising edge of clk2x that starts hold at tt (25 ns at ff_cold to 54 ns at ss_hot) and falls 3 ns after the edge that ends it. The held value is valid in the last 100 ns of hold, which must end before phi_h leaves 90% of VDD at the next rising edge of clk2x. The converter's read window is therefore the 100 ns before that rising edge, less the phase delay.
+The sampling instant is the opening of S4, where phi_az falls, 2.5 ns after the rising edge of clk2x that ends track at tt (1.7 ns at ff_cold to 3.5 ns at ss_hot; the benches' samples fall near 1253 ns and every 500 ns after it). phi_h rises 11.1 ns after that edge at tt (7.9 ns at ff_cold to 15.8 ns at ss_hot) and falls 2.9 ns after the edge that ends hold (2.1 to 4.0 ns). These are the 50% crossings after the midpoint of the clock source's edge in the function bench, every block drawn and extracted. The held value is valid in the last 100 ns of hold, which must end before phi_h leaves 90% of VDD at the next rising edge of clk2x. The converter's read window is therefore the 100 ns before that rising edge, less the phase delay.
 
-The gaps below were measured on the drawn clock generator, from its extraction, with the core's switches (schematic with wire loads) as its loads (`make review-gaps`, `clock_gaps` at the four corners, on the circuit and benches of commit 37ec2cb). A gap runs from the falling phase crossing 10% of VDD to the next phase leaving its rail.
+The gaps below were measured on the drawn clock generator, from its extraction, with the core's switches as its loads (`make review-gaps`, `clock_gaps` at the four corners). A gap runs from the falling phase crossing 10% of VDD to the next phase leaving 90% of VDD (10% when it rises).
 
 | Gap (ns) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| phi_az to phi_s | 14.50 | 21.23 | 13.91 | 9.52 |
-| phi_s to phi_t | 6.71 | 9.86 | 6.36 | 4.37 |
-| phi_t to phi_h | 11.86 | 17.55 | 11.33 | 7.64 |
-| phi_h to phi_t | 20.37 | 30.15 | 19.21 | 13.10 |
-| Slowest phase edge, 10% to 90% | 0.47 | 0.63 | 0.49 | 0.35 |
+| phi_az to phi_s | 3.28 | 4.64 | 3.28 | 2.28 |
+| phi_s to phi_t | 2.27 | 3.23 | 2.42 | 1.60 |
+| phi_t to phi_h | 2.00 | 2.83 | 2.14 | 1.41 |
+| phi_h to phi_t | 6.11 | 8.86 | 6.59 | 4.21 |
+| phi_c_b to phi_r_b, into hold | 2.19 | 3.11 | 2.34 | 1.55 |
+| phi_r_b to phi_c_b, into track | 6.22 | 8.93 | 6.66 | 4.34 |
+| Slowest phase edge, 10% to 90% | 0.50 | 0.68 | 0.52 | 0.38 |
+| Mean supply current of the block (uA) | 22.7 | 18.9 | 18.0 | 27.2 |
 
-The delay taps are long-channel inverters whose delay is set by their load, and the drawn block's wiring gives the taps' inner nodes 17 to 33 fF and their outputs 16 to 41 fF, where the estimated wires gave none and 10 fF, so these gaps are 2.5 to 4 times those of the schematic with its estimated wires (5.14, 2.84, 2.84 and 7.48 ns at tt). The order of the phases is the same at every corner. phi_d leaves its rail 0.27 to 0.55 ns before phi_t has fallen to 10% of VDD, and phi_t 0.27 to 0.47 ns before phi_d has, so the front end's pin is never left open.
+Each delay tap is two RC stages in series, each a transmission gate with its gates on the rails into two MOS capacitors and a wide inverter, so every edge passes one slow rise and one slow fall. Nothing feeds back onto a slow node, because a keeper's snap there stopped ngspice on too small a time step. The first tap is twice as slow, for the phi_az to phi_s gap. The order of the phases is the same at every corner, rising edges included. phi_d leaves its rail 0.29 to 0.55 ns before phi_t has fallen to 10% of VDD, and phi_t 0.25 to 0.43 ns before phi_d has, so the front end's pin is never left open.
 
 ## Reset
 
@@ -47,14 +50,14 @@ rst_n is an asynchronous reset. While it is low the circuit is held in track wit
 
 | Corner | Recovery (ns) | Removal (ns) |
 |---|---|---|
-| tt | 0.35 | 0 |
-| ss_hot | 0.475 | 0.025 |
-| ss_cold | 0.375 | 0 |
-| ff_cold | 0.25 | 0 |
+| tt | 0.30 | -0.12 |
+| ss_hot | 0.42 | -0.17 |
+| ss_cold | 0.35 | -0.15 |
+| ff_cold | 0.22 | -0.10 |
 
-Recovery is the least time from the release of rst_n to the next rising edge of clk2x for that edge to start the first hold. Removal is the least time from a rising edge to the release for that edge to be ignored. A release within the window may start the first hold at either edge. The figures come from `make review-reset` (`reset_window`, the clock generator as a schematic with its switch and wire loads, release swept in steps of 25 ps). A transistor run of the whole circuit with the release 1 ns after a rising edge of clk2x (`make review-release`, every block drawn and extracted, on the circuit and benches of commit 37ec2cb) sampled its first hold at 1252.8, 1253.8 and 1252.2 ns at tt, ss_hot and ff_cold, as the release at the falling edge does, and every level was within 1.17, 2.40 and 0.22 uA of its input (limit 4 uA). The run at ff_cold stopped on too small a time step with the configuration's chgtol of 1e-13 C and was run with ngspice's default chgtol (Design failures, "Time step that collapses at d3r").
+Recovery is the least time from the release of rst_n to the next rising edge of clk2x for that edge to start the first hold. Removal is the least time from a rising edge to the release for that edge to be ignored, so a negative removal means that a release shortly before the edge is already ignored by it. A release within the window may start the first hold at either edge. The figures come from `make review-reset` (`reset_window`, the drawn and extracted clock generator with the core's switches as loads, release swept in steps of 25 ps). A transistor run of the whole circuit with the release 1 ns after a rising edge of clk2x (`signoff sim` of `release` at ff_cold with `--at release=1001n`, every block drawn and extracted) sampled its first hold at 1252.2 ns, as the release at the falling edge does, and every level was within 1.50 uA of its input (limit 4 uA). The same run at tt and ss_hot sampled its first hold at 1252.8 and 1253.8 ns on the circuit of commit 37ec2cb, whose clock generator had other taps, and was not repeated.
 
-Asserting rst_n during hold ends the hold at once and drops its sample. Because reset forces the taps high together with the track signal, phi_t rises about 17 ps before phi_h falls at tt, so S3 and S2 overlap briefly (`make logic-edges`, rst_n asserted at 1800 ns). The converter should ignore that period.
+Asserting rst_n during hold ends the hold at once and drops its sample. Because reset forces the taps high together with the track signal, phi_h falls and phi_t rises within a few hundred picoseconds of each other, phi_h crossing 50% of VDD 0.22 ns before phi_t at tt (0.14 ns at ff_cold to 0.35 ns at ss_hot; `logic_edges`, every block drawn and extracted, rst_n asserted at 1800 ns). S3 and S2 may conduct together briefly near their thresholds, and the converter should ignore that period.
 
 ## Operating range
 
@@ -65,7 +68,7 @@ Asserting rst_n during hold ends the hold at once and drops its sample. Because 
 | Differential input | ±200 uA full scale |
 | Input common mode | -40 to +40 uA on each pin beside the differential input; over it the differential held error moves by at most 0.05 uA (row cm_rejection) |
 | Input pins | front end of 10 Mohm and 2 pF as benched, whose compliance ends 0.3 V beyond either supply. A lower resistance adds to the gain error, and more capacitance slows the sample loop |
-| Output pins | converter input at 1.2 V through 200 ohm and 1 pF, as benched |
+| Output pins | converter input at 1.2 V through 200 ohm and 1 pF, as benched. Its time constant, the sense resistance times the input capacitance, may be at most 20 ns (see Converter load) |
 | Clock | clk2x at 4 MHz, 0 to VDD, edges of 1 ns through 100 ohm in the benches |
 | Reference | 10 uA into iref |
 
@@ -141,6 +144,29 @@ VDD steps by +100 mV in 10 ns in the middle of a track and returns 5 us later, w
 
 No held differential sample leaves 0.1 uA of its level. The common mode of the output settles at a level 0.14 to 0.21 uA away while the supply is 100 mV higher. Before vbp was fed with 80 uA and decoupled by 1 pF to VDD, with only the core drawn, the held differential error deviated by ±0.40 uA at tt and ±0.31 uA at ss_hot.
 
+A sine ripple on the IP's own supply pin, with the front end, the reference, the clock source and the converter on a clean supply, moves the held differential error in proportion to the level, most at ±180 uA. The `supply_ripple` bench holds -180, 0 and +180 uA with 50 mV of ripple and without it, and the row supply_ripple takes the largest change of the held error, scaled to 10 mV, at 1.37 MHz, a frequency not coherent with the clock: {SRTT} uA at tt and {SRSS} uA at ss_hot against 0.05 uA (figures under Figures). The curve below is the same change per volt of ripple against the ripple's frequency at tt (`make review-ripple`, every block drawn and extracted; eight ripple periods for each level, 24 at 100 kHz).
+
+| Ripple frequency | 100 kHz | 300 kHz | 1.37 MHz | 3.3 MHz | 10.3 MHz |
+|---|---|---|---|---|---|
+| Held error per volt of ripple, tt (uA/V) | 0.28 | 0.81 | 3.0 | 5.0 | 6.7 |
+
+![Supply rejection](supply_rejection.png)
+
+The held error follows the change of the supply between the sampling instant and the read, about 150 ns later, through the buffer's tail current (P3's output conductance against the held vcs, and the bias lines' coupling). That change grows with frequency up to about 3 MHz, where the interval is half the ripple's period, and grows more slowly above. Above about 3 MHz, 10 mV of ripple moves the held error by more than 0.05 uA.
+
+## Converter load
+
+The output pin carries no current in track, so at the start of each hold the converter's input capacitance charges to the held current through the converter's sense resistance, and the current still flowing into it at the read is an error proportional to the level. `make review-converter` runs the pedestal with the converter's input capacitance from 1 pF to 250 pF behind its 200 ohm, time constants of 0.2 to 50 ns, every block drawn and extracted.
+
+| Time constant (ns) | 0.2 | 1 | 5 | 10 | 15 | 20 | 25 | 30 | 50 |
+|---|---|---|---|---|---|---|---|---|---|
+| Pedestal spread, tt (uA) | 0.011 | 0.012 | 0.012 | 0.012 | 0.0095 | 0.049 | 0.30 | 0.93 | 9.6 |
+| Pedestal spread, ss_hot (uA) | 0.010 | 0.012 | 0.013 | 0.013 | 0.0097 | 0.057 | 0.33 | 1.02 | 10.1 |
+
+![Converter load](converter_load.png)
+
+The pedestal stays within 0.1 uA at ss_hot up to a time constant of 20 ns, the largest that the converter's input may have. The read window opens about 140 ns after phi_h rises, and the error falls as the exponential of that time over the time constant, so it rises steeply beyond 20 ns.
+
 ## Behavioural model
 
 `model/isocash.sv` is a real-number SystemVerilog model of the whole IP for Icarus Verilog, with the same phases as inputs and the pin currents as real ports in uA. While phi_s is high the sample loop follows the differential input as a second-order system with its time constant and damping and a slew limit. At the opening of S4 the held value is that loop current times one plus the gain error, plus the offset and a seeded frozen noise, and the read window adds its own noise. Each output carries half the held value during hold, so the input's common mode does not reach it. The gain error is the sum of three terms:
@@ -182,7 +208,7 @@ The model's straight-line gain error is held within 0.75 to 1.25 of the transist
 
 ## Clock logic
 
-The clock generator's logic is also written in synthesisable SystemVerilog (`rtl/clkgen.sv`): the toggle flip-flop with its asynchronous reset and the phase gates, with the delay line's taps as inputs. A testbench in Icarus Verilog (`tb/`) drives the behavioural model with it, checks the order and gaps of the phases, the first hold after releases of rst_n at seven phases of clk2x, and the held values, and a reset test fails on any unknown output (rows logic_bench and logic_reset). The transistor clock generator implements the same gates. `make logic-edges` compares its phase edges with those of the RTL fed by the transistors' clk2x, rst_n and taps, and found no difference over 111 edges at tt and none at ss_hot, ss_cold and ff_cold (schematic with wire loads, run before the clock generator was drawn; not rerun on its extraction).
+The clock generator's logic is also written in synthesisable SystemVerilog (`rtl/clkgen.sv`): the toggle flip-flop with its asynchronous reset and the phase gates, with the delay line's taps as inputs. A testbench in Icarus Verilog (`tb/`) drives the behavioural model with it, checks the order and gaps of the phases, the first hold after releases of rst_n at seven phases of clk2x, and the held values, and a reset test fails on any unknown output (rows logic_bench and logic_reset). The transistor clock generator implements the same gates. `make logic-edges` compares its phase edges with those of the RTL fed by the transistors' clk2x, rst_n and taps, and finds no difference over 111 edges at tt, ss_hot, ss_cold and ff_cold (`logic_edges`, the drawn and extracted clock generator in the whole extracted circuit), with the RTL's tap delays taken from the transistor taps.
 
 The kit's stock OpenROAD flow takes the RTL to a routed layout in the kit's 1.2 V standard cells, at their slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, with the tap inputs timed between the earliest and latest arrivals of the transistor delay line (`flow`, rows flow_violations and the four slack rows). This shows that the logic is synthesisable and closes timing in the kit's cells. It says nothing about the IP's own clock generator, which is built of 3.3 V gates and is judged by its transistor benches and by the edge comparison.
 
