@@ -191,7 +191,7 @@ The whole IP with every leaf drawn was read again, and new cases were run agains
      - Runs stopped on too small a time step at a chgtol of 5e-14 or 1e-13 C, naming d3r or vcs, which ngspice names only because they come first in the matrix. Each stop lay at an edge of a delay tap: a slow node overshot the supply and then crossed the threshold of the minimum inverter behind it. Keepers behind the slow stages, tried first, moved the stops to the keeper's snap on tap d1, a loop with a gain above one around the slow node, and a CI run at 1e-13 C lost seven runs there.
      - medium
      - Each slow stage is a transmission gate with its gates on the rails into two MOS capacitors and a wide inverter, with nothing fed back onto the slow node, so no slow ramp reaches a minimum gate. The capacitors hold the slow nodes within 60 mV of the rails against their neighbours' edges, where the taps with keepers let them reach 101 mV. Some 17 to 20 other nodes of the block, the worst a driver's pass-gate node at up to 175 mV, still pass a rail by more than 50 mV through the wiring between columns (failures list).
-     - ``make review-chgtol`` runs cm_rejection and the pedestal with their 16 seeds at tt, thd and the release at ff_cold, and the pedestal, step and cm_rejection at ss_hot, at chgtol 1e-14, 5e-14 and 1e-13 C: {CHGTOL}. The loop benches, function and thd, which had stopped in CI, ran to the end at every corner in the CI run.
+     - ``make review-chgtol`` runs cm_rejection and the pedestal with their 16 seeds at tt, thd and the release at ff_cold, and the pedestal, step and cm_rejection at ss_hot, at chgtol 1e-14, 5e-14 and 1e-13 C: no run stopped. The pedestal at ss_hot read 0.0125, 0.0113 and 0.0102 uA, 0.0023 uA apart, beyond the comparison's 0.002 uA, and step and cm_rejection at ss_hot moved by less than 0.0002 uA, so CI runs at 5e-14 C, within 0.0012 uA of 1e-14 C. The loop benches, function and thd, which had stopped in CI, ran to the end at every corner in the CI run.
    * - R33
      - The drawn clock generator doubled the pedestal at ss_hot (0.088 uA): phi_h rose 18 ns after phi_t fell, X floated and kicked vbp, and vbp was also the gate of the tail replica's cascode, so the buffer's tail moved with the level.
      - medium

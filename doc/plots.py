@@ -116,36 +116,33 @@ def model(runs, output):
     figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from a signoff run"})
 
 
-def supply_rejection(folders, output):
-    # one curve of the held error per volt of ripple, from the review-ripple folders
-    points = [row for folder in folders for row in sweep.rows(folder, "ripple_freq", ["ua_per_v"])]
+def sweep_curves(points, scale, limit, axis_labels, output):
+    # one log-log curve for each corner of a sweep's rows, against a dashed limit
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in sorted({row[0] for row in points}):
-        chosen = sorted((row[1], row[3][0]) for row in points if row[0] == corner)
+        chosen = sorted((row[1] * scale, row[3][0]) for row in points if row[0] == corner)
         axes.loglog(*zip(*chosen), "-o", markersize=4, label=corner)
-    axes.axhline(5, color="0.5", linestyle="--", linewidth=0.8, label="0.05 uA for 10 mV")
-    axes.set_xlabel("ripple frequency (Hz)")
-    axes.set_ylabel("held error per volt of ripple (uA/V)")
+    axes.axhline(limit[0], color="0.5", linestyle="--", linewidth=0.8, label=limit[1])
+    axes.set_xlabel(axis_labels[0])
+    axes.set_ylabel(axis_labels[1])
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from review-ripple runs"})
+    figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from review sweeps"})
+
+
+def supply_rejection(folders, output):
+    # the held error per volt of ripple, from the review-ripple folders
+    points = [row for folder in folders for row in sweep.rows(folder, "ripple_freq", ["ua_per_v"])]
+    sweep_curves(points, 1.0, (5, "0.05 uA for 10 mV"),
+                 ("ripple frequency (Hz)", "held error per volt of ripple (uA/V)"), output)
 
 
 def converter_load(folder, output, resistance=200.0):
     # pedestal spread against the converter input's time constant, its sense resistor times cin
     points = sweep.rows(folder, "converter_c", ["spread_ua"])
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in sorted({row[0] for row in points}):
-        chosen = sorted((row[1] * resistance * 1e9, row[3][0]) for row in points if row[0] == corner)
-        axes.loglog(*zip(*chosen), "-o", markersize=4, label=corner)
-    axes.axhline(0.1, color="0.5", linestyle="--", linewidth=0.8, label="0.1 uA")
-    axes.set_xlabel("converter input time constant (ns)")
-    axes.set_ylabel("pedestal spread (uA)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(output, metadata={"Description": "drawn by doc/plots.py from a review-converter run"})
+    sweep_curves(points, resistance * 1e9, (0.1, "0.1 uA"),
+                 ("converter input time constant (ns)", "pedestal spread (uA)"), output)
 
 
 def sweeps(argv):

@@ -6,13 +6,12 @@ usage: python3 layout/centroids.py BLOCK LAYOUT.gds
 
 import importlib
 import os
-import re
 import sys
-import xml.etree.ElementTree as ElementTree
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import block  # noqa: E402
+import rules  # noqa: E402
 import klayout.db as db  # noqa: E402
 
 LAYERS = ["Activ", "GatPoly", "MIM"]
@@ -23,25 +22,10 @@ class CentroidError(Exception):
 
 
 def kit_layers(path=None):
-    if path is None:
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise CentroidError("PDK_ROOT is not set, so the kit's layer table cannot be found")
-        path = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
     try:
-        tree = ElementTree.parse(path).getroot()
-    except (OSError, ElementTree.ParseError) as error:
-        raise CentroidError(f"cannot read the kit's layer table {path}: {error}")
-    found = {}
-    for entry in tree.iter("properties"):
-        name, source = entry.findtext("name") or "", (entry.findtext("source") or "").strip()
-        match = re.fullmatch(r"(\d+)/(\d+)", source)
-        if name.endswith(".drawing") and match:
-            found[name[: -len(".drawing")]] = (int(match.group(1)), int(match.group(2)))
-    missing = [name for name in LAYERS if name not in found]
-    if missing:
-        raise CentroidError(f"the kit's layer table {path} lacks " + ", ".join(missing))
-    return {name: found[name] for name in LAYERS}
+        return rules.kit_layers(path, LAYERS)
+    except rules.Unreadable as error:
+        raise CentroidError(str(error))
 
 
 def matched_groups(plan):

@@ -32,7 +32,7 @@ class Unreadable(Exception):
     pass
 
 
-def kit_layers(path=None):
+def kit_layers(path=None, layers=LAYERS):
     if path is None:
         root = os.environ.get("PDK_ROOT")
         if not root:
@@ -48,10 +48,10 @@ def kit_layers(path=None):
         match = re.fullmatch(r"(\d+)/(\d+)", source)
         if name.endswith(".drawing") and match:
             found[name[: -len(".drawing")]] = (int(match.group(1)), int(match.group(2)))
-    missing = [name for name in LAYERS if name not in found]
+    missing = [name for name in layers if name not in found]
     if missing:
         raise Unreadable(f"the kit's layer table {path} lacks " + ", ".join(missing))
-    return {name: found[name] for name in LAYERS}
+    return {name: found[name] for name in layers}
 
 
 def read_layout(path, top=None):

@@ -391,4 +391,18 @@ The figures at chgtol 1e-14 C come from scratch copies of this block's runs with
 
 The edge comparison with the RTL finds no differing edge of 111 at tt, ss_hot, ss_cold and ff_cold (logic_edges, extracted). The mean tap delays are now 3.52, 2.58, 2.58 and 2.47 ns at tt and 2.46, 1.85, 1.84 and 1.76 ns at ff_cold, and the RTL testbenches and the flow's tap arrivals take them. The flow's settling time of d0 is 3.0 ns, because d0 now follows the clock by up to 2.89 ns at ss_hot behind its wider inverter. The logic bench has no failed check and no unknown output, and the flow no violation, with the same slack. The toggle flip-flop's window about a rising edge of clk2x is now recovery 0.30, 0.42, 0.35 and 0.22 ns and removal -0.12, -0.17, -0.15 and -0.10 ns at tt, ss_hot, ss_cold and ff_cold (`make review-reset`), narrower than before because rst_b is driven harder. The planted fault that gives the auto-zero and input phases each other's taps was rewritten for the new phase gates, and the function figure at tt on the patched copy, drawn and extracted again, is 28.5 uA against 4 uA.
 
-`make review-chgtol` was started on the final block and stopped after its first part, for want of time, so its comparison was not printed. At chgtol 1e-14 C the cm_rejection and pedestal runs at tt, with their 16 seeds each, all ended: cm_rejection 0.01120 uA (0.01117 uA at 1e-13 C), its seeds up to 0.6242 uA (seed 5), the pedestal 0.01174 uA (0.01094 uA) and its seeds up to 0.01743 uA (seed 10). The runs at ss_hot, thd and the release analysis at 1e-14 C, and every run at 5e-14 C, were not run.
+`make review-chgtol` then ran on the final block, every leaf drawn and extracted. Its runs at tt with 16 seeds, thd and the release at 1e-13 C are the acceptance runs above, and its runs at 1e-14 C at tt are those of the first attempt at it, on the same netlists. No run stopped at any of the three values.
+
+| Run | 1e-14 C | 5e-14 C | 1e-13 C |
+|---|---|---|---|
+| cm_rejection at tt (uA) | 0.01120 | 0.01122 | 0.01117 |
+| pedestal at tt (uA) | 0.01174 | 0.01138 | 0.01094 |
+| pedestal at tt, seed 14 (uA) | 0.01384 | 0.01348 | 0.01301 |
+| pedestal at tt, worst of 16 seeds (uA) | 0.01743 | 0.01712 | 0.01655 |
+| thd at ff_cold (dBc) | -75.596 | -75.580 | -75.630 |
+| release at ff_cold, 1001 ns (uA) | 1.5014 | 1.5019 | 1.5023 |
+| pedestal at ss_hot (uA) | 0.01249 | 0.01129 | 0.01020 |
+| step at ss_hot (uA) | 0.00929 | 0.00936 | 0.00938 |
+| cm_rejection at ss_hot (uA) | 0.02654 | 0.02647 | 0.02637 |
+
+The comparison failed on the pedestal at ss_hot, which moves by 0.0023 uA between 1e-14 and 1e-13 C, beyond its 0.002 uA, as it did with the keepers. At 5e-14 C it lies 0.0012 uA from 1e-14 C, and step and cm_rejection within 0.0001 uA, so the five configurations now run at 5e-14 C.
