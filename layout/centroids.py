@@ -79,17 +79,10 @@ def moments(region):
 
 # each recorded device's units: area (nm2), centroid and extent (nm), channel or mim
 def read_units(path, layers):
-    if not os.path.isfile(path):
-        raise CentroidError(f"no layout {path}")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CentroidError(f"cannot read {path}: {error}")
-    tops = list(layout.each_top_cell())
-    if len(tops) != 1:
-        raise CentroidError(f"{path} has {len(tops)} top cells")
-    top = layout.cell(tops[0])
+        layout, top = rules.read_layout(path)
+    except rules.Unreadable as error:
+        raise CentroidError(str(error))
     scale = layout.dbu * 1000.0
     index = {name: layout.find_layer(*layers[name]) for name in LAYERS}
 
