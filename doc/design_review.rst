@@ -196,7 +196,7 @@ The whole IP with every leaf drawn was read again, and new cases were run agains
      - The drawn clock generator doubled the pedestal at ss_hot (0.088 uA): phi_h rose 18 ns after phi_t fell, X floated and kicked vbp, and vbp was also the gate of the tail replica's cascode, so the buffer's tail moved with the level.
      - medium
      - phi_h rises 1.4 to 2.8 ns after phi_t falls, and ``clock_gaps`` measures every gap and the order of every edge, phi_c_b and phi_r_b included, with known-answer tests. The tail's replica and its cascode sit in the core beside P3, with the cascode on ncas, a gate of the bias block that X does not reach.
-     - ``make review-gaps`` (extracted block with the core's switches as loads): phi_t to phi_h 2.00, 2.83, 2.14 and 1.41 ns at tt, ss_hot, ss_cold and ff_cold, and every other gap at least 1.41 ns. ``make review-vbp``: vbp moves by 16.6, 54.4, 24.5 and 5.1 mV in that gap and by at most 0.15 mV in the read window, against 176 mV before. Pedestal at ss_hot {PEDSS} uA. ``make logic-edges`` at the four corners: no differing edge of 111. ``make review-reset``: recovery 0.30 to 0.42 ns and removal -0.17 to -0.10 ns.
+     - ``make review-gaps`` (extracted block with the core's switches as loads): phi_t to phi_h 2.00, 2.83, 2.14 and 1.41 ns at tt, ss_hot, ss_cold and ff_cold, and every other gap at least 1.41 ns. ``make review-vbp``: vbp moves by 16.6, 54.4, 24.5 and 5.1 mV in that gap and by at most 0.15 mV in the read window, against 176 mV before. Pedestal at ss_hot 0.0113 uA against 0.088 uA before (row pedestal_spread, 0.2 uA). ``make logic-edges`` at the four corners: no differing edge of 111. ``make review-reset``: recovery 0.30 to 0.42 ns and removal -0.17 to -0.10 ns.
    * - R34
      - C1 and C2, and C3 and C4, were one column apart, so a linear gradient of the MIM capacitance mismatched each pair.
      - medium
@@ -206,7 +206,7 @@ The whole IP with every leaf drawn was read again, and new cases were run agains
      - Mismatch let the input's common mode into the held value. pg moves with the common mode in track and returns to vbcm in hold, so the J sources' current mismatch turns the change into a differential error.
      - high
      - Not fixed. The kit draws a 3 nm channel-length mismatch whatever the width, so the J sources' current mismatch falls only with a longer channel, and the copier's common-mode loop, which has no gain, cannot drive a pair long enough. Six attempts are in the failures list.
-     - Row cm_rejection_mismatch (project's own, 16 fixed seeds at tt, at most 0.2 uA): {CMM}, on the pending list. Row cm_rejection without mismatch: {CMR}.
+     - Row cm_rejection_mismatch (project's own, 16 fixed seeds at tt, at most 0.2 uA): 0.624 uA at seed 5, 12 of 16 seeds above the limit, on the pending list. Row cm_rejection without mismatch: 0.011, 0.026, 0.025 and 0.0069 uA at tt, ss_hot, ss_cold and ff_cold against 0.05 uA.
    * - R41
      - A converter input a hundred times slower than the bench's lost the pedestal's margin.
      - medium
@@ -216,4 +216,4 @@ The whole IP with every leaf drawn was read again, and new cases were run agains
      - A ripple on the supply moved the held value in proportion to the level, because vbtail lagged the supply and the buffer's tail current followed it.
      - high
      - The tail's replica and cascode sit in the core beside P3, fed from the bias block through a sink whose own cascode gate ncas keeps it 0.86 V into saturation at tt, and the bias block's master sink is drawn apart from iref. Nine attempts are in the failures list.
-     - Row supply_ripple (project's own, 50 mV at 1.37 MHz scaled to 10 mV, at most 0.05 uA): {SR}. ``make review-ripple`` at tt: 0.28, 0.81, 3.0, 5.0 and 6.7 uA/V at 0.1, 0.3, 1.37, 3.3 and 10.3 MHz.
+     - Row supply_ripple (project's own, 50 mV at 1.37 MHz scaled to 10 mV, at most 0.05 uA): 0.030 uA at tt and 0.038 uA at ss_hot. ``make review-ripple`` at tt: 0.28, 0.81, 3.0, 5.0 and 6.7 uA/V at 0.1, 0.3, 1.37, 3.3 and 10.3 MHz.

@@ -55,7 +55,7 @@ All four planted faults are caught in that run: the input switch that opens firs
 
 The stretch rows stand at -67.1 dBc of THD at ss_hot (against -66 dBc, met) and 63.12 dB of dynamic range at ss_hot (against 68 dB, not met). The dynamic range is an estimate from .noise in two static states, because ngspice has no periodic noise analysis: what stays on VA at the opening of S4 is v(va,vb) - (1 + Cp/C1) v(dip,din) of the track state, and the read window's noise comes from the hold state.
 
-The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. The datasheet's analyses (`make review-dcfa`, `make review-supply`, `make review-release`, and `make review-gaps` for the gaps between the phases) were run again with every block drawn and extracted. The others below ran on earlier states of the design: before the amplifier, the bias and the clock generator were drawn, before vbp was fed with 80 uA, and except for `make review-cmfb` and `make review-reset`, before Ccm of 1 pF and S5 of 12 um. The main figures are:
+The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. The clock generator's checks (`make review-gaps`, `make review-reset`, `make review-vbp`, `make logic-edges`, `make review-chgtol`) and the sweeps of the converter's load and the supply ripple ran on the final design, every block drawn and extracted, all but `make review-chgtol` at the chgtol of 1e-13 C that the configurations held before they moved to 5e-14 C. `make review-dcfa` and `make review-supply` ran with every block drawn on the circuit of commit 37ec2cb. The others below ran on earlier states of the design: before the amplifier, the bias and the clock generator were drawn, before vbp was fed with 80 uA, and except for `make review-cmfb` and `make review-reset`, before Ccm of 1 pF and S5 of 12 um. The main figures are:
 
 | Check | Figure | Source and run |
 |---|---|---|
@@ -64,9 +64,14 @@ The checks of the design review are recorded make targets, outside CI, and `doc/
 | +1 uA input step into N1f and N1r | +0.99987 and -0.99989 uA | schematic, tt, `make review-n1` |
 | P1 gates against VCS in track | 0.62 to 0.67 of VCS's step at the four corners | extracted core, `make review-cmfb` |
 | Step 177.9 and 157.9 ns before the sampling instant | 0.0090 and 0.0128 uA at ss_hot | extracted core, `make review-step` |
-| Recovery and removal of the toggle flip-flop | recovery 0.35, 0.475, 0.375 and 0.25 ns, removal 0, 0.025, 0 and 0 ns at tt, ss_hot, ss_cold and ff_cold | schematic with wire loads, `make review-reset` |
-| Edge comparison of the transistor clock generator with the RTL | no differing edge of 111 at tt, none at ss_hot, ss_cold and ff_cold | schematic with wire loads, `make logic-edges` |
-| Release of rst_n 1 ns after a rising edge of clk2x | first hold sampled at 1252.8, 1253.8 and 1252.2 ns, worst level error 1.17, 2.40 and 0.22 uA at tt, ss_hot and ff_cold (ff_cold with the default chgtol) | extracted layouts, `make review-release` |
+| Recovery and removal of the toggle flip-flop | recovery 0.30, 0.42, 0.35 and 0.22 ns, removal -0.12, -0.17, -0.15 and -0.10 ns at tt, ss_hot, ss_cold and ff_cold | extracted clock generator, `make review-reset` |
+| Edge comparison of the transistor clock generator with the RTL | no differing edge of 111 at tt, ss_hot, ss_cold and ff_cold | extracted layouts, `make logic-edges` at tt and `signoff sim ... logic_edges` at the other corners |
+| Release of rst_n 1 ns after a rising edge of clk2x | first hold sampled at 1252.2 ns, worst level error 1.50 uA at ff_cold; 1252.8 and 1253.8 ns, 1.17 and 2.40 uA at tt and ss_hot on the circuit of commit 37ec2cb | extracted layouts, `signoff sim ... release --corner ff_cold --at release=1001n` |
+| Gaps between the phases, least of each corner | 2.00, 2.83, 2.14 and 1.41 ns at tt, ss_hot, ss_cold and ff_cold (phi_t to phi_h), phi_az to phi_s 2.28 ns at ff_cold and 4.64 ns at ss_hot | extracted clock generator, `make review-gaps` |
+| vbp in the gap between phi_t and phi_h | 16.6, 54.4, 24.5 and 5.1 mV in the gap, at most 0.15 mV in the read window, at tt, ss_hot, ss_cold and ff_cold | extracted layouts, `make review-vbp` |
+| Figures against ngspice's chgtol of 1e-14, 5e-14 and 1e-13 C | no run stopped; pedestal at ss_hot 0.0125, 0.0113 and 0.0102 uA, step and cm_rejection at ss_hot within 0.0002 uA | extracted layouts, `make review-chgtol` |
+| Pedestal spread against the converter input's time constant | within 0.1 uA at ss_hot up to 20 ns (0.057 uA), 0.33 uA at 25 ns | extracted layouts, `make review-converter` |
+| Held error per volt of supply ripple | 0.28, 0.81, 3.0, 5.0 and 6.7 uA/V at 0.1, 0.3, 1.37, 3.3 and 10.3 MHz, tt | extracted layouts, `make review-ripple` |
 | Pedestal spread on the schematic | 0.052, 0.073, 0.047 and 0.038 uA at tt, ss_hot, ss_cold and ff_cold | schematic without wire loads, `signoff sim ... pedestal --schematic --samples 0` |
 | Held noise by a seeded trrandom current against .noise | measured over predicted variance 0.942 with 2 ns steps and 0.953 with 20 ns steps at ss_hot, limit 30% | schematic, `make review-noise` |
 
@@ -115,11 +120,11 @@ These figures come from the CI run named under Results (`signoff run` of the fou
 
 | Block | Size (um) | Area (um2) | Devices |
 |---|---|---|---|
-| csh_core | 129.6 x 199.8 | 25,901 | 37 |
+| csh_core | 147.7 x 171.5 | 25,333 | 39 |
 | dcfa_amp | 132.4 x 85.0 | 11,256 | 33 |
-| bias | 148.9 x 124.0 | 18,466 | 34 |
-| clkgen | 80.0 x 107.9 | 8,636 | 156 |
-| the four together | | 64,259 | |
+| bias | 174.3 x 126.8 | 22,096 | 33 |
+| clkgen | 102.4 x 109.6 | 11,223 | 188 |
+| the four together | | 69,908 | |
 
 Each block passes the kit's KLayout DRC deck with no error and matches its schematic in Magic and netgen. Magic extracts one MOS instance for each finger. `layout/merge_fingers.py` joins the parallel fingers of each device into one instance with its summed width and its finger count, and leaves out the dummies, whose terminals are all tied to the bulk (`make extracted` runs the extraction and the merge). The merged netlists hold the schematics' devices and every wiring capacitor of the extractions.
 
