@@ -19,7 +19,7 @@ from noise_terms import read_values  # noqa: E402
 from post import supply  # noqa: E402
 
 MICRO = 1e6
-BLOCK_DECKS = ("model_blocks.sp", "noise.sp")
+BLOCK_DECKS = ("model_blocks.sp", "model_clock.sp", "noise.sp")
 PEDESTAL_DECK = "pedestal.sp"
 MODEL_SOURCES = (ROOT / "model" / "isocash_tb.sv", ROOT / "model" / "isocash.sv")
 BLOCK_VALUES = ("gm_loop_s", "pin_track_v_per_a", "x_track_v_per_a", "r_frontend_ohm",
@@ -29,6 +29,9 @@ SNDR_SAMPLES = 4096
 # the held level that the loop's own slew moves between, the copier's class-A range 2J
 CLASS_A_RANGE_UA = 320.0
 LEVEL_TOLERANCE = 1e-9
+# phi_t's excursion is taken over this time before phi_az falls, and resampled at this step
+KICK_WINDOW = 100e-9
+KICK_STEP = 5e-12
 
 
 def note(text):
@@ -120,11 +123,16 @@ def parameters(folder):
     swing_pin = straight_line_gain((level, pin))
     hold_gain = straight_line_gain((level, error + pin / values["r_frontend_ohm"]))
     x_gain = x_coupling_gain(static, values["x_coupling"])
+    lag, excursion = phase_excursion(measure.read_table(folder / "model_clock.dat"))
+    frequency, transfers = kick_transfers(folder / "model_kick.dat", level.size)
+    kick = kick_responses(frequency, transfers, lag, excursion)
+    kick_gain = straight_line_gain((level, static["gm_read"] * kick))
 
     noise = noise_parameters(folder)
     result = {
         "hold_gain": hold_gain,
         "x_coupling_gain": x_gain,
+        "track_kick_gain": kick_gain,
         "r_frontend_ohm": values["r_frontend_ohm"],
         "swing_pin_v_per_ua": swing_pin * 1e-6,
         "gm_loop_s": values["gm_loop_s"],
@@ -144,7 +152,9 @@ def parameters(folder):
     diagnostics = {"r_x_ohm": values["r_x_ohm"],
                    "swing_x_v_per_ua": values["x_read_v_per_a"] / MICRO - x_track,
                    "static_gain": straight_line_gain((level, error)),
-                   "x_coupling": values["x_coupling"]}
+                   "x_coupling": values["x_coupling"],
+                   "phi_t_excursion_v": float(excursion[np.argmax(np.abs(excursion))]),
+                   "kick_v_per_ua": straight_line_gain((level, kick)) * 1e-6}
     return result, dcfa["dcfa_gain"], diagnostics
 
 
@@ -167,6 +177,64 @@ def x_coupling_gain(static, coupling):
     return straight_line_gain((static["level"], change))
 
 
+def phase_excursion(table, window=KICK_WINDOW, step=KICK_STEP):
+    # phi_t's departure from its rail before the last fall of phi_az that has a whole window
+    # before it, as a function of the time before that fall
+    time, phaz, pht, supply = measure.columns(table, ("time", "phaz", "pht", "supply"))
+    rail = float(np.median(supply))
+    if not rail > 0:
+        raise measure.MeasureError("the clock bench's supply is not positive")
+    falls = measure.crossings(time, phaz, rail / 2)
+    falls = falls[falls - window >= time[0]]
+    if falls.size == 0:
+        raise measure.MeasureError("phi_az has no fall with a whole window of phi_t before it")
+    lag = np.arange(0.0, window + step / 2, step)
+    excursion = np.interp(falls[-1] - lag, time, pht) - rail
+    if np.any(excursion < -rail / 2):
+        raise measure.MeasureError("phi_t is not high in the window before phi_az falls")
+    return lag, excursion
+
+
+def kick_transfers(path, count):
+    # the track state's response of (va - vb) - (dip - din) to phi_t at each level, on a
+    # linear grid that starts one step above zero
+    runs = measure.read_runs(path, first="frequency")
+    if len(runs) != count:
+        raise measure.MeasureError(f"{path} has {len(runs)} levels, {count} needed")
+    frequency = runs[0]["frequency"]
+    transfers = []
+    for run in runs:
+        grid, real, imaginary = measure.columns(run, ("frequency", "kick_re", "kick_im"))
+        if grid.shape != frequency.shape or np.any(np.abs(grid - frequency) > 1e-6 * frequency[-1]):
+            raise measure.MeasureError(f"the levels of {path} are not on one frequency grid")
+        transfers.append(real + 1j * imaginary)
+    return frequency, transfers
+
+
+def kick_responses(frequency, transfers, lag, excursion):
+    # each level's response at the fall of phi_az to the excursion, the integral of h(s) u(s)
+    # over s, as the sum over the grid of 2 re(H conj(U)), with H(0) taken from the first point
+    frequency = np.asarray(frequency, dtype=float)
+    transfers = np.atleast_2d(np.asarray(transfers, dtype=complex))
+    lag, excursion = np.asarray(lag, dtype=float), np.asarray(excursion, dtype=float)
+    if frequency.size < 4 or transfers.shape[1] != frequency.size or lag.shape != excursion.shape \
+            or lag.size < 2:
+        raise measure.MeasureError("the kick transfer or the excursion is short or unequal")
+    if not (np.all(np.isfinite(transfers)) and np.all(np.isfinite(excursion))):
+        raise measure.MeasureError("the kick transfer or the excursion is not finite")
+    spacing = frequency[0]
+    if not spacing > 0 or np.any(np.abs(np.diff(frequency) - spacing) > 1e-6 * spacing):
+        raise measure.MeasureError("the kick transfer is not on a linear grid from one step above zero")
+    if lag[-1] > 1 / spacing:
+        raise measure.MeasureError("the excursion is longer than the frequency grid's period")
+    weight = np.diff(lag, prepend=lag[0]) / 2 + np.diff(lag, append=lag[-1]) / 2
+    spectrum = np.array([np.sum(weight * excursion * np.exp(-2j * np.pi * f * lag))
+                         for f in np.concatenate(([0.0], frequency))])
+    total = transfers[:, 0].real * spectrum[0].real + 2 * np.sum(
+        (transfers * np.conj(spectrum[1:])).real, axis=1)
+    return total * spacing
+
+
 def gain_error(values):
     # the model's own equation, in ua per ua, for the printout
     hold = values["hold_gain"]
@@ -174,7 +242,7 @@ def gain_error(values):
     s1 = values["gm_loop_s"] * values["q_s1_c_per_ua"] / (values["c_va_f"]
                                                           * values["dcfa_attenuation"])
     return {"hold": hold, "frontend": frontend * MICRO, "s1": s1 * MICRO,
-            "x": values["x_coupling_gain"]}
+            "x": values["x_coupling_gain"], "kick": values["track_kick_gain"]}
 
 
 # the model in icarus
@@ -318,7 +386,8 @@ def figures(folder, vdd):
     note("the model's pedestal runs without its noise, because the transistors' transient has none")
     note("the model's offset is zero: no block bench measures one, and the agreement removes both offsets")
     note(f"gain error terms in ppm: hold {terms['hold'] * 1e6:.4g}, front end {terms['frontend'] * 1e6:.4g}, "
-         f"s1 {terms['s1'] * 1e6:.4g}, x coupling {terms['x'] * 1e6:.4g}")
+         f"s1 {terms['s1'] * 1e6:.4g}, x coupling {terms['x'] * 1e6:.4g}, "
+         f"track kick {terms['kick'] * 1e6:.4g}")
     model_spread = float(np.ptp(model_curve[1]))
     model_gain = straight_line_gain(model_curve)
     transistor_gain = straight_line_gain(transistor_curve)
@@ -336,6 +405,9 @@ def figures(folder, vdd):
         ("hold_gain_ppm", values["hold_gain"] * 1e6),
         ("x_coupling_gain_ppm", values["x_coupling_gain"] * 1e6),
         ("x_coupling_ppm", diagnostics["x_coupling"] * 1e6),
+        ("track_kick_gain_ppm", values["track_kick_gain"] * 1e6),
+        ("kick_nv_per_ua", diagnostics["kick_v_per_ua"] * 1e9),
+        ("phi_t_excursion_mv", diagnostics["phi_t_excursion_v"] * 1e3),
         ("r_x_mohm", diagnostics["r_x_ohm"] / 1e6),
         ("swing_x_mv_per_ua", diagnostics["swing_x_v_per_ua"] * 1e3),
         ("r_frontend_mohm", values["r_frontend_ohm"] / 1e6),

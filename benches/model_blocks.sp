@@ -13,7 +13,9 @@ isocash model_blocks: parameters of the behavioural model from static track and 
 * together, va - vb against x with the converters moved apart, and the dcfa loop driven by a
 * differential current into va and vb.
 * both: the capacitance of the phi_s line, whose difference is the channel of s1.
-* last, the static transfer at the pedestal's 17 levels.
+* last, the static transfer at the pedestal's 17 levels, with the track state's response of
+* (va - vb) - (dip - din) to phi_t at each level, which the model applies to phi_t's excursion
+* from model_clock.sp.
 
 .include ../cells/isocash.spice
 .include interfaces.spice
@@ -29,7 +31,7 @@ xref iref vdd 0 reference
 * switch gates, track state
 vaz phi_az 0 {vdd}
 vps phi_s 0 dc {vdd} ac 0
-vpt phi_t 0 {vdd}
+vpt phi_t 0 dc {vdd} ac 0
 vph phi_h 0 0
 vpd phi_d 0 0
 vpc phi_c_b 0 {vdd}
@@ -212,6 +214,7 @@ alter vps acmag = 0
 * across 1 gohm moved the straight line by about 10 ppm
 option reltol=1e-6
 echo "level_ua error_na pin_v x_swing_v gm_read_s" > model_static.txt
+unset appendwrite
 foreach level -200 -175 -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150 175 200
   alter vsweep dc = $level
   alter vservoon dc = 1
@@ -234,6 +237,15 @@ foreach level -200 -175 -150 -125 -100 -75 -50 -25 0 25 50 75 100 125 150 175 20
   alter vkeepp dc = v(dip)
   alter vkeepn dc = v(din)
   alter vservokeep dc = v(error)
+* what phi_t's excursion moves here before s4 opens stays on c1. the grid is linear from
+* one step, so the model can sum it against the excursion's spectrum
+  alter vpt acmag = 1
+  ac lin 400 5meg 2g
+  let kick_re = real(v(xcore.va) - v(xcore.vb) - v(dip) + v(din))
+  let kick_im = imag(v(xcore.va) - v(xcore.vb) - v(dip) + v(din))
+  wrdata model_kick.dat kick_re kick_im
+  set appendwrite
+  alter vpt acmag = 0
   alter vservoon dc = 0
   alter vaz dc = 0
   alter vps dc = 0

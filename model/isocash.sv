@@ -8,6 +8,9 @@ module isocash #(
     // x's move from track to the read, coupled through the wiring onto dip and din, where dcfa
     // does not attenuate it: the held current's change through va - vb per ua of input
     parameter real x_coupling_gain = 0.0,
+    // phi_t's excursion above its rail in the last ns of track moves the sample loop, and the
+    // part of (va - vb) - (dip - din) that has not settled when s4 opens stays on c1
+    parameter real track_kick_gain = 0.0,
     // front end's output resistance and the pins' differential voltage in track
     parameter real r_frontend_ohm = 1.0e30,
     parameter real swing_pin_v_per_ua = 0.0,
@@ -45,7 +48,8 @@ module isocash #(
     localparam real gain_frontend = -swing_pin_v_per_ua / r_frontend_ohm / micro;
     localparam real gain_s1 = gm_loop_s * q_s1_c_per_ua / (c_va_f * dcfa_attenuation) / micro;
     localparam real gain_x = x_coupling_gain;
-    localparam real gain_error = gain_hold + gain_frontend + gain_s1 + gain_x;
+    localparam real gain_kick = track_kick_gain;
+    localparam real gain_error = gain_hold + gain_frontend + gain_s1 + gain_x + gain_kick;
 
     localparam real omega_ns = 1.0e-9 / tau_loop_s;
 

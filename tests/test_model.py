@@ -152,7 +152,7 @@ def test_dcfa_terms_reject_a_sweep_that_misses_the_read():
 
 
 def test_gain_error_terms_of_known_parameters():
-    values = {"hold_gain": -8e-6, "x_coupling_gain": 9e-5,
+    values = {"hold_gain": -8e-6, "x_coupling_gain": 9e-5, "track_kick_gain": 4e-5,
               "swing_pin_v_per_ua": 1.5e-3, "r_frontend_ohm": 10e6, "gm_loop_s": 1e-3,
               "q_s1_c_per_ua": 1e-18, "c_va_f": 1e-12, "dcfa_attenuation": 100.0}
     terms = model.gain_error(values)
@@ -160,6 +160,7 @@ def test_gain_error_terms_of_known_parameters():
     assert terms["frontend"] == pytest.approx(-1.5e-4)
     assert terms["s1"] == pytest.approx(1e-5)
     assert terms["x"] == pytest.approx(9e-5)
+    assert terms["kick"] == pytest.approx(4e-5)
 
 
 # the bench's inputs
@@ -179,7 +180,7 @@ def write_noise(folder, density=1e-9):
 
 
 def copy_case(tmp_path, name):
-    # the block bench's output of the extracted core at tt, with synthetic noise spectra
+    # the block benches' output of the extracted blocks at tt, with synthetic noise spectra
     folder = tmp_path / "run"
     folder.mkdir()
     for path in (CASES / name).iterdir():
@@ -199,6 +200,8 @@ def test_parameters_of_a_recorded_block_run(tmp_path):
     assert values["x_coupling_gain"] == pytest.approx(102.24e-6, rel=1e-3)
     assert diagnostics["static_gain"] == pytest.approx(-128.40e-6, rel=1e-3)
     assert values["dcfa_attenuation"] == pytest.approx(1530.0, rel=1e-3)
+    assert values["track_kick_gain"] == pytest.approx(53.44e-6, rel=1e-3)
+    assert diagnostics["phi_t_excursion_v"] == pytest.approx(8.966e-3, rel=1e-3)
     assert 1e-9 < values["tau_loop_s"] < 20e-9 and 0.3 < values["zeta_loop"] < 2
     assert gain > 100
 
@@ -379,3 +382,160 @@ def test_parameters_carry_the_x_coupling_gain(tmp_path):
                   for line in text.splitlines()) + "\n")
     values, _, _ = model.parameters(folder)
     assert values["x_coupling_gain"] == pytest.approx(100e-6, rel=1e-9)
+
+
+# phi_t's excursion before s4 opens, and the track state's response to it
+
+KICK_FREQUENCY = np.arange(1, 1001) * 5e6
+KICK_LAG = np.arange(0, 100e-9 + 2.5e-12, 5e-12)
+
+
+def first_order(gain, tau):
+    # h(s) = gain / tau exp(-s / tau)
+    return gain / (1 + 2j * np.pi * KICK_FREQUENCY * tau)
+
+
+def pulse(height, start, stop, edge=0.2e-9):
+    return height * np.clip(np.minimum((KICK_LAG - start) / edge, (stop - KICK_LAG) / edge), 0, 1)
+
+
+def test_kick_responses_of_a_first_order_loop():
+    # a trapezoid of 10 mv from 2 to 3 ns before the fall into h of 2 ns and 5 ns
+    for tau in (2e-9, 5e-9):
+        excursion = pulse(0.01, 2e-9, 3e-9)
+        exact = np.sum(1e-7 / tau * np.exp(-KICK_LAG / tau) * excursion) * 5e-12
+        response = model.kick_responses(KICK_FREQUENCY, [first_order(1e-7, tau), first_order(-2e-7, tau)],
+                                        KICK_LAG, excursion)
+        assert response[0] == pytest.approx(exact, rel=2e-3)
+        assert response[1] == pytest.approx(-2 * exact, rel=2e-3)
+    # the same pulse 8 ns earlier has decayed by exp(-8 / 2)
+    early = model.kick_responses(KICK_FREQUENCY, [first_order(1e-7, 2e-9)], KICK_LAG,
+                                 pulse(0.01, 10e-9, 11e-9))
+    late = model.kick_responses(KICK_FREQUENCY, [first_order(1e-7, 2e-9)], KICK_LAG,
+                                pulse(0.01, 2e-9, 3e-9))
+    assert early[0] / late[0] == pytest.approx(math.exp(-4), rel=0.02)
+
+
+def test_kick_responses_of_no_excursion_or_no_transfer():
+    transfer = first_order(1e-7, 2e-9)
+    assert model.kick_responses(KICK_FREQUENCY, [transfer], KICK_LAG, 0 * KICK_LAG)[0] == 0.0
+    assert model.kick_responses(KICK_FREQUENCY, [0 * transfer], KICK_LAG,
+                                pulse(0.01, 2e-9, 3e-9))[0] == 0.0
+
+
+@pytest.mark.parametrize("case", ["log grid", "offset grid", "nan", "short", "long excursion"])
+def test_kick_responses_reject_a_bad_grid_or_input(case):
+    frequency, transfer, lag, excursion = (KICK_FREQUENCY, first_order(1e-7, 2e-9), KICK_LAG,
+                                           pulse(0.01, 2e-9, 3e-9))
+    if case == "log grid":
+        frequency = np.geomspace(5e6, 5e9, 1000)
+    elif case == "offset grid":
+        frequency = frequency + 1e6
+    elif case == "nan":
+        transfer = transfer.copy()
+        transfer[10] = np.nan
+    elif case == "short":
+        frequency, transfer = frequency[:3], transfer[:3]
+    else:
+        lag = np.arange(0, 300e-9, 5e-12)
+        excursion = np.zeros(lag.size)
+    with pytest.raises(measure.MeasureError):
+        model.kick_responses(frequency, [transfer], lag, excursion)
+
+
+def clock_table(bump=0.01, lead=2.5e-9, vdd=3.3, falls=(480e-9, 980e-9)):
+    # phi_az falls at each of falls, phi_t falls 6 ns after it and rises again 200 ns later,
+    # with a gaussian bump of 0.3 ns on phi_t lead before each fall of phi_az
+    time = np.arange(0, 1100e-9, 0.05e-9)
+    phaz = np.full(time.size, vdd)
+    pht = np.full(time.size, vdd)
+    for fall in falls:
+        phaz[(time > fall) & (time < fall + 200e-9)] = 0.0
+        pht[(time > fall + 6e-9) & (time < fall + 200e-9)] = 0.0
+        pht += bump * np.exp(-0.5 * ((time - fall + lead) / 0.3e-9) ** 2)
+    return {"time": time, "phaz": phaz, "pht": pht, "supply": np.full(time.size, vdd)}
+
+
+def test_phase_excursion_of_a_known_bump():
+    lag, excursion = model.phase_excursion(clock_table())
+    assert lag[0] == 0 and lag[-1] == pytest.approx(100e-9)
+    peak = int(np.argmax(np.abs(excursion)))
+    assert lag[peak] == pytest.approx(2.5e-9, abs=0.03e-9)
+    assert excursion[peak] == pytest.approx(0.01, rel=0.02)
+
+    lag, excursion = model.phase_excursion(clock_table(bump=-0.02, lead=4e-9))
+    peak = int(np.argmax(np.abs(excursion)))
+    assert lag[peak] == pytest.approx(4e-9, abs=0.03e-9)
+    assert excursion[peak] == pytest.approx(-0.02, rel=0.02)
+
+
+def test_phase_excursion_takes_the_last_whole_window():
+    # a bump only before the second fall, so the first one must not be taken
+    table = clock_table(bump=0.0)
+    table["pht"] = table["pht"] + 0.01 * np.exp(-0.5 * ((table["time"] - 977.5e-9) / 0.3e-9) ** 2)
+    lag, excursion = model.phase_excursion(table)
+    assert np.max(excursion) == pytest.approx(0.01, rel=0.02)
+
+
+@pytest.mark.parametrize("case", ["no fall", "phi_t low", "missing column", "fall too early"])
+def test_phase_excursion_rejects_a_garbled_clock(case):
+    table = clock_table()
+    if case == "no fall":
+        table["phaz"] = np.full(table["time"].size, 3.3)
+    elif case == "phi_t low":
+        # phi_t's fall placed before phi_az's, a swapped edge
+        table["pht"] = np.where((table["time"] > 970e-9) & (table["time"] < 1050e-9), 0.0, table["pht"])
+    elif case == "missing column":
+        del table["pht"]
+    else:
+        table = clock_table(falls=(60e-9,))
+    with pytest.raises(measure.MeasureError):
+        model.phase_excursion(table)
+
+
+def write_kick(path, transfers, frequency=KICK_FREQUENCY):
+    blocks = []
+    for transfer, grid in zip(transfers, frequency if np.ndim(frequency) == 2 else [frequency] * len(transfers)):
+        rows = "".join(f" {f:.10e} {t.real:.10e} {t.imag:.10e}\n" for f, t in zip(grid, transfer))
+        blocks.append(" frequency kick_re kick_im\n" + rows)
+    path.write_text("".join(blocks))
+
+
+def test_kick_transfers_read_one_block_a_level(tmp_path):
+    transfers = [first_order(level * 1e-9, 2e-9) for level in range(-200, 201, 25)]
+    write_kick(tmp_path / "kick.dat", transfers)
+    frequency, read = model.kick_transfers(tmp_path / "kick.dat", 17)
+    assert frequency == pytest.approx(KICK_FREQUENCY)
+    assert read[0] == pytest.approx(transfers[0], rel=1e-9)
+    assert read[16] == pytest.approx(transfers[16], rel=1e-9)
+
+
+def test_kick_transfers_reject_a_missing_level_or_another_grid(tmp_path):
+    transfers = [first_order(1e-7, 2e-9)] * 17
+    write_kick(tmp_path / "kick.dat", transfers[:16])
+    with pytest.raises(measure.MeasureError):
+        model.kick_transfers(tmp_path / "kick.dat", 17)
+
+    grids = [KICK_FREQUENCY] * 16 + [KICK_FREQUENCY * 1.01]
+    write_kick(tmp_path / "kick.dat", transfers, np.array(grids))
+    with pytest.raises(measure.MeasureError):
+        model.kick_transfers(tmp_path / "kick.dat", 17)
+
+    (tmp_path / "kick.dat").write_text("")
+    with pytest.raises((measure.MeasureError, IndexError)):
+        model.kick_transfers(tmp_path / "kick.dat", 17)
+
+
+def test_parameters_reject_a_missing_clock(tmp_path):
+    folder = copy_case(tmp_path, "model_blocks")
+    (folder / "model_clock.dat").unlink()
+    with pytest.raises(OSError):
+        model.parameters(folder)
+
+
+def test_parameters_reject_a_kick_sweep_short_of_a_level(tmp_path):
+    folder = copy_case(tmp_path, "model_blocks")
+    text = (folder / "model_kick.dat").read_text()
+    (folder / "model_kick.dat").write_text(text[:text.rindex(" frequency")])
+    with pytest.raises(measure.MeasureError):
+        model.parameters(folder)

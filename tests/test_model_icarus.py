@@ -108,3 +108,12 @@ def test_a_broken_model_source_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "MODEL_SOURCES", (model.MODEL_SOURCES[0], broken))
     with pytest.raises(measure.MeasureError):
         model.run_model(tmp_path, {}, "broken")
+
+
+def test_track_kick_gain_adds_to_the_other_terms(tmp_path):
+    ideal, error = pedestal(tmp_path, {"track_kick_gain": 0.8e-3})
+    assert error == pytest.approx(0.8e-3 * ideal, abs=1e-7)
+
+    values = {"track_kick_gain": 0.8e-3, "x_coupling_gain": -2e-3}
+    ideal, error = pedestal(tmp_path, values, "sum")
+    assert error == pytest.approx(-1.2e-3 * ideal, abs=1e-7)
