@@ -406,3 +406,30 @@ The edge comparison with the RTL finds no differing edge of 111 at tt, ss_hot, s
 | cm_rejection at ss_hot (uA) | 0.02654 | 0.02647 | 0.02637 |
 
 The comparison failed on the pedestal at ss_hot, which moves by 0.0023 uA between 1e-14 and 1e-13 C, beyond its 0.002 uA, as it did with the keepers. At 5e-14 C it lies 0.0012 uA from 1e-14 C, and step and cm_rejection within 0.0001 uA, so the five configurations now run at 5e-14 C.
+
+## Model short of phi_t's excursion before S4 opens
+
+With the taps without keepers, the transistors' straight-line gain error moved by +62, +130, +158 and +27 ppm at tt, ss_hot, ss_cold and ff_cold, while the model's figures stayed the same, so model_gain_ratio read -0.77, -2.51, -0.19 and +0.30 in the clean-clone CI run (every leaf extracted, chgtol 5e-14 C). Most of the move, 78 to 93%, is in the held value itself and the rest is in the read window. Against the runs of "Model short of the X nodes' coupling onto dip and din" (chgtol 1e-13 C), the steady part of the transistors' figure (the read window ended 3 ns early) moved from -18.8, -64.0, -9.6 and +15.4 ppm to +35.7, +37.0, +130.4 and +40.4 ppm. The window's last 3 ns now carry -3.5, -6.4, -3.1 and -2.1 ppm, against -11.0, -35.6, -20.9 and -4.0 ppm before.
+
+Scratch copies of the CI pedestal runs at tt, ss_hot and ss_cold saved va, vb, dip, din, dop, don, xf, xr and the phases, once with the new clock generator and once with the one with keepers, both at chgtol 5e-14 C. At the read, dip - din returns to its track value in both, while va - vb lies higher by 0.057 uV per uA at tt and 0.133 uV per uA at ss_cold with the new taps. The difference is already there before S4 opens. About 2.4 ns (tt) and 2.7 ns (ss_cold) before phi_az falls, phi_t rises 9.1 and 10.6 mV above vdd for about 1 ns, where the taps with keepers moved it by 0.1 mV. S3 conducts the input current, so its gate's bump moves the sample loop in proportion to the level, and va - vb follows by up to 0.56 and 1.31 uV per uA of input. The loop has not settled that move when S4 opens. C1 keeps (va - vb) - (dip - din) of that instant, +0.044 and +0.099 uV per uA 0.45 ns before phi_az's 50% crossing (0.000 with the keepers), and in hold the amplifier returns dip - din to its track value, so va - vb keeps the difference. The clock generator alone, loaded by the switches as in the clock_gaps deck, gives the same excursion (8.97 mV, above half its height from 2.9 to 1.9 ns before phi_az falls at tt, and 10.24 mV at ss_cold, in the model bench's runs below), so it comes from within the block. The node that couples onto phi_t was not looked for.
+
+A scratch copy in which the core's phi_t was taken through a behavioural source clamped at vdd (with 30 fF on the generator's phi_t in place of the gates) puts the transistors' figure back where the taps with keepers had it, with the new gaps. So neither the shorter gap from phi_az to phi_s nor the longer ones from phi_s to phi_t and phi_t to phi_h, nor X's float between phi_t and phi_h, contribute a measurable part.
+
+| Corner | Taps with keepers (ppm) | New taps (ppm) | New taps, core's phi_t clamped (ppm) |
+|---|---|---|---|
+| tt | -29.5 (steady -18.8) | +32.2 (steady +35.7) | -21.9 (steady -18.3) |
+| ss_hot | -95.2 (steady -64.0) | +30.6 (steady +37.0) | -69.9 (steady -63.5) |
+| ss_cold | -29.5 (steady -9.6) | +127.3 (steady +130.4) | -12.5 (steady -9.4) |
+
+The scratch copy with the keepers at ff_cold stopped on too small a time step at 6754.0 ns at chgtol 5e-14 C, as recorded above for that block, and ff_cold was not clamped.
+
+The model's new parameter track_kick_gain is taken from two block benches. `benches/model_clock.sp` runs the clock generator alone, loaded as in clock_gaps, up to the first hold, and gives phi_t's excursion from its rail u(s) over the 100 ns before phi_az falls. At each of the 17 levels of the static transfer, `benches/model_blocks.sp` gives the track state's response H(f) of (va - vb) - (dip - din) to phi_t from 5 MHz to 2 GHz in 5 MHz steps. The value that C1 keeps is the integral of h(s) u(s), summed as 2 Re(H conj U) over that grid, and track_kick_gain is the straight line through that value times the held current's transconductance at each level. At tt the grid up to 5 GHz gave 53.42 ppm and the one up to 2 GHz 53.44 ppm. The clamp experiment attributes +54.1, +100.5 and +139.8 ppm to the excursion at tt, ss_hot and ss_cold, against the term's +53.4, +95.1 and +131.8 ppm. The figures below come from `signoff sim signoff/isocash.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 4` with every leaf drawn and extracted, at the committed chgtol of 5e-14 C.
+
+| Corner | phi_t excursion (mV) | track_kick_gain (ppm) | Model (ppm) | Transistors (ppm) | gain_ratio | model_agreement (uA) |
+|---|---|---|---|---|---|---|
+| tt | 8.97 | +53.4 | +28.6 | +32.2 | 0.889 | 0.0033 |
+| ss_hot | 12.54 | +95.1 | +18.2 | +30.6 | 0.595, missed | 0.0034 |
+| ss_cold | 10.24 | +131.8 | +107.5 | +127.3 | 0.844 | 0.0042 |
+| ff_cold | 6.46 | +26.3 | +37.8 | +38.3 | 0.985 | 0.0041 |
+
+So model_gain_ratio is still missed at ss_hot. Two terms that no block bench measures now no longer cancel there. The read window's term fell from -35.6 to -6.4 ppm at ss_hot with the new drivers (the clamp leaves it as it is, so it comes with phi_h's edge, not with phi_t). The common mode of va and vb at the read lies 4.1, 2.8, 3.0 and 5.5 mV below that of track at tt, ss_hot, ss_cold and ff_cold with both clock generators. A scratch static hold that moved va and vb together by 1 mV at each level gives a held-current sensitivity that goes from +0.84 to -1.0 uS at tt and from +1.5 to -1.7 uS at ss_hot across the levels, so that shift carries +13.0, +18.5, +16.1 and +12.0 ppm. With both terms the ratio would be about 1.18, 0.99, 0.95 and 1.25, so neither can be added alone, and the shift of the common mode would need a block bench of S1's charge and of X's common-mode move onto va. Neither term is in the model.
