@@ -179,13 +179,44 @@ def write_noise(folder, density=1e-9):
     (folder / "noise_gm.txt").write_text("gm_loop 0.001\nk_dip 1.08\n")
 
 
+# the synthetic clock and kick benches of a recorded case: phi_t 10 mv above its rail from 2 to
+# 3 ns before phi_az falls, into a first-order h of 2 ns whose gain at each level is chosen so
+# that the held current's change is KICK_SLOPE times the known response per unit gain times the
+# level, which is then the straight line's slope
+KICK_SLOPE = 0.04
+KICK_TAU = 2e-9
+
+
+def kick_per_unit_gain():
+    excursion = pulse(0.01, 2e-9, 3e-9)
+    return np.sum(1 / KICK_TAU * np.exp(-KICK_LAG / KICK_TAU) * excursion) * 5e-12
+
+
+def write_clock_and_kick(folder):
+    time = np.arange(0, 200e-9 + 2.5e-11, 5e-11)
+    fall = 150e-9
+    phaz = 3.3 * np.clip((fall - time) / 0.2e-9 + 0.5, 0, 1)
+    before = fall - time
+    pht = 3.3 + 0.01 * np.clip(np.minimum((before - 2e-9) / 0.2e-9, (3e-9 - before) / 0.2e-9), 0, 1)
+    rows = np.column_stack((time, phaz, pht, np.full(time.size, 3.3)))
+    with open(folder / "model_clock.dat", "w") as handle:
+        handle.write(" time phaz pht supply\n")
+        for row in rows:
+            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+    static = model.static_transfer(folder / "model_static.txt")
+    gains = KICK_SLOPE * static["level"] / static["gm_read"]
+    write_kick(folder / "model_kick.dat", [first_order(gain, KICK_TAU) for gain in gains])
+
+
 def copy_case(tmp_path, name):
-    # the block benches' output of the extracted blocks at tt, with synthetic noise spectra
+    # the block benches' output of the extracted blocks at tt, with synthetic noise spectra and
+    # synthetic clock and kick benches, whose recorded output would be a long waveform
     folder = tmp_path / "run"
     folder.mkdir()
     for path in (CASES / name).iterdir():
         (folder / path.name).write_bytes(path.read_bytes())
     write_noise(folder)
+    write_clock_and_kick(folder)
     return folder
 
 
@@ -200,8 +231,8 @@ def test_parameters_of_a_recorded_block_run(tmp_path):
     assert values["x_coupling_gain"] == pytest.approx(102.24e-6, rel=1e-3)
     assert diagnostics["static_gain"] == pytest.approx(-128.40e-6, rel=1e-3)
     assert values["dcfa_attenuation"] == pytest.approx(1530.0, rel=1e-3)
-    assert values["track_kick_gain"] == pytest.approx(53.44e-6, rel=1e-3)
-    assert diagnostics["phi_t_excursion_v"] == pytest.approx(8.966e-3, rel=1e-3)
+    assert values["track_kick_gain"] == pytest.approx(KICK_SLOPE * kick_per_unit_gain(), rel=2e-3)
+    assert diagnostics["phi_t_excursion_v"] == pytest.approx(0.01, rel=1e-6)
     assert 1e-9 < values["tau_loop_s"] < 20e-9 and 0.3 < values["zeta_loop"] < 2
     assert gain > 100
 
