@@ -21,6 +21,8 @@ MODEL_FIGURES = [
     ("dcfa_attenuation, settled", ["dcfa_attenuation"], 1, "{:.0f}"),
     ("x_coupling, va - vb over xf - xr in hold (ppm)", ["x_coupling_ppm"], 1, "{:.1f}"),
     ("x_coupling_gain, the coupling of x onto dip and din (ppm)", ["x_coupling_gain_ppm"], 1, "{:.1f}"),
+    ("phi_t's excursion above its rail before S4 opens (mV)", ["phi_t_excursion_mv"], 1, "{:.1f}"),
+    ("track_kick_gain, phi_t's excursion through S3 (ppm)", ["track_kick_gain_ppm"], 1, "{:.1f}"),
     ("noise_frozen_ua, noise_read_ua (nA rms)", ["noise_frozen_na", "noise_read_na"], 1, "{:.1f}"),
     ("Model's straight-line gain error (ppm)", ["model_gain_ppm"], 1, "{:.0f}"),
     ("Transistors' straight-line gain error (ppm)", ["transistor_gain_ppm"], 1, "{:.0f}"),

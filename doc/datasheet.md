@@ -171,15 +171,17 @@ The pedestal stays within 0.1 uA at ss_hot up to a time constant of 20 ns, the l
 
 ## Behavioural model
 
-`model/isocash.sv` is a real-number SystemVerilog model of the whole IP for Icarus Verilog, with the same phases as inputs and the pin currents as real ports in uA. While phi_s is high the sample loop follows the differential input as a second-order system with its time constant and damping and a slew limit. At the opening of S4 the held value is that loop current times one plus the gain error, plus the offset and a seeded frozen noise, and the read window adds its own noise. Each output carries half the held value during hold, so the input's common mode does not reach it. The gain error is the sum of three terms:
+`model/isocash.sv` is a real-number SystemVerilog model of the whole IP for Icarus Verilog, with the same phases as inputs and the pin currents as real ports in uA. While phi_s is high the sample loop follows the differential input as a second-order system with its time constant and damping and a slew limit. At the opening of S4 the held value is that loop current times one plus the gain error, plus the offset and a seeded frozen noise, and the read window adds its own noise. Each output carries half the held value during hold, so the input's common mode does not reach it. The gain error is the sum of five terms:
 
 | Term | Equation |
 |---|---|
 | the copier's own error from track to hold | hold_gain |
 | front end | -swing_pin_v_per_ua / r_frontend_ohm |
 | charge of S1 after DCFA | gm_loop_s x q_s1_c_per_ua / (c_va_f x dcfa_attenuation) |
+| X's move from track to the read, coupled onto dip and din | x_coupling_gain |
+| phi_t's excursion above its rail before S4 opens, through S3 and the sample loop | track_kick_gain |
 
-The `model` bench measures every parameter at the same corner in static track and hold states of the whole circuit (`benches/model_blocks.sp`, every block extracted) and in the noise bench, runs the model over the 17 pedestal levels and over a coherent sine of 4096 samples (449 cycles at 0.8 of full scale), and runs its own transistor pedestal. The front end's and the copier's terms come from a static transfer: at each of the 17 levels the track state's operating point and then the hold state's with VA, VB, dip and din kept, which gives the pins' voltage and the held current. swing_pin_v_per_ua is the straight line of the pins' voltage, and hold_gain the straight line of the held error once the front end's loss, the pins' voltage over r_frontend_ohm, is taken out. No parameter is fitted to the transistors' pedestal. The offset is zero, because no block bench measures one, and both curves have their own offset removed before they are compared. The slew limit is the loop's second pole times the copier's class-A range, not a measurement. The front end's resistance is a bench parameter (`frontend_r`) that the block bench measures as r_frontend_ohm, and `make model-frontend` runs the model and the transistors with it at 1 Mohm.
+The `model` bench measures every parameter at the same corner in static track and hold states of the whole circuit (`benches/model_blocks.sp`, every block extracted) and in the noise bench, runs the model over the 17 pedestal levels and over a coherent sine of 4096 samples (449 cycles at 0.8 of full scale), and runs its own transistor pedestal. The front end's and the copier's terms come from a static transfer: at each of the 17 levels the track state's operating point and then the hold state's with VA, VB, dip and din kept, which gives the pins' voltage and the held current. swing_pin_v_per_ua is the straight line of the pins' voltage, and hold_gain the straight line of the held error once the front end's loss, the pins' voltage over r_frontend_ohm, is taken out. x_coupling_gain is the straight line of the held current's transconductance times x_coupling times X's move at each level. track_kick_gain takes phi_t's excursion in the 100 ns before phi_az falls from a run of the clock generator alone (`benches/model_clock.sp`, loaded by the core's switches) and the track state's response of (va - vb) - (dip - din) to phi_t at each level, and is the straight line of the held current's transconductance times what C1 keeps at the opening of S4. No parameter is fitted to the transistors' pedestal. The offset is zero, because no block bench measures one, and both curves have their own offset removed before they are compared. The slew limit is the loop's second pole times the copier's class-A range, not a measurement. The front end's resistance is a bench parameter (`frontend_r`) that the block bench measures as r_frontend_ohm, and `make model-frontend` runs the model and the transistors with it at 1 Mohm.
 
 The parameters and figures below come from the `model` bench of the run named under Figures (block benches and transistor pedestal on the extracted layouts, model in Icarus).
 
@@ -208,7 +210,7 @@ The parameters and figures below come from the `model` bench of the run named un
 | model.sndr_db | 60.2 | 60.9 | 60.9 | 59.7 |
 <!-- end of model -->
 
-The model's straight-line gain error is held within 0.75 to 1.25 of the transistors' at every corner (row model_gain_ratio). The transistors' curve bends at the ends of the range at ss_hot, which the model's straight gain does not follow. The resistance at X from two operating points of the hold state, both sides moved together, is printed as r_x; it is not a term of the model, because from 1 Hz to 1 MHz the same drive reads a negative resistance of about 20 Mohm through X's wiring to VA and VB and the DCFA loop, which the transistors' transient does not show. The model serves the long records that CI cannot afford in ngspice (SNDR over 4096 samples). The SNDR is set by the frozen and read noise of the noise bench, because the model's distortion is nil.
+The row model_gain_ratio holds the model's straight-line gain error within 0.75 to 1.25 of the transistors' at every corner. It is met at tt, ss_cold and ff_cold and missed at ss_hot, where two terms that no block bench measures, the read window's and the shift of the common mode of VA and VB from track to the read, no longer cancel (signoff/pending and Design failures). The transistors' curve bends at the ends of the range at ss_hot, which the model's straight gain does not follow. The resistance at X from two operating points of the hold state, both sides moved together, is printed as r_x; it is not a term of the model, because from 1 Hz to 1 MHz the same drive reads a negative resistance of about 20 Mohm through X's wiring to VA and VB and the DCFA loop, which the transistors' transient does not show. The model serves the long records that CI cannot afford in ngspice (SNDR over 4096 samples). The SNDR is set by the frozen and read noise of the noise bench, because the model's distortion is nil.
 
 ## Clock logic
 

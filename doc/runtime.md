@@ -1,37 +1,36 @@
 # Run times
 
-Each figure is the wall time of one run from the run folders of one whole `bash .ci/run` on a clean clone of commit c1cfcf0 on the 8-core machine, with every leaf block drawn and extracted. `doc/runtime.py` printed the table from those folders, as the time from a run's command line to the end of its log: ngspice's for the decks, the whole command for the model (its block benches, its transistor pedestal and Icarus), the logic bench and the flow. `signoff/isocash.toml` ran with 12 jobs, each of the four analog configurations beside it with two runs at a time, and the tests beside them, so up to 21 processes shared the 8 cores in the first 7 minutes and 14 or more until the last analog configuration ended 19 minutes into the run, and each run's time is about twice its CPU time. Loading the SG13G2 models takes under a second of each run.
+Each figure is the wall time of one run from the run folders of one whole `bash .ci/run` on a clean clone of commit dcab4df on the 8-core machine, with every leaf block drawn and extracted. `doc/runtime.py` printed the table from those folders, as the time from a run's command line to the end of its log: ngspice's for the decks, the whole command for the model (its block benches, its transistor pedestal and Icarus), the logic bench and the flow. `signoff/isocash.toml` ran with 12 jobs, each of the four analog configurations beside it with two runs at a time, and the tests beside them, so up to 21 processes shared the 8 cores in the first 7 minutes and 14 or more until the last analog configuration ended 19 minutes into the run, and each run's time is about twice its CPU time. Loading the SG13G2 models takes under a second of each run.
 
 | Configuration | Bench | tt | ss_hot | ss_cold | ff_cold | Mismatch samples |
 |---|---|---|---|---|---|---|
-| isocash | cm_rejection | 99 s | 94 s | 69 s | 68 s |  |
-| isocash | flow | 92 s |  |  |  |  |
-| isocash | function | 230 s | 214 s | 234 s | 237 s |  |
+| isocash | cm_rejection | 103 s | 108 s | 131 s | 146 s | 16 runs, 115 s mean, 1832 s in all |
+| isocash | flow | 85 s |  |  |  |  |
+| isocash | function | 192 s | 186 s | 190 s | 202 s |  |
 | isocash | logic | 4 s |  |  |  |  |
-| isocash | loop_copier_cm | 112 s | 118 s | 113 s | 116 s |  |
-| isocash | loop_dcfa | 85 s | 88 s | 81 s | 92 s |  |
-| isocash | loop_dcfa_cm | 90 s | 113 s | 126 s | 80 s |  |
-| isocash | loop_sample | 109 s | 111 s | 95 s | 132 s |  |
-| isocash | model | 280 s | 256 s | 280 s | 230 s |  |
-| isocash | noise |  | 8 s |  |  |  |
-| isocash | pedestal | 325 s | 313 s | 320 s | 349 s | 16 runs, 298 s mean, 4770 s in all |
-| isocash | power | 345 s |  |  |  |  |
-| isocash | startup | 206 s | 230 s | 201 s | 197 s |  |
-| isocash | step | 104 s | 108 s | 103 s | 105 s |  |
-| isocash | thd | 668 s | 635 s | 621 s | 657 s |  |
-| isocash_core | step | 146 s | 273 s | 254 s | 251 s |  |
-| isocash_amp | loop_dcfa | 169 s | 295 s | 264 s | 246 s |  |
-| isocash_bias | startup | 362 s | 628 s | 430 s | 233 s |  |
-| isocash_clkgen | function | 432 s | 225 s | 327 s | 170 s |  |
-| isocash, fault input_opens_first | function | 59 s |  |  |  |  |
-| isocash, fault narrow_input_switch | pedestal | 99 s | 91 s | 93 s | 98 s |  |
+| isocash | loop_copier_cm | 91 s | 92 s | 88 s | 104 s |  |
+| isocash | loop_dcfa | 75 s | 77 s | 75 s | 74 s |  |
+| isocash | loop_dcfa_cm | 93 s | 70 s | 79 s | 75 s |  |
+| isocash | loop_sample | 93 s | 91 s | 80 s | 99 s |  |
+| isocash | model | 273 s | 261 s | 312 s | 345 s |  |
+| isocash | noise |  | 4 s |  |  |  |
+| isocash | pedestal | 280 s | 268 s | 275 s | 299 s | 16 runs, 273 s mean, 4369 s in all |
+| isocash | power | 387 s |  |  |  |  |
+| isocash | startup | 186 s | 167 s | 177 s | 198 s |  |
+| isocash | step | 96 s | 89 s | 92 s | 92 s |  |
+| isocash | supply_ripple | 194 s | 193 s |  |  |  |
+| isocash | thd | 731 s | 713 s | 706 s | 748 s |  |
+| isocash_core | step | 283 s | 166 s | 234 s | 127 s |  |
+| isocash_amp | loop_dcfa | 127 s | 234 s | 226 s | 102 s |  |
+| isocash_bias | startup | 299 s | 552 s | 361 s | 193 s |  |
+| isocash_clkgen | function | 394 s | 205 s | 296 s | 168 s |  |
+| isocash, fault input_opens_first | function | 63 s |  |  |  |  |
+| isocash, fault narrow_input_switch | pedestal | 96 s | 94 s | 98 s | 102 s |  |
 | isocash, fault sample_before_autozero | logic | 2 s |  |  |  |  |
 
-Sum of the simulation times: 324.3 minutes.
+Sum of the simulation times: 340.3 minutes.
 
-That whole `bash .ci/run` took 23.3 minutes of wall time and 171 minutes of user CPU time (the shell's `time`), within the aims of 30 minutes on 8 cores and 200 CPU minutes. Of the main configuration's wall time, its spec check took 21.2 minutes and its three faults 1.8 minutes, most of it the planted narrow input switch, whose build draws and extracts the core again before the pedestal reruns at four corners. The four analog configurations each spent under a minute on DRC, LVS and extraction and 10 to 19 minutes on their four runs, two at a time. The tests took 6.7 minutes beside them. The mismatch runs of the pedestal (80 minutes of wall time in all), the runs of the four analog configurations (78 minutes) and the THD bench (43 minutes) are the largest items. An earlier clean-clone run of commit 37ec2cb, with the same circuit, benches and options, took 24.4 minutes and 175 CPU minutes and printed the same figures to every digit of each configuration's `spec/values.csv`.
-
-The run of commit ceae8ed, with the same circuit and benches but ngspice's default chgtol and 8 jobs for the whole circuit, took 32.7 minutes of wall time and 221 minutes of user CPU time, past both aims: its spec check took 27.4 minutes and its faults 5.1 minutes, two runs at a time. Its figures and those of commit c1cfcf0 differ at every corner by at most 0.0014 uA in the held-error rows, 0.033 dB of THD, 0.14 degree of phase margin, 0.001 mW and 0.034 in the model's gain ratio. Whole runs of the same benches have varied by about 3 minutes of wall time from run to run on this machine.
+That whole `bash .ci/run` took 26.5 minutes of wall time and 188 minutes of user CPU time (the shell's `time`), within the aims of 30 minutes on 8 cores and 200 CPU minutes. Of the main configuration's wall time, its spec check took 24.4 minutes and its three faults 1.8 minutes. The tests took 4.9 minutes beside them. signoff starts the whole circuit's runs in the order of its rows, so the mismatch seeds of cm_rejection and the supply-ripple runs, the last rows, end the spec check. The configurations ran at a chgtol of 5e-14 C. An earlier clean-clone run of commit c1cfcf0, with other taps in the clock generator and a chgtol of 1e-13 C, took 23.3 minutes and 171 CPU minutes without the rows cm_rejection_mismatch and supply_ripple.
 
 ## Changes for the CI time
 
@@ -48,3 +47,4 @@ Each change was kept only where every figure at tt moved by less than 0.005 uA o
 | chgtol of 5e-14 C in place of 1e-13 C, tried after the release analysis stopped at 1e-13 C | a whole CI run stopped three runs on too small a time step at d3r (pedestal_mismatch seed 14, thd at ff_cold, cm_rejection at tt; Design failures), so 1e-13 C, whose whole run had ended every run, was restored | step at tt 79, 63 and 58 s and the pedestal at ss_cold 177, 127 and 107 s at 1e-14, 5e-14 and 1e-13 C, six runs side by side; the whole run 24.8 minutes and 181 minutes of CPU |
 | tmax of 5 or 10 ns in place of 2 ns, at the default chgtol | step at tt moved by 1.3e-5 uA | step at tt 83, 87 and 85 s at 2, 5 and 10 ns: the steps are set by the truncation error at the edges, not by tmax. Not kept |
 | the whole circuit's configuration with 12 jobs on 8 cores in place of 8 | none | its three planted faults run side by side with 4 jobs each in place of 2 |
+| chgtol of 5e-14 C in place of 1e-13 C, with the clock generator's taps without keepers, because 1e-13 C moved the pedestal at ss_hot by 0.0023 uA against 1e-14 C (`make review-chgtol`, every leaf extracted) | pedestal at ss_hot 0.0102 to 0.0113 uA, against 0.0125 uA at 1e-14 C; step and cm_rejection at ss_hot by less than 0.0001 uA | at ss_hot, three runs side by side: pedestal 94, 109 and 140 s, step 39, 43 and 57 s, cm_rejection 47, 59 and 84 s at 1e-13, 5e-14 and 1e-14 C |
