@@ -434,4 +434,4 @@ The model's new parameter track_kick_gain is taken from two block benches. `benc
 
 So model_gain_ratio is still missed at ss_hot. Two terms that no block bench measures now no longer cancel there. The read window's term fell from -35.6 to -6.4 ppm at ss_hot with the new drivers (the clamp leaves it as it is, so it comes with phi_h's edge, not with phi_t). The common mode of va and vb at the read lies 4.1, 2.8, 3.0 and 5.5 mV below that of track at tt, ss_hot, ss_cold and ff_cold with both clock generators. A scratch static hold that moved va and vb together by 1 mV at each level gives a held-current sensitivity that goes from +0.84 to -1.0 uS at tt and from +1.5 to -1.7 uS at ss_hot across the levels, so that shift carries +13.0, +18.5, +16.1 and +12.0 ppm. With both terms the ratio would be about 1.18, 0.99, 0.95 and 1.25, so neither can be added alone, and the shift of the common mode would need a block bench of S1's charge and of X's common-mode move onto va. Neither term is in the model.
 
-Not fixed in the clock generator: phi_t's excursion is a fault of the block, because phi_t is driven high in track and should sit on vdd, and it sets most of the pedestal at ss_cold, where +127 ppm over the 360 uA between the end levels is 0.046 uA and the row reads 0.044 uA. The node inside the drawn block that couples onto phi_t about 2.5 ns before phi_az falls was not looked for. The model carries the term, so model and transistors agree while it stands. The recorded waveforms of the clock bench and of the kick sweep are not kept as test cases: the tests write synthetic ones with a known answer.
+Not fixed in the clock generator: phi_t's excursion is a fault of the block, because phi_t is driven high in track and should sit on vdd, and it sets most of the pedestal at ss_cold, where +127 ppm over the 400 uA between the end levels is 0.051 uA and the row reads 0.044 uA. The node inside the drawn block that couples onto phi_t about 2.5 ns before phi_az falls was not looked for. The model carries the term, so model and transistors agree while it stands. The recorded waveforms of the clock bench and of the kick sweep are not kept as test cases: the tests write synthetic ones with a known answer.
