@@ -22,38 +22,40 @@ Isocash is a fully differential current sample-and-hold for the readout column o
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the ports, the timing, the reset rule, the operating range and every figure with its corner, limit, source and run. The table below summarises it. Every figure comes from one `bash .ci/run` on a clean clone (commit c1cfcf0, 23.3 minutes and 171 minutes of CPU on 8 cores), simulated in ngspice 45 with the kit's PSP models, in Icarus Verilog 13 and in the stock OpenROAD flow. All four leaf blocks are drawn, and every row of the five configurations runs on their extracted layouts (`make extracted`) with the estimated wires between the blocks. `signoff run` gave SIGNOFF PASS for each of `signoff/isocash.toml`, `isocash_core.toml`, `isocash_amp.toml`, `isocash_bias.toml` and `isocash_clkgen.toml`; the one row on `signoff/pending`, which CI prints, is the stretch row dynamic_range_stretch.
+The datasheet (`doc/datasheet.md`) gives the ports, the timing, the reset rule, the operating range and every figure with its corner, limit, source and run. The table below summarises it. Every figure comes from one `bash .ci/run` on a clean clone (commit c866d7d, 23.3 minutes and 172 minutes of CPU on 8 cores), simulated in ngspice 45 with the kit's PSP models at a chgtol of 5e-14 C, in Icarus Verilog 13 and in the stock OpenROAD flow. All four leaf blocks are drawn, and every row of the five configurations runs on their extracted layouts (`make extracted`) with the estimated wires between the blocks. `signoff run` gave SIGNOFF PASS for `isocash_core.toml`, `isocash_amp.toml`, `isocash_bias.toml` and `isocash_clkgen.toml`, and SIGNOFF OPEN for `signoff/isocash.toml`, whose two missed rows stand on `signoff/pending`, which CI prints, beside the stretch row dynamic_range_stretch: cm_rejection_mismatch, and model_gain_ratio at ss_hot.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Held error, DC levels and common-mode step (uA) | 4 | 1.17 | 2.40 | 1.53 | 0.22 | extracted layouts | met |
-| Pedestal spread, 17 levels (uA) | 0.2 | 0.043 | 0.088 | 0.034 | 0.037 | extracted layouts | met |
-| Pedestal spread, worst of 16 mismatch seeds (uA) | 0.4 | 0.058 |  |  |  | extracted layouts | met |
-| Step -180 to +180 uA, error after 200 ns (uA) | 0.36 | 0.0042 | 0.023 | 0.0039 | 0.0024 | extracted layouts | met |
-| THD, 0.8 of full scale (dBc) | -60 | -70.9 | -67.1 | -70.8 | -74.0 | extracted layouts | met |
-| Phase margin, sample loop (deg) | 50 | 83.2 | 79.5 | 83.4 | 82.2 | extracted layouts | met |
-| Phase margin, copier common-mode loop (deg) | 50 | 67.7 | 62.0 | 67.3 | 70.2 | extracted layouts | met |
-| Phase margin, DCFA hold loop (deg) | 50 | 71.1 | 70.9 | 71.4 | 69.7 | extracted layouts | met |
-| Phase margin, amplifier common-mode loop (deg) | 50 | 68.9 | 67.0 | 69.8 | 66.3 | extracted layouts | met |
-| Start-up, eighth sample after release (uA) | 4 | 0.98 | 2.03 | 1.34 | 0.12 | extracted layouts | met |
-| Dynamic range, estimate from .noise (dB) | 62 |  | 63.12 |  |  | extracted layouts | met |
-| Power (mW) | 5.5 | 2.94 |  |  |  | extracted layouts | met |
-| Input common mode, change of the differential held error over -40 to +40 uA per side (uA), own row | 0.05 | 0.011 | 0.032 | 0.0078 | 0.0067 | extracted layouts | met |
-| Model against its own transistor pedestal (uA) | 0.05 | 0.014 | 0.019 | 0.0085 | 0.017 | model and extracted layouts | met |
-| Model's straight-line gain error over the transistors', own row | 0.75 to 1.25 | 0.88 | 0.76 | 1.07 | 0.99 | model and extracted layouts | met |
-| Model SNDR over 4096 samples (dB) | stretch | 60.5 | 61.1 | 61.1 | 59.9 | model | printed |
+| Held error, DC levels and common-mode step (uA) | 4 | 0.29 | 1.40 | 0.60 | 1.50 | extracted layouts | met |
+| Pedestal spread, 17 levels (uA) | 0.2 | 0.011 | 0.011 | 0.044 | 0.014 | extracted layouts | met |
+| Pedestal spread, worst of 16 mismatch seeds (uA) | 0.4 | 0.017 |  |  |  | extracted layouts | met |
+| Step -180 to +180 uA, error after 200 ns (uA) | 0.36 | 0.0035 | 0.0094 | 0.0037 | 0.0015 | extracted layouts | met |
+| THD, 0.8 of full scale (dBc) | -60 | -72.4 | -68.5 | -72.2 | -75.6 | extracted layouts | met |
+| Phase margin, sample loop (deg) | 50 | 83.4 | 80.2 | 83.8 | 82.2 | extracted layouts | met |
+| Phase margin, copier common-mode loop (deg) | 50 | 67.4 | 67.2 | 67.2 | 68.6 | extracted layouts | met |
+| Phase margin, DCFA hold loop (deg) | 50 | 72.5 | 73.5 | 72.8 | 71.4 | extracted layouts | met |
+| Phase margin, amplifier common-mode loop (deg) | 50 | 69.7 | 71.5 | 70.4 | 67.2 | extracted layouts | met |
+| Start-up, eighth sample after release (uA) | 4 | 0.25 | 1.10 | 0.43 | 1.48 | extracted layouts | met |
+| Dynamic range, estimate from .noise (dB) | 62 |  | 62.89 |  |  | extracted layouts | met |
+| Power (mW) | 5.5 | 3.18 |  |  |  | extracted layouts | met |
+| Input common mode, change of the differential held error over -40 to +40 uA per side (uA), own row | 0.05 | 0.0112 | 0.0265 | 0.0247 | 0.00688 | extracted layouts | met |
+| Input common mode under mismatch, worst of 16 seeds (uA), own row | 0.2 | 0.624 |  |  |  | extracted layouts | missed, pending |
+| Supply ripple, held error for 10 mV at 1.37 MHz (uA), own row | 0.05 | 0.030 | 0.038 |  |  | extracted layouts | met |
+| Model against its own transistor pedestal (uA) | 0.05 | 0.00329 | 0.00345 | 0.00418 | 0.00414 | model and extracted layouts | met |
+| Model's straight-line gain error over the transistors', own row | 0.75 to 1.25 | 0.88 | 0.59 | 0.84 | 0.98 | model and extracted layouts | missed at ss_hot, pending |
+| Model SNDR over 4096 samples (dB) | stretch | 60.2 | 60.9 | 60.9 | 59.7 | model | printed |
 | Clock logic bench, failed checks and unknown outputs | 0 | 0, 0 |  |  |  | RTL and model in Icarus | met |
 | Stock flow of the clock logic, violations | 0 | 0 |  |  |  | kit's 1.2 V cells | met |
 | Stock flow, setup and hold slack at the slow corner (ns) | 0 | 0.151, 0.395 |  |  |  | kit's 1.2 V cells | met |
 | Stock flow, setup and hold slack at the fast corner (ns) | 0 | 0.579, 0.106 |  |  |  | kit's 1.2 V cells | met |
-| Core's own configuration, step error after 200 ns (uA) | 0.36 | 0.0042 | 0.023 | 0.0039 | 0.0024 | extracted layouts | met |
-| Amplifier's own configuration, DCFA hold loop margin (deg) | 50 | 71.1 | 70.9 | 71.4 | 69.7 | extracted layouts | met |
-| Bias's own configuration, start-up (uA) | 4 | 0.98 | 2.03 | 1.34 | 0.12 | extracted layouts | met |
-| Clock generator's own configuration, function (uA) | 4 | 1.17 | 2.40 | 1.53 | 0.22 | extracted layouts | met |
+| Core's own configuration, step error after 200 ns (uA) | 0.36 | 0.0035 | 0.0094 | 0.0037 | 0.0015 | extracted layouts | met |
+| Amplifier's own configuration, DCFA hold loop margin (deg) | 50 | 72.5 | 73.5 | 72.8 | 71.4 | extracted layouts | met |
+| Bias's own configuration, start-up (uA) | 4 | 0.25 | 1.10 | 0.43 | 1.48 | extracted layouts | met |
+| Clock generator's own configuration, function (uA) | 4 | 0.29 | 1.40 | 0.60 | 1.50 | extracted layouts | met |
 
 All four planted faults are caught in that run: the input switch that opens first (function_tt, with the clock generator drawn and extracted again in the fault's copy), the input switches drawn at a tenth of their width (pedestal_spread), phi_s falling before phi_az in the RTL (logic_bench), and the capacitor columns drawn too close (the rule script, in the core's configuration).
 
-The stretch rows stand at -67.1 dBc of THD at ss_hot (against -66 dBc, met) and 63.12 dB of dynamic range at ss_hot (against 68 dB, not met). The dynamic range is an estimate from .noise in two static states, because ngspice has no periodic noise analysis: what stays on VA at the opening of S4 is v(va,vb) - (1 + Cp/C1) v(dip,din) of the track state, and the read window's noise comes from the hold state.
+The stretch rows stand at -68.5 dBc of THD at ss_hot (against -66 dBc, met) and 62.89 dB of dynamic range at ss_hot (against 68 dB, not met). The dynamic range is an estimate from .noise in two static states, because ngspice has no periodic noise analysis: what stays on VA at the opening of S4 is v(va,vb) - (1 + Cp/C1) v(dip,din) of the track state, and the read window's noise comes from the hold state.
 
 The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. The clock generator's checks (`make review-gaps`, `make review-reset`, `make review-vbp`, `make logic-edges`, `make review-chgtol`) and the sweeps of the converter's load and the supply ripple ran on the final design, every block drawn and extracted, all but `make review-chgtol` at the chgtol of 1e-13 C that the configurations held before they moved to 5e-14 C. `make review-dcfa` and `make review-supply` ran with every block drawn on the circuit of commit 37ec2cb. The others below ran on earlier states of the design: before the amplifier, the bias and the clock generator were drawn, before vbp was fed with 80 uA, and except for `make review-cmfb` and `make review-reset`, before Ccm of 1 pF and S5 of 12 um. The main figures are:
 

@@ -4,33 +4,33 @@ Each figure is the wall time of one run from the run folders of one whole `bash 
 
 | Configuration | Bench | tt | ss_hot | ss_cold | ff_cold | Mismatch samples |
 |---|---|---|---|---|---|---|
-| isocash | cm_rejection | 103 s | 108 s | 131 s | 146 s | 16 runs, 115 s mean, 1832 s in all |
-| isocash | flow | 85 s |  |  |  |  |
-| isocash | function | 192 s | 186 s | 190 s | 202 s |  |
-| isocash | logic | 4 s |  |  |  |  |
-| isocash | loop_copier_cm | 91 s | 92 s | 88 s | 104 s |  |
-| isocash | loop_dcfa | 75 s | 77 s | 75 s | 74 s |  |
-| isocash | loop_dcfa_cm | 93 s | 70 s | 79 s | 75 s |  |
-| isocash | loop_sample | 93 s | 91 s | 80 s | 99 s |  |
-| isocash | model | 273 s | 261 s | 312 s | 345 s |  |
+| isocash | cm_rejection | 85 s | 81 s | 101 s | 109 s | 16 runs, 95 s mean, 1527 s in all |
+| isocash | flow | 92 s |  |  |  |  |
+| isocash | function | 171 s | 162 s | 167 s | 173 s |  |
+| isocash | logic | 3 s |  |  |  |  |
+| isocash | loop_copier_cm | 81 s | 82 s | 79 s | 78 s |  |
+| isocash | loop_dcfa | 65 s | 73 s | 70 s | 71 s |  |
+| isocash | loop_dcfa_cm | 68 s | 65 s | 71 s | 58 s |  |
+| isocash | loop_sample | 87 s | 83 s | 87 s | 97 s |  |
+| isocash | model | 329 s | 286 s | 361 s | 325 s |  |
 | isocash | noise |  | 4 s |  |  |  |
-| isocash | pedestal | 280 s | 268 s | 275 s | 299 s | 16 runs, 273 s mean, 4369 s in all |
-| isocash | power | 387 s |  |  |  |  |
-| isocash | startup | 186 s | 167 s | 177 s | 198 s |  |
-| isocash | step | 96 s | 89 s | 92 s | 92 s |  |
-| isocash | supply_ripple | 194 s | 193 s |  |  |  |
-| isocash | thd | 731 s | 713 s | 706 s | 748 s |  |
-| isocash_core | step | 283 s | 166 s | 234 s | 127 s |  |
-| isocash_amp | loop_dcfa | 127 s | 234 s | 226 s | 102 s |  |
-| isocash_bias | startup | 299 s | 552 s | 361 s | 193 s |  |
-| isocash_clkgen | function | 394 s | 205 s | 296 s | 168 s |  |
-| isocash, fault input_opens_first | function | 63 s |  |  |  |  |
-| isocash, fault narrow_input_switch | pedestal | 96 s | 94 s | 98 s | 102 s |  |
+| isocash | pedestal | 245 s | 236 s | 245 s | 258 s | 16 runs, 240 s mean, 3843 s in all |
+| isocash | power | 350 s |  |  |  |  |
+| isocash | startup | 185 s | 175 s | 186 s | 214 s |  |
+| isocash | step | 91 s | 85 s | 83 s | 97 s |  |
+| isocash | supply_ripple | 302 s | 302 s |  |  |  |
+| isocash | thd | 643 s | 599 s | 598 s | 668 s |  |
+| isocash_core | step | 211 s | 105 s | 218 s | 101 s |  |
+| isocash_amp | loop_dcfa | 106 s | 201 s | 202 s | 203 s |  |
+| isocash_bias | startup | 515 s | 276 s | 386 s | 184 s |  |
+| isocash_clkgen | function | 178 s | 349 s | 308 s | 268 s |  |
+| isocash, fault input_opens_first | function | 70 s |  |  |  |  |
+| isocash, fault narrow_input_switch | pedestal | 108 s | 110 s | 105 s | 121 s |  |
 | isocash, fault sample_before_autozero | logic | 2 s |  |  |  |  |
 
-Sum of the simulation times: 340.3 minutes.
+Sum of the simulation times: 315.4 minutes.
 
-That whole `bash .ci/run` took 26.5 minutes of wall time and 188 minutes of user CPU time (the shell's `time`), within the aims of 30 minutes on 8 cores and 200 CPU minutes. Of the main configuration's wall time, its spec check took 24.4 minutes and its three faults 1.8 minutes. The tests took 4.9 minutes beside them. signoff starts the whole circuit's runs in the order of its rows, so the mismatch seeds of cm_rejection and the supply-ripple runs, the last rows, end the spec check. The configurations ran at a chgtol of 5e-14 C. An earlier clean-clone run of commit c1cfcf0, with other taps in the clock generator and a chgtol of 1e-13 C, took 23.3 minutes and 171 CPU minutes without the rows cm_rejection_mismatch and supply_ripple.
+That whole `bash .ci/run` took 23.3 minutes of wall time and 172 minutes of user CPU time (the shell's `time`), within the aims of 30 minutes on 8 cores and 200 CPU minutes. Of the main configuration's wall time, its spec check took 20.9 minutes and its three faults 2.1 minutes. The tests took 4.6 minutes beside them. signoff starts the whole circuit's runs in the order of its rows, so the mismatch seeds of cm_rejection, the last row, end the spec check. The configurations ran at a chgtol of 5e-14 C. An earlier clean-clone run of commit c1cfcf0, with other taps in the clock generator and a chgtol of 1e-13 C, took 23.3 minutes and 171 CPU minutes without the rows cm_rejection_mismatch and supply_ripple. The clean-clone run of commit 5d311e9, with the model's clock bench released at 1125 ns, its sweep up to 2 GHz and supply_ripple's row last, took 29.4 minutes and 208 CPU minutes, past the CPU aim, which the changes in the last rows below brought back.
 
 ## Changes for the CI time
 
@@ -48,3 +48,5 @@ Each change was kept only where every figure at tt moved by less than 0.005 uA o
 | tmax of 5 or 10 ns in place of 2 ns, at the default chgtol | step at tt moved by 1.3e-5 uA | step at tt 83, 87 and 85 s at 2, 5 and 10 ns: the steps are set by the truncation error at the edges, not by tmax. Not kept |
 | the whole circuit's configuration with 12 jobs on 8 cores in place of 8 | none | its three planted faults run side by side with 4 jobs each in place of 2 |
 | chgtol of 5e-14 C in place of 1e-13 C, with the clock generator's taps without keepers, because 1e-13 C moved the pedestal at ss_hot by 0.0023 uA against 1e-14 C (`make review-chgtol`, every leaf extracted) | pedestal at ss_hot 0.0102 to 0.0113 uA, against 0.0125 uA at 1e-14 C; step and cm_rejection at ss_hot by less than 0.0001 uA | at ss_hot, three runs side by side: pedestal 94, 109 and 140 s, step 39, 43 and 57 s, cm_rejection 47, 59 and 84 s at 1e-13, 5e-14 and 1e-14 C |
+| the model's clock bench released at 125 ns in place of 1125 ns, and its sweep of the response to phi_t from 5 MHz to 1 GHz in 200 steps in place of 2 GHz in 400 | phi_t's excursion the same to 1e-9 of it; track_kick_gain by at most 0.2 ppm at the four corners (the CI run's sweeps, cut in Python) | the clock bench alone at tt 54 to 12 s; the model bench 470 to about 340 s a corner in the whole run |
+| supply_ripple's row ahead of the common-mode rows, since signoff starts the whole circuit's runs in the order of its rows and its two runs of about 200 s had ended the spec check | none | the mismatch seeds of cm_rejection, about 100 s each, end it instead |
