@@ -38,13 +38,16 @@ def test_hold_gain_gives_its_gain_error(tmp_path):
     assert error == pytest.approx(0.5e-3 * ideal, abs=1e-7)
 
 
-def test_x_coupling_gain_adds_to_the_other_terms(tmp_path):
-    ideal, error = pedestal(tmp_path, {"x_coupling_gain": 1e-3})
-    assert error == pytest.approx(1e-3 * ideal, abs=1e-7)
+@pytest.mark.parametrize("term, gain, other, other_gain", [
+    ("x_coupling_gain", 1e-3, "hold_gain", -1.5e-3),
+    ("track_kick_gain", 0.8e-3, "x_coupling_gain", -2e-3),
+])
+def test_gain_term_adds_to_the_other_terms(tmp_path, term, gain, other, other_gain):
+    ideal, error = pedestal(tmp_path, {term: gain})
+    assert error == pytest.approx(gain * ideal, abs=1e-7)
 
-    values = {"x_coupling_gain": 1e-3, "hold_gain": -1.5e-3}
-    ideal, error = pedestal(tmp_path, values, "sum")
-    assert error == pytest.approx(-0.5e-3 * ideal, abs=1e-7)
+    ideal, error = pedestal(tmp_path, {term: gain, other: other_gain}, "sum")
+    assert error == pytest.approx((gain + other_gain) * ideal, abs=1e-7)
 
 
 def test_front_end_and_s1_terms_have_their_signs(tmp_path):
@@ -108,12 +111,3 @@ def test_a_broken_model_source_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "MODEL_SOURCES", (model.MODEL_SOURCES[0], broken))
     with pytest.raises(measure.MeasureError):
         model.run_model(tmp_path, {}, "broken")
-
-
-def test_track_kick_gain_adds_to_the_other_terms(tmp_path):
-    ideal, error = pedestal(tmp_path, {"track_kick_gain": 0.8e-3})
-    assert error == pytest.approx(0.8e-3 * ideal, abs=1e-7)
-
-    values = {"track_kick_gain": 0.8e-3, "x_coupling_gain": -2e-3}
-    ideal, error = pedestal(tmp_path, values, "sum")
-    assert error == pytest.approx(-1.2e-3 * ideal, abs=1e-7)
