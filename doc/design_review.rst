@@ -217,3 +217,8 @@ The whole IP with every leaf drawn was read again, and new cases were run agains
      - high
      - The tail's replica and cascode sit in the core beside P3, fed from the bias block through a sink whose own cascode gate ncas keeps it 0.86 V into saturation at tt, and the bias block's master sink is drawn apart from iref. Nine attempts are in the failures list.
      - Row supply_ripple (project's own, 50 mV at 1.37 MHz scaled to 10 mV, at most 0.05 uA): 0.030 uA at tt and 0.038 uA at ss_hot. ``make review-ripple`` at tt: 0.28, 0.81, 3.0, 5.0 and 6.7 uA/V at 0.1, 0.3, 1.37, 3.3 and 10.3 MHz.
+   * - R43
+     - The datasheet stated four conditions too broadly or with an earlier circuit's figures: front-end resistance, converter averaging, mismatch under input common mode, and the DCFA table.
+     - low
+     - Stated as conditions; table rerun.
+     - ``make model-frontend``, ``make review-dcfa``.

@@ -38,7 +38,7 @@ The datasheet (`doc/datasheet.md`) gives the ports, the timing, the reset rule, 
 | Start-up, eighth sample after release (uA) | 4 | 0.25 | 1.10 | 0.43 | 1.48 | extracted layouts | met |
 | Dynamic range, estimate from .noise (dB) | 62 |  | 62.89 |  |  | extracted layouts | met |
 | Power (mW) | 5.5 | 3.18 |  |  |  | extracted layouts | met |
-| Input common mode, change of the differential held error over -40 to +40 uA per side (uA), own row | 0.05 | 0.0112 | 0.0265 | 0.0247 | 0.00688 | extracted layouts | met |
+| Input common mode, change of the differential held error over -40 to +40 uA per side, without mismatch (uA), own row | 0.05 | 0.0112 | 0.0265 | 0.0247 | 0.00688 | extracted layouts | met |
 | Input common mode under mismatch, worst of 16 seeds (uA), own row | 0.2 | 0.624 |  |  |  | extracted layouts | missed, pending |
 | Supply ripple, held error for 10 mV at 1.37 MHz (uA), own row | 0.05 | 0.030 | 0.038 |  |  | extracted layouts | met |
 | Model against its own transistor pedestal (uA) | 0.05 | 0.00329 | 0.00345 | 0.00418 | 0.00414 | model and extracted layouts | met |
@@ -55,9 +55,9 @@ The datasheet (`doc/datasheet.md`) gives the ports, the timing, the reset rule, 
 
 All four planted faults are caught in that run: the input switch that opens first (function_tt, with the clock generator drawn and extracted again in the fault's copy), the input switches drawn at a tenth of their width (pedestal_spread), phi_s falling before phi_az in the RTL (logic_bench), and the capacitor columns drawn too close (the rule script, in the core's configuration).
 
-The stretch rows stand at -68.5 dBc of THD at ss_hot (against -66 dBc, met) and 62.89 dB of dynamic range at ss_hot (against 68 dB, not met). The dynamic range is an estimate from .noise in two static states, because ngspice has no periodic noise analysis: what stays on VA at the opening of S4 is v(va,vb) - (1 + Cp/C1) v(dip,din) of the track state, and the read window's noise comes from the hold state.
+The stretch rows stand at -68.5 dBc of THD at ss_hot (against -66 dBc, met) and 62.89 dB of dynamic range at ss_hot (against 68 dB, not met). The dynamic range is an estimate from .noise in two static states, because ngspice has no periodic noise analysis: what stays on VA at the opening of S4 is v(va,vb) - (1 + Cp/C1) v(dip,din) of the track state, and the read window's noise comes from the hold state, weighted by the 100 ns mean of a converter that averages each pin's current over the read window. The row holds for such a converter only; one with a wider noise bandwidth, or one that takes the current at an instant, sees more of the hold phase's noise and was not run (datasheet, Operating range).
 
-The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. The clock generator's checks (`make review-gaps`, `make review-reset`, `make review-vbp`, `make logic-edges`, `make review-chgtol`) and the sweeps of the converter's load and the supply ripple ran on the final design, every block drawn and extracted, all but `make review-chgtol` at the chgtol of 1e-13 C that the configurations held before they moved to 5e-14 C. `make review-dcfa` and `make review-supply` ran with every block drawn on the circuit of commit 37ec2cb. The others below ran on earlier states of the design: before the amplifier, the bias and the clock generator were drawn, before vbp was fed with 80 uA, and except for `make review-cmfb` and `make review-reset`, before Ccm of 1 pF and S5 of 12 um. The main figures are:
+The checks of the design review are recorded make targets, outside CI, and `doc/design_review.rst` names each run. The clock generator's checks (`make review-gaps`, `make review-reset`, `make review-vbp`, `make logic-edges`, `make review-chgtol`) and the sweeps of the converter's load and the supply ripple ran on the final design, every block drawn and extracted, all but `make review-chgtol` at the chgtol of 1e-13 C that the configurations held before they moved to 5e-14 C. `make review-dcfa` and `make model-frontend` ran on the final design (commit ebfca24) at its chgtol of 5e-14 C, and `make review-supply` with every block drawn on the circuit of commit 37ec2cb. The others below ran on earlier states of the design: before the amplifier, the bias and the clock generator were drawn, before vbp was fed with 80 uA, and except for `make review-cmfb` and `make review-reset`, before Ccm of 1 pF and S5 of 12 um. The main figures are:
 
 | Check | Figure | Source and run |
 |---|---|---|
@@ -74,6 +74,8 @@ The checks of the design review are recorded make targets, outside CI, and `doc/
 | Figures against ngspice's chgtol of 1e-14, 5e-14 and 1e-13 C | no run stopped; pedestal at ss_hot 0.0125, 0.0113 and 0.0102 uA, step and cm_rejection at ss_hot within 0.0002 uA | extracted layouts, `make review-chgtol` |
 | Pedestal spread against the converter input's time constant | within 0.1 uA at ss_hot up to 20 ns (0.057 uA), 0.33 uA at 25 ns | extracted layouts, `make review-converter` |
 | Held error per volt of supply ripple | 0.28, 0.81, 3.0, 5.0 and 6.7 uA/V at 0.1, 0.3, 1.37, 3.3 and 10.3 MHz, tt | extracted layouts, `make review-ripple` |
+| Pedestal spread with S4A and S4B held closed through hold, against the pedestal row | 0.1146, 0.1218, 0.0919 and 0.1310 uA against 0.0114, 0.0113, 0.0444 and 0.0138 uA at tt, ss_hot, ss_cold and ff_cold | extracted layouts, `make review-dcfa` |
+| Pedestal spread with a front end of 1 Mohm | 0.446 uA at tt against 0.2 uA; straight-line gain error -1076 ppm, the model's -1081 ppm | extracted layouts, `make model-frontend` |
 | Pedestal spread on the schematic | 0.052, 0.073, 0.047 and 0.038 uA at tt, ss_hot, ss_cold and ff_cold | schematic without wire loads, `signoff sim ... pedestal --schematic --samples 0` |
 | Held noise by a seeded trrandom current against .noise | measured over predicted variance 0.942 with 2 ns steps and 0.953 with 20 ns steps at ss_hot, limit 30% | schematic, `make review-noise` |
 
@@ -85,7 +87,7 @@ The held error is a gain error. Its terms are printed by the `gain_terms` bench 
 
 C1 and C2 are 2.8 pF, because the noise of S4 and of the amplifier that stays on VA falls with them. C3 and C4 are 0.9 pF, because the hold loop's margin falls as C3 grows against CA, and CA and CB are 0.8 pF, so that VA carries about 4.5 pF and the loop's delay, which sets the third harmonic of a held sine, stays as it was. Ccm is about 1 pF, near the gate load of the two J sources, and S5 is 12 um wide, because in common mode the amplifier holds dip and dop only slowly, so VA carries only CA at the copier's common-mode crossover and that loop is faster than the differential one. The boost transistors of the regulated N cascodes are 40/1, so that N2 keeps 100 mV above Vdsat at ss_cold with N1 at 260 uA.
 
-The sample loop's margin is measured on the clocked circuit. The `loop_sample` bench steps the input by 2 uA in the middle of a track, reads the loop's own current at the gates of the memory pair (d3r - d3f), takes the closed-loop gain H as the transform of that response over the transform of the input step, and reads the margin of H/(1 - H). A second-order fit of the step at VA and VB is not used, because the split DCFA capacitors made that response other than second order (doc/failures.md). The two DCFA loops are measured from a charge kick into dop and don in hold, with a second-order fit. The benches' front end is a current source with 10 Mohm and 2 pF whose current folds back smoothly once its pin passes 0.3 V beyond either supply, as the detector's output stage would. It has no junction diode, which stalled ngspice at start-up.
+The sample loop's margin is measured on the clocked circuit. The `loop_sample` bench steps the input by 2 uA in the middle of a track, reads the loop's own current at the gates of the memory pair (d3r - d3f), takes the closed-loop gain H as the transform of that response over the transform of the input step, and reads the margin of H/(1 - H). A second-order fit of the step at VA and VB is not used, because the split DCFA capacitors made that response other than second order (doc/failures.md). The two DCFA loops are measured from a charge kick into dop and don in hold, with a second-order fit. The benches' front end is a current source with 10 Mohm and 2 pF whose current folds back smoothly once its pin passes 0.3 V beyond either supply, as the detector's output stage would. It has no junction diode, which stalled ngspice at start-up. The pedestal row holds with that front end of 10 Mohm and not with one of 1 Mohm, whose spread is 0.446 uA at tt against 0.2 uA (`make model-frontend` on commit ebfca24, every block drawn and extracted), so the datasheet asks for at least 10 Mohm.
 
 ## Blocks
 
