@@ -74,8 +74,6 @@ The checks of the design review are recorded make targets, outside CI, and `doc/
 | Figures against ngspice's chgtol of 1e-14, 5e-14 and 1e-13 C | no run stopped; pedestal at ss_hot 0.0125, 0.0113 and 0.0102 uA, step and cm_rejection at ss_hot within 0.0002 uA | extracted layouts, `make review-chgtol` |
 | Pedestal spread against the converter input's time constant | within 0.1 uA at ss_hot up to 20 ns (0.057 uA), 0.33 uA at 25 ns | extracted layouts, `make review-converter` |
 | Held error per volt of supply ripple | 0.28, 0.81, 3.0, 5.0 and 6.7 uA/V at 0.1, 0.3, 1.37, 3.3 and 10.3 MHz, tt | extracted layouts, `make review-ripple` |
-| Pedestal spread with S4A and S4B held closed through hold, against the pedestal row | 0.1146, 0.1218, 0.0919 and 0.1310 uA against 0.0114, 0.0113, 0.0444 and 0.0138 uA at tt, ss_hot, ss_cold and ff_cold | extracted layouts, `make review-dcfa` |
-| Pedestal spread with a front end of 1 Mohm | 0.446 uA at tt against 0.2 uA; straight-line gain error -1076 ppm, the model's -1081 ppm | extracted layouts, `make model-frontend` |
 | Pedestal spread on the schematic | 0.052, 0.073, 0.047 and 0.038 uA at tt, ss_hot, ss_cold and ff_cold | schematic without wire loads, `signoff sim ... pedestal --schematic --samples 0` |
 | Held noise by a seeded trrandom current against .noise | measured over predicted variance 0.942 with 2 ns steps and 0.953 with 20 ns steps at ss_hot, limit 30% | schematic, `make review-noise` |
 

@@ -181,7 +181,7 @@ The pedestal stays within 0.1 uA at ss_hot up to a time constant of 20 ns, the l
 | X's move from track to the read, coupled onto dip and din | x_coupling_gain |
 | phi_t's excursion above its rail before S4 opens, through S3 and the sample loop | track_kick_gain |
 
-The `model` bench measures every parameter at the same corner in static track and hold states of the whole circuit (`benches/model_blocks.sp`, every block extracted) and in the noise bench, runs the model over the 17 pedestal levels and over a coherent sine of 4096 samples (449 cycles at 0.8 of full scale), and runs its own transistor pedestal. The front end's and the copier's terms come from a static transfer: at each of the 17 levels the track state's operating point and then the hold state's with VA, VB, dip and din kept, which gives the pins' voltage and the held current. swing_pin_v_per_ua is the straight line of the pins' voltage, and hold_gain the straight line of the held error once the front end's loss, the pins' voltage over r_frontend_ohm, is taken out. x_coupling_gain is the straight line of the held current's transconductance times x_coupling times X's move at each level. track_kick_gain takes phi_t's excursion in the 100 ns before phi_az falls from a run of the clock generator alone (`benches/model_clock.sp`, loaded by the core's switches) and the track state's response of (va - vb) - (dip - din) to phi_t at each level, and is the straight line of the held current's transconductance times what C1 keeps at the opening of S4. No parameter is fitted to the transistors' pedestal. The offset is zero, because no block bench measures one, and both curves have their own offset removed before they are compared. The slew limit is the loop's second pole times the copier's class-A range, not a measurement. The front end's resistance is a bench parameter (`frontend_r`) that the block bench measures as r_frontend_ohm, and `make model-frontend` runs the model and the transistors with it at 1 Mohm: on commit ebfca24 at tt the transistors' pedestal spread is 0.446 uA, beyond the pedestal row's 0.2 uA, with a straight-line gain error of -1076 ppm against the model's -1081 ppm (every block drawn and extracted).
+The `model` bench measures every parameter at the same corner in static track and hold states of the whole circuit (`benches/model_blocks.sp`, every block extracted) and in the noise bench, runs the model over the 17 pedestal levels and over a coherent sine of 4096 samples (449 cycles at 0.8 of full scale), and runs its own transistor pedestal. The front end's and the copier's terms come from a static transfer: at each of the 17 levels the track state's operating point and then the hold state's with VA, VB, dip and din kept, which gives the pins' voltage and the held current. swing_pin_v_per_ua is the straight line of the pins' voltage, and hold_gain the straight line of the held error once the front end's loss, the pins' voltage over r_frontend_ohm, is taken out. x_coupling_gain is the straight line of the held current's transconductance times x_coupling times X's move at each level. track_kick_gain takes phi_t's excursion in the 100 ns before phi_az falls from a run of the clock generator alone (`benches/model_clock.sp`, loaded by the core's switches) and the track state's response of (va - vb) - (dip - din) to phi_t at each level, and is the straight line of the held current's transconductance times what C1 keeps at the opening of S4. No parameter is fitted to the transistors' pedestal. The offset is zero, because no block bench measures one, and both curves have their own offset removed before they are compared. The slew limit is the loop's second pole times the copier's class-A range, not a measurement. The front end's resistance is a bench parameter (`frontend_r`) that the block bench measures as r_frontend_ohm, and `make model-frontend` runs the model and the transistors with it at 1 Mohm: on commit ebfca24 at tt the transistors' straight-line gain error is -1076 ppm against the model's -1081 ppm (every block drawn and extracted; the pedestal spread of that run is under Operating range).
 
 The parameters and figures below come from the `model` bench of the run named under Figures (block benches and transistor pedestal on the extracted layouts, model in Icarus).
 
